@@ -1,0 +1,76 @@
+UluTrimRef start-up after a supply ramp into 100 pF
+.include ip/utr_refcore.spice
+.include ip/ulutrimref.spice
+.param code=64
+.param powered=0
+.param ramp=5u
+
+* supply ramp and load
+Vsup vsrc 0 pwl(0 {vdd*powered} {ramp} {vdd})
+Rsup vsrc vdd 1
+Cload vref 0 100p
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref ulutrimref
+
+* pins follow the supply
+Ek0 k0 0 vdd 0 {floor(code/1)-2*floor(code/2)}
+Ek1 k1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+Ek2 k2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+Ek3 k3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
+Ek4 k4 0 vdd 0 {floor(code/16)-2*floor(code/32)}
+Ek5 k5 0 vdd 0 {floor(code/32)-2*floor(code/64)}
+Ek6 k6 0 vdd 0 {floor(code/64)-2*floor(code/128)}
+Rk0 k0 t0 1k
+Rk1 k1 t1 1k
+Rk2 k2 t2 1k
+Rk3 k3 t3 1k
+Rk4 k4 t4 1k
+Rk5 k5 t5 1k
+Rk6 k6 t6 1k
+
+.control
+set num_threads=1
+save v(vref) v(xdut.vcore) v(xdut.xref.xptat.vs) @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+
+* generator current at the operating point
+* The operating point is taken with the supply source at its final value, so it is the reference that the ramp must reach.
+alterparam powered=1
+reset
+op
+let igen_dc = @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+let vcore_dc = v(xdut.vcore)
+let vs_dc = v(xdut.xref.xptat.vs)
+print igen_dc vcore_dc vs_dc
+let alive = 0
+let alive = (vcore_dc gt 0.7) and (vcore_dc lt 1.1) and (vs_dc gt 0.03) and (vs_dc lt 0.12)
+if alive eq 0
+  echo "startup: the operating point has no working generator, no figure"
+  quit 1
+end
+set igen_ref = "$&igen_dc"
+
+* power-up transient
+alterparam powered=0
+reset
+save v(vref) v(xdut.vcore) v(xdut.xref.xptat.vs) @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 20n 150u 0 100n uic
+meas tran final avg v(vref) from=130u to=150u
+meas tran igen_end avg @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id] from=130u to=150u
+let ratio = igen_end / $igen_ref
+print final igen_end ratio
+
+* refuse a reference that never started
+let started = 0
+let started = (final gt 0.8) and (final lt 1.0) and (ratio gt 0.7) and (ratio lt 1.3)
+if started eq 0
+  echo "startup: VREF or the generator current did not reach its working value, no figure"
+  quit 1
+end
+
+* last excursion outside 1 percent
+let outside = abs(v(vref) - final) gt (0.01 * final)
+let settle = vecmax(time * outside) * 1e6
+echo "final_v = $&final"
+echo "igen_ratio = $&ratio"
+echo "settle_us = $&settle"
+.endc
+.end

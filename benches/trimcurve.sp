@@ -1,0 +1,77 @@
+UluTrimRef trim curve, all 128 codes by DC
+.include ip/utr_refcore.spice
+.include ip/ulutrimref.spice
+
+* supply and load
+Vsup vsrc 0 {vdd}
+Rsup vsrc vdd 1
+Cload vref 0 10p
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref ulutrimref
+
+* code source and pin drivers
+* The bits are taken at the code plus one half, so a swept value a hair under an integer never drops a bit.
+Vcode code 0 0
+Bk0 k0 0 V = {vdd} * (floor((v(code)+0.5)/1)  - 2*floor((v(code)+0.5)/2))
+Bk1 k1 0 V = {vdd} * (floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4))
+Bk2 k2 0 V = {vdd} * (floor((v(code)+0.5)/4)  - 2*floor((v(code)+0.5)/8))
+Bk3 k3 0 V = {vdd} * (floor((v(code)+0.5)/8)  - 2*floor((v(code)+0.5)/16))
+Bk4 k4 0 V = {vdd} * (floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+Bk5 k5 0 V = {vdd} * (floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+Bk6 k6 0 V = {vdd} * (floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
+Rk0 k0 t0 1k
+Rk1 k1 t1 1k
+Rk2 k2 t2 1k
+Rk3 k3 t3 1k
+Rk4 k4 t4 1k
+Rk5 k5 t5 1k
+Rk6 k6 t6 1k
+
+.control
+set num_threads=1
+save v(vref) v(xdut.vcore) v(xdut.xref.xptat.vs) v(code) v(xdut.nt)
+dc Vcode 0 127 1
+
+* check the working state at every code
+let points = length(v(vref))
+let vcore_low = vecmin(v(xdut.vcore))
+let vcore_high = vecmax(v(xdut.vcore))
+let vs_low = vecmin(v(xdut.xref.xptat.vs))
+let vs_high = vecmax(v(xdut.xref.xptat.vs))
+let alive = (points eq 128) and (vcore_low gt 0.6) and (vcore_high lt 1.2) and (vs_low gt 0.03) and (vs_high lt 0.12)
+print points vcore_low vcore_high vs_low vs_high
+if alive eq 0
+  echo "trimcurve: the generator is not in its working state, no figure"
+  quit 1
+end
+
+* reach and steps
+let vr = v(vref)
+let steps = (vr[1,127] - vr[0,126]) * 1e3
+let down = (vr[64] - vr[0]) * 1e3
+let up = (vr[127] - vr[64]) * 1e3
+let smax = vecmax(steps)
+let smin = vecmin(steps)
+let vref0 = vr[0]
+let vref64 = vr[64]
+let vref127 = vr[127]
+let step0 = steps[0]
+let step64 = steps[64]
+let step126 = steps[126]
+let carry32 = steps[31]
+let carry64 = steps[63]
+echo "vref_code0_v = $&vref0"
+echo "vref_code64_v = $&vref64"
+echo "vref_code127_v = $&vref127"
+echo "down_mv = $&down"
+echo "up_mv = $&up"
+echo "step_max_mv = $&smax"
+echo "step_min_mv = $&smin"
+echo "step_code0_mv = $&step0"
+echo "step_code64_mv = $&step64"
+echo "step_code126_mv = $&step126"
+echo "carry_31_32_mv = $&carry32"
+echo "carry_63_64_mv = $&carry64"
+let nt64 = v(xdut.nt)[64]
+echo "vnt_code64_v = $&nt64"
+.endc
+.end
