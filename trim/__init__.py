@@ -1,0 +1,1 @@
+"""UluTrimRef production trim."""
