@@ -54,13 +54,18 @@ def ptat():
         device("XC4", "PB", "PC", "a4", "VDD", "pfet_01v8_lvt", 4, 1, "same unit as XC3"),
         "",
         "* MN3 and MN4, 1 and 8 units of a 3x3 common centroid",
-        device("XN3", "n3", "n3", "VSS", "VSS", "nfet_01v8", 2.5, 2,
-               "gm/ID 20, moderate inversion lifts the zero-TC VCORE"),
+        device("XN3", "n3", "n3", "VSS", "VSS", "nfet_01v8", 2.5, 3,
+               "gm/ID 19, moderate inversion and the longer channel lift the zero-TC VCORE"),
     ]
     for index, letter in enumerate("ABCDEFGH"):
-        note = "gm/ID 23 at 66 nA each, bulk at VSS so VS follows VT ln 8" if index == 0 else ""
-        lines.append(device(f"XN4{letter}", "PB", "n3", "vs", "VSS", "nfet_01v8", 2.5, 2, note))
+        note = "gm/ID 23 at 60 nA each, bulk at VSS so VS follows VT ln 8" if index == 0 else ""
+        lines.append(device(f"XN4{letter}", "d4", "n3", "vs", "VSS", "nfet_01v8", 2.5, 3, note))
     lines += [
+        "",
+        "* MN4 cascode",
+        "* The gate sits at VCORE, so MN4's drain no longer follows PB and VDD. Without it,",
+        "* drain-induced barrier lowering in MN4 moved VS by 2.3 mV over the supply range.",
+        device("XN4K", "PB", "VCORE", "d4", "VSS", "nfet_01v8_lvt", 4, 1, "gm/ID 24, holds MN4 drain near 0.39 V"),
         "",
         f"* MR, {MR_UNITS} triode units, gates at VCORE",
     ]
