@@ -73,5 +73,11 @@ echo "carry_31_32_mv = $&carry32"
 echo "carry_63_64_mv = $&carry64"
 let nt64 = v(xdut.nt)[64]
 echo "vnt_code64_v = $&nt64"
+
+* gate-source voltage of the top MR unit and of the top stack unit at code 64
+let mr_top_vgs = v(xdut.vcore)[64] - v(xdut.xref.xptat.vs)[64]
+let stack_top_vgs = v(xdut.vcore)[64] - nt64
+echo "mr_top_vgs_v = $&mr_top_vgs"
+echo "stack_top_vgs_v = $&stack_top_vgs"
 .endc
 .end
