@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/ulutrimref.toml
 
-.PHONY: all netlists gmid check-generated test signoff sim crossings clean
+.PHONY: all deps netlists gmid check-generated test signoff sim clean
 
-all: check-generated
+all: deps check-generated
 
 # regenerate the regular netlists in place
 netlists:
@@ -24,7 +24,11 @@ check-generated:
 	$(PYTHON) -m gmid.sweep --out build/generated/gmid
 	for table in gmid/tables/*.csv; do cmp $$table build/generated/gmid/$$(basename $$table) || exit 1; done
 
-test:
+# install the Python packages that the project imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:

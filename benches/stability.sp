@@ -1,0 +1,134 @@
+UluTrimRef buffer loop gain and phase margin
+.include ip/utr_refcore.spice
+.param code=64
+
+* supply and load
+* Each row supplies cload, so the deck leaves it undefined rather than shadow it.
+Vsup vsrc 0 {vdd}
+Rsup vsrc vdd 1
+Cload out 0 {cload}
+
+* reference with the buffer loop opened at INN
+* Vinj drives the INN gate from OUT, so the loop is closed for the operating point and the loop gain is -v(out)/v(inn).
+xref vdd 0 vcore pb pc nt t0 t1 t2 t3 t4 t5 t6 utr_refcore
+xstart vdd 0 vcore pb utr_startup
+xbuf vdd 0 pb pc vcore inn out utr_buffer
+Vinj inn out dc 0 ac 1
+
+* estimated wire loads, as in ulutrimref
+cwire_vcore vcore 0 40f
+cwire_pb pb 0 30f
+cwire_pc pc 0 30f
+cwire_nt nt 0 20f
+cwire_vref out 0 30f
+
+* pins follow the supply
+Ek0 k0 0 vdd 0 {floor(code/1)-2*floor(code/2)}
+Ek1 k1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+Ek2 k2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+Ek3 k3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
+Ek4 k4 0 vdd 0 {floor(code/16)-2*floor(code/32)}
+Ek5 k5 0 vdd 0 {floor(code/32)-2*floor(code/64)}
+Ek6 k6 0 vdd 0 {floor(code/64)-2*floor(code/128)}
+Rk0 k0 t0 1k
+Rk1 k1 t1 1k
+Rk2 k2 t2 1k
+Rk3 k3 t3 1k
+Rk4 k4 t4 1k
+Rk5 k5 t5 1k
+Rk6 k6 t6 1k
+
+.control
+set num_threads=1
+save v(out) v(inn) v(vcore) v(xref.xptat.vs)
+
+* refuse a dead generator
+op
+let vcore_dc = v(vcore)
+let vs_dc = v(xref.xptat.vs)
+let vout_dc = v(out)
+print vcore_dc vs_dc vout_dc
+let alive = 0
+let alive = (vcore_dc gt 0.7) and (vcore_dc lt 1.1) and (vs_dc gt 0.03) and (vs_dc lt 0.12)
+if alive eq 0
+  echo "stability: the operating point has no working generator, no figure"
+  quit 1
+end
+
+* loop gain
+ac dec 50 0.1 1g
+let loop = -v(out) / v(inn)
+let gain_db = db(loop)
+let phase = cph(loop) * 180 / pi
+let freq = real(frequency)
+let points = length(gain_db)
+
+* refuse a loop without gain
+let lf_gain_db = 0
+let lf_gain_db = gain_db[0]
+if lf_gain_db le 0
+  echo "stability: the low-frequency loop gain is below 1, no figure"
+  quit 1
+end
+
+* every unity-gain crossing
+* Each crossing is interpolated on log frequency, and its margin is 180 degrees plus the unwrapped phase.
+let crossings = 0
+let pm = 1000
+let ugf = 0
+let index = 1
+while index lt points
+  let before = gain_db[index - 1]
+  let after = gain_db[index]
+  let crossed = 0
+  let crossed = (before ge 0 and after lt 0) or (before lt 0 and after ge 0)
+  if crossed
+    let share = before / (before - after)
+    let phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    let freq_at = freq[index - 1] * (freq[index] / freq[index - 1]) ^ share
+    let margin = 180 + phase_at
+    echo "crossing $&freq_at Hz, margin $&margin deg"
+    if crossings eq 0
+      let ugf = freq_at
+    end
+    let crossings = crossings + 1
+    if margin lt pm
+      let pm = margin
+    end
+  end
+  let index = index + 1
+end
+if crossings eq 0
+  echo "stability: the loop gain never crosses unity, no figure"
+  quit 1
+end
+
+* gain margin at every crossing of -180 degrees
+let gain_margin = 1000
+let index = 1
+while index lt points
+  let before = phase[index - 1] + 180
+  let after = phase[index] + 180
+  let crossed = 0
+  let crossed = (before ge 0 and after lt 0) or (before lt 0 and after ge 0)
+  if crossed
+    let share = before / (before - after)
+    let margin = -(gain_db[index - 1] + share * (gain_db[index] - gain_db[index - 1]))
+    if margin lt gain_margin
+      let gain_margin = margin
+    end
+  end
+  let index = index + 1
+end
+
+echo "lf_gain_db = $&lf_gain_db"
+echo "crossings = $&crossings"
+echo "ugf_hz = $&ugf"
+echo "pm_deg = $&pm"
+if gain_margin lt 1000
+  echo "gain_margin_db = $&gain_margin"
+else
+  echo "stability: the phase never reaches -180 degrees, no gain margin"
+end
+.endc
+.end

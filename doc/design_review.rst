@@ -1,0 +1,99 @@
+Design review findings
+======================
+
+The plan was reviewed against the specification before design work began,
+and a second reading added three cases. Each finding below gives the failing
+case, its severity, the fix and the test or run that covers it. Runs named
+``signoff run`` are part of CI. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - MR and the stack share one gate, so a code adds the resistance of the
+       top unit, whose gate drive is about half of MR's. A stack sized from
+       MR's unit resistance gives steps of 2.2 to 3.8 mV.
+     - Blocks trim_step
+     - MR has 108 units, sized from the step at the top of the stack. The
+       steps at codes 0, 64 and 126 are printed on their own with the gate
+       voltages of the top MR unit and the top stack unit.
+     - trimcurve at every corner with 30 samples (rows trim_step,
+       trim_down, trim_up)
+   * - DR2
+     - Without series switches the 63 to 64 carry adds five switch
+       resistances.
+     - Blocks trim_step
+     - Every segment has a series and a bypass switch of the same size, so
+       seven switches conduct at every code. The base stack is at the
+       bottom.
+     - trimcurve prints carry_31_32_mv and carry_63_64_mv at every corner
+       with 30 samples
+   * - DR3
+     - MN3 and MN4 share the substrate, so VS is VT ln N, not n VT ln N.
+     - Blocks trim_down and trim_up
+     - The design uses the simulated VS (76 mV at tt, 27 C with MN3 and MN4
+       in moderate inversion), and MR is sized from it.
+     - refcore prints VS at -40, 27 and 125 C and its slope
+       (206 uV/K at tt)
+   * - DR4
+     - VNT is not proportional to T and the knob's TC is above PTAT, so an
+       error trimmed at 27 C leaves about 0.8 times itself as box.
+     - Blocks tc at ss_cold and ff_hot
+     - The zero-TC code is found on the whole reference, and MN3, MN4 and M1
+       are sized so that VREF there is 0.900 V at tt.
+     - refcore prints the zero-TC code and VREF there (row zero_tc_centre
+       at tt, figures at every corner), and the tc row at every corner
+   * - DR5
+     - A reference that never starts passes the startup and idd rows.
+     - Startup and idd rows pass when they must fail
+     - Both benches check the operating point and the generator current, and
+       give no figure unless VREF ends between 0.80 and 1.00 V with the
+       generator current within 30% of its DC value.
+     - Planted fault ``kick_open`` on the startup row, at -40 and 125 C
+   * - DR6
+     - The accuracy budget used the stretch PSRR.
+     - Costs margin on accuracy
+     - The budget is written at 30 dB. The MN4 cascode brought the supply
+       error of the core to 2.5 mV over 1.62 to 1.98 V at tt.
+     - accuracy row at every corner with 30 samples, psrr row
+   * - DR7
+     - MR's gate follows VCORE, so the bias current moves by about 30%
+       between codes 0 and 127.
+     - Costs margin on pm, startup and idd
+     - The buffer is sized for the low-current code.
+     - stability and startup at codes 0 and 127 in the crossing runs, listed
+       in the buffer design notes
+   * - DR8
+     - A model that scales VS from 27 C misses the transistors at 125 C.
+     - Blocks the model row
+     - The model will take VNT as a function of code and temperature from a
+       block sweep.
+     - Not built yet. The model and its row stand in signoff/pending.
+   * - Case 1
+     - The accuracy, TC and PSRR rows must hold on the extracted layout, but
+       a configuration of kind models judges the schematic.
+     - Rows could pass on the schematic and miss on the layout
+     - The trim, tc, psrr and model benches will use the extracted
+       utr_refcore of the same CI run, and fail if it is missing.
+     - Not built yet. The drawn utr_refcore stands in signoff/pending.
+   * - Case 2
+     - Indirect compensation through a cascode carrying 0.25 uA puts a zero
+       near the unity-gain frequency and a high-Q pole pair that crosses
+       unity again.
+     - Blocks pm
+     - Cc returns through common-gate branches that carry several times the
+       input-pair current, and the stability bench reports the worst margin
+       over every unity-gain crossing.
+     - stability at 10, 33 and 100 pF at every corner (row pm)
+   * - Case 3
+     - The TC budget leaves out the offsets of MN3, MN4, M1 and the buffer,
+       which a trim at 27 C does not remove over temperature.
+     - Trimmed parts can exceed 300 ppm/C
+     - The tc bench runs on the fixed-seed mismatch samples at every corner.
+     - Row tc_mismatch, 30 samples at every corner

@@ -1,0 +1,108 @@
+Design failures
+===============
+
+Each entry gives the failing figure, its cause and the fix. Figures come from
+schematic simulations at the corner named, run with ``signoff sim`` or with the
+block bring-up decks.
+
+Trim step too large with a short MR
+-----------------------------------
+
+With 60 MR units the steps at tt, 27 C ran from 2.9 to 3.8 mV against the
+2.5 mV limit. The step is set by the resistance of the top stack unit, whose
+gate drive is about half that of MR, and by VS, which is 76 mV rather than the
+54 mV of an ideal VT ln 8. MR was raised to 108 units, which gives steps of
+1.8 to 2.1 mV at tt with a reach of 115 mV each way.
+
+Zero-TC VCORE too low with a wide M1
+------------------------------------
+
+A wide nfet_01v8 M1 put the zero-TC VCORE near 0.81 V, so the trimmed output
+would have carried about 90 mV of uncancelled error and a large TC. M1 is now
+the narrow W=0.42 L=4 device, and MN3 and MN4 run in moderate inversion, which
+gives VS a positive intercept at 0 K that VNT carries into VCORE.
+
+PMOS mirrors without headroom
+-----------------------------
+
+pfet_01v8 needs about 1.1 to 1.2 V of VSG at 1 uA, which left the cascoded
+mirrors out of saturation at 1.62 V. Every mirror and cascode is
+pfet_01v8_lvt.
+
+Cascode bias out of saturation at ff, 125 C
+-------------------------------------------
+
+The first cascode bias left XP4 with a negative margin over its saturation
+voltage at ff, 1.98 V, 125 C. The mirror unit became W=2 L=4 and the cascode
+bias diode XPC W=1 L=4, which leaves 30 mV of margin there.
+
+Start-up sense floor and idle current
+-------------------------------------
+
+An nfet_01v8 sense device held the kick on until VCORE passed 0.69 V, which is
+above VCORE at code 0 in some corners, and the first pull-up drew 0.8 to
+2.1 uA after start-up. The sense became nfet_01v8_lvt and the pull-up is gated
+from VCORE, so it is nearly off once VCORE is up.
+
+Bench that passed a dead circuit
+--------------------------------
+
+An early start-up bench printed a settling time for a circuit whose generator
+never started, because it judged VREF against its own last value. The startup
+and idd benches now take an operating point first, require VREF between 0.80
+and 1.00 V and the generator current within 30% of its DC value, and print no
+figure otherwise. The planted fault that leaves the kick open checks this.
+
+Supply sensitivity from MN4's drain
+-----------------------------------
+
+With MN4's drain tied to PB, VCORE moved by 11.7 mV from 1.62 to 1.98 V at tt
+(about 30 dB of rejection at DC before the buffer), because drain-induced
+barrier lowering in MN4 changed VS by 2.3 mV. MN4 got a cascode with its gate
+at VCORE, which cut the change to 2.3 mV. The cascode also removed the 5 mV of
+VS that the barrier lowering had added, which dropped the zero-TC VCORE to
+0.875 V. MN3 and MN4 went from L=2 to L=3, which brought the zero-TC point back
+to 0.902 V at code 70.
+
+Slow start-up at -40 C
+----------------------
+
+At tt, -40 C the reference took 91 us to settle (ideal buffer in place of
+utr_buffer). After the kick released, the generator lingered near
+VCORE = 0.52 V, where the sense device held the kick half on and the MR gate
+drive was too low for the loop to regenerate quickly. The sense now trips near
+0.6 V at every corner through a long nfet_01v8_lvt and an inverter, and the
+inverted sense turns on a pull-up that charges the 5.5 pF of MR and stack gates
+on VCORE. Settling at tt, -40 C fell to 37 us with the same ideal buffer.
+
+Buffer offset from short load devices
+-------------------------------------
+
+With L=1 mirror and output devices, the systematic offset of utr_buffer was
+3.3 mV at ff_hot, code 0. XP6 runs at 1.0 to 1.3 V of VSD and XP4 near its
+knee at 0.3 V, so channel-length modulation moved g2 by 16 mV. The load and
+XP6 went to L=2, which leaves at most 0.55 mV.
+
+Buffer cascode bias out of saturation
+-------------------------------------
+
+At ss_cold, code 127, VCORE is 1.035 V and the cascode-gate copy XCV had
+-9 mV of margin at 1.62 V. XNV was widened from 0.42 to 0.6 um and the
+cascodes XMC1 and XMC2 from 4 to 8 um, which leaves 42 mV.
+
+Positive feedback through the buffer cascode gate
+-------------------------------------------------
+
+With the cascode-gate diode XNV standing on the tail, INN reached the cascode
+gates, and with s2 held to OUT by Cc that path had the sign of positive
+feedback. The loop gain flattened at -8 dB from 0.6 to 3 MHz, and one variant
+crossed unity three times with negative margin at 10 pF. XNV now stands on a
+replica tail driven from INP, and Cc went from 6 to 3 pF. The worst margin is
+69.5 degrees.
+
+PSRR bench lost its DC figure
+-----------------------------
+
+The first psrr deck printed nothing at 10 Hz, because the vector of the first
+ac analysis sits in an older plot after the second. Each figure is now printed
+right after its own analysis.
