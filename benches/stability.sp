@@ -71,6 +71,13 @@ if lf_gain_db le 0
   quit 1
 end
 
+* refuse a loop that is positive feedback at low frequency
+let lf_phase = phase[0]
+if abs(lf_phase) gt 90
+  echo "stability: the low-frequency loop phase is $&lf_phase deg, not negative feedback, no figure"
+  quit 1
+end
+
 * every unity-gain crossing
 * Each crossing is interpolated on log frequency, and its margin is 180 degrees plus the unwrapped phase.
 let crossings = 0
@@ -87,6 +94,12 @@ while index lt points
     let phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
     let freq_at = freq[index - 1] * (freq[index] / freq[index - 1]) ^ share
     let margin = 180 + phase_at
+    while margin gt 180
+      let margin = margin - 360
+    end
+    while margin le -180
+      let margin = margin + 360
+    end
     echo "crossing $&freq_at Hz, margin $&margin deg"
     if crossings eq 0
       let ugf = freq_at

@@ -106,3 +106,26 @@ PSRR bench lost its DC figure
 The first psrr deck printed nothing at 10 Hz, because the vector of the first
 ac analysis sits in an older plot after the second. Each figure is now printed
 right after its own analysis.
+
+Trim step over the limit with mismatch
+--------------------------------------
+
+The row trim_step is still missed. The attempts so far are listed here, with
+the row's figure from ``signoff sim signoff/ulutrimref.toml trimcurve`` at tt
+(30 samples, schematic).
+
+1. MR of 108 units with the unit nfet_01v8_lvt W=4 L=0.5. The nominal steps
+   are 1.8 to 2.1 mV, but the 63 to 64 carry has a sigma of 0.32 mV from the
+   threshold mismatch of the 127 segment units, and the largest step over 30
+   samples is 2.82 mV (4 of 30 samples above 2.5 mV). This is the design in
+   place.
+2. Four times the unit area (two W=8 L=0.5 devices in series for each unit,
+   the same resistance) to halve the unit mismatch. The gates of MR and the
+   stack put 22 pF on VCORE, and the start-up at tt, -40 C took 124 us. The
+   zero-TC point also moved to 0.944 V at code 87. Not kept.
+3. The gates of MR and the stack moved from VCORE to VREF, so that the buffer
+   charges them. With the W=4 unit the start-up fell to 10 to 12 us, but
+   VCORE follows the gate voltage with a gain of about 0.4, which forms a
+   second loop around the buffer. The buffer's loop gain at low frequency fell
+   from 73 to 8.6 dB and its phase margin to 45 degrees at 100 pF (39 degrees
+   with the larger unit). Not kept.
