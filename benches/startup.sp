@@ -46,7 +46,9 @@ if alive eq 0
   echo "startup: the operating point has no working generator, no figure"
   quit 1
 end
+let vref_op = v(vref)
 set igen_ref = "$&igen_dc"
+set vref_ref = "$&vref_op"
 
 * power-up transient
 alterparam powered=0
@@ -58,17 +60,18 @@ meas tran igen_end avg @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id] 
 let ratio = igen_end / $igen_ref
 print final igen_end ratio
 
-* refuse a reference that never started
+* settle against the working state
+* The reference is the operating point, not the end of the run, so a reference that never starts, or ends in
+* another state, stays outside the band up to the last point and reads the full 150 us.
+let vref_dc = $vref_ref
+let outside = abs(v(vref) - vref_dc) gt (0.01 * vref_dc)
+let settle = vecmax(time * outside) * 1e6
 let started = 0
 let started = (final gt 0.8) and (final lt 1.0) and (ratio gt 0.7) and (ratio lt 1.3)
 if started eq 0
-  echo "startup: VREF or the generator current did not reach its working value, no figure"
-  quit 1
+  echo "startup: VREF or the generator current did not reach its working value within the run"
+  let settle = 150
 end
-
-* last excursion outside 1 percent
-let outside = abs(v(vref) - final) gt (0.01 * final)
-let settle = vecmax(time * outside) * 1e6
 echo "final_v = $&final"
 echo "igen_ratio = $&ratio"
 echo "settle_us = $&settle"

@@ -52,10 +52,15 @@ case, its severity, the fix and the test or run that covers it. Runs named
    * - DR5
      - A reference that never starts passes the startup and idd rows.
      - Startup and idd rows pass when they must fail
-     - Both benches check the operating point and the generator current, and
-       give no figure unless VREF ends between 0.80 and 1.00 V with the
-       generator current within 30% of its DC value.
-     - Planted fault ``kick_open`` on the startup row, at -40 and 125 C
+     - Both benches check the operating point and the generator current.
+       idd gives no figure unless VREF ends between 0.80 and 1.00 V with the
+       generator current within 30% of its DC value. startup measures the
+       settling against the DC operating point, so a reference that never
+       starts reads the whole 150 us run and fails the row with a figure.
+     - Planted faults ``startup_missing`` (start-up block left out; the
+       startup row fails at -40 and 125 C) and ``kick_open`` (kick left
+       unconnected; fails at -40 C only, because at 125 C the VCORE charge
+       device starts the generator without the kick)
    * - DR6
      - The accuracy budget used the stretch PSRR.
      - Costs margin on accuracy

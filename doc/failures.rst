@@ -50,8 +50,12 @@ Bench that passed a dead circuit
 An early start-up bench printed a settling time for a circuit whose generator
 never started, because it judged VREF against its own last value. The startup
 and idd benches now take an operating point first, require VREF between 0.80
-and 1.00 V and the generator current within 30% of its DC value, and print no
-figure otherwise. The planted fault that leaves the kick open checks this.
+and 1.00 V and the generator current within 30% of its DC value. idd prints
+no figure otherwise. startup first did the same, but the sign-off counts a
+planted fault that ends a bench without a figure as not caught, so startup now
+measures settling against the DC operating point and a reference that never
+starts reads the whole 150 us run. The planted faults ``startup_missing`` and
+``kick_open`` check this.
 
 Supply sensitivity from MN4's drain
 -----------------------------------
@@ -129,3 +133,23 @@ the row's figure from ``signoff sim signoff/ulutrimref.toml trimcurve`` at tt
    second loop around the buffer. The buffer's loop gain at low frequency fell
    from 73 to 8.6 dB and its phase margin to 45 degrees at 100 pF (39 degrees
    with the larger unit). Not kept.
+
+VCORE range of the trim state check
+-----------------------------------
+
+In the first whole ``signoff run`` the trim procedure refused ff_hot mismatch
+sample 19, whose VCORE at code 0 was 0.698 V, below the 0.70 V floor of its
+working-state check. The floor was set too close to the design's own range:
+VCORE runs from about 0.67 V (code 0, ff, 125 C, with mismatch) to 1.04 V
+(code 127, ss, -40 C). The check now accepts 0.60 to 1.20 V, still above the
+0.4 V of a generator that carries no current.
+
+Kick fault not caught at 125 C
+------------------------------
+
+The planted fault that leaves the kick open was not caught in the first whole
+run: at -40 C the startup bench ended without a figure, which the sign-off
+counts as no catch, and at 125 C the VCORE charge device starts the generator
+without the kick (settling 35.8 us at tt). The bench now fails a dead circuit
+with a figure, and a second fault leaves the whole start-up block out, which
+fails the startup row at both temperature ends (150 us at tt, -40 and 125 C).

@@ -118,13 +118,13 @@ def test_search_refuses_missing_or_garbled_value(bad):
 
 def test_state_accepts_working_point():
     search.check_state(0.89, 0.059)
-    search.check_state(0.7, 0.03)
-    search.check_state(1.1, 0.12)
+    search.check_state(0.6, 0.03)
+    search.check_state(1.2, 0.12)
 
 
 @pytest.mark.parametrize("vcore, vs, words", [
     (0.4, 0.059, "vcore"),
-    (1.2, 0.059, "vcore"),
+    (1.25, 0.059, "vcore"),
     (0.89, 0.0, "working current"),
     (0.89, 0.029, "working current"),
     (0.89, 0.13, "xptat.vs"),
