@@ -27,9 +27,7 @@ stack units carry the current, and a two-stage Miller buffer drives VREF.
 
 Figures from the schematic (no layout is drawn yet), from
 `signoff run signoff/ulutrimref.toml` run by `.ci/run` on a clean clone on
-2026-12-25, except the two tc_mismatch figures at ss_cold and ff_hot, which come
-from `signoff sim signoff/ulutrimref.toml tc --corner ss_cold` and
-`--corner ff_hot` on the same sources. Each figure is the worst over the
+2026-12-25. Each figure is the worst over the
 corners tt, ss_cold and ff_hot and, where the row has them, over 30 fixed-seed
 mismatch samples. The verdict of that run is SIGNOFF OPEN: two rows are open
 (see Status).
@@ -56,7 +54,8 @@ mismatch samples. The verdict of that run is SIGNOFF OPEN: two rows are open
 | tc_mismatch (own row) | at most 300 ppm/C | 247.7 ppm/C | ss_cold, sample 17 | yes |
 | zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9013 V | tt | yes |
 
-Both planted faults were caught in that run.
+Both planted faults were caught in that run: startup_missing gave 150 us at
+all six start-up points, kick_open at the three -40 C points.
 
 ## Pins
 
@@ -173,4 +172,4 @@ corner that it names. Open, and listed in `signoff/pending`:
   the trim, tc, psrr and model benches on the extracted cell.
 - The datasheet, and the planted faults for the model and the layout.
 
-The whole `.ci/run` took 629 s on a clean clone with an empty HOME.
+The whole `.ci/run` took 656 s on a clean clone with an empty HOME.
