@@ -342,25 +342,16 @@ def test_procedure_powers_up_dead_loop(tmp_path, capsys):
     assert "power-up transient" in err
 
 
-def test_procedure_stops_when_loop_never_starts(tmp_path, capsys):
-    code, found, err = run_model(procedure, tmp_path, capsys, ModelBench(dead=True, starts=False))
+@pytest.mark.parametrize("model, words", [
+    (dict(dead=True, starts=False), "no working state"),
+    (dict(fail_at=5), "aborted"),
+    (dict(garble_at=12), "not finite"),
+])
+def test_procedure_stops_without_figure(tmp_path, capsys, model, words):
+    code, found, err = run_model(procedure, tmp_path, capsys, ModelBench(**model))
     assert code == 1
     assert found == {}
-    assert "no working state" in err
-
-
-def test_procedure_stops_on_failed_simulation(tmp_path, capsys):
-    code, found, err = run_model(procedure, tmp_path, capsys, ModelBench(fail_at=5))
-    assert code == 1
-    assert found == {}
-    assert "aborted" in err
-
-
-def test_procedure_stops_on_garbled_measurement(tmp_path, capsys):
-    code, found, err = run_model(procedure, tmp_path, capsys, ModelBench(garble_at=12))
-    assert code == 1
-    assert found == {}
-    assert "not finite" in err
+    assert words in err
 
 
 def test_procedure_stops_when_out_of_reach(tmp_path, capsys):
