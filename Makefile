@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ulutrimref.toml
 
-.PHONY: all deps netlists gmid check-generated test signoff sim clean
+.PHONY: all deps netlists gmid check-generated test signoff sim m1-offset clean
 
 all: deps check-generated
 
@@ -37,6 +37,14 @@ signoff:
 # one bench at the typical corner, for example make sim BENCH=trimcurve
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner tt
+
+# design run: M1's threshold moved 20 mV either way, trimmed TC at every corner (schematic)
+m1-offset:
+	rm -rf build/m1-offset && mkdir -p build/m1-offset/tree
+	git ls-files -z | xargs -0 tar cf - | tar xf - -C build/m1-offset/tree
+	cd build/m1-offset/tree && patch -p1 < ../../../tests/cases/m1_offset.patch
+	cd build/m1-offset/tree && signoff sim $(CONFIG) tc --corner tt,ss_cold,ff_hot --samples 0 \
+		--at m1_offset=0.02,-0.02 --out ../out
 
 clean:
 	rm -rf build

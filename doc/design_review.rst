@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed against the specification before design work began,
 and a second reading added three cases. Each finding below gives the failing
 case, its severity, the fix and the test or run that covers it. Runs named
-``signoff run`` are part of CI. Figures are from the schematic.
+``signoff run`` are part of CI. Figures in the failing cases are the plan's own
+estimates. The other figures are from the schematic. Each names its run,
+mostly the clean-clone CI run of ``signoff run signoff/ulutrimref.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -37,10 +39,11 @@ case, its severity, the fix and the test or run that covers it. Runs named
    * - DR3
      - MN3 and MN4 share the substrate, so VS is VT ln N, not n VT ln N.
      - Blocks trim_down and trim_up
-     - The design uses the simulated VS (76 mV at tt, 27 C with MN3 and MN4
-       in moderate inversion), and MR is sized from it.
-     - refcore prints VS at -40, 27 and 125 C and its slope
-       (206 uV/K at tt)
+     - The design uses the simulated VS, and MR is sized from it. MN3 and
+       MN4 run in moderate inversion, and the refcore bench gave 75.7 mV at
+       tt, 27 C in the CI run.
+     - refcore prints VS at -40, 27 and 125 C and its slope (206 uV/K at tt
+       in the CI run)
    * - DR4
      - VNT is not proportional to T and the knob's TC is above PTAT, so an
        error trimmed at 27 C leaves about 0.8 times itself as box.
@@ -48,7 +51,10 @@ case, its severity, the fix and the test or run that covers it. Runs named
      - The zero-TC code is found on the whole reference, and MN3, MN4 and M1
        are sized so that VREF there is 0.900 V at tt.
      - refcore prints the zero-TC code and VREF there (row zero_tc_centre
-       at tt, figures at every corner), and the tc row at every corner
+       at tt, figures at every corner), and the tc row at every corner.
+       ``make m1-offset`` moves M1's threshold 20 mV either way and trims
+       again. It gave at most 222.7 ppm/C (ss_cold, +20 mV) and
+       205.5 ppm/C (ff_hot, -20 mV); tt stayed near 127 ppm/C.
    * - DR5
      - A reference that never starts passes the startup and idd rows.
      - Startup and idd rows pass when they must fail
@@ -64,8 +70,9 @@ case, its severity, the fix and the test or run that covers it. Runs named
    * - DR6
      - The accuracy budget used the stretch PSRR.
      - Costs margin on accuracy
-     - The budget is written at 30 dB. The MN4 cascode brought the supply
-       error of the core to 2.5 mV over 1.62 to 1.98 V at tt.
+     - The budget is written at 30 dB. The MN4 cascode brought the DC
+       supply error to 2.5 mV over 1.62 to 1.98 V at tt. That is the span of
+       the trimmed VREF printed by the trim row in the CI run.
      - accuracy row at every corner with 30 samples, psrr row
    * - DR7
      - MR's gate follows VCORE, so the bias current moves by about 30%
@@ -95,13 +102,15 @@ case, its severity, the fix and the test or run that covers it. Runs named
      - Cc returns through common-gate branches that carry several times the
        input-pair current, and the stability bench reports the worst margin
        over every unity-gain crossing.
-     - stability at 10, 33 and 100 pF at every corner (row pm)
+     - stability at 10, 33 and 100 pF at every corner (row pm, worst
+       73.6 degrees at code 64 in the CI run; 69.5 degrees at code 127 in the
+       runs listed in the buffer design notes)
    * - Case 3
      - The TC budget leaves out the offsets of MN3, MN4, M1 and the buffer,
        which a trim at 27 C does not remove over temperature.
      - Trimmed parts can exceed 300 ppm/C
      - The tc bench runs on the fixed-seed mismatch samples at every corner.
        Over 30 samples the worst trimmed TC is 164.8 ppm/C at tt,
-       247.7 ppm/C at ss_cold and 239.0 ppm/C at ff_hot (schematic), so no
-       device was resized for it.
+       247.7 ppm/C at ss_cold and 239.0 ppm/C at ff_hot in the CI run, so
+       no device was resized for it.
      - Row tc_mismatch, 30 samples at every corner

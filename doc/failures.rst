@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each entry gives the failing figure, its cause and the fix. Figures come from
-schematic simulations at the corner named, run with ``signoff sim`` or with the
-block bring-up decks.
+Each entry gives the failing figure, its cause and the fix. Every figure here
+comes from the schematic, at the corner named. The run behind each entry is
+named at its end. Some early figures came from bring-up decks that were run
+once and not kept. Those entries say so, and the committed bench that now
+covers the same point is named beside them.
 
 Trim step too large with a short MR
 -----------------------------------
@@ -11,8 +13,10 @@ Trim step too large with a short MR
 With 60 MR units the steps at tt, 27 C ran from 2.9 to 3.8 mV against the
 2.5 mV limit. The step is set by the resistance of the top stack unit, whose
 gate drive is about half that of MR, and by VS, which is 76 mV rather than the
-54 mV of an ideal VT ln 8. MR was raised to 108 units, which gives steps of
-1.8 to 2.1 mV at tt with a reach of 115 mV each way.
+54 mV of an ideal VT ln 8. MR was raised to 108 units. With the design as it
+stands, ``signoff sim signoff/ulutrimref.toml trimcurve --corner tt --samples 0``
+gives steps of 1.92 to 2.03 mV and a reach of 123.6 mV down and 123.7 mV up.
+Source of the 60-unit figures: the trimcurve bench at tt in its first form.
 
 Zero-TC VCORE too low with a wide M1
 ------------------------------------
@@ -20,21 +24,25 @@ Zero-TC VCORE too low with a wide M1
 A wide nfet_01v8 M1 put the zero-TC VCORE near 0.81 V, so the trimmed output
 would have carried about 90 mV of uncancelled error and a large TC. M1 is now
 the narrow W=0.42 L=4 device, and MN3 and MN4 run in moderate inversion, which
-gives VS a positive intercept at 0 K that VNT carries into VCORE.
+gives VS a positive intercept at 0 K that VNT carries into VCORE. Source:
+temperature sweeps of the reference at tt in a bring-up deck that was not kept.
+The refcore bench now covers this point; in the clean-clone CI run it gave
+0.9013 V at code 69.9 at tt.
 
 PMOS mirrors without headroom
 -----------------------------
 
 pfet_01v8 needs about 1.1 to 1.2 V of VSG at 1 uA, which left the cascoded
 mirrors out of saturation at 1.62 V. Every mirror and cascode is
-pfet_01v8_lvt.
+pfet_01v8_lvt. Source: the gm/ID tables under ``gmid/tables`` (tt).
 
 Cascode bias out of saturation at ff, 125 C
 -------------------------------------------
 
 The first cascode bias left XP4 with a negative margin over its saturation
 voltage at ff, 1.98 V, 125 C. The mirror unit became W=2 L=4 and the cascode
-bias diode XPC W=1 L=4, which leaves 30 mV of margin there.
+bias diode XPC W=1 L=4, which leaves 30 mV of margin there. Source: an
+operating point at ff, 1.98 V, 125 C in a bring-up deck that was not kept.
 
 Start-up sense floor and idle current
 -------------------------------------
@@ -42,7 +50,9 @@ Start-up sense floor and idle current
 An nfet_01v8 sense device held the kick on until VCORE passed 0.69 V, which is
 above VCORE at code 0 in some corners, and the first pull-up drew 0.8 to
 2.1 uA after start-up. The sense became nfet_01v8_lvt and the pull-up is gated
-from VCORE, so it is nearly off once VCORE is up.
+from VCORE, so it is nearly off once VCORE is up. Source: operating points in a
+bring-up deck that was not kept. ``benches/blocks/buffer_op.sp`` at tt,
+code 64 now gives 0.008 uA in the start-up block.
 
 Bench that passed a dead circuit
 --------------------------------
@@ -66,7 +76,9 @@ barrier lowering in MN4 changed VS by 2.3 mV. MN4 got a cascode with its gate
 at VCORE, which cut the change to 2.3 mV. The cascode also removed the 5 mV of
 VS that the barrier lowering had added, which dropped the zero-TC VCORE to
 0.875 V. MN3 and MN4 went from L=2 to L=3, which brought the zero-TC point back
-to 0.902 V at code 70.
+to 0.902 V at code 70. Source: DC supply and temperature sweeps of the macro at
+tt in bring-up decks that were not kept. Since then the trim row covers the
+supply error and the refcore bench covers the zero-TC point.
 
 Slow start-up at -40 C
 ----------------------
@@ -78,6 +90,9 @@ drive was too low for the loop to regenerate quickly. The sense now trips near
 0.6 V at every corner through a long nfet_01v8_lvt and an inverter, and the
 inverted sense turns on a pull-up that charges the 5.5 pF of MR and stack gates
 on VCORE. Settling at tt, -40 C fell to 37 us with the same ideal buffer.
+Source: the startup deck with an ideal buffer, which was not kept. The startup
+row with utr_buffer in place gave at most 38.6 us (ss_cold, -40 C) in the
+clean-clone CI run.
 
 Buffer offset from short load devices
 -------------------------------------
@@ -85,14 +100,16 @@ Buffer offset from short load devices
 With L=1 mirror and output devices, the systematic offset of utr_buffer was
 3.3 mV at ff_hot, code 0. XP6 runs at 1.0 to 1.3 V of VSD and XP4 near its
 knee at 0.3 V, so channel-length modulation moved g2 by 16 mV. The load and
-XP6 went to L=2, which leaves at most 0.55 mV.
+XP6 went to L=2, which leaves at most 0.55 mV. Source:
+``benches/blocks/buffer_op.sp`` at ff_hot, code 0.
 
 Buffer cascode bias out of saturation
 -------------------------------------
 
 At ss_cold, code 127, VCORE is 1.035 V and the cascode-gate copy XCV had
 -9 mV of margin at 1.62 V. XNV was widened from 0.42 to 0.6 um and the
-cascodes XMC1 and XMC2 from 4 to 8 um, which leaves 42 mV.
+cascodes XMC1 and XMC2 from 4 to 8 um, which leaves 42 mV. Source:
+``benches/blocks/buffer_op.sp`` at ss_cold, code 127.
 
 Positive feedback through the buffer cascode gate
 -------------------------------------------------
@@ -102,7 +119,8 @@ gates, and with s2 held to OUT by Cc that path had the sign of positive
 feedback. The loop gain flattened at -8 dB from 0.6 to 3 MHz, and one variant
 crossed unity three times with negative margin at 10 pF. XNV now stands on a
 replica tail driven from INP, and Cc went from 6 to 3 pF. The worst margin is
-69.5 degrees.
+69.5 degrees. Source: ``signoff sim signoff/ulutrimref.toml stability`` at every
+corner at codes 0, 64 and 127 (table in ``doc/buffer.md``).
 
 PSRR bench lost its DC figure
 -----------------------------
@@ -139,10 +157,12 @@ VCORE range of the trim state check
 
 In the first whole ``signoff run`` the trim procedure refused ff_hot mismatch
 sample 19, whose VCORE at code 0 was 0.698 V, below the 0.70 V floor of its
-working-state check. The floor was set too close to the design's own range:
-VCORE runs from about 0.67 V (code 0, ff, 125 C, with mismatch) to 1.04 V
-(code 127, ss, -40 C). The check now accepts 0.60 to 1.20 V, still above the
-0.4 V of a generator that carries no current.
+working-state check. The floor was set too close to the design's own range.
+Over the 90 samples of the trimcurve row in the clean-clone CI run, VCORE at
+27 C ran from 0.698 to 0.994 V, and ``benches/blocks/buffer_op.sp`` at ss_cold
+(-40 C), code 127 gives 1.035 V. The check now accepts 0.60 to 1.20 V. Its
+other test, VS between 0.03 and 0.12 V, which a generator carrying no current
+fails, is unchanged.
 
 Kick fault not caught at 125 C
 ------------------------------
@@ -153,3 +173,5 @@ counts as no catch, and at 125 C the VCORE charge device starts the generator
 without the kick (settling 35.8 us at tt). The bench now fails a dead circuit
 with a figure, and a second fault leaves the whole start-up block out, which
 fails the startup row at both temperature ends (150 us at tt, -40 and 125 C).
+Source: ``signoff sim signoff/ulutrimref.toml startup --corner tt`` at -40 and
+125 C on a patched copy. In the clean-clone CI run both faults were caught.

@@ -49,6 +49,16 @@ let ibuf_ua = ibuf_ua + 1e6 * (abs(@m.xdut.xbuf.xp6a.msky130_fd_pr__pfet_01v8_lv
 let ibuf_ua = ibuf_ua + 1e6 * (@m.xdut.xbuf.xmra.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbuf.xmrb.msky130_fd_pr__nfet_01v8_lvt[id])
 echo "ibuf_ua = $&ibuf_ua"
 
+* supply current of the other blocks; the generator and its cascode bias take what is left
+let itot_ua = -1e6 * i(vsup)
+let icore_ua = 1e6 * abs(@m.xdut.xref.xcore.xp5.msky130_fd_pr__pfet_01v8_lvt[id])
+let istart_ua = 1e6 * (abs(@m.xdut.xstart.xsp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xip.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xsc.msky130_fd_pr__pfet_01v8[id]))
+let iptat_ua = itot_ua - ibuf_ua - icore_ua - istart_ua
+echo "itot_ua = $&itot_ua"
+echo "icore_ua = $&icore_ua"
+echo "istart_ua = $&istart_ua"
+echo "iptat_ua = $&iptat_ua"
+
 * saturation margin, |vds| less |vdsat|
 let sat_xpb = abs(@m.xdut.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xcb = abs(@m.xdut.xbuf.xcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])

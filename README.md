@@ -75,13 +75,17 @@ size, taken from the gm/ID tables in `gmid/`.
 
 | Block | Contents | Current at tt |
 |---|---|---|
-| utr_startup | VCORE sense, kick into PB, VCORE charge device | off after start-up |
-| utr_ptat | MN3 and eight MN4 units, MN4 cascode, 108-unit MR, cascoded pfet_01v8_lvt mirrors, cascode bias | 1.5 uA |
-| utr_core | cascoded copy of the generator current into M1 (nfet_01v8 W=0.42 L=4) | 0.5 uA |
+| utr_startup | VCORE sense, kick into PB, VCORE charge device | 0.008 uA once started |
+| utr_ptat | MN3 and eight MN4 units, MN4 cascode, 108-unit MR, cascoded pfet_01v8_lvt mirrors, cascode bias | 2.0 uA |
+| utr_core | cascoded copy of the generator current into M1 (nfet_01v8 W=0.42 L=4) | 0.48 uA |
 | utr_trim | 86-unit base stack and seven binary segments, each with a series and a bypass switch | none |
 | utr_buffer | nfet_01v8_lvt pair, NMOS cascodes, pfet_01v8_lvt mirror, PMOS output stage, 3 pF MIM returned into the cascode source | 11.5 uA |
 | utr_refcore | utr_ptat, utr_core and utr_trim, the cell to be drawn | |
 | ulutrimref | top level with estimated wire loads | 14.0 uA |
+
+The block currents are one schematic operating point at tt, 1.8 V, 27 C and
+code 64 from `benches/blocks/buffer_op.sp`. The utr_ptat figure is the
+total less the other blocks. The total agrees with the idd row of the CI run.
 
 The buffer's design notes, with its stability, supply rejection and operating
 point at codes 0, 64 and 127, are in `doc/buffer.md`. The design review findings

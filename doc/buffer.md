@@ -1,5 +1,10 @@
 # UluTrimRef output buffer
 
+Every figure in these notes comes from the schematic. Each table names the
+bench that made it. The currents in the sizes table are from
+`benches/blocks/buffer_op.sp` at tt, code 64. The compensation numbers are hand
+calculations from that operating point.
+
 ## Design
 
 utr_buffer is a two-stage Miller amplifier connected as a unity-gain follower
