@@ -175,5 +175,13 @@ corner that it names. Open, and listed in `signoff/pending`:
 - The drawn and extracted utr_refcore, its configuration of kind analog, and
   the trim, tc, psrr and model benches on the extracted cell.
 - The datasheet, and the planted faults for the model and the layout.
+- PSRR at each sample's trimmed code: the psrr row runs at code 64, and at
+  ff_hot, code 0 the DC figure is 28.9 dB
+  (`signoff sim signoff/ulutrimref.toml psrr --corner ff_hot --at code=0`,
+  schematic). The trimmed ff_hot samples of the tc row took codes 62 to 110.
+
+`make m1-offset` moves the threshold of M1 by 20 mV either way and trims
+again. The worst trimmed TC was 222.7 ppm/C at ss_cold (schematic), against
+the 300 ppm/C limit.
 
 The whole `.ci/run` took 656 s on a clean clone with an empty HOME.
