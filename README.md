@@ -184,4 +184,4 @@ corner that it names. Open, and listed in `signoff/pending`:
 again. The worst trimmed TC was 222.7 ppm/C at ss_cold (schematic), against
 the 300 ppm/C limit.
 
-The whole `.ci/run` took 656 s on a clean clone with an empty HOME.
+The whole `.ci/run` took 674 s on a clean clone with an empty HOME (its last run, at the commit before this line; the run before it took 656 s and gave the same table).
