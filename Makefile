@@ -19,7 +19,7 @@ gmid:
 check-generated:
 	mkdir -p build/generated/ip build/generated/gmid
 	$(PYTHON) ip/gen_netlists.py --out build/generated/ip
-	cmp build/generated/ip/utr_ptat.spice ip/utr_ptat.spice
+	cmp build/generated/ip/utr_mr.spice ip/utr_mr.spice
 	cmp build/generated/ip/utr_trim.spice ip/utr_trim.spice
 	$(PYTHON) -m gmid.sweep --out build/generated/gmid
 	for table in gmid/tables/*.csv; do cmp $$table build/generated/gmid/$$(basename $$table) || exit 1; done

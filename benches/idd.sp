@@ -28,15 +28,15 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vcore) v(xdut.xref.xptat.vs) i(Vsup) @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vref) v(xdut.vcore) v(xdut.xref.vs) i(Vsup) @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * generator current at the operating point
 alterparam powered=1
 reset
 op
-let igen_dc = @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+let igen_dc = @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
 let vcore_dc = v(xdut.vcore)
-let vs_dc = v(xdut.xref.xptat.vs)
+let vs_dc = v(xdut.xref.vs)
 let alive = 0
 let alive = (vcore_dc gt 0.7) and (vcore_dc lt 1.1) and (vs_dc gt 0.03) and (vs_dc lt 0.12)
 if alive eq 0
@@ -49,10 +49,10 @@ set igen_ref = "$&igen_dc"
 * The current is taken from a transient because a self-biased loop can sit anywhere in a failed operating point.
 alterparam powered=0
 reset
-save v(vref) v(xdut.vcore) v(xdut.xref.xptat.vs) i(Vsup) @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vref) v(xdut.vcore) v(xdut.xref.vs) i(Vsup) @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 20n 100u 0 100n uic
 meas tran vref_end avg v(vref) from=80u to=100u
-meas tran igen_end avg @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id] from=80u to=100u
+meas tran igen_end avg @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id] from=80u to=100u
 meas tran isup avg i(Vsup) from=80u to=100u
 let ratio = igen_end / $igen_ref
 let started = 0

@@ -27,12 +27,12 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(xdut.vcore) v(xdut.xref.xptat.vs)
+save v(vref) v(vdd) v(xdut.vcore) v(xdut.xref.vs)
 
 * refuse a dead generator
 op
 let vcore_dc = v(xdut.vcore)
-let vs_dc = v(xdut.xref.xptat.vs)
+let vs_dc = v(xdut.xref.vs)
 let vref_dc = v(vref)
 print vcore_dc vs_dc vref_dc
 let alive = 0

@@ -26,7 +26,7 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vcore) v(xdut.xref.xptat.vs)
+save v(vref) v(xdut.vcore) v(xdut.xref.vs)
 
 * code 0
 alter Ek0 gain=0
@@ -38,7 +38,7 @@ alter Ek5 gain=0
 alter Ek6 gain=0
 dc temp -40 125 5
 let alive = 0
-let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.xptat.vs)) gt 0.02) and (vecmax(v(xdut.xref.xptat.vs)) lt 0.15)
+let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.vs)) gt 0.02) and (vecmax(v(xdut.xref.vs)) lt 0.15)
 if alive eq 0
   echo "refcore: no working state at code 0, no figure"
   quit 1
@@ -61,7 +61,7 @@ alter Ek5 gain=1
 alter Ek6 gain=0
 dc temp -40 125 5
 let alive = 0
-let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.xptat.vs)) gt 0.02) and (vecmax(v(xdut.xref.xptat.vs)) lt 0.15)
+let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.vs)) gt 0.02) and (vecmax(v(xdut.xref.vs)) lt 0.15)
 if alive eq 0
   echo "refcore: no working state at code 32, no figure"
   quit 1
@@ -84,7 +84,7 @@ alter Ek5 gain=0
 alter Ek6 gain=1
 dc temp -40 125 5
 let alive = 0
-let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.xptat.vs)) gt 0.02) and (vecmax(v(xdut.xref.xptat.vs)) lt 0.15)
+let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.vs)) gt 0.02) and (vecmax(v(xdut.xref.vs)) lt 0.15)
 if alive eq 0
   echo "refcore: no working state at code 64, no figure"
   quit 1
@@ -96,9 +96,9 @@ echo "slope_code64_uv_per_k = $&slope64"
 echo "box_code64_ppm = $&box64"
 set keep_slope64 = "$&slope64"
 set keep_v27_64 = "$&v27_64"
-let vs_m40 = v(xdut.xref.xptat.vs)[0] * 1e3
-let vs_27 = v(xdut.xref.xptat.vs)[13] * 1e3
-let vs_125 = v(xdut.xref.xptat.vs)[33] * 1e3
+let vs_m40 = v(xdut.xref.vs)[0] * 1e3
+let vs_27 = v(xdut.xref.vs)[13] * 1e3
+let vs_125 = v(xdut.xref.vs)[33] * 1e3
 let vs_slope = (vs_125 - vs_m40) / 165 * 1e3
 echo "vs_m40_mv = $&vs_m40"
 echo "vs_27_mv = $&vs_27"
@@ -115,7 +115,7 @@ alter Ek5 gain=1
 alter Ek6 gain=1
 dc temp -40 125 5
 let alive = 0
-let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.xptat.vs)) gt 0.02) and (vecmax(v(xdut.xref.xptat.vs)) lt 0.15)
+let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.vs)) gt 0.02) and (vecmax(v(xdut.xref.vs)) lt 0.15)
 if alive eq 0
   echo "refcore: no working state at code 96, no figure"
   quit 1
@@ -138,7 +138,7 @@ alter Ek5 gain=1
 alter Ek6 gain=1
 dc temp -40 125 5
 let alive = 0
-let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.xptat.vs)) gt 0.02) and (vecmax(v(xdut.xref.xptat.vs)) lt 0.15)
+let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.vs)) gt 0.02) and (vecmax(v(xdut.xref.vs)) lt 0.15)
 if alive eq 0
   echo "refcore: no working state at code 127, no figure"
   quit 1

@@ -40,12 +40,12 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(out) v(inn) v(vcore) v(xref.xptat.vs)
+save v(out) v(inn) v(vcore) v(xref.vs)
 
 * refuse a dead generator
 op
 let vcore_dc = v(vcore)
-let vs_dc = v(xref.xptat.vs)
+let vs_dc = v(xref.vs)
 let vout_dc = v(out)
 print vcore_dc vs_dc vout_dc
 let alive = 0

@@ -29,16 +29,16 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vcore) v(xdut.xref.xptat.vs) @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vref) v(xdut.vcore) v(xdut.xref.vs) @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * generator current at the operating point
 * The operating point is taken with the supply source at its final value, so it is the reference that the ramp must reach.
 alterparam powered=1
 reset
 op
-let igen_dc = @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+let igen_dc = @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
 let vcore_dc = v(xdut.vcore)
-let vs_dc = v(xdut.xref.xptat.vs)
+let vs_dc = v(xdut.xref.vs)
 print igen_dc vcore_dc vs_dc
 let alive = 0
 let alive = (vcore_dc gt 0.7) and (vcore_dc lt 1.1) and (vs_dc gt 0.03) and (vs_dc lt 0.12)
@@ -53,10 +53,10 @@ set vref_ref = "$&vref_op"
 * power-up transient
 alterparam powered=0
 reset
-save v(vref) v(xdut.vcore) v(xdut.xref.xptat.vs) @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vref) v(xdut.vcore) v(xdut.xref.vs) @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 20n 150u 0 100n uic
 meas tran final avg v(vref) from=130u to=150u
-meas tran igen_end avg @m.xdut.xref.xptat.xmr0.msky130_fd_pr__nfet_01v8_lvt[id] from=130u to=150u
+meas tran igen_end avg @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id] from=130u to=150u
 let ratio = igen_end / $igen_ref
 print final igen_end ratio
 

@@ -47,14 +47,14 @@ def bit(code, index):
 
 def check_state(vcore, vs):
     vcore = measured("v(xdut.vcore)", vcore)
-    vs = measured("v(xdut.xref.xptat.vs)", vs)
+    vs = measured("v(xdut.xref.vs)", vs)
     low, high = VCORE_RANGE_V
     if not low <= vcore <= high:
         raise StateError(f"v(xdut.vcore) = {vcore:.4f} V is outside {low} to {high} V")
     low, high = VS_RANGE_V
     if not low <= vs <= high:
         raise StateError(
-            f"v(xdut.xref.xptat.vs) = {vs:.4f} V is outside {low} to {high} V, "
+            f"v(xdut.xref.vs) = {vs:.4f} V is outside {low} to {high} V, "
             "so the generator is not at its working current")
 
 

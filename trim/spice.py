@@ -208,7 +208,7 @@ LOAD_CAPACITANCE = 10e-12
 POWER_UP = {"ramp": 5e-6, "stop": 100e-6, "step": 0.1e-6}
 RAMP = {"hold": 5e-6, "ramp": 30e-6, "top": 10e-6, "step": 0.1e-6}
 NODE_VCORE = "xdut.vcore"
-NODE_VS = "xdut.xref.xptat.vs"
+NODE_VS = "xdut.xref.vs"
 
 
 @dataclass

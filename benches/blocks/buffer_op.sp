@@ -29,7 +29,7 @@ op
 
 * refuse a dead generator
 let vcore_dc = v(xdut.vcore)
-let vs_dc = v(xdut.xref.xptat.vs)
+let vs_dc = v(xdut.xref.vs)
 let alive = 0
 let alive = (vcore_dc gt 0.7) and (vcore_dc lt 1.1) and (vs_dc gt 0.03) and (vs_dc lt 0.12)
 if alive eq 0
