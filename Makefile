@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/ulutrimref.toml
 
-.PHONY: all deps netlists gmid check-generated test signoff sim m1-offset clean
+.PHONY: all deps netlists gmid check-generated test signoff sim m1-offset layout layout-picture clean
 
-all: deps check-generated
+all: deps check-generated layout
 
 # regenerate the regular netlists in place
 netlists:
@@ -45,6 +45,14 @@ m1-offset:
 	cd build/m1-offset/tree && patch -p1 < ../../../tests/cases/m1_offset.patch
 	cd build/m1-offset/tree && signoff sim $(CONFIG) tc --corner tt,ss_cold,ff_hot --samples 0 \
 		--at m1_offset=0.02,-0.02 --out ../out
+
+# draw utr_refcore into build/gds
+layout:
+	$(PYTHON) layout/utr_refcore.py
+
+# picture of the drawn core for the docs, through KLayout's Python
+layout-picture: layout
+	$(PYTHON_EXE) layout/utr_refcore.py --picture doc/layout.png
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 UluTrimRef supply current after power-up
 .include ip/utr_refcore.spice
 .include ip/ulutrimref.spice
+.include benches/working_state.inc
 .param code=64
 .param powered=0
 
@@ -28,42 +29,40 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vcore) v(xdut.xref.vs) i(Vsup) @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vref) v(xdut.vcore) v(xdut.nt) v(state) i(Vsup)
 
-* generator current at the operating point
+* generator current at the operating point, seen as VNT
 alterparam powered=1
 reset
 op
-let igen_dc = @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+let nt_dc = v(xdut.nt)
 let vcore_dc = v(xdut.vcore)
-let vs_dc = v(xdut.xref.vs)
-let alive = 0
-let alive = (vcore_dc gt 0.7) and (vcore_dc lt 1.1) and (vs_dc gt 0.03) and (vs_dc lt 0.12)
-if alive eq 0
+if v(state) lt 0.5
   echo "idd: the operating point has no working generator, no figure"
   quit 1
 end
-set igen_ref = "$&igen_dc"
+set nt_ref = "$&nt_dc"
 
 * power-up, then average over a settled window
 * The current is taken from a transient because a self-biased loop can sit anywhere in a failed operating point.
 alterparam powered=0
 reset
-save v(vref) v(xdut.vcore) v(xdut.xref.vs) i(Vsup) @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vref) v(xdut.vcore) v(xdut.nt) v(state) i(Vsup)
 tran 20n 100u 0 100n uic
 meas tran vref_end avg v(vref) from=80u to=100u
-meas tran igen_end avg @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id] from=80u to=100u
+meas tran nt_end avg v(xdut.nt) from=80u to=100u
+meas tran state_end min v(state) from=80u to=100u
 meas tran isup avg i(Vsup) from=80u to=100u
-let ratio = igen_end / $igen_ref
+let ratio = nt_end / $nt_ref
 let started = 0
-let started = (vref_end gt 0.8) and (vref_end lt 1.0) and (ratio gt 0.7) and (ratio lt 1.3)
+let started = (vref_end gt 0.8) and (vref_end lt 1.0) and (ratio gt 0.7) and (ratio lt 1.3) and (state_end gt 0.5)
 if started eq 0
   echo "idd: the circuit is not in its working state, no figure"
   quit 1
 end
 let idd = -isup * 1e6
 echo "vref_v = $&vref_end"
-echo "igen_ratio = $&ratio"
+echo "nt_ratio = $&ratio"
 echo "idd_ua = $&idd"
 .endc
 .end

@@ -1,6 +1,7 @@
 UluTrimRef supply rejection into 10 pF
 .include ip/utr_refcore.spice
 .include ip/ulutrimref.spice
+.include benches/working_state.inc
 .param code=64
 
 * supply with ripple, load
@@ -27,17 +28,15 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(xdut.vcore) v(xdut.xref.vs)
+save v(vref) v(vdd) v(xdut.vcore) v(xdut.nt) v(state)
 
 * refuse a dead generator
 op
 let vcore_dc = v(xdut.vcore)
-let vs_dc = v(xdut.xref.vs)
+let nt_dc = v(xdut.nt)
 let vref_dc = v(vref)
-print vcore_dc vs_dc vref_dc
-let alive = 0
-let alive = (vcore_dc gt 0.7) and (vcore_dc lt 1.1) and (vs_dc gt 0.03) and (vs_dc lt 0.12)
-if alive eq 0
+print vcore_dc nt_dc vref_dc
+if v(state) lt 0.5
   echo "psrr: the operating point has no working generator, no figure"
   quit 1
 end

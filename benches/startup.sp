@@ -1,6 +1,7 @@
 UluTrimRef start-up after a supply ramp into 100 pF
 .include ip/utr_refcore.spice
 .include ip/ulutrimref.spice
+.include benches/working_state.inc
 .param code=64
 .param powered=0
 .param ramp=5u
@@ -29,36 +30,34 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vcore) v(xdut.xref.vs) @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vref) v(xdut.vcore) v(xdut.nt) v(state)
 
-* generator current at the operating point
+* generator current at the operating point, seen as VNT
 * The operating point is taken with the supply source at its final value, so it is the reference that the ramp must reach.
 alterparam powered=1
 reset
 op
-let igen_dc = @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+let nt_dc = v(xdut.nt)
 let vcore_dc = v(xdut.vcore)
-let vs_dc = v(xdut.xref.vs)
-print igen_dc vcore_dc vs_dc
-let alive = 0
-let alive = (vcore_dc gt 0.7) and (vcore_dc lt 1.1) and (vs_dc gt 0.03) and (vs_dc lt 0.12)
-if alive eq 0
+print nt_dc vcore_dc
+if v(state) lt 0.5
   echo "startup: the operating point has no working generator, no figure"
   quit 1
 end
 let vref_op = v(vref)
-set igen_ref = "$&igen_dc"
+set nt_ref = "$&nt_dc"
 set vref_ref = "$&vref_op"
 
 * power-up transient
 alterparam powered=0
 reset
-save v(vref) v(xdut.vcore) v(xdut.xref.vs) @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vref) v(xdut.vcore) v(xdut.nt) v(state)
 tran 20n 150u 0 100n uic
 meas tran final avg v(vref) from=130u to=150u
-meas tran igen_end avg @m.xdut.xref.xmr.xmr0.msky130_fd_pr__nfet_01v8_lvt[id] from=130u to=150u
-let ratio = igen_end / $igen_ref
-print final igen_end ratio
+meas tran nt_end avg v(xdut.nt) from=130u to=150u
+meas tran state_end min v(state) from=130u to=150u
+let ratio = nt_end / $nt_ref
+print final nt_end ratio
 
 * settle against the working state
 * The reference is the operating point, not the end of the run, so a reference that never starts, or ends in
@@ -67,13 +66,13 @@ let vref_dc = $vref_ref
 let outside = abs(v(vref) - vref_dc) gt (0.01 * vref_dc)
 let settle = vecmax(time * outside) * 1e6
 let started = 0
-let started = (final gt 0.8) and (final lt 1.0) and (ratio gt 0.7) and (ratio lt 1.3)
+let started = (final gt 0.8) and (final lt 1.0) and (ratio gt 0.7) and (ratio lt 1.3) and (state_end gt 0.5)
 if started eq 0
   echo "startup: VREF or the generator current did not reach its working value within the run"
   let settle = 150
 end
 echo "final_v = $&final"
-echo "igen_ratio = $&ratio"
+echo "nt_ratio = $&ratio"
 echo "settle_us = $&settle"
 .endc
 .end

@@ -1,6 +1,7 @@
 UluTrimRef trim curve, all 128 codes by DC
 .include ip/utr_refcore.spice
 .include ip/ulutrimref.spice
+.include benches/working_state.inc
 
 * supply and load
 Vsup vsrc 0 {vdd}
@@ -28,17 +29,16 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vcore) v(xdut.xref.vs) v(code) v(xdut.nt)
+save v(vref) v(xdut.vcore) v(xdut.nt) v(state) v(code)
 dc Vcode 0 127 1
 
 * check the working state at every code
 let points = length(v(vref))
 let vcore_low = vecmin(v(xdut.vcore))
 let vcore_high = vecmax(v(xdut.vcore))
-let vs_low = vecmin(v(xdut.xref.vs))
-let vs_high = vecmax(v(xdut.xref.vs))
-let alive = (points eq 128) and (vcore_low gt 0.6) and (vcore_high lt 1.2) and (vs_low gt 0.03) and (vs_high lt 0.12)
-print points vcore_low vcore_high vs_low vs_high
+let nt_low = vecmin(v(xdut.nt))
+let alive = (points eq 128) and (vecmin(v(state)) gt 0.5)
+print points vcore_low vcore_high nt_low
 if alive eq 0
   echo "trimcurve: the generator is not in its working state, no figure"
   quit 1
@@ -74,10 +74,8 @@ echo "carry_63_64_mv = $&carry64"
 let nt64 = v(xdut.nt)[64]
 echo "vnt_code64_v = $&nt64"
 
-* gate-source voltage of the top MR unit and of the top stack unit at code 64
-let mr_top_vgs = v(xdut.vcore)[64] - v(xdut.xref.vs)[64]
+* gate-source voltage of the top stack unit at code 64
 let stack_top_vgs = v(xdut.vcore)[64] - nt64
-echo "mr_top_vgs_v = $&mr_top_vgs"
 echo "stack_top_vgs_v = $&stack_top_vgs"
 .endc
 .end

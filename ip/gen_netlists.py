@@ -10,13 +10,15 @@ UNIT_W = 4.0
 UNIT_L = 0.5
 
 # unit counts
-MR_UNITS = 108
+MR_UNITS = 106
 BASE_UNITS = 86
 BITS = 7
 
-# Each segment is this many parallel strings of this many times its weight in units. The
-# resistance is the weight's, and the threshold mismatch of a carry falls by the same factor.
-SEGMENT_STRINGS = 2
+# A segment of weight w is a chain of SEGMENT_SCALE * w devices, each SEGMENT_SCALE times as wide
+# as the unit. It keeps the resistance of w units and the unit's length, with SEGMENT_SCALE squared
+# times the gate area, so the threshold mismatch of a carry falls by SEGMENT_SCALE.
+SEGMENT_SCALE = 3
+SEGMENT_W = SEGMENT_SCALE * UNIT_W
 
 # trim switches and pin inverters
 SWITCH_W = 4.0
@@ -28,26 +30,33 @@ INVERTER_L = 0.15
 # diffusion of a single-finger device with one contact row each side
 DIFFUSION_UM = 0.29
 
+# Units in a chain share their diffusion with the next unit. These are the values that the
+# extraction of the drawn array gives for a shared side.
+UNIT_JUNCTION_AREA = 0.42
+UNIT_JUNCTION_PERIMETER = 4.21
+SEGMENT_JUNCTION_AREA = 1.26
+SEGMENT_JUNCTION_PERIMETER = 12.21
 
-def device(name, drain, gate, source, bulk, flavour, width, length, comment=""):
+
+def device(name, drain, gate, source, bulk, flavour, width, length, comment="", junction=None):
     area = DIFFUSION_UM * width
     perimeter = 2 * width + 2 * DIFFUSION_UM
+    if junction is not None:
+        area, perimeter = junction
     line = (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{flavour} "
             f"W={width:g} L={length:g} nf=1 ad={area:.4g} as={area:.4g} "
             f"pd={perimeter:.4g} ps={perimeter:.4g}")
     return f"{line} ; {comment}" if comment else line
 
 
-def unit(name, top, bottom, comment=""):
-    return device(name, top, "VCORE", bottom, "VSS", UNIT_FLAVOUR, UNIT_W, UNIT_L, comment)
-
-
-def chain(prefix, bottom, top, count, comment):
+def chain(prefix, bottom, top, count, comment, width=UNIT_W,
+          junction=(UNIT_JUNCTION_AREA, UNIT_JUNCTION_PERIMETER)):
     nodes = [bottom] + [f"{prefix.lower()}{index}" for index in range(1, count)] + [top]
     lines = []
     for index in range(count):
         note = comment if index == 0 else ""
-        lines.append(unit(f"X{prefix}{index}", nodes[index + 1], nodes[index], note))
+        lines.append(device(f"X{prefix}{index}", nodes[index + 1], "VCORE", nodes[index], "VSS",
+                            UNIT_FLAVOUR, width, UNIT_L, note, junction))
     return lines
 
 
@@ -59,7 +68,7 @@ def mr():
         f"* MR, {MR_UNITS} triode units, gates at VCORE",
     ]
     lines += chain("MR", "VSS", "VS", MR_UNITS,
-                   f"{MR_UNITS} units set the trim step near 2 mV at the top of the stack")
+                   f"{MR_UNITS} units set the trim step near 1.9 mV at the top of the stack")
     lines += ["", ".ends utr_mr"]
     return "\n".join(lines) + "\n"
 
@@ -77,9 +86,11 @@ def trim():
         low = f"s{bit}"
         high = f"s{bit + 1}" if bit < BITS - 1 else "NT"
         units = 2 ** bit
-        lines += ["", f"* segment {bit}, weight {units}, {SEGMENT_STRINGS} strings of {SEGMENT_STRINGS * units} units"]
-        for string in range(SEGMENT_STRINGS):
-            lines += chain(f"G{bit}{'ABCDEFGH'[string]}", low, f"m{bit}", SEGMENT_STRINGS * units, "")
+        devices = SEGMENT_SCALE * units
+        lines += ["", f"* segment {bit}, weight {units}, {devices} devices of W={SEGMENT_W:g}"]
+        lines += chain(f"G{bit}_", low, f"m{bit}", devices,
+                       "three times the unit width and count, a third of the carry mismatch" if bit == 0 else "",
+                       SEGMENT_W, (SEGMENT_JUNCTION_AREA, SEGMENT_JUNCTION_PERIMETER))
         lines.append(device(f"XSS{bit}", high, f"TRIM{bit}", f"m{bit}", "VSS", "nfet_01v8", SWITCH_W, SWITCH_L,
                             "series switch, 0.1 unit when on" if bit == 0 else ""))
         lines.append(device(f"XSB{bit}", high, f"TRIMB{bit}", low, "VSS", "nfet_01v8", SWITCH_W, SWITCH_L,

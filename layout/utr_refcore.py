@@ -1,0 +1,561 @@
+# utr_refcore layout
+
+import argparse
+import importlib.util
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+GDS = ROOT / "build" / "gds" / "utr_refcore.gds"
+LAYER_COLOURS = pathlib.Path("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+# M1 grid of utr_core
+M1_STRINGS = 4
+M1_SERIES = 4
+M1_W, M1_L = 0.42, 3.8
+
+# Units in one row of the MR and stack array. With a p-tap column at each side this keeps
+# every unit within 15 um of a tap contact (LU.2).
+ROW_UNITS = 32
+
+# hand-drawn matched devices of utr_ptat and utr_core
+MIRROR_W, MIRROR_L = 4.0, 8.0
+MN_W, MN_L = 5.0, 6.0
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+}
+LABEL = (68, 5)
+
+CONTACT_END = 0.29      # diffusion past a gate, with one licon column
+GATE_GAP = 0.21         # uncontacted gap between series gates
+ROW_PITCH = 5.0         # array rows
+TRACK = 0.40            # met1 lines and met2 spines
+PIECE_GAP = 1.0         # between pieces that share an array row
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("gen_netlists", ROOT / "ip" / "gen_netlists.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Layout:
+    def __init__(self, gdstk):
+        self.gdstk = gdstk
+        self.cell = gdstk.Cell("utr_refcore")
+        self.lines = {}         # (net, y) -> x points on a met1 line
+        self.side = {}          # net -> "left" or "right" spine
+        self.taps = []          # x of the p-tap columns, which every VSS line between them contacts
+        self.tap_span = (0, 0)
+
+    def box(self, layer, x0, y0, x1, y1):
+        layer, datatype = LAYERS[layer]
+        self.cell.add(self.gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                           (snap(max(x0, x1)), snap(max(y0, y1))),
+                                           layer=layer, datatype=datatype))
+
+    # contacts and vias
+    def licons(self, x, y0, y1):
+        count = int((y1 - y0 - 0.16 + 0.17) / 0.34)
+        start = snap((y0 + y1) / 2 - (count * 0.34 - 0.17) / 2)
+        for index in range(count):
+            y = start + index * 0.34
+            self.box("licon", x, y, x + 0.17, y + 0.17)
+
+    def mcon(self, x, y):
+        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+    def via(self, x, y):
+        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def pad(self, x, y):
+        self.mcon(x, y)
+        self.box("met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+        self.via(x, y)
+        self.box("met2", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+
+    # connections
+    def point(self, net, y, x):
+        self.lines.setdefault((net, round(y, 3)), []).append(x)
+
+    def drop(self, x, y, net, line_y, pad=True):
+        if pad:
+            self.pad(x, y)
+        self.box("met2", x - 0.13, min(y, line_y) - 0.17, x + 0.13, max(y, line_y) + 0.17)
+        self.via(x, line_y)
+        self.point(net, line_y, x)
+
+    def channel(self, base, nets):
+        return {net: base + index * TRACK for index, net in enumerate(nets)}
+
+    # one transistor with a contacted end each side and a gate head above or below
+    def transistor(self, x, y, width, length, nets, drops, channels, head="top", jog=0.0):
+        self.box("diff", x, y, x + 2 * CONTACT_END + length, y + width)
+        strips = [x + 0.06, x + CONTACT_END + length + 0.06]
+        for left in strips:
+            self.licons(left, y, y + width)
+            self.box("li", left, y, left + 0.17, y + width)
+        gate = x + CONTACT_END
+        centre = gate + length / 2
+        half = max(length, 0.33) / 2
+        if head == "top":
+            bottom = y + width + 0.17
+            self.box("poly", gate, y - 0.13, gate + length, bottom + 0.33)
+        else:
+            bottom = y - 0.5
+            self.box("poly", gate, bottom, gate + length, y + width + 0.13)
+        self.box("poly", centre - half, bottom, centre + half, bottom + 0.33)
+        self.box("licon", centre - 0.085, bottom + 0.08, centre + 0.085, bottom + 0.25)
+        self.box("npc", centre - 0.185, bottom - 0.02, centre + 0.185, bottom + 0.35)
+        self.box("li", centre - 0.165, bottom, centre + 0.165, bottom + 0.33)
+        terminals = [(strips[0] + 0.085, None), (centre, bottom + 0.165), (strips[1] + 0.085 + jog, None)]
+        for (tx, ty), net, direction in zip(terminals, nets, drops):
+            line_y = channels[direction][net]
+            if ty is None:
+                ty = y + width - 0.2 if direction == "up" else y + 0.2
+                ty = y + width / 2 if width < 0.6 else ty
+            if tx > strips[1] + 0.085:
+                # short gates leave no room for three drops, so the drain pad steps aside on li
+                self.box("li", strips[1], ty - 0.085, tx + 0.085, ty + 0.085)
+            self.drop(tx, ty, net, line_y)
+        return x + 2 * CONTACT_END + length
+
+    # transistor with its channel along y and the gate head at its left
+    def vertical(self, x, y, width, length, nets, drops, channels, bottom_x, top_x):
+        top = y + 2 * CONTACT_END + length
+        self.box("diff", x, y, x + width, top)
+        count = int((width - 0.16 + 0.17) / 0.34)
+        start = snap(x + width / 2 - (count * 0.34 - 0.17) / 2)
+        for row in (y + 0.06, top - 0.23):
+            for index in range(count):
+                self.box("licon", start + index * 0.34, row, start + index * 0.34 + 0.17, row + 0.17)
+            self.box("li", x, row, x + width, row + 0.17)
+        gate = y + CONTACT_END
+        centre = gate + length / 2
+        self.box("poly", x - 0.13, gate, x + width + 0.13, gate + length)
+        self.box("poly", x - 0.5, centre - 0.165, x - 0.13, centre + 0.165)
+        self.box("licon", x - 0.42, centre - 0.085, x - 0.25, centre + 0.085)
+        self.box("npc", x - 0.52, centre - 0.185, x - 0.15, centre + 0.185)
+        self.box("li", x - 0.5, centre - 0.165, x - 0.17, centre + 0.165)
+        terminals = [(bottom_x, y + 0.145), (x - 0.335, centre), (top_x, top - 0.145)]
+        for (tx, ty), net, direction in zip(terminals, nets, drops):
+            self.drop(tx, ty, net, channels[direction][net])
+        return top
+
+    def row(self, y, devices, channels, head="top"):
+        for x, width, length, nets, drops in devices:
+            end = self.transistor(x, y, width, length, nets, drops, channels, head)
+        return end
+
+    # p-tap or n-tap strip, horizontal or vertical, with its li
+    def tap_strip(self, x0, y0, x1, y1, implant, net=None):
+        self.box("tap", x0, y0, x1, y1)
+        self.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        if x1 - x0 > y1 - y0:
+            count = int((x1 - x0 - 0.24 + 0.17) / 0.34)
+            start = snap((x0 + x1) / 2 - (count * 0.34 - 0.17) / 2)
+            for index in range(count):
+                self.box("licon", start + index * 0.34, y0 + 0.06, start + index * 0.34 + 0.17, y0 + 0.23)
+            self.box("li", x0, y0 + 0.06, x1, y0 + 0.23)
+            for index in range(int((x1 - x0 - 0.3) / 1.0) + 1):
+                self.mcon(x0 + 0.15 + index * 1.0, y0 + 0.145)
+                self.point(net, y0 + 0.145, x0 + 0.15 + index * 1.0)
+        else:
+            self.licons(x0 + 0.06, y0 + 0.04, y1 - 0.04)
+            self.box("li", x0 + 0.06, y0, x0 + 0.23, y1)
+
+    def label(self, net, x, y):
+        self.cell.add(self.gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[0], texttype=LABEL[1]))
+
+    # met1 lines to their spines, spines in met2
+    def finish(self, left_edge, right_edge, outer_left=("VSS", "VDD")):
+        spans = {}
+        for (net, y), xs in self.lines.items():
+            if net in self.side:
+                low, high = spans.get(net, (y, y))
+                spans[net] = (min(low, y), max(high, y))
+        spine_x = {}
+        for side, edge, step in (("left", left_edge, -TRACK), ("right", right_edge, TRACK)):
+            nets = sorted((net for net in spans if self.side[net] == side and spans[net][0] < spans[net][1]),
+                          key=lambda net: spans[net][0])
+            fixed = [net for net in outer_left if net in nets] if side == "left" else []
+            columns = []
+            for net in nets:
+                if net in fixed:
+                    continue
+                for column in columns:
+                    if spans[column[-1]][1] + 0.6 < spans[net][0]:
+                        column.append(net)
+                        break
+                else:
+                    columns.append([net])
+            columns += [[net] for net in fixed]
+            for index, column in enumerate(columns):
+                for net in column:
+                    spine_x[net] = edge + step * index
+        for (net, y), xs in self.lines.items():
+            points = list(xs)
+            if net in spine_x:
+                points.append(spine_x[net])
+                self.via(spine_x[net], y)
+            if net == "VSS" and self.tap_span[0] < y < self.tap_span[1]:
+                for tap in self.taps:
+                    points.append(tap)
+                    self.mcon(tap, y)
+            self.box("met1", min(points) - 0.17, y - 0.13, max(points) + 0.17, y + 0.13)
+        for net, x in spine_x.items():
+            low, high = spans[net]
+            self.box("met2", x - 0.13, low - 0.17, x + 0.13, high + 0.17)
+        return spine_x
+
+
+# MR and stack pieces: each chain in rows of at most ROW_UNITS, pieces paired for mirrored rows
+def split(count, parts):
+    size, extra = divmod(count, parts)
+    return [size + 1] * extra + [size] * (parts - extra)
+
+
+def chain_pieces(name, low, high, count, parts):
+    sizes = split(count, parts)
+    nets = [low] + [f"{name}_{index}" for index in range(1, parts)] + [high]
+    return [dict(units=size, low=nets[index], high=nets[index + 1], flip=index % 2 == 1)
+            for index, size in enumerate(sizes)]
+
+
+def array_groups(gen):
+    groups = []
+    for name, low, high, count in (("mr", "VSS", "VS", gen.MR_UNITS), ("base", "VSS", "s0", gen.BASE_UNITS)):
+        parts = 2 * -(-count // (2 * ROW_UNITS))
+        pieces = chain_pieces(name, low, high, count, parts)
+        groups.append([(pieces[index], pieces[index + 1]) for index in range(0, parts, 2)])
+    for bit in range(gen.BITS):
+        units = gen.SEGMENT_STRINGS * 2 ** bit
+        strings = [f"g{bit}{'abcdefgh'[string]}" for string in range(gen.SEGMENT_STRINGS)]
+        pairs = []
+        if gen.SEGMENT_STRINGS % 2 == 0:
+            parts = -(-units // ROW_UNITS)
+            for first, second in zip(strings[0::2], strings[1::2]):
+                one = chain_pieces(first, f"s{bit}", f"m{bit}", units, parts)
+                two = chain_pieces(second, f"s{bit}", f"m{bit}", units, parts)
+                pairs += list(zip(one, two))
+        else:
+            parts = 2 * -(-units // (2 * ROW_UNITS))
+            for string in strings:
+                pieces = chain_pieces(string, f"s{bit}", f"m{bit}", units, parts)
+                pairs += [(pieces[index], pieces[index + 1]) for index in range(0, parts, 2)]
+        groups.append(pairs)
+    return groups
+
+
+def piece_width(units):
+    return 4 * CONTACT_END + 2 * 0.5 + units * 0.5 + (units - 1) * GATE_GAP
+
+
+def array_rows(gen):
+    # interleave the groups so that each spreads over the distances from the centre
+    groups = sorted(array_groups(gen), key=len, reverse=True)
+    order = []
+    for index in range(max(len(group) for group in groups)):
+        order += [group[index] for group in groups if index < len(group)]
+    capacity = piece_width(ROW_UNITS)
+    upper = []
+    for pair in order:
+        width = piece_width(pair[0]["units"])
+        for row in upper:
+            if row["used"] + PIECE_GAP + width <= capacity:
+                row["pairs"].append(pair)
+                row["used"] += PIECE_GAP + width
+                break
+        else:
+            upper.append(dict(pairs=[pair], used=width))
+    rows = []
+    for row in upper:
+        x = -row["used"] / 2
+        top, bottom = [], []
+        for first, second in row["pairs"]:
+            centre = x + piece_width(first["units"]) / 2
+            top.append((snap(centre - piece_width(first["units"]) / 2), first))
+            bottom.append((snap(-centre - piece_width(second["units"]) / 2), second))
+            x += piece_width(first["units"]) + PIECE_GAP
+        rows.append((top, bottom))
+    return rows
+
+
+def piece_ends(x, piece):
+    ends = [x + 0.145, x + piece_width(piece["units"]) - 0.145]
+    nets = [piece["high"], piece["low"]] if piece["flip"] else [piece["low"], piece["high"]]
+    return list(zip(ends, nets))
+
+
+def draw_piece(lay, x, y, piece, lanes):
+    # contacted ends with a dummy gate each, then the units with uncontacted gaps
+    units = piece["units"]
+    width = piece_width(units)
+    unit_w, unit_l = 4.0, 0.5
+    lay.box("diff", x, y, x + width, y + unit_w)
+    gates = [x + CONTACT_END]
+    gates += [x + 2 * CONTACT_END + unit_l + index * (unit_l + GATE_GAP) for index in range(units)]
+    gates.append(x + width - CONTACT_END - unit_l)
+    for gate in gates:
+        lay.box("poly", gate, y - 0.13, gate + unit_l, y + unit_w + 0.63)
+    lay.box("poly", gates[1], y + unit_w + 0.30, gates[-2] + unit_l, y + unit_w + 0.63)
+    heads = [gate + unit_l / 2 for gate in gates[1:-1:2]]
+    for centre in heads:
+        lay.mcon(centre, y + unit_w + 0.465)
+        lay.point("VCORE", y + unit_w + 0.465, centre)
+
+    # The end dummies take the end node on gate, drain and source, so LVS drops them.
+    dummies = [gates[0] + unit_l / 2, gates[-1] + unit_l / 2]
+    for centre in heads + dummies:
+        lay.box("licon", centre - 0.085, y + unit_w + 0.38, centre + 0.085, y + unit_w + 0.55)
+    lay.box("npc", dummies[0] - 0.185, y + unit_w + 0.28, dummies[1] + 0.185, y + unit_w + 0.65)
+    lay.box("li", heads[0] - 0.085, y + unit_w + 0.30, heads[-1] + 0.085, y + unit_w + 0.63)
+    for left in (x + 0.06, x + CONTACT_END + unit_l + 0.06,
+                 x + width - CONTACT_END + 0.06, x + width - 2 * CONTACT_END - unit_l + 0.06):
+        lay.licons(left, y, y + unit_w)
+    lay.box("li", x + 0.06, y, x + 2 * CONTACT_END + unit_l - 0.06, y + unit_w + 0.63)
+    lay.box("li", x + width - 2 * CONTACT_END - unit_l + 0.06, y, x + width - 0.06, y + unit_w + 0.63)
+    for end_x, net in piece_ends(x, piece):
+        lane = y + 0.3 + TRACK * len(lanes)
+        lanes.append(net)
+        lay.mcon(end_x, lane)
+        lay.point(net, lane, end_x)
+
+
+def build(gen):
+    import gdstk
+
+    lay = Layout(gdstk)
+    rows = array_rows(gen)
+    half = piece_width(ROW_UNITS) / 2
+    tap_left = snap(-half - 0.45 - 0.29)
+    tap_right = snap(half + 0.45)
+    lay.taps = [tap_left + 0.145, tap_right + 0.145]
+
+    # spine sides
+    for net in ("VDD", "VSS", "VS", "d4", "bd"):
+        lay.side[net] = "left"
+    for net in ("VCORE", "NT", "PB", "PC", "n3"):
+        lay.side[net] = "right"
+    for top, bottom in rows:
+        for x, piece in top + bottom:
+            for end_x, net in piece_ends(x, piece):
+                lay.side.setdefault(net, "left" if end_x < 0 else "right")
+
+    # inverters: p row on the VDD rail, n row above
+    column = 3.2
+    columns = [snap(-column * gen.BITS / 2 + column * bit) for bit in range(gen.BITS)]
+    inverter_x = [x + 2.2 for x in columns]
+    vdd_rail = 0.4
+    p_row = vdd_rail + 0.9
+    mid = lay.channel(p_row + gen.INVERTER_P_W + 0.8, ["TRIM", "TRIMB"])
+    n_row = mid["TRIMB"] + 0.8
+    low = lay.channel(n_row + gen.INVERTER_N_W + 0.5, ["VSS", "TRIM", "TRIMB"])
+    switch_row = low["TRIMB"] + 0.8
+    nets = []
+    for bit in range(gen.BITS):
+        nets += [f"s{bit}", f"m{bit}"]
+    stack = lay.channel(switch_row + gen.SWITCH_W + 0.5, nets + ["NT"])
+    switch_l = 2 * CONTACT_END + gen.SWITCH_L
+    for bit in range(gen.BITS):
+        trim, trimb = f"TRIM{bit}", f"TRIMB{bit}"
+        high = f"s{bit + 1}" if bit < gen.BITS - 1 else "NT"
+        channels = {"up": {trim: mid["TRIM"], trimb: mid["TRIMB"]}, "down": {"VDD": vdd_rail}}
+        lay.transistor(inverter_x[bit], p_row, gen.INVERTER_P_W, gen.INVERTER_L,
+                       ("VDD", trim, trimb), ("down", "up", "up"), channels, jog=0.25)
+        channels = {"up": {"VSS": low["VSS"]}, "down": {trim: mid["TRIM"], trimb: mid["TRIMB"]}}
+        lay.transistor(inverter_x[bit], n_row, gen.INVERTER_N_W, gen.INVERTER_L,
+                       ("VSS", trim, trimb), ("up", "down", "down"), channels, head="bottom", jog=0.25)
+        lay.label(trim, inverter_x[bit] + CONTACT_END + gen.INVERTER_L / 2, mid["TRIM"])
+
+        # switch gates straight down to the inverter lines
+        bypass_gate = columns[bit] + CONTACT_END + gen.SWITCH_L / 2
+        series_gate = bypass_gate + switch_l + 0.5
+        for net, x, key in ((trimb, bypass_gate, "TRIMB"), (trim, series_gate, "TRIM")):
+            lay.drop(x, mid[key], net, low[key], pad=False)
+            lay.via(x, mid[key])
+            lay.point(net, mid[key], x)
+        channels = {"up": {f"s{bit}": stack[f"s{bit}"], f"m{bit}": stack[f"m{bit}"], high: stack[high]},
+                    "down": {trim: low["TRIM"], trimb: low["TRIMB"]}}
+        lay.row(switch_row, [
+            (columns[bit], gen.SWITCH_W, gen.SWITCH_L, (f"s{bit}", trimb, high), ("up", "down", "up")),
+            (columns[bit] + switch_l + 0.5, gen.SWITCH_W, gen.SWITCH_L, (high, trim, f"m{bit}"), ("up", "down", "up")),
+        ], channels, head="bottom")
+    strip_end = columns[-1] + 2 * switch_l + 0.5
+    lay.tap_strip(columns[0], low["VSS"] - 0.145, strip_end, low["VSS"] + 0.145, "psdm", "VSS")
+    ntap_x0, ntap_x1 = inverter_x[0] - 0.3, inverter_x[-1] + 1.0
+    lay.tap_strip(ntap_x0, vdd_rail - 0.145, ntap_x1, vdd_rail + 0.145, "nsdm", "VDD")
+    lay.box("nwell", ntap_x0 - 0.4, vdd_rail - 0.6, ntap_x1 + 0.4, p_row + gen.INVERTER_P_W + 0.4)
+    inverter_end = inverter_x[-1] + switch_l
+    lay.box("psdm", inverter_x[0] - 0.2, p_row - 0.2, inverter_end + 0.2, p_row + gen.INVERTER_P_W + 0.2)
+    lay.box("nsdm", inverter_x[0] - 0.2, n_row - 0.2, inverter_end + 0.2, n_row + gen.INVERTER_N_W + 0.2)
+    lay.box("nsdm", columns[0] - 0.2, switch_row - 0.2, strip_end + 0.2, switch_row + gen.SWITCH_W + 0.2)
+
+    # MR and stack array, mirrored rows about the centre
+    first_row = stack["NT"] + 0.6
+    count = 2 * len(rows)
+    for index, (top, bottom) in enumerate(rows):
+        for placed, row in ((top, len(rows) + index), (bottom, len(rows) - 1 - index)):
+            y = first_row + row * ROW_PITCH
+            lanes = []
+            for x, piece in placed:
+                draw_piece(lay, x, y, piece, lanes)
+    array_top = first_row + (count - 1) * ROW_PITCH + 4.0
+    lay.box("lvtn", -half - 0.18, first_row - 0.18, half + 0.18, array_top + 0.18)
+
+    # M1 grid, strings side by side on shared gates
+    m1_l, m1_w, m1_space = M1_L, M1_W, 0.3
+    m1_width = 2 * CONTACT_END + M1_SERIES * m1_l + (M1_SERIES - 1) * GATE_GAP
+    m1_x = snap(-m1_width / 2)
+    m1_y = array_top + 1.5
+    for string in range(M1_STRINGS):
+        y = m1_y + string * (m1_w + m1_space)
+        lay.box("diff", m1_x, y, m1_x + m1_width, y + m1_w)
+        lay.licons(m1_x + 0.06, y, y + m1_w)
+        lay.licons(m1_x + m1_width - 0.23, y, y + m1_w)
+    m1_top = m1_y + M1_STRINGS * (m1_w + m1_space) - m1_space
+    bar = m1_top + 0.3
+    gates = [m1_x + CONTACT_END + index * (m1_l + GATE_GAP) for index in range(M1_SERIES)]
+    for gate in gates:
+        lay.box("poly", gate, m1_y - 0.13, gate + m1_l, bar + 0.33)
+    lay.box("poly", gates[0], bar, gates[-1] + m1_l, bar + 0.33)
+    heads = [gate + m1_l / 2 for gate in gates]
+    for centre in heads:
+        lay.box("licon", centre - 0.085, bar + 0.08, centre + 0.085, bar + 0.25)
+        lay.box("npc", centre - 0.185, bar - 0.02, centre + 0.185, bar + 0.35)
+        lay.box("li", centre - 0.165, bar, centre + 0.165, bar + 0.33)
+        lay.mcon(centre, bar + 0.165)
+        lay.point("VCORE", bar + 0.165, centre)
+    lay.box("li", m1_x + 0.06, m1_y, m1_x + 0.23, bar + 0.33)
+    lay.mcon(m1_x + 0.145, bar + 0.165)
+    lay.point("VCORE", bar + 0.165, m1_x + 0.145)
+    lay.box("li", m1_x + m1_width - 0.23, m1_y, m1_x + m1_width - 0.06, m1_top)
+    nt_line = bar + 0.165 + TRACK
+    lay.drop(m1_x + m1_width - 0.145, m1_top - 0.2, "NT", nt_line)
+
+    # MN3 and MN4, 3 by 3 common centroid in a ring of dummies, a p-tap under every VSS line
+    mn_pitch = MN_W + 1.0
+    mn_x = snap(-(5 * mn_pitch - 1.0) / 2 + 0.25)
+    mn_left, mn_right = mn_x - 0.5, mn_x + 5 * mn_pitch - 1.0
+    below = lay.channel(nt_line + 0.6, ["VSS"])
+    lay.tap_strip(mn_left, below["VSS"] - 0.145, mn_right, below["VSS"] + 0.145, "psdm", "VSS")
+    for row in range(5):
+        y = max(below.values()) + 0.6
+        top = y + 2 * CONTACT_END + MN_L
+        above = lay.channel(top + 0.6, ["VSS", "d4", "n3", "VS"] if row < 4 else ["VSS", "d4"])
+        lay.tap_strip(mn_left, above["VSS"] - 0.145, mn_right, above["VSS"] + 0.145, "psdm", "VSS")
+        for col in range(5):
+            x = mn_x + col * mn_pitch
+            if row in (1, 2, 3) and col in (1, 2, 3):
+                nets = ("VSS", "n3", "n3") if row == col == 2 else ("VS", "n3", "d4")
+            else:
+                nets = ("VSS", "VSS", "VSS")
+            lay.vertical(x, y, MN_W, MN_L, nets, ("down", "up", "up"), {"down": below, "up": above},
+                         x + MN_W - 1.0, x + 1.0)
+        lay.box("nsdm", mn_x - 0.2, y - 0.2, mn_right + 0.2, top + 0.2)
+        below = above
+
+    # MN4 cascode and cascode bias
+    # Drops into a shared channel must miss the ones from the other side, hence the odd x.
+    n1 = max(below.values()) + 0.8
+    p23 = lay.channel(n1 + 4.0 + 0.8, ["PB", "VCORE", "bd", "PC", "n3"])
+    channels = {"up": p23, "down": below}
+    lay.row(n1, [
+        (-6.335, 4.0, 1.0, ("PB", "VCORE", "d4"), ("up", "up", "down")),
+        (-3.5, 2.0, 4.0, ("bd", "bd", "VSS"), ("up", "up", "down")),
+        (2.08, 2.0, 4.0, ("PC", "bd", "VSS"), ("up", "up", "down")),
+    ], channels)
+    lay.box("lvtn", -6.335 - 0.18, n1 - 0.18, -6.335 + 1.58 + 0.18, n1 + 4.18)
+    lay.box("nsdm", -6.335 - 0.2, n1 - 0.2, 2.08 + 4.58 + 0.2, n1 + 4.2)
+
+    # PMOS cascodes and cascode bias, an n-tap under the VDD line above them
+    p2 = max(p23.values()) + 0.8
+    p12 = lay.channel(p2 + 4.0 + 0.8, ["VDD", "a3", "a4", "a5", "PC", "PB"])
+    channels = {"up": p12, "down": p23}
+    lay.row(p2, [
+        (-14.0, 2.0, 4.0, ("VDD", "PB", "bd"), ("up", "up", "down")),
+        (-9.0, 4.0, 1.0, ("a3", "PC", "n3"), ("up", "up", "down")),
+        (-3.9, 4.0, 1.0, ("a4", "PC", "PB"), ("up", "up", "down")),
+        (1.0, 1.0, 4.0, ("VDD", "PC", "PC"), ("up", "up", "up")),
+        (6.5, 4.0, 1.0, ("a5", "PC", "VCORE"), ("up", "up", "down")),
+    ], channels)
+    lay.box("psdm", -14.0 - 0.2, p2 - 0.2, 6.5 + 1.58 + 0.2, p2 + 4.2)
+    lay.box("lvtn", -14.0 - 0.2, p2 - 0.2, 6.5 + 1.58 + 0.2, p2 + 4.2)
+
+    # PMOS mirror, interdigitated between dummies
+    mirror_pitch = MIRROR_W + 1.0
+    mirror_x = snap(-(5 * mirror_pitch - 1.0) / 2 + 0.25)
+    mirror_end = mirror_x + 5 * mirror_pitch - 1.0
+    lay.tap_strip(-14.0, p12["VDD"] - 0.145, mirror_end, p12["VDD"] + 0.145, "nsdm", "VDD")
+    p1 = max(p12.values()) + 0.6
+    p1_top = p1 + 2 * CONTACT_END + MIRROR_L
+    p0 = lay.channel(p1_top + 0.6, ["PB", "VDD"])
+    # drains step along their strips to miss the cascode drops below
+    for index, (drain, drain_x) in enumerate((("VDD", -10.3), ("a3", -5.5), ("a4", -0.5), ("a5", 4.4),
+                                               ("VDD", 10.0))):
+        x = mirror_x + index * mirror_pitch
+        gate = "VDD" if drain == "VDD" else "PB"
+        lay.vertical(x, p1, MIRROR_W, MIRROR_L, (drain, gate, "VDD"), ("down", "up", "up"),
+                     {"down": p12, "up": p0}, drain_x, x + MIRROR_W / 2)
+    lay.box("psdm", mirror_x - 0.2, p1 - 0.2, mirror_end + 0.2, p1_top + 0.2)
+    lay.box("lvtn", mirror_x - 0.2, p1 - 0.2, mirror_end + 0.2, p1_top + 0.2)
+    lay.tap_strip(mirror_x - 0.5, p0["VDD"] - 0.145, mirror_end, p0["VDD"] + 0.145, "nsdm", "VDD")
+    lay.box("nwell", -14.0 - 0.4, p2 - 0.6, mirror_end + 0.4, p0["VDD"] + 0.6)
+
+    # p-tap columns beside the array
+    for left in (tap_left, tap_right):
+        lay.tap_strip(left, low["VSS"] - 0.145, left + 0.29, m1_top, "psdm")
+    lay.tap_span = (low["VSS"] - 0.2, m1_top)
+
+    # ports
+    lay.label("VDD", mirror_x + 0.5, p0["VDD"])
+    lay.label("VSS", columns[0] + 0.3, low["VSS"])
+    lay.label("PB", mirror_x + mirror_pitch - 0.335, p0["PB"])
+    lay.label("PC", -9.0 + 0.79, p12["PC"])
+    lay.label("VCORE", m1_x + 0.145, bar + 0.165)
+    lay.label("NT", m1_x + m1_width - 0.145, nt_line)
+
+    lay.box("nsdm", -half - 0.2, first_row - 0.5, half + 0.2, m1_top + 0.2)
+    edge = max(half + 1.0, -mn_left + 0.6, 14.0 + 0.6, mirror_end + 0.6)
+    spines = lay.finish(snap(-edge), snap(edge))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(lay.cell)
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(GDS)
+    (x0, y0), (x1, y1) = lay.cell.bounding_box()
+    print(f"wrote {GDS.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um, "
+          f"{2 * len(rows)} array rows, {len(spines)} spines")
+
+
+def picture(path):
+    import klayout.lay
+
+    view = klayout.lay.LayoutView()
+    view.load_layout(str(GDS))
+    if LAYER_COLOURS.exists():
+        view.load_layer_props(str(LAYER_COLOURS))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), 300, 1200)
+    print(f"wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--picture", help="render the GDS to this PNG with klayout's Python")
+    args = parser.parse_args()
+    if args.picture:
+        picture(args.picture)
+    else:
+        build(load_generator())
+
+
+if __name__ == "__main__":
+    main()
