@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ulutrimref.toml
 
-.PHONY: all deps netlists gmid check-generated test signoff sim m1-offset layout layout-picture clean
+.PHONY: all deps netlists gmid check-generated test signoff sim m1-offset crossings layout layout-picture clean
 
 all: deps check-generated layout
 
@@ -45,6 +45,13 @@ m1-offset:
 	cd build/m1-offset/tree && patch -p1 < ../../../tests/cases/m1_offset.patch
 	cd build/m1-offset/tree && signoff sim $(CONFIG) tc --corner tt,ss_cold,ff_hot --samples 0 \
 		--at m1_offset=0.02,-0.02 --out ../out
+
+# shortest benches at the crossings of the ranges, outside CI; every value, failures too, goes to doc/crossings.rst
+CROSSINGS := ss_cold,ff_hot_low,ss_cold_caplow,ff_hot_caphigh,sf_cold,fs_cold,sf_hot,fs_hot
+crossings: layout
+	-signoff sim benches/crossings.toml startup stability psrr --corner $(CROSSINGS) --samples 0 \
+		--at code=0,64,127 --out build/crossings
+	$(PYTHON) benches/crossings.py build/crossings/spec/values.csv doc/crossings.rst --corners $(CROSSINGS)
 
 # draw utr_refcore into build/gds
 layout:

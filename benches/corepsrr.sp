@@ -1,5 +1,4 @@
 UluTrimRef drawn core supply rejection at 100 kHz
-.include ip/utr_refcore.spice
 .include ip/utr_startup.spice
 .include ip/utr_buffer.spice
 .param code=64

@@ -1,5 +1,4 @@
 UluTrimRef supply current after power-up
-.include ip/utr_refcore.spice
 .include ip/ulutrimref.spice
 .include benches/working_state.inc
 .param code=64

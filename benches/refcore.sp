@@ -1,6 +1,6 @@
 UluTrimRef reference core over temperature at five codes
-.include ip/utr_refcore.spice
 .include ip/ulutrimref.spice
+.include benches/working_state.inc
 
 * supply and load
 Vsup vsrc 0 {vdd}
@@ -26,7 +26,7 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vcore) v(xdut.xref.vs)
+save v(vref) v(xdut.vcore) v(xdut.xref.vs) v(state)
 
 * code 0
 alter Ek0 gain=0
@@ -38,7 +38,7 @@ alter Ek5 gain=0
 alter Ek6 gain=0
 dc temp -40 125 5
 let alive = 0
-let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.vs)) gt 0.02) and (vecmax(v(xdut.xref.vs)) lt 0.15)
+let alive = vecmin(v(state)) gt 0.5
 if alive eq 0
   echo "refcore: no working state at code 0, no figure"
   quit 1
@@ -61,7 +61,7 @@ alter Ek5 gain=1
 alter Ek6 gain=0
 dc temp -40 125 5
 let alive = 0
-let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.vs)) gt 0.02) and (vecmax(v(xdut.xref.vs)) lt 0.15)
+let alive = vecmin(v(state)) gt 0.5
 if alive eq 0
   echo "refcore: no working state at code 32, no figure"
   quit 1
@@ -84,7 +84,7 @@ alter Ek5 gain=0
 alter Ek6 gain=1
 dc temp -40 125 5
 let alive = 0
-let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.vs)) gt 0.02) and (vecmax(v(xdut.xref.vs)) lt 0.15)
+let alive = vecmin(v(state)) gt 0.5
 if alive eq 0
   echo "refcore: no working state at code 64, no figure"
   quit 1
@@ -115,7 +115,7 @@ alter Ek5 gain=1
 alter Ek6 gain=1
 dc temp -40 125 5
 let alive = 0
-let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.vs)) gt 0.02) and (vecmax(v(xdut.xref.vs)) lt 0.15)
+let alive = vecmin(v(state)) gt 0.5
 if alive eq 0
   echo "refcore: no working state at code 96, no figure"
   quit 1
@@ -138,7 +138,7 @@ alter Ek5 gain=1
 alter Ek6 gain=1
 dc temp -40 125 5
 let alive = 0
-let alive = (vecmin(v(xdut.vcore)) gt 0.6) and (vecmax(v(xdut.vcore)) lt 1.2) and (vecmin(v(xdut.xref.vs)) gt 0.02) and (vecmax(v(xdut.xref.vs)) lt 0.15)
+let alive = vecmin(v(state)) gt 0.5
 if alive eq 0
   echo "refcore: no working state at code 127, no figure"
   quit 1

@@ -1,5 +1,6 @@
 UluTrimRef buffer loop gain and phase margin
-.include ip/utr_refcore.spice
+.include ip/ulutrimref.spice
+.include benches/working_state.inc
 .param code=64
 
 * supply and load
@@ -10,17 +11,14 @@ Cload out 0 {cload}
 
 * reference with the buffer loop opened at INN
 * Vinj drives the INN gate from OUT, so the loop is closed for the operating point and the loop gain is -v(out)/v(inn).
-xref vdd 0 vcore pb pc nt t0 t1 t2 t3 t4 t5 t6 utr_refcore
-xstart vdd 0 vcore pb utr_startup
-xbuf vdd 0 pb pc vcore inn out utr_buffer
+.subckt stability_macro VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 INN OUT
+xref VDD VSS vcore pb pc nt TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 utr_refcore
+xstart VDD VSS vcore pb utr_startup
+xbuf VDD VSS pb pc vcore INN OUT utr_buffer
+xwire vcore pb pc OUT VSS utr_wireload
+.ends stability_macro
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 inn out stability_macro
 Vinj inn out dc 0 ac 1
-
-* estimated wire loads, as in ulutrimref
-cwire_vcore vcore 0 40f
-cwire_pb pb 0 30f
-cwire_pc pc 0 30f
-cwire_nt nt 0 20f
-cwire_vref out 0 30f
 
 * pins follow the supply
 Ek0 k0 0 vdd 0 {floor(code/1)-2*floor(code/2)}
@@ -40,17 +38,15 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(out) v(inn) v(vcore) v(xref.vs)
+save v(out) v(inn) v(xdut.vcore) v(xdut.nt) v(state)
 
 * refuse a dead generator
 op
-let vcore_dc = v(vcore)
-let vs_dc = v(xref.vs)
+let vcore_dc = v(xdut.vcore)
+let nt_dc = v(xdut.nt)
 let vout_dc = v(out)
-print vcore_dc vs_dc vout_dc
-let alive = 0
-let alive = (vcore_dc gt 0.7) and (vcore_dc lt 1.1) and (vs_dc gt 0.03) and (vs_dc lt 0.12)
-if alive eq 0
+print vcore_dc nt_dc vout_dc
+if v(state) lt 0.5
   echo "stability: the operating point has no working generator, no figure"
   quit 1
 end

@@ -1,5 +1,4 @@
 UluTrimRef start-up after a supply ramp into 100 pF
-.include ip/utr_refcore.spice
 .include ip/ulutrimref.spice
 .include benches/working_state.inc
 .param code=64

@@ -1,5 +1,4 @@
 UluTrimRef trim curve, all 128 codes by DC
-.include ip/utr_refcore.spice
 .include ip/ulutrimref.spice
 .include benches/working_state.inc
 

@@ -13,8 +13,8 @@ M1_STRINGS = 4
 M1_SERIES = 4
 M1_W, M1_L = 0.42, 3.8
 
-# Units in one row of the MR and stack array. With a p-tap column at each side this keeps
-# every unit within 15 um of a tap contact (LU.2).
+# Devices in one row of the MR, base and segment array. With a p-tap column at each side this keeps
+# every device within 15 um of a tap contact (LU.2).
 ROW_UNITS = 32
 
 # hand-drawn matched devices of utr_ptat and utr_core
@@ -30,7 +30,7 @@ LABEL = (68, 5)
 
 CONTACT_END = 0.29      # diffusion past a gate, with one licon column
 GATE_GAP = 0.21         # uncontacted gap between series gates
-ROW_PITCH = 5.0         # array rows
+ROW_SPACE = 1.0         # between the diffusions of array rows
 TRACK = 0.40            # met1 lines and met2 spines
 PIECE_GAP = 1.0         # between pieces that share an array row
 
@@ -216,89 +216,125 @@ class Layout:
         return spine_x
 
 
-# MR and stack pieces: each chain in rows of at most ROW_UNITS, pieces paired for mirrored rows
+# MR, base and segment pieces: each chain in rows of at most ROW_UNITS, pieces paired for mirrored rows
 def split(count, parts):
     size, extra = divmod(count, parts)
     return [size + 1] * extra + [size] * (parts - extra)
 
 
-def chain_pieces(name, low, high, count, parts):
-    sizes = split(count, parts)
-    nets = [low] + [f"{name}_{index}" for index in range(1, parts)] + [high]
-    return [dict(units=size, low=nets[index], high=nets[index + 1], flip=index % 2 == 1)
+def chain_pieces(name, low, high, count, width, length):
+    # An even chain is cut into pairs of equal pieces. An odd one stays whole for the centre row.
+    if count % 2:
+        assert count <= ROW_UNITS, f"{name}: an odd chain must fit the centre row"
+        sizes = [count]
+    else:
+        pairs = -(-count // (2 * ROW_UNITS))
+        sizes = [size for size in split(count // 2, pairs) for _ in range(2)]
+    nets = [low] + [f"{name}_{index}" for index in range(1, len(sizes))] + [high]
+    return [dict(units=size, low=nets[index], high=nets[index + 1], flip=index % 2 == 1,
+                 width=width, length=length)
             for index, size in enumerate(sizes)]
 
 
 def array_groups(gen):
-    groups = []
-    for name, low, high, count in (("mr", "VSS", "VS", gen.MR_UNITS), ("base", "VSS", "s0", gen.BASE_UNITS)):
-        parts = 2 * -(-count // (2 * ROW_UNITS))
-        pieces = chain_pieces(name, low, high, count, parts)
-        groups.append([(pieces[index], pieces[index + 1]) for index in range(0, parts, 2)])
+    chains = [("mr", "VSS", "VS", gen.MR_UNITS, gen.UNIT_W), ("base", "VSS", "s0", gen.BASE_UNITS, gen.UNIT_W)]
     for bit in range(gen.BITS):
-        units = gen.SEGMENT_STRINGS * 2 ** bit
-        strings = [f"g{bit}{'abcdefgh'[string]}" for string in range(gen.SEGMENT_STRINGS)]
-        pairs = []
-        if gen.SEGMENT_STRINGS % 2 == 0:
-            parts = -(-units // ROW_UNITS)
-            for first, second in zip(strings[0::2], strings[1::2]):
-                one = chain_pieces(first, f"s{bit}", f"m{bit}", units, parts)
-                two = chain_pieces(second, f"s{bit}", f"m{bit}", units, parts)
-                pairs += list(zip(one, two))
+        chains.append((f"g{bit}", f"s{bit}", f"m{bit}", gen.SEGMENT_SCALE * 2 ** bit, gen.SEGMENT_W))
+    groups = []
+    for name, low, high, count, width in chains:
+        pieces = chain_pieces(name, low, high, count, width, gen.UNIT_L)
+        if len(pieces) == 1:
+            groups.append(dict(centre=pieces, pairs=[]))
         else:
-            parts = 2 * -(-units // (2 * ROW_UNITS))
-            for string in strings:
-                pieces = chain_pieces(string, f"s{bit}", f"m{bit}", units, parts)
-                pairs += [(pieces[index], pieces[index + 1]) for index in range(0, parts, 2)]
-        groups.append(pairs)
+            groups.append(dict(centre=[], pairs=[tuple(pieces[index:index + 2]) for index in range(0, len(pieces), 2)]))
     return groups
 
 
-def piece_width(units):
-    return 4 * CONTACT_END + 2 * 0.5 + units * 0.5 + (units - 1) * GATE_GAP
+def piece_width(units, length):
+    return 4 * CONTACT_END + 2 * length + units * length + (units - 1) * GATE_GAP
+
+
+def span(piece):
+    return piece_width(piece["units"], piece["length"])
 
 
 def array_rows(gen):
+    # Every pair sits point-symmetric about the array centre, one piece above and one below, so
+    # each chain has its centroid there. An odd chain sits whole in the middle of a centre row.
+    capacity = piece_width(ROW_UNITS, gen.UNIT_L)
+    groups = array_groups(gen)
+    centre = [piece for group in groups for piece in group["centre"]]
+    assert len({piece["width"] for piece in centre}) <= 1, "centre pieces of one width only"
+
     # interleave the groups so that each spreads over the distances from the centre
-    groups = sorted(array_groups(gen), key=len, reverse=True)
+    groups.sort(key=lambda group: len(group["pairs"]), reverse=True)
     order = []
-    for index in range(max(len(group) for group in groups)):
-        order += [group[index] for group in groups if index < len(group)]
-    capacity = piece_width(ROW_UNITS)
+    for index in range(max(len(group["pairs"]) for group in groups)):
+        order += [group["pairs"][index] for group in groups if index < len(group["pairs"])]
+
+    # fill the centre row, then rows of one device width each
+    middle = None
+    if centre:
+        used = sum(span(piece) for piece in centre) + PIECE_GAP * (len(centre) - 1)
+        middle = dict(width=centre[0]["width"], centre=centre, pairs=[], used=used / 2)
     upper = []
     for pair in order:
-        width = piece_width(pair[0]["units"])
+        size = span(pair[0])
+        if middle and pair[0]["width"] == middle["width"] and middle["used"] + PIECE_GAP + size <= capacity / 2:
+            middle["pairs"].append(pair)
+            middle["used"] += PIECE_GAP + size
+            continue
         for row in upper:
-            if row["used"] + PIECE_GAP + width <= capacity:
+            if row["width"] == pair[0]["width"] and row["used"] + PIECE_GAP + size <= capacity:
                 row["pairs"].append(pair)
-                row["used"] += PIECE_GAP + width
+                row["used"] += PIECE_GAP + size
                 break
         else:
-            upper.append(dict(pairs=[pair], used=width))
-    rows = []
+            upper.append(dict(width=pair[0]["width"], pairs=[pair], used=size))
+
+    # spread each device width evenly from the centre outwards
+    counts = {}
+    for row in upper:
+        row["rank"] = counts.get(row["width"], 0)
+        counts[row["width"]] = row["rank"] + 1
+    upper.sort(key=lambda row: (row["rank"] + 0.5) / counts[row["width"]])
+
+    above, below = [], []
     for row in upper:
         x = -row["used"] / 2
         top, bottom = [], []
         for first, second in row["pairs"]:
-            centre = x + piece_width(first["units"]) / 2
-            top.append((snap(centre - piece_width(first["units"]) / 2), first))
-            bottom.append((snap(-centre - piece_width(second["units"]) / 2), second))
-            x += piece_width(first["units"]) + PIECE_GAP
-        rows.append((top, bottom))
-    return rows
+            top.append((snap(x), first))
+            bottom.append((snap(-x - span(second)), second))
+            x += span(first) + PIECE_GAP
+        above.append((row["width"], top))
+        below.append((row["width"], bottom))
+    rows = below[::-1]
+    if middle:
+        x = -sum(span(piece) for piece in centre) / 2 - PIECE_GAP * (len(centre) - 1) / 2
+        placed = []
+        for piece in centre:
+            placed.append((snap(x), piece))
+            x += span(piece) + PIECE_GAP
+        for first, second in middle["pairs"]:
+            placed.append((snap(x), first))
+            placed.append((snap(-x - span(second)), second))
+            x += span(first) + PIECE_GAP
+        rows.append((middle["width"], placed))
+    return rows + above
 
 
 def piece_ends(x, piece):
-    ends = [x + 0.145, x + piece_width(piece["units"]) - 0.145]
+    ends = [x + 0.145, x + span(piece) - 0.145]
     nets = [piece["high"], piece["low"]] if piece["flip"] else [piece["low"], piece["high"]]
     return list(zip(ends, nets))
 
 
 def draw_piece(lay, x, y, piece, lanes):
-    # contacted ends with a dummy gate each, then the units with uncontacted gaps
+    # contacted ends with a dummy gate each, then the devices with uncontacted gaps
     units = piece["units"]
-    width = piece_width(units)
-    unit_w, unit_l = 4.0, 0.5
+    width = span(piece)
+    unit_w, unit_l = piece["width"], piece["length"]
     lay.box("diff", x, y, x + width, y + unit_w)
     gates = [x + CONTACT_END]
     gates += [x + 2 * CONTACT_END + unit_l + index * (unit_l + GATE_GAP) for index in range(units)]
@@ -324,6 +360,7 @@ def draw_piece(lay, x, y, piece, lanes):
     lay.box("li", x + width - 2 * CONTACT_END - unit_l + 0.06, y, x + width - 0.06, y + unit_w + 0.63)
     for end_x, net in piece_ends(x, piece):
         lane = y + 0.3 + TRACK * len(lanes)
+        assert lane < y + unit_w - 0.3, "too many pieces in one row for their end lanes"
         lanes.append(net)
         lay.mcon(end_x, lane)
         lay.point(net, lane, end_x)
@@ -334,7 +371,7 @@ def build(gen):
 
     lay = Layout(gdstk)
     rows = array_rows(gen)
-    half = piece_width(ROW_UNITS) / 2
+    half = piece_width(ROW_UNITS, gen.UNIT_L) / 2
     tap_left = snap(-half - 0.45 - 0.29)
     tap_right = snap(half + 0.45)
     lay.taps = [tap_left + 0.145, tap_right + 0.145]
@@ -344,8 +381,8 @@ def build(gen):
         lay.side[net] = "left"
     for net in ("VCORE", "NT", "PB", "PC", "n3"):
         lay.side[net] = "right"
-    for top, bottom in rows:
-        for x, piece in top + bottom:
+    for _, placed in rows:
+        for x, piece in placed:
             for end_x, net in piece_ends(x, piece):
                 lay.side.setdefault(net, "left" if end_x < 0 else "right")
 
@@ -398,16 +435,15 @@ def build(gen):
     lay.box("nsdm", inverter_x[0] - 0.2, n_row - 0.2, inverter_end + 0.2, n_row + gen.INVERTER_N_W + 0.2)
     lay.box("nsdm", columns[0] - 0.2, switch_row - 0.2, strip_end + 0.2, switch_row + gen.SWITCH_W + 0.2)
 
-    # MR and stack array, mirrored rows about the centre
+    # MR, base and segment array, rows mirrored about the centre
     first_row = stack["NT"] + 0.6
-    count = 2 * len(rows)
-    for index, (top, bottom) in enumerate(rows):
-        for placed, row in ((top, len(rows) + index), (bottom, len(rows) - 1 - index)):
-            y = first_row + row * ROW_PITCH
-            lanes = []
-            for x, piece in placed:
-                draw_piece(lay, x, y, piece, lanes)
-    array_top = first_row + (count - 1) * ROW_PITCH + 4.0
+    y = first_row
+    for device_w, placed in rows:
+        lanes = []
+        for x, piece in placed:
+            draw_piece(lay, x, y, piece, lanes)
+        y += device_w + ROW_SPACE
+    array_top = y - ROW_SPACE
     lay.box("lvtn", -half - 0.18, first_row - 0.18, half + 0.18, array_top + 0.18)
 
     # M1 grid, strings side by side on shared gates
@@ -531,7 +567,7 @@ def build(gen):
     library.write_gds(GDS)
     (x0, y0), (x1, y1) = lay.cell.bounding_box()
     print(f"wrote {GDS.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um, "
-          f"{2 * len(rows)} array rows, {len(spines)} spines")
+          f"{len(rows)} array rows, {len(spines)} spines")
 
 
 def picture(path):
@@ -543,7 +579,11 @@ def picture(path):
         view.load_layer_props(str(LAYER_COLOURS))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 300, 1200)
+
+    # size the picture to the cell so that the tall core fills it
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = 1400
+    view.save_image(str(path), round(height * 1.1 * box.width() / box.height()), height)
     print(f"wrote {path}")
 
 

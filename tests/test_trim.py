@@ -11,6 +11,7 @@ from trim import procedure, search, spice, tc
 from trim.spice import Point, Ramp, SimulationError
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parents[1]
 
 
 def load_curve(name):
@@ -117,28 +118,38 @@ def test_search_refuses_missing_or_garbled_value(bad):
 # Check the working state
 
 def test_state_accepts_working_point():
-    search.check_state(0.89, 0.059)
-    search.check_state(0.6, 0.03)
-    search.check_state(1.2, 0.12)
+    search.check_state(1.0, 0.89, 0.11)
+    search.check_state(0.5, 0.6, 0.03)
 
 
-@pytest.mark.parametrize("vcore, vs, words", [
-    (0.4, 0.059, "vcore"),
-    (1.25, 0.059, "vcore"),
-    (0.89, 0.0, "working current"),
-    (0.89, 0.029, "working current"),
-    (0.89, 0.13, "xptat.vs"),
-])
-def test_state_refuses_wrong_point(vcore, vs, words):
-    with pytest.raises(search.StateError, match=words):
-        search.check_state(vcore, vs)
+@pytest.mark.parametrize("state", [0.0, 0.49])
+def test_state_refuses_dead_point(state):
+    with pytest.raises(search.StateError, match="working current"):
+        search.check_state(state, 0.4, 0.0)
 
 
 def test_state_refuses_unmeasured_node():
     with pytest.raises(search.TrimError, match="not measured"):
-        search.check_state(None, 0.06)
+        search.check_state(1.0, None, 0.06)
     with pytest.raises(search.TrimError, match="not finite"):
-        search.check_state(0.9, float("nan"))
+        search.check_state(float("nan"), 0.9, 0.1)
+
+
+# Check that the core is the extracted one
+
+def test_flat_core_accepted():
+    search.check_flat_core((CASES / "trim_core_flat.spice").read_text())
+    search.check_flat_core((CASES / "trim_leaves.spice").read_text())
+
+
+@pytest.mark.parametrize("text, words", [
+    ((ROOT / "ip" / "utr_refcore.spice").read_text(), "instantiates utr_ptat"),
+    ("* no core\n.subckt utr_buffer a b\n.ends\n", "no utr_refcore"),
+    (".subckt utr_refcore VDD VSS\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n", "no .ends"),
+])
+def test_flat_core_refused(text, words):
+    with pytest.raises(search.TrimError, match=words):
+        search.check_flat_core(text)
 
 
 def test_pins_follow_code():
@@ -268,14 +279,14 @@ class ModelBench:
             vref = float("nan")
         pins = [self.supply * search.bit(self.code, index) for index in range(7)]
         if self.dead:
-            search.check_state(0.4, 0.0)
+            search.check_state(0.0, 0.4, 0.0)
         search.check_pins(self.code, pins, self.supply)
-        return Point(vref=search.measured("VREF", vref), vcore=0.89, vs=0.059,
+        return Point(vref=search.measured("VREF", vref), vcore=0.89, nt=0.118,
                      supply=self.supply, pins=pins)
 
     def power_up(self):
         if not self.starts:
-            search.check_state(0.4, 0.0)
+            search.check_state(0.0, 0.4, 0.0)
         return {"xdut.vcore": 0.89}
 
     def node_voltages(self):
@@ -292,6 +303,11 @@ class ModelBench:
         vref[40] -= 1.5e-3
         return Ramp(time=time, supply=supply, vref=vref)
 
+    def rejection_db(self, frequency):
+        self.operating_point()
+        gain = 2e-3 if frequency < 1e3 else 2e-2
+        return -20 * np.log10(gain)
+
     def close(self):
         self.closed = True
 
@@ -303,6 +319,7 @@ def environment(tmp_path, vdd="1.8"):
         "SIGNOFF_DIR": str(tmp_path / "run"),
         "SIGNOFF_CORNER": "tt",
         "SIGNOFF_VDD": vdd,
+        "SIGNOFF_TEMP": "27",
         "SIGNOFF_SEED": "1",
     }
 
@@ -378,6 +395,8 @@ def test_tc_on_model_bench(tmp_path, capsys):
     assert found["vref_m40_v"] == pytest.approx(nominal - 2e-6 * 67 ** 2, abs=1e-9)
     expected = 2e-6 * 98 ** 2 / nominal / 165 * 1e6
     assert found["tc_ppm"] == pytest.approx(expected, rel=1e-5)
+    assert found["psrr_dc_db"] == pytest.approx(53.98, abs=0.01)
+    assert found["psrr_100k_db"] == pytest.approx(33.98, abs=0.01)
 
 
 # Run ngspice on a behavioural stand-in
@@ -385,8 +404,9 @@ def test_tc_on_model_bench(tmp_path, capsys):
 def standin_root(tmp_path, start):
     root = tmp_path / "root"
     (root / "ip").mkdir(parents=True)
-    shutil.copy(CASES / "trim_refcore.spice", root / "ip" / "utr_refcore.spice")
+    (root / "benches").mkdir()
     shutil.copy(CASES / "trim_top.spice", root / "ip" / "ulutrimref.spice")
+    shutil.copy(ROOT / "benches" / "working_state.inc", root / "benches" / "working_state.inc")
     header = (CASES / "trim_header.spice").read_text()
     (root / "header.spice").write_text(header.replace("standin_start=1", f"standin_start={start}"))
     return root
@@ -399,6 +419,7 @@ def standin_environment(root, run, vdd="1.8"):
         "SIGNOFF_DIR": str(root / run),
         "SIGNOFF_CORNER": "tt",
         "SIGNOFF_VDD": vdd,
+        "SIGNOFF_TEMP": "27",
         "SIGNOFF_SEED": "1",
     }
 
@@ -426,6 +447,10 @@ def test_ngspice_on_standin(tmp_path, capsys):
     assert found["vref_27_v"] == pytest.approx(0.898936, abs=2e-6)
     assert found["vref_125_v"] < found["vref_m40_v"] < found["vref_27_v"]
     assert found["tc_ppm"] == pytest.approx(151.0, abs=0.5)
+    assert found["psrr_dc_db"] == pytest.approx(53.98, abs=0.05)
+
+    # At 100 kHz the kick capacitor of the stand-in couples the ripple into the loop too
+    assert found["psrr_100k_db"] == pytest.approx(34.59, abs=0.1)
 
     # Trim a stand-in that starts by DC
     live = standin_root(tmp_path / "live", start=2)
@@ -439,6 +464,13 @@ def test_ngspice_on_standin(tmp_path, capsys):
     dead = standin_root(tmp_path / "dead", start=0)
     assert procedure.main(standin_environment(dead, "trim"), dead) == 1
     assert "no working state" in capsys.readouterr().err
+
+    # Refuse a schematic core
+    schematic = standin_root(tmp_path / "schematic", start=1)
+    environ = standin_environment(schematic, "trim")
+    environ["SIGNOFF_NETLIST"] = str(ROOT / "ip" / "utr_refcore.spice")
+    assert procedure.main(environ, schematic) == 1
+    assert "not the extracted layout" in capsys.readouterr().err
 
     # Refuse a netlist that does not parse
     broken = standin_root(tmp_path / "broken", start=1)

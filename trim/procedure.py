@@ -13,7 +13,7 @@ TRIM_SUPPLY_V = 1.8
 TRIM_TEMPERATURE_C = 27.0
 DC_SUPPLIES_V = (1.62, 1.71, 1.80, 1.89, 1.98)
 RAMP_SUPPLIES_V = (1.62, 1.98)
-LEVELS = ("ip/utr_refcore.spice", "ip/ulutrimref.spice")
+LEVELS = ("ip/ulutrimref.spice", "benches/working_state.inc")
 
 
 def progress(message):
@@ -27,12 +27,14 @@ class Setup:
     run_dir: Path
     corner: str
     vdd: float
+    temperature: float
     seed: str
     init: list
 
     @classmethod
     def from_environment(cls, environ):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                                "SIGNOFF_TEMP")
                    if not environ.get(name)]
         if missing:
             raise search.TrimError(f"environment lacks {', '.join(missing)}")
@@ -42,12 +44,17 @@ class Setup:
             run_dir=Path(environ["SIGNOFF_DIR"]).absolute(),
             corner=environ.get("SIGNOFF_CORNER", "?"),
             vdd=search.measured("SIGNOFF_VDD", environ["SIGNOFF_VDD"]),
+            temperature=search.measured("SIGNOFF_TEMP", environ.get("SIGNOFF_TEMP")),
             seed=environ.get("SIGNOFF_SEED", "?"),
             init=user_init(environ),
         )
 
 
 def open_bench(setup, root):
+    try:
+        search.check_flat_core(setup.netlist.read_text())
+    except OSError as error:
+        raise SimulationError(f"cannot read the netlist: {error}") from None
     levels = [Path(root, level).absolute() for level in LEVELS]
     return TrimBench(setup.header, setup.netlist, levels, setup.run_dir, log=progress, init=setup.init)
 
@@ -87,7 +94,7 @@ def bring_up(bench):
 
 def trim(bench):
     point = bring_up(bench)
-    progress(f"working state: vcore {point.vcore:.4f} V, vs {point.vs:.4f} V, "
+    progress(f"working state: vcore {point.vcore:.4f} V, VNT {point.nt:.4f} V, "
              f"VREF {point.vref:.5f} V at code {search.MID_CODE}")
 
     def measure(code):

@@ -9,8 +9,6 @@ CODE_COUNT = 1 << CODE_BITS
 MID_CODE = 64
 EXPECTED_STEP_V = 1.6e-3
 STEP_LIMIT_V = 3 * EXPECTED_STEP_V
-VCORE_RANGE_V = (0.6, 1.2)
-VS_RANGE_V = (0.03, 0.12)
 PIN_HIGH = 0.9
 PIN_LOW = 0.1
 
@@ -45,17 +43,38 @@ def bit(code, index):
 
 # Judge the working state
 
-def check_state(vcore, vs):
+def check_state(state, vcore, nt):
+    # The window itself lives in benches/working_state.inc, which every deck shares.
+    state = measured("v(state)", state)
     vcore = measured("v(xdut.vcore)", vcore)
-    vs = measured("v(xdut.xref.vs)", vs)
-    low, high = VCORE_RANGE_V
-    if not low <= vcore <= high:
-        raise StateError(f"v(xdut.vcore) = {vcore:.4f} V is outside {low} to {high} V")
-    low, high = VS_RANGE_V
-    if not low <= vs <= high:
+    nt = measured("v(xdut.nt)", nt)
+    if state < 0.5:
         raise StateError(
-            f"v(xdut.xref.vs) = {vs:.4f} V is outside {low} to {high} V, "
+            f"the working-state check refuses VCORE = {vcore:.4f} V and VNT = {nt:.4f} V, "
             "so the generator is not at its working current")
+
+
+# Check the simulated core
+
+CORE_CHILDREN = ("utr_ptat", "utr_mr", "utr_core", "utr_trim")
+
+
+def check_flat_core(text):
+    lines = [line.split(";")[0].split() for line in text.splitlines()]
+    start = next((index for index, words in enumerate(lines)
+                  if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == "utr_refcore"), None)
+    if start is None:
+        raise TrimError("the netlist holds no utr_refcore")
+    for words in lines[start + 1:]:
+        if words and words[0].lower() == ".ends":
+            return
+        if words and words[0][0] in "xX":
+            models = [word for word in words[1:] if "=" not in word]
+            if models and models[-1] in CORE_CHILDREN:
+                raise TrimError(
+                    f"utr_refcore instantiates {models[-1]}, so it is the schematic and not the "
+                    "extracted layout")
+    raise TrimError("utr_refcore has no .ends")
 
 
 def check_pins(code, pins, supply):

@@ -1,6 +1,6 @@
 UluTrimRef buffer operating point and saturation margins
-.include ip/utr_refcore.spice
 .include ip/ulutrimref.spice
+.include benches/working_state.inc
 .param code=64
 
 * supply, load and trim pins
@@ -29,10 +29,7 @@ op
 
 * refuse a dead generator
 let vcore_dc = v(xdut.vcore)
-let vs_dc = v(xdut.xref.vs)
-let alive = 0
-let alive = (vcore_dc gt 0.7) and (vcore_dc lt 1.1) and (vs_dc gt 0.03) and (vs_dc lt 0.12)
-if alive eq 0
+if v(state) lt 0.5
   echo "buffer_op: the operating point has no working generator, no figure"
   quit 1
 end

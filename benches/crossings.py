@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Crossings report"""
+
+import argparse
+import csv
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+LIMITS = {
+    "startup": ("max", 50.0),
+    "startup_low_supply": ("max", 50.0),
+    "pm": ("min", 50.0),
+    "psrr_dc": ("min", 30.0),
+    "psrr_100k": ("min", 20.0),
+}
+
+
+def judge(row, value):
+    kind, limit = LIMITS[row]
+    return value <= limit if kind == "max" else value >= limit
+
+
+def read_values(path):
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if row["row"] in LIMITS]
+    if not rows:
+        raise SystemExit(f"crossings: {path} holds no value of {', '.join(LIMITS)}")
+    for row in rows:
+        try:
+            row["value"] = float(row["value"])
+        except ValueError:
+            raise SystemExit(f"crossings: {row['row']} at {row['where']} is not a number: {row['value']!r}")
+    return rows
+
+
+def write_report(rows, corners, out):
+    grouped = defaultdict(list)
+    for row in rows:
+        grouped[row["row"]].append(row)
+
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "These figures come from ``make crossings``, which runs the shortest bench of each block",
+        "once at the crossings of the specification's ranges, outside CI. The corners are defined in",
+        "``benches/crossings.toml``: " + ", ".join(corners) + ".",
+        f"Each figure says whether it was simulated on the schematic or on the extracted layout.",
+        "",
+    ]
+    misses = [row for row in rows if not judge(row["row"], row["value"])]
+    lines.append(f"{len(rows)} values were read, and {len(misses)} miss the limit of their row.")
+    lines.append("")
+    for name, items in grouped.items():
+        kind, limit = LIMITS[name]
+        title = f"{name} ({'at most' if kind == 'max' else 'at least'} {limit:g} {items[0]['unit']})"
+        lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Where", "     - Value", "     - Netlist", "     - Met"]
+        for item in sorted(items, key=lambda entry: entry["where"]):
+            met = "yes" if judge(name, item["value"]) else "no"
+            lines += [f"   * - {item['where']}", f"     - {item['value']:.4g}", f"     - {item['netlist']}",
+                      f"     - {met}"]
+        lines.append("")
+    Path(out).write_text("\n".join(lines))
+    print(f"crossings: wrote {out}, {len(misses)} of {len(rows)} values miss")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values")
+    parser.add_argument("out")
+    parser.add_argument("--corners", required=True)
+    args = parser.parse_args()
+    write_report(read_values(args.values), args.corners.split(","), args.out)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
