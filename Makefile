@@ -38,12 +38,12 @@ signoff:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner tt
 
-# design run: M1's threshold moved 20 mV either way, trimmed TC at every corner (schematic)
+# design run: M1 threshold moved 20 mV either way, trimmed TC at every corner (schematic core)
 m1-offset:
 	rm -rf build/m1-offset && mkdir -p build/m1-offset/tree
 	git ls-files -z | xargs -0 tar cf - | tar xf - -C build/m1-offset/tree
 	cd build/m1-offset/tree && patch -p1 < ../../../tests/cases/m1_offset.patch
-	cd build/m1-offset/tree && signoff sim $(CONFIG) tc --corner tt,ss_cold,ff_hot --samples 0 \
+	cd build/m1-offset/tree && signoff sim $(CONFIG) tc --schematic --corner tt,ss_cold,ff_hot --samples 0 \
 		--at m1_offset=0.02,-0.02 --out ../out
 
 # shortest benches at the crossings of the ranges, outside CI; every value, failures too, goes to doc/crossings.rst

@@ -41,6 +41,8 @@ if v(state) lt 0.5
   quit 1
 end
 set nt_ref = "$&nt_dc"
+let vref_op = v(vref)
+set vref_ref = "$&vref_op"
 
 * power-up, then average over a settled window
 * The current is taken from a transient because a self-biased loop can sit anywhere in a failed operating point.
@@ -54,7 +56,7 @@ meas tran state_end min v(state) from=80u to=100u
 meas tran isup avg i(Vsup) from=80u to=100u
 let ratio = nt_end / $nt_ref
 let started = 0
-let started = (vref_end gt 0.8) and (vref_end lt 1.0) and (ratio gt 0.7) and (ratio lt 1.3) and (state_end gt 0.5)
+let started = (abs(vref_end - $vref_ref) lt (0.01 * $vref_ref)) and (ratio gt 0.7) and (ratio lt 1.3) and (state_end gt 0.5)
 if started eq 0
   echo "idd: the circuit is not in its working state, no figure"
   quit 1

@@ -26,7 +26,7 @@ Rk6 k6 t6 1k
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vcore) v(xdut.xref.vs) v(state)
+save v(vref) v(xdut.vcore) v(xdut.nt) v(state)
 
 * code 0
 alter Ek0 gain=0
@@ -96,14 +96,14 @@ echo "slope_code64_uv_per_k = $&slope64"
 echo "box_code64_ppm = $&box64"
 set keep_slope64 = "$&slope64"
 set keep_v27_64 = "$&v27_64"
-let vs_m40 = v(xdut.xref.vs)[0] * 1e3
-let vs_27 = v(xdut.xref.vs)[13] * 1e3
-let vs_125 = v(xdut.xref.vs)[33] * 1e3
-let vs_slope = (vs_125 - vs_m40) / 165 * 1e3
-echo "vs_m40_mv = $&vs_m40"
-echo "vs_27_mv = $&vs_27"
-echo "vs_125_mv = $&vs_125"
-echo "vs_slope_uv_per_k = $&vs_slope"
+let vnt_m40 = v(xdut.nt)[0] * 1e3
+let vnt_27 = v(xdut.nt)[13] * 1e3
+let vnt_125 = v(xdut.nt)[33] * 1e3
+let vnt_slope = (vnt_125 - vnt_m40) / 165 * 1e3
+echo "vnt_m40_mv = $&vnt_m40"
+echo "vnt_27_mv = $&vnt_27"
+echo "vnt_125_mv = $&vnt_125"
+echo "vnt_slope_uv_per_k = $&vnt_slope"
 
 * code 96
 alter Ek0 gain=0

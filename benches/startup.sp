@@ -65,7 +65,7 @@ let vref_dc = $vref_ref
 let outside = abs(v(vref) - vref_dc) gt (0.01 * vref_dc)
 let settle = vecmax(time * outside) * 1e6
 let started = 0
-let started = (final gt 0.8) and (final lt 1.0) and (ratio gt 0.7) and (ratio lt 1.3) and (state_end gt 0.5)
+let started = (abs(final - vref_dc) lt (0.01 * vref_dc)) and (ratio gt 0.7) and (ratio lt 1.3) and (state_end gt 0.5)
 if started eq 0
   echo "startup: VREF or the generator current did not reach its working value within the run"
   let settle = 150

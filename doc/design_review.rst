@@ -114,3 +114,106 @@ mostly the clean-clone CI run of ``signoff run signoff/ulutrimref.toml``.
        247.7 ppm/C at ss_cold and 239.0 ppm/C at ff_hot in the CI run, so
        no device was resized for it.
      - Row tc_mismatch, 30 samples at every corner
+
+Findings on the first cut
+-------------------------
+
+The first cut was reviewed as netlists and runs before the core was drawn.
+Each finding below names the run that covers it. Figures marked extracted
+come from runs whose netlist holds the utr_refcore extracted from
+``layout/utr_refcore.py`` in the same run, with the start-up and the buffer
+as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The untrimmed VREF at code 64 had a sigma of about 25 mV, and the
+       trimmed TC over mismatch reached 248 ppm/C.
+     - Costs TC and trim reach
+     - M1 is sixteen separate narrow devices in a four by four grid. A probe
+       of the operating point then showed that most of the spread came from
+       the generator mirrors and MN3 and MN4, gained by the self-biased loop,
+       so XP3, XP4, XP5, MN3 and MN4 have four times their area at the same
+       density.
+     - Row untrimmed (mean and 3 sigma printed), row tc_mismatch on 30
+       samples at every corner
+   * - R2
+     - The 31 to 32 and 63 to 64 carries had a sigma near 0.3 mV, so
+       trim_step read 2.83 mV.
+     - Blocks trim_step
+     - Each segment unit is three W=12 L=0.5 devices in series, nine times
+       the gate area of the unit at its resistance, and MR has 106 units.
+     - Rows trim_step, trim_down and trim_up on 30 samples at every corner
+       (extracted), with the carries printed
+   * - R3
+     - The generator crept for 30 to 40 us after the kick released, and
+       longer at 1.62 V.
+     - Blocks startup at 1.62 V
+     - See the start-up notes in the README.
+     - Rows startup and startup_low_supply at -40 and 125 C; ``make
+       crossings`` at the skewed corners
+   * - R4
+     - At ff_hot, code 0 the DC rejection was 28.9 dB, while the psrr row
+       runs at code 64 only.
+     - Blocks psrr_dc at a trimmed code
+     - The tc bench measures the rejection at DC and 100 kHz into 10 pF at the
+       code it chose.
+     - Rows psrr_dc_trimmed and psrr_100k_trimmed on 30 samples at every
+       corner
+   * - R5
+     - The working-state check was copied into seven decks with two windows.
+     - A live sample could be refused, or a dead one passed
+     - ``benches/working_state.inc`` holds the one check, on VCORE, the
+       mirror gate drive and VNT, and every deck and the trim procedure read
+       its flag.
+     - Every bench; the planted start-up faults
+   * - R6
+     - utr_ptat's hand-designed devices were typed out by the generator.
+     - Review and layout drift
+     - utr_ptat is hand-written. The generator writes only utr_mr and
+       utr_trim, and the layout script imports its constants.
+     - ``make check-generated`` in CI; LVS of utr_refcore
+   * - R7
+     - A larger unit put 22 pF on VCORE and slowed the start-up.
+     - Blocks startup
+     - The unit was chosen first (R2). The start-up was then sized against
+       the final VCORE capacitance of about 23 pF.
+     - Rows startup and startup_low_supply
+   * - R8
+     - A release on VCORE cannot clear every live state over codes and
+       corners.
+     - Blocks startup at low codes
+     - See the start-up notes in the README.
+     - startup at codes 0 and 127 at both temperature ends in ``make
+       crossings``; planted faults startup_missing and kick_open
+   * - R9
+     - Probes of inner devices and nets do not exist in the extracted
+       netlist, and the trim procedure included the schematic core.
+     - Benches fail or pass quietly on the schematic
+     - The checks use port nets of utr_refcore (VCORE, PB, NT). The command
+       benches list utr_refcore as their cell and include only the levels
+       above it. The trim procedure refuses a netlist whose utr_refcore
+       instantiates the schematic children.
+     - Tests ``test_flat_core_accepted``, ``test_flat_core_refused`` and the
+       stand-in run with the schematic core
+   * - R10
+     - Nothing built the GDS on a clean clone.
+     - Every drawn check fails in CI
+     - ``make all`` runs ``make layout``, gdstk is in requirements.txt, the
+       layout fault has ``build = "make layout"`` and ``fails = "lvs"``, and
+       utr_refcore has its layout key in its own cell entry.
+     - ``signoff run signoff/utr_refcore.toml`` in CI, fault layout_bypass
+   * - R11
+     - The wire loads were written twice.
+     - Drift between benches
+     - The loads are one subcircuit, utr_wireload, which the macro and the
+       stability bench both instantiate. The NT load was dropped because NT
+       is drawn.
+     - stability and every macro bench

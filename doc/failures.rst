@@ -139,8 +139,7 @@ the row's figure from ``signoff sim signoff/ulutrimref.toml trimcurve`` at tt
 1. MR of 108 units with the unit nfet_01v8_lvt W=4 L=0.5. The nominal steps
    are 1.8 to 2.1 mV, but the 63 to 64 carry has a sigma of 0.32 mV from the
    threshold mismatch of the 127 segment units, and the largest step over 30
-   samples is 2.82 mV (4 of 30 samples above 2.5 mV). This is the design in
-   place.
+   samples is 2.82 mV (4 of 30 samples above 2.5 mV).
 2. Four times the unit area (two W=8 L=0.5 devices in series for each unit,
    the same resistance) to halve the unit mismatch. The gates of MR and the
    stack put 22 pF on VCORE, and the start-up at tt, -40 C took 124 us. The
@@ -151,6 +150,21 @@ the row's figure from ``signoff sim signoff/ulutrimref.toml trimcurve`` at tt
    second loop around the buffer. The buffer's loop gain at low frequency fell
    from 73 to 8.6 dB and its phase margin to 45 degrees at 100 pF (39 degrees
    with the larger unit). Not kept.
+4. Each segment as two parallel strings of twice its weight in W=4 units,
+   four times the gate area at the same resistance. Over 24 samples at tt
+   the carry sigma fell to 0.16 mV and the largest step to 2.27 mV, but the
+   nominal carry plus 3.5 sigma was 2.62 mV. Not kept.
+5. Each segment as three parallel strings of three times its weight. The
+   carry mismatch falls by three, but the stack grew to 1,257 devices and one
+   DC sweep of the 128 codes took 5 minutes instead of 2, because every code
+   needs gmin stepping. Not kept.
+6. Each segment as a chain of three times its weight in W=12 L=0.5 devices,
+   which is the same gate area as attempt 5 with the device count of the
+   first cut, and MR reduced to 106 units so that the reach stays near
+   120 mV. The unit's length and orientation are those of MR, so the ratio
+   keeps its short-channel behaviour. This is the design in place, and the
+   CI run judges it on the extracted layout. The design aims at the nominal
+   largest step plus 3.5 sigma of the worst carry under 2.5 mV.
 
 VCORE range of the trim state check
 -----------------------------------
@@ -175,3 +189,33 @@ with a figure, and a second fault leaves the whole start-up block out, which
 fails the startup row at both temperature ends (150 us at tt, -40 and 125 C).
 Source: ``signoff sim signoff/ulutrimref.toml startup --corner tt`` at -40 and
 125 C on a patched copy. In the clean-clone CI run both faults were caught.
+
+M1 grid did not cut the untrimmed spread
+----------------------------------------
+
+M1 became sixteen separate W=0.42 devices in a grid of four strings of four,
+which averages its threshold mismatch by four. The untrimmed VREF at code 64
+still had a sigma of 24.8 mV over 24 samples at tt. A probe of the operating
+point over 30 samples showed why. The generator current varied by 8.8% and
+the copy into M1 by 3.7%, and the self-biased loop gains these errors by
+about 2.3, because VCORE drives MR's gate. The cause was the mismatch of the
+PMOS mirror units (W=2 L=4) and of MN3 and MN4 (W=2.5 L=3), not M1. XP3, XP4
+and XP5 went to W=4 L=8 and MN3 and MN4 to W=5 L=6, four times the area at the
+same density. The sigma of VCORE fell from 22.6 to 12.3 mV. Source: an
+operating-point probe deck run through ``signoff sim`` at tt with 30 samples
+(schematic), which was not kept, and the trimcurve bench at tt.
+
+The grid itself raised the zero-TC VCORE by about 26 mV. Its length was then
+used to centre it. M1 is W=0.42 L=3.8 in the grid, which puts the zero-TC
+point at 0.8995 V at code 59.3 with MR at 106 units (refcore bench at tt,
+schematic, samples off).
+
+Trim curve sweep slowed by the larger core
+------------------------------------------
+
+The trimcurve sweep does a gmin-stepped operating point at every code, as it
+did in the first cut. With the larger mirrors and MN devices each code takes
+about 0.8 s at tt, so one sweep takes about 110 s instead of 28 s. Raising
+itl2, gminfactor or rshunt, or using KLU, did not remove the gmin stepping.
+Newton from the previous code fails even when no bit changes. The CI time
+grew with it (see the README).
