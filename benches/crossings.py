@@ -46,7 +46,10 @@ def write_report(rows, corners, out):
         "These figures come from ``make crossings``, which runs the shortest bench of each block",
         "once at the crossings of the specification's ranges, outside CI. The corners are defined in",
         "``benches/crossings.toml``: " + ", ".join(corners) + ".",
-        f"Each figure says whether it was simulated on the schematic or on the extracted layout.",
+        "The netlist column is the sign-off's own label. In these runs utr_refcore is the extraction",
+        "of the drawn layout and utr_startup and utr_buffer are schematics, as the cells file of every",
+        "run folder shows. The startup rows set their own supply and temperature, so the names",
+        "ending in _cold and _hot give the same startup figures at each of -40 and 125 C.",
         "",
     ]
     misses = [row for row in rows if not judge(row["row"], row["value"])]

@@ -219,3 +219,27 @@ about 0.8 s at tt, so one sweep takes about 110 s instead of 28 s. Raising
 itl2, gminfactor or rshunt, or using KLU, did not remove the gmin stepping.
 Newton from the previous code fails even when no bit changes. The CI time
 grew with it (see the README).
+
+Start-up at 125 C
+-----------------
+
+The VCORE-sensed start-up of the first cut released its kick near
+VCORE = 0.6 V, after which the generator crept to its working point. With the
+23 pF of MR and segment gates on VCORE it needed 124 us at tt, -40 C. It was
+replaced by a start-up that releases on a quarter copy of the generator
+current. The kick accounts for half a reference unit of that copy, so the
+release needs MN4 itself to carry about 1.6 units, and it then latches: the
+reference and the sink switch off and the start-up draws only leakage. This
+fixed the crawl at -40 C (9.9 to 31.6 us at tt, code 64).
+
+It leaves two misses, both at 125 C. Near the working point the self-biased
+loop settles with a time constant of 10 to 20 us, and the release lands at
+about the same VCORE at every code, while the working VCORE runs from 0.71 to
+1.09 V. Code 0 therefore settles from above and reads 57.2 to 75.6 us at
+1.8 V, and at 1.62 V code 64 reads 54.3 us at ss and 53.8 us at sf. Source:
+``make crossings``, extracted utr_refcore with the schematic start-up
+(``doc/crossings.rst``). The latch also means that a generator that stops while
+VDD stays up is not kicked again. The next attempt should release on the
+current through M1 against the generator current, which the NT port makes
+visible, so that the release follows the code, and should re-arm when that
+current falls.
