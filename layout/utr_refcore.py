@@ -11,7 +11,7 @@ LAYER_COLOURS = pathlib.Path("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.ly
 # M1 grid of utr_core
 M1_STRINGS = 4
 M1_SERIES = 4
-M1_W, M1_L = 0.42, 3.8
+M1_W, M1_L = 0.42, 3.0
 
 # Devices in one row of the MR, base and segment array. With a p-tap column at each side this keeps
 # every device within 15 um of a tap contact (LU.2).
