@@ -9,7 +9,7 @@ of the drawn layout and utr_startup and utr_buffer are schematics, as the cells 
 run folder shows. The startup rows set their own supply and temperature, so the names
 ending in _cold and _hot give the same startup figures at each of -40 and 125 C.
 
-216 values were read, and 22 miss the limit of their row.
+216 values were read, and 16 miss the limit of their row.
 
 psrr_dc (at least 30 dB)
 ------------------------
@@ -22,99 +22,99 @@ psrr_dc (at least 30 dB)
      - Netlist
      - Met
    * - ff_hot_caphigh code=0.0
-     - 50.43
+     - 49.27
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0
-     - 47.71
+     - 48.29
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0
-     - 49.79
+     - 50.07
      - schematic
      - yes
    * - ff_hot_low code=0.0
-     - 49.09
+     - 47.73
      - schematic
      - yes
    * - ff_hot_low code=127.0
-     - 38.98
+     - 42.48
      - schematic
      - yes
    * - ff_hot_low code=64.0
-     - 47.63
+     - 48.41
      - schematic
      - yes
    * - fs_cold code=0.0
-     - 50.77
+     - 51.33
      - schematic
      - yes
    * - fs_cold code=127.0
-     - 44.26
+     - 46.01
      - schematic
      - yes
    * - fs_cold code=64.0
-     - 48.34
+     - 49.16
      - schematic
      - yes
    * - fs_hot code=0.0
-     - 49.55
+     - 48.9
      - schematic
      - yes
    * - fs_hot code=127.0
-     - 30.97
+     - 36.91
      - schematic
      - yes
    * - fs_hot code=64.0
-     - 45.86
+     - 47.69
      - schematic
      - yes
    * - sf_cold code=0.0
-     - 46.83
+     - 47.38
      - schematic
      - yes
    * - sf_cold code=127.0
-     - 42.8
+     - 43.56
      - schematic
      - yes
    * - sf_cold code=64.0
-     - 44.89
+     - 45.44
      - schematic
      - yes
    * - sf_hot code=0.0
-     - 47.32
+     - 44.78
      - schematic
      - yes
    * - sf_hot code=127.0
-     - 41.41
+     - 43.65
      - schematic
      - yes
    * - sf_hot code=64.0
-     - 46.77
+     - 47.25
      - schematic
      - yes
    * - ss_cold code=0.0
-     - 47.72
+     - 48.26
      - schematic
      - yes
    * - ss_cold code=127.0
-     - 43.06
+     - 44.17
      - schematic
      - yes
    * - ss_cold code=64.0
-     - 45.69
+     - 46.34
      - schematic
      - yes
    * - ss_cold_caplow code=0.0
-     - 47.72
+     - 48.26
      - schematic
      - yes
    * - ss_cold_caplow code=127.0
-     - 43.06
+     - 44.17
      - schematic
      - yes
    * - ss_cold_caplow code=64.0
-     - 45.69
+     - 46.34
      - schematic
      - yes
 
@@ -129,99 +129,99 @@ psrr_100k (at least 20 dB)
      - Netlist
      - Met
    * - ff_hot_caphigh code=0.0
-     - 38.17
+     - 37.73
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0
-     - 39.59
+     - 39.56
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0
-     - 39.47
+     - 39.17
      - schematic
      - yes
    * - ff_hot_low code=0.0
-     - 38.41
+     - 38.05
      - schematic
      - yes
    * - ff_hot_low code=127.0
-     - 30.31
+     - 32.18
      - schematic
      - yes
    * - ff_hot_low code=64.0
-     - 38.04
+     - 38.76
      - schematic
      - yes
    * - fs_cold code=0.0
-     - 39.91
+     - 39.52
      - schematic
      - yes
    * - fs_cold code=127.0
-     - 37.85
-     - schematic
-     - yes
-   * - fs_cold code=64.0
-     - 40.68
-     - schematic
-     - yes
-   * - fs_hot code=0.0
-     - 38.29
-     - schematic
-     - yes
-   * - fs_hot code=127.0
-     - 26.58
-     - schematic
-     - yes
-   * - fs_hot code=64.0
-     - 32.14
-     - schematic
-     - yes
-   * - sf_cold code=0.0
-     - 39.05
-     - schematic
-     - yes
-   * - sf_cold code=127.0
-     - 39.15
-     - schematic
-     - yes
-   * - sf_cold code=64.0
-     - 40.41
-     - schematic
-     - yes
-   * - sf_hot code=0.0
-     - 37.86
-     - schematic
-     - yes
-   * - sf_hot code=127.0
-     - 29.49
-     - schematic
-     - yes
-   * - sf_hot code=64.0
-     - 38.32
-     - schematic
-     - yes
-   * - ss_cold code=0.0
      - 39.33
      - schematic
      - yes
+   * - fs_cold code=64.0
+     - 40.5
+     - schematic
+     - yes
+   * - fs_hot code=0.0
+     - 38.14
+     - schematic
+     - yes
+   * - fs_hot code=127.0
+     - 27.31
+     - schematic
+     - yes
+   * - fs_hot code=64.0
+     - 35.42
+     - schematic
+     - yes
+   * - sf_cold code=0.0
+     - 38.52
+     - schematic
+     - yes
+   * - sf_cold code=127.0
+     - 39.87
+     - schematic
+     - yes
+   * - sf_cold code=64.0
+     - 40.02
+     - schematic
+     - yes
+   * - sf_hot code=0.0
+     - 37.37
+     - schematic
+     - yes
+   * - sf_hot code=127.0
+     - 32.89
+     - schematic
+     - yes
+   * - sf_hot code=64.0
+     - 38.57
+     - schematic
+     - yes
+   * - ss_cold code=0.0
+     - 38.86
+     - schematic
+     - yes
    * - ss_cold code=127.0
-     - 37.98
+     - 39.43
      - schematic
      - yes
    * - ss_cold code=64.0
-     - 40.29
+     - 40.02
      - schematic
      - yes
    * - ss_cold_caplow code=0.0
-     - 39.76
+     - 39.33
      - schematic
      - yes
    * - ss_cold_caplow code=127.0
-     - 38.8
+     - 39.88
      - schematic
      - yes
    * - ss_cold_caplow code=64.0
-     - 40.68
+     - 40.39
      - schematic
      - yes
 
@@ -236,195 +236,195 @@ startup (at most 50 us)
      - Netlist
      - Met
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.8
-     - 32.82
+     - 35.22
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.8
-     - 67.95
+     - 95.67
      - schematic
      - no
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.8
-     - 9.925
+     - 20.66
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.8
-     - 10.78
+     - 24.98
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.8
-     - 21.18
+     - 27.6
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.8
-     - 32.08
+     - 43.82
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.8
-     - 32.82
+     - 35.23
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.8
-     - 67.92
+     - 95.57
      - schematic
      - no
    * - ff_hot_low code=127.0 temp=-40 vdd=1.8
-     - 9.909
+     - 20.65
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.8
-     - 10.77
+     - 25
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.8
-     - 21.18
+     - 27.6
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.8
-     - 32.12
+     - 43.9
      - schematic
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.8
-     - 30.51
+     - 32.48
      - schematic
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.8
-     - 57.24
+     - 70.24
      - schematic
      - no
    * - fs_cold code=127.0 temp=-40 vdd=1.8
-     - 10.05
+     - 20.7
      - schematic
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.8
-     - 11.08
+     - 23.58
      - schematic
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.8
-     - 19.45
+     - 26.65
      - schematic
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.8
-     - 27.35
+     - 41.07
      - schematic
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.8
-     - 30.51
+     - 32.48
      - schematic
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.8
-     - 57.24
+     - 70.24
      - schematic
      - no
    * - fs_hot code=127.0 temp=-40 vdd=1.8
-     - 10.05
+     - 20.7
      - schematic
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.8
-     - 11.08
+     - 23.58
      - schematic
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.8
-     - 19.45
+     - 26.65
      - schematic
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.8
-     - 27.35
+     - 41.07
      - schematic
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.8
-     - 28.59
+     - 36.51
      - schematic
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.8
-     - 75.55
+     - 135.4
      - schematic
      - no
    * - sf_cold code=127.0 temp=-40 vdd=1.8
-     - 30.42
+     - 21.24
      - schematic
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.8
-     - 41.2
+     - 25.82
      - schematic
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.8
-     - 26.58
+     - 10.79
      - schematic
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.8
-     - 23.1
+     - 33.2
      - schematic
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.8
-     - 28.59
+     - 36.51
      - schematic
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.8
-     - 75.55
+     - 135.4
      - schematic
      - no
    * - sf_hot code=127.0 temp=-40 vdd=1.8
-     - 30.42
+     - 21.24
      - schematic
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.8
-     - 41.2
+     - 25.82
      - schematic
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.8
-     - 26.58
+     - 10.79
      - schematic
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.8
-     - 23.1
+     - 33.2
      - schematic
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.8
-     - 25.4
+     - 33.05
      - schematic
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.8
-     - 62.33
+     - 89.43
      - schematic
      - no
    * - ss_cold code=127.0 temp=-40 vdd=1.8
-     - 29.37
+     - 17.95
      - schematic
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.8
-     - 41.73
+     - 24.02
      - schematic
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.8
-     - 24.81
+     - 11.44
      - schematic
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.8
-     - 25.76
+     - 30.84
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.8
-     - 25.4
+     - 33.02
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.8
-     - 62.26
+     - 89.45
      - schematic
      - no
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.8
-     - 29.42
+     - 17.99
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.8
-     - 41.65
+     - 23.97
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.8
-     - 24.83
+     - 11.44
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=125 vdd=1.8
-     - 25.48
+     - 30.83
      - schematic
      - yes
 
@@ -439,291 +439,291 @@ pm (at least 50 deg)
      - Netlist
      - Met
    * - ff_hot_caphigh cload=100p code=0.0
-     - 83.16
+     - 84.31
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=127.0
-     - 78.3
+     - 78.84
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=64.0
-     - 80.32
+     - 80.97
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=0.0
-     - 90.63
+     - 90.85
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=127.0
-     - 89.68
+     - 89.78
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=64.0
-     - 90.07
+     - 90.2
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=0.0
-     - 87.35
+     - 87.9
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=127.0
-     - 84.92
+     - 85.19
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=64.0
-     - 85.94
+     - 86.27
      - schematic
      - yes
    * - ff_hot_low cload=100p code=0.0
-     - 80.7
+     - 82.3
      - schematic
      - yes
    * - ff_hot_low cload=100p code=127.0
-     - 73.64
+     - 74.53
      - schematic
      - yes
    * - ff_hot_low cload=100p code=64.0
-     - 76.73
+     - 77.65
      - schematic
      - yes
    * - ff_hot_low cload=10p code=0.0
-     - 89.43
+     - 89.78
      - schematic
      - yes
    * - ff_hot_low cload=10p code=127.0
-     - 87.78
+     - 88
      - schematic
      - yes
    * - ff_hot_low cload=10p code=64.0
-     - 88.52
+     - 88.73
      - schematic
      - yes
    * - ff_hot_low cload=33p code=0.0
-     - 85.14
+     - 85.99
      - schematic
      - yes
    * - ff_hot_low cload=33p code=127.0
-     - 81.09
+     - 81.63
      - schematic
      - yes
    * - ff_hot_low cload=33p code=64.0
-     - 82.91
+     - 83.44
      - schematic
      - yes
    * - fs_cold cload=100p code=0.0
-     - 72.27
+     - 73.65
      - schematic
      - yes
    * - fs_cold cload=100p code=127.0
-     - 65.79
+     - 66.82
      - schematic
      - yes
    * - fs_cold cload=100p code=64.0
-     - 68.78
+     - 69.92
      - schematic
      - yes
    * - fs_cold cload=10p code=0.0
-     - 89.62
+     - 89.88
      - schematic
      - yes
    * - fs_cold cload=10p code=127.0
-     - 88.28
+     - 88.5
      - schematic
      - yes
    * - fs_cold cload=10p code=64.0
-     - 88.91
+     - 89.15
      - schematic
      - yes
    * - fs_cold cload=33p code=0.0
-     - 83.99
+     - 84.66
      - schematic
      - yes
    * - fs_cold cload=33p code=127.0
-     - 80.59
+     - 81.17
      - schematic
      - yes
    * - fs_cold cload=33p code=64.0
-     - 82.22
+     - 82.81
      - schematic
      - yes
    * - fs_hot cload=100p code=0.0
-     - 84.32
+     - 85.27
      - schematic
      - yes
    * - fs_hot cload=100p code=127.0
-     - 79.66
+     - 80.31
      - schematic
      - yes
    * - fs_hot cload=100p code=64.0
-     - 81.78
+     - 82.45
      - schematic
      - yes
    * - fs_hot cload=10p code=0.0
-     - 89.56
+     - 89.76
      - schematic
      - yes
    * - fs_hot cload=10p code=127.0
-     - 88.54
+     - 88.69
      - schematic
      - yes
    * - fs_hot cload=10p code=64.0
-     - 89
+     - 89.15
      - schematic
      - yes
    * - fs_hot cload=33p code=0.0
-     - 86.3
+     - 86.84
      - schematic
      - yes
    * - fs_hot cload=33p code=127.0
-     - 83.63
+     - 84.01
      - schematic
      - yes
    * - fs_hot cload=33p code=64.0
-     - 84.85
+     - 85.23
      - schematic
      - yes
    * - sf_cold cload=100p code=0.0
-     - 77.34
+     - 78.61
      - schematic
      - yes
    * - sf_cold cload=100p code=127.0
-     - 58.98
+     - 67.58
      - schematic
      - yes
    * - sf_cold cload=100p code=64.0
-     - 73.18
+     - 74.68
      - schematic
      - yes
    * - sf_cold cload=10p code=0.0
-     - 90.74
+     - 90.95
      - schematic
      - yes
    * - sf_cold cload=10p code=127.0
-     - 87.29
+     - 89.12
      - schematic
      - yes
    * - sf_cold cload=10p code=64.0
-     - 90.06
+     - 90.31
      - schematic
      - yes
    * - sf_cold cload=33p code=0.0
-     - 86.66
+     - 87.2
      - schematic
      - yes
    * - sf_cold cload=33p code=127.0
-     - 77.44
+     - 82.28
      - schematic
      - yes
    * - sf_cold cload=33p code=64.0
-     - 84.84
+     - 85.51
      - schematic
      - yes
    * - sf_hot cload=100p code=0.0
-     - 78.92
+     - 80.82
      - schematic
      - yes
    * - sf_hot cload=100p code=127.0
-     - 60.37
+     - 68.36
      - schematic
      - yes
    * - sf_hot cload=100p code=64.0
-     - 74.31
+     - 75.59
      - schematic
      - yes
    * - sf_hot cload=10p code=0.0
-     - 90.83
+     - 91.15
      - schematic
      - yes
    * - sf_hot cload=10p code=127.0
-     - 86.97
+     - 88.94
      - schematic
      - yes
    * - sf_hot cload=10p code=64.0
-     - 90.04
+     - 90.26
      - schematic
      - yes
    * - sf_hot cload=33p code=0.0
-     - 86.99
+     - 87.82
      - schematic
      - yes
    * - sf_hot cload=33p code=127.0
-     - 77.05
+     - 81.96
      - schematic
      - yes
    * - sf_hot cload=33p code=64.0
-     - 84.9
+     - 85.5
      - schematic
      - yes
    * - ss_cold cload=100p code=0.0
-     - 78.38
+     - 79.54
      - schematic
      - yes
    * - ss_cold cload=100p code=127.0
-     - 64.73
+     - 71.17
      - schematic
      - yes
    * - ss_cold cload=100p code=64.0
-     - 75
+     - 76.38
      - schematic
      - yes
    * - ss_cold cload=10p code=0.0
-     - 91.01
+     - 91.2
      - schematic
      - yes
    * - ss_cold cload=10p code=127.0
-     - 88.66
+     - 89.84
      - schematic
      - yes
    * - ss_cold cload=10p code=64.0
-     - 90.46
+     - 90.68
      - schematic
      - yes
    * - ss_cold cload=33p code=0.0
-     - 87.24
+     - 87.73
      - schematic
      - yes
    * - ss_cold cload=33p code=127.0
-     - 81.01
+     - 84.14
      - schematic
      - yes
    * - ss_cold cload=33p code=64.0
-     - 85.8
+     - 86.39
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=0.0
-     - 72.6
+     - 74.17
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=127.0
-     - 56.7
+     - 63.61
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=64.0
-     - 68.23
+     - 69.97
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=0.0
-     - 89.83
+     - 90.11
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=127.0
-     - 86.64
+     - 88.18
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=64.0
-     - 89.04
+     - 89.36
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=0.0
-     - 84.35
+     - 85.07
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=127.0
-     - 75.71
+     - 79.88
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=64.0
-     - 82.23
+     - 83.09
      - schematic
      - yes
 
@@ -738,194 +738,194 @@ startup_low_supply (at most 50 us)
      - Netlist
      - Met
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.62
-     - 26.89
+     - 32.42
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.62
-     - 62.88
+     - 93.39
      - schematic
      - no
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.62
-     - 26.91
+     - 16.93
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.62
-     - 41.06
+     - 30.3
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.62
-     - 21.6
+     - 11.03
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.62
-     - 30.49
+     - 20.69
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.62
-     - 26.9
+     - 32.43
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.62
-     - 62.92
+     - 93.34
      - schematic
      - no
    * - ff_hot_low code=127.0 temp=-40 vdd=1.62
-     - 26.9
+     - 16.93
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.62
-     - 41.07
+     - 30.31
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.62
-     - 21.69
+     - 11.03
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.62
-     - 30.49
+     - 20.77
      - schematic
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.62
-     - 22.79
+     - 29.1
      - schematic
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.62
-     - 50.77
+     - 67.16
      - schematic
      - no
    * - fs_cold code=127.0 temp=-40 vdd=1.62
-     - 27.76
+     - 18.13
      - schematic
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.62
-     - 42.38
+     - 32.26
      - schematic
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.62
-     - 23.72
+     - 10.3
      - schematic
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.62
-     - 35.3
+     - 14.98
      - schematic
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.62
-     - 22.79
+     - 29.1
      - schematic
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.62
-     - 50.77
+     - 67.16
      - schematic
      - no
    * - fs_hot code=127.0 temp=-40 vdd=1.62
-     - 27.76
+     - 18.13
      - schematic
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.62
-     - 42.38
+     - 32.26
      - schematic
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.62
-     - 23.72
+     - 10.3
      - schematic
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.62
-     - 35.3
+     - 14.98
      - schematic
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.62
-     - 12.39
+     - 27.32
      - schematic
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.62
-     - 65.62
+     - 132.6
      - schematic
      - no
    * - sf_cold code=127.0 temp=-40 vdd=1.62
-     - 39.54
+     - 34.67
      - schematic
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.62
-     - 53.35
+     - 46.45
      - schematic
-     - no
+     - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.62
-     - 41.68
+     - 34.24
      - schematic
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.62
-     - 53.83
+     - 36.62
      - schematic
-     - no
+     - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.62
-     - 12.39
+     - 27.32
      - schematic
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.62
-     - 65.62
+     - 132.6
      - schematic
      - no
    * - sf_hot code=127.0 temp=-40 vdd=1.62
-     - 39.54
+     - 34.67
      - schematic
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.62
-     - 53.35
+     - 46.45
      - schematic
-     - no
+     - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.62
-     - 41.68
+     - 34.24
      - schematic
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.62
-     - 53.83
+     - 36.62
      - schematic
-     - no
+     - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.62
-     - 11.86
+     - 23.11
      - schematic
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.62
-     - 49.34
+     - 84.74
      - schematic
-     - yes
+     - no
    * - ss_cold code=127.0 temp=-40 vdd=1.62
-     - 39.17
+     - 33.78
      - schematic
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.62
-     - 54.36
+     - 46.96
      - schematic
-     - no
+     - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.62
-     - 40.25
+     - 32.26
      - schematic
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.62
-     - 54.29
+     - 37.59
      - schematic
-     - no
+     - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.62
-     - 11.85
+     - 23.13
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.62
-     - 49.32
+     - 84.72
      - schematic
-     - yes
+     - no
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.62
-     - 39.18
+     - 33.73
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.62
-     - 54.38
+     - 46.92
      - schematic
-     - no
+     - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.62
-     - 40.28
+     - 32.3
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=125 vdd=1.62
-     - 54.21
+     - 37.53
      - schematic
-     - no
+     - yes

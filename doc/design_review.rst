@@ -156,9 +156,14 @@ as schematics.
      - The generator crept for 30 to 40 us after the kick released, and
        longer at 1.62 V.
      - Blocks startup at 1.62 V
-     - See the start-up notes in the README.
+     - The kick now holds until MN4 carries about 1.6 reference units, past
+       the slow region, and the VCORE charge device runs until then. At
+       tt, -40 C the settling fell from 124 us (first cut with the final
+       VCORE load) to 9.9 us at 1.8 V. At 125 C and 1.62 V the loop still
+       needs up to 54.3 us (ss and sf), so the row startup_low_supply is
+       listed as unmet.
      - Rows startup and startup_low_supply at -40 and 125 C; ``make
-       crossings`` at the skewed corners
+       crossings`` at the skewed corners (``doc/crossings.rst``)
    * - R4
      - At ff_hot, code 0 the DC rejection was 28.9 dB, while the psrr row
        runs at code 64 only.
@@ -190,9 +195,15 @@ as schematics.
      - A release on VCORE cannot clear every live state over codes and
        corners.
      - Blocks startup at low codes
-     - See the start-up notes in the README.
+     - The release senses a quarter copy of the generator current and then
+       latches, so it holds at every code once released and the trim curve
+       is not bent (steps unchanged at tt). It does not follow the code:
+       code 0 at 125 C settles in 57 to 76 us, listed as open. The release
+       is not below the lowest live current, as the finding asked, and a
+       generator that stops while VDD stays up is not kicked again.
      - startup at codes 0 and 127 at both temperature ends in ``make
-       crossings``; planted faults startup_missing and kick_open
+       crossings``; planted faults startup_missing and kick_open, both
+       caught at -40 and 125 C
    * - R9
      - Probes of inner devices and nets do not exist in the extracted
        netlist, and the trim procedure included the schematic core.

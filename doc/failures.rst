@@ -232,14 +232,35 @@ release needs MN4 itself to carry about 1.6 units, and it then latches: the
 reference and the sink switch off and the start-up draws only leakage. This
 fixed the crawl at -40 C (9.9 to 31.6 us at tt, code 64).
 
-It leaves two misses, both at 125 C. Near the working point the self-biased
-loop settles with a time constant of 10 to 20 us, and the release lands at
-about the same VCORE at every code, while the working VCORE runs from 0.71 to
-1.09 V. Code 0 therefore settles from above and reads 57.2 to 75.6 us at
-1.8 V, and at 1.62 V code 64 reads 54.3 us at ss and 53.8 us at sf. Source:
-``make crossings``, extracted utr_refcore with the schematic start-up
-(``doc/crossings.rst``). The latch also means that a generator that stops while
+It leaves misses at 125 C. Near the working point the self-biased loop
+settles with a time constant of 10 to 20 us, and the release lands at about the
+same VCORE at every code, while the working VCORE runs from 0.71 to 1.09 V.
+With M1 at L=3.8, code 0 read 57.2 to 75.6 us at 1.8 V and code 64 at 1.62 V
+read 54.3 us at ss. After M1 was shortened to L=3.0 for the extracted zero-TC
+point, code 64 and code 127 meet 50 us at every crossing corner and supply
+(worst 37.6 us in the CI run at ss, 125 C, 1.62 V), but code 0 at 125 C reads
+67.2 to 135.4 us (sf worst). Source: ``make crossings`` before and after the
+change, extracted utr_refcore with the schematic start-up
+(``doc/crossings.rst`` holds the second run). The latch also means that a generator that stops while
 VDD stays up is not kicked again. The next attempt should release on the
 current through M1 against the generator current, which the NT port makes
 visible, so that the release follows the code, and should re-arm when that
 current falls.
+
+Zero-TC point moved by the extraction
+-------------------------------------
+
+On the extracted utr_refcore the zero-TC point at tt sat at 0.9112 V at code
+65.5, against 0.8992 V at code 59.1 on the schematic, so zero_tc_centre
+missed. VREF at code 64 agreed within 0.2 mV up to 65 C and fell 6 mV below
+the schematic at 125 C. Dropping the 72 shorted dummies from the extracted
+netlist removed the difference. Magic gives each dummy at a chain's piece end
+the whole contacted diffusion of that node (up to 13.9 um2 and 98 um of
+perimeter). The likely mechanism is the junction leakage of that diffusion at
+125 C, which draws current from the MR and stack nodes. It was not isolated
+further. The M1 grid was shortened from L=3.8 to L=3.0, which centres the
+extracted core at 0.9002 V at code 79.4. Source: ``signoff sim
+signoff/ulutrimref.toml refcore --corner tt`` with and without
+``--schematic``, and a temperature sweep of VREF at code 64 on the extracted
+netlist with the dummies removed by hand, which was not kept. Dummies with
+their own diffusion tied to VSS would remove the leakage at its cause.

@@ -1,7 +1,10 @@
 # UluTrimRef output buffer
 
-Every figure in these notes comes from the schematic. Each table names the
-bench that made it. The currents in the sizes table are from
+Every figure in these notes comes from the schematic of the first cut, before
+the generator mirrors were enlarged and the core was drawn. The buffer itself
+has not changed since. The stability and supply-rejection rows of the CI run
+named in the README, and `doc/crossings.rst`, give its figures on the present
+design. Each table names the bench that made it. The currents in the sizes table are from
 `benches/blocks/buffer_op.sp` at tt, code 64. The compensation numbers are hand
 calculations from that operating point.
 
@@ -15,7 +18,8 @@ second stage is a PMOS common-source device (XP6A-C) with an NMOS current sink
 (XN7A-I). No device uses m, and matched devices are repeated instances.
 
 Every current is a copy of the generator's PB/PC unit (pfet_01v8_lvt W=2 L=4
-under a W=4 L=1 cascode, 0.48 to 0.53 uA at tt). One copy (XPB, XCB) feeds the
+under a W=4 L=1 cascode, 0.48 to 0.53 uA at tt in the first cut). The
+generator's own mirror units are now W=4 L=8 at the same density. One copy (XPB, XCB) feeds the
 NMOS diode XNB, whose gate nb biases every NMOS sink in bias units of the same
 size. A second copy (XPV, XCV) feeds the cascode-gate diode XNV.
 
