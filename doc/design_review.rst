@@ -5,8 +5,10 @@ The plan was reviewed against the specification before design work began,
 and a second reading added three cases. Each finding below gives the failing
 case, its severity, the fix and the test or run that covers it. Runs named
 ``signoff run`` are part of CI. Figures in the failing cases are the plan's own
-estimates. The other figures are from the schematic. Each names its run,
-mostly the clean-clone CI run of ``signoff run signoff/ulutrimref.toml``.
+estimates. The other figures name their run, mostly the clean-clone CI run of
+``signoff run signoff/ulutrimref.toml`` named in the README, in which every
+bench simulates the extracted utr_refcore with the start-up and the buffer as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +24,9 @@ mostly the clean-clone CI run of ``signoff run signoff/ulutrimref.toml``.
        top unit, whose gate drive is about half of MR's. A stack sized from
        MR's unit resistance gives steps of 2.2 to 3.8 mV.
      - Blocks trim_step
-     - MR has 108 units, sized from the step at the top of the stack. The
+     - MR has 106 units, sized from the step at the top of the stack. The
        steps at codes 0, 64 and 126 are printed on their own with the gate
-       voltages of the top MR unit and the top stack unit.
+       voltage of the top stack unit.
      - trimcurve at every corner with 30 samples (rows trim_step,
        trim_down, trim_up)
    * - DR2
@@ -40,10 +42,10 @@ mostly the clean-clone CI run of ``signoff run signoff/ulutrimref.toml``.
      - MN3 and MN4 share the substrate, so VS is VT ln N, not n VT ln N.
      - Blocks trim_down and trim_up
      - The design uses the simulated VS, and MR is sized from it. MN3 and
-       MN4 run in moderate inversion, and the refcore bench gave 75.7 mV at
-       tt, 27 C in the CI run.
-     - refcore prints VS at -40, 27 and 125 C and its slope (206 uV/K at tt
-       in the CI run)
+       MN4 run in moderate inversion. VS is an inner net that the extraction
+       does not keep, so the bench now prints VNT, which is VS scaled by the
+       stack ratio.
+     - refcore prints VNT at code 64 at -40, 27 and 125 C and its slope
    * - DR4
      - VNT is not proportional to T and the knob's TC is above PTAT, so an
        error trimmed at 27 C leaves about 0.8 times itself as box.
@@ -53,34 +55,39 @@ mostly the clean-clone CI run of ``signoff run signoff/ulutrimref.toml``.
      - refcore prints the zero-TC code and VREF there (row zero_tc_centre
        at tt, figures at every corner), and the tc row at every corner.
        ``make m1-offset`` moves M1's threshold 20 mV either way and trims
-       again. It gave at most 222.7 ppm/C (ss_cold, +20 mV) and
-       205.5 ppm/C (ff_hot, -20 mV); tt stayed near 127 ppm/C.
+       again on the schematic core. On the first cut it gave at most
+       222.7 ppm/C (ss_cold, +20 mV). It has not been run on the present
+       M1 grid.
    * - DR5
      - A reference that never starts passes the startup and idd rows.
      - Startup and idd rows pass when they must fail
-     - Both benches check the operating point and the generator current.
-       idd gives no figure unless VREF ends between 0.80 and 1.00 V with the
-       generator current within 30% of its DC value. startup measures the
+     - Both benches check the operating point with the shared working-state
+       check, and the end of the transient against it. idd gives no figure
+       unless VREF ends within 1% of its DC value with VNT, which follows the
+       generator current, within 30% of its DC value. startup measures the
        settling against the DC operating point, so a reference that never
        starts reads the whole 150 us run and fails the row with a figure.
-     - Planted faults ``startup_missing`` (start-up block left out; the
-       startup row fails at -40 and 125 C) and ``kick_open`` (kick left
-       unconnected; fails at -40 C only, because at 125 C the VCORE charge
-       device starts the generator without the kick)
+     - Planted faults ``startup_missing`` (start-up block left out) and
+       ``kick_open`` (kick left unconnected). With the present start-up each
+       fails the startup row at -40 and 125 C, and both were caught in the
+       CI run.
    * - DR6
      - The accuracy budget used the stretch PSRR.
      - Costs margin on accuracy
-     - The budget is written at 30 dB. The MN4 cascode brought the DC
-       supply error to 2.5 mV over 1.62 to 1.98 V at tt. That is the span of
-       the trimmed VREF printed by the trim row in the CI run.
+     - The budget is written at 30 dB. The MN4 cascode and the larger
+       mirrors bring the DC rejection to at least 46.3 dB (psrr row) and at
+       least 42.9 dB at each sample's trimmed code (psrr_dc_trimmed) in the
+       CI run.
      - accuracy row at every corner with 30 samples, psrr row
    * - DR7
      - MR's gate follows VCORE, so the bias current moves by about 30%
        between codes 0 and 127.
      - Costs margin on pm, startup and idd
      - The buffer is sized for the low-current code.
-     - stability and startup at codes 0 and 127 in the crossing runs, listed
-       in the buffer design notes
+     - stability, psrr and startup at codes 0, 64 and 127 in ``make
+       crossings`` (``doc/crossings.rst``): the worst margin is 63.6 degrees
+       (ss_cold_caplow, code 127, 100 pF). Start-up at code 0 and 125 C is
+       open.
    * - DR8
      - A model that scales VS from 27 C misses the transistors at 125 C.
      - Blocks the model row
@@ -91,9 +98,11 @@ mostly the clean-clone CI run of ``signoff run signoff/ulutrimref.toml``.
      - The accuracy, TC and PSRR rows must hold on the extracted layout, but
        a configuration of kind models judges the schematic.
      - Rows could pass on the schematic and miss on the layout
-     - The trim, tc, psrr and model benches will use the extracted
-       utr_refcore of the same CI run, and fail if it is missing.
-     - Not built yet. The drawn utr_refcore stands in signoff/pending.
+     - utr_refcore is drawn and listed with its layout, so every bench of
+       the macro simulates its extraction from the same run, and the trim
+       procedure refuses a schematic core.
+     - Every row of the CI run; tests of the trim procedure with a flat and
+       a hierarchical core
    * - Case 2
      - Indirect compensation through a cascode carrying 0.25 uA puts a zero
        near the unity-gain frequency and a high-Q pole pair that crosses
@@ -103,16 +112,17 @@ mostly the clean-clone CI run of ``signoff run signoff/ulutrimref.toml``.
        input-pair current, and the stability bench reports the worst margin
        over every unity-gain crossing.
      - stability at 10, 33 and 100 pF at every corner (row pm, worst
-       73.6 degrees at code 64 in the CI run; 69.5 degrees at code 127 in the
-       runs listed in the buffer design notes)
+       73.1 degrees at code 64 in the CI run; 63.6 degrees at code 127 in
+       ``make crossings``)
    * - Case 3
      - The TC budget leaves out the offsets of MN3, MN4, M1 and the buffer,
        which a trim at 27 C does not remove over temperature.
      - Trimmed parts can exceed 300 ppm/C
      - The tc bench runs on the fixed-seed mismatch samples at every corner.
-       Over 30 samples the worst trimmed TC is 164.8 ppm/C at tt,
-       247.7 ppm/C at ss_cold and 239.0 ppm/C at ff_hot in the CI run, so
-       no device was resized for it.
+       Over 30 samples the worst trimmed TC is 140.0 ppm/C at tt,
+       241.9 ppm/C at ss_cold and 191.8 ppm/C at ff_hot in the CI run.
+       The untrimmed spread was halved (R1), which cut the mean and the tt
+       and ff_hot worst cases, while the worst ss_cold sample moved little.
      - Row tc_mismatch, 30 samples at every corner
 
 Findings on the first cut

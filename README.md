@@ -10,52 +10,67 @@ mobility and oxide terms cancel to first order. The trim code selects how many
 stack units carry the current, and a two-stage Miller buffer drives VREF.
 
 ```
-                    +--------------------- utr_refcore -------------------------+
-   +-----------+    | +-------------+  PB PC  +-----------+  NT  +-----------+  |
-   |utr_startup|----+>| utr_ptat    |-------->| utr_core  |----->| utr_trim  |<-+-- TRIM[6:0]
-   +-----^-----+KICK| | MN3 MN4 MR  |         | copy, M1  |      | 7-bit     |  |
-         |          | +------^------+         +-----+-----+      +-----^-----+  |
-         |          |        +------------ VCORE -+------------------+          |
-         |          +---------------------------- | ------------------------- +
-         +---------------------- VCORE -----------+
-                                            +-----v------+
+                    +--------------------- utr_refcore (drawn) ----------------------+
+   +-----------+    | +-------------+  PB PC  +-----------+  NT  +-----------+       |
+   |utr_startup|----+>| utr_ptat    |-------->| utr_core  |----->| utr_trim  |<------+-- TRIM[6:0]
+   +-----^-----+KICK| | MN3 MN4     |         | copy, M1  |      | 7-bit     |       |
+         |          | +--+-----^----+         +-----+-----+      +-----^-----+       |
+         |          |    | VS  | utr_mr (MR)        |                  |             |
+         |          |    +-----+------------ VCORE -+------------------+             |
+         |          +-------------------------------|--------------------------------+
+         +---------------------- VCORE -------------+
+                                            +-------v----+
                                  PB PC ---->| utr_buffer |---> VREF, 10 to 100 pF
                                             +------------+
 ```
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from
-`signoff run signoff/ulutrimref.toml` run by `.ci/run` on a clean clone on
-2026-12-25. Each figure is the worst over the
+Figures from `signoff run signoff/ulutrimref.toml`, run by `.ci/run` on a
+clean clone with an empty HOME on 2026-12-25. Every bench of that run
+simulates the utr_refcore extracted from the drawn layout in the same run,
+with utr_startup and utr_buffer as schematics. The sign-off labels these rows
+"schematic" because the start-up and the buffer are not drawn, and idd and pm
+are specified on the schematic anyway. Each figure is the worst over the
 corners tt, ss_cold and ff_hot and, where the row has them, over 30 fixed-seed
-mismatch samples. The verdict of that run is SIGNOFF OPEN: two rows are open
-(see Status).
+mismatch samples. The verdict of that run is SIGNOFF OPEN: only the model row
+is open (see Status). The drawn core passes its own configuration,
+`signoff/utr_refcore.toml`, with SIGNOFF PASS.
 
-| Row | Limit | Worst figure (schematic) | Where | Met |
+| Row | Limit | Worst figure | Where | Met |
 |---|---|---|---|---|
-| function_tt | at most 1 % | 0.289 % | tt, 27 C | yes |
-| function | at most 1 % | 0.302 % | ss_cold, 27 C | yes |
-| accuracy | at most 1 % | 0.360 % | ss_cold, 27 C, sample 26 | yes |
-| untrimmed (stretch, no limit) | | 0.808 V, 3 sigma low end at code 64 | tt, 27 C | |
-| tc | at most 300 ppm/C | 128.3 ppm/C | ff_hot | yes |
-| tc_stretch | at most 150 ppm/C | 128.3 ppm/C | ff_hot | yes |
-| psrr_dc | at least 30 dB | 39.7 dB | ss_cold | yes |
-| psrr_dc_stretch | at least 40 dB | 39.7 dB | ss_cold | no (stretch) |
-| psrr_100k | at least 20 dB | 34.0 dB | ff_hot | yes |
-| idd | at most 25 uA | 14.0 uA | tt | yes |
-| startup | at most 50 us | 38.6 us | ss_cold, -40 C | yes |
-| pm | at least 50 deg | 73.6 deg | tt, 100 pF | yes |
-| trim_down | at least 100 mV | 116.1 mV | ss_cold, sample 25 | yes |
-| trim_up | at least 100 mV | 115.8 mV | ss_cold, sample 2 | yes |
-| trim_step | at most 2.5 mV | 2.83 mV (12 of 90 values over) | ff_hot, sample 28 | no |
-| trim_monotonic | at least 0 mV | 1.36 mV | ff_hot, sample 11 | yes |
+| function_tt | at most 1 % | 0.188 % | tt, 27 C | yes |
+| function | at most 1 % | 0.233 % | ff_hot, 27 C | yes |
+| accuracy | at most 1 % | 0.260 % | ss_cold, 27 C, sample 4 | yes |
+| untrimmed (stretch, no limit) | | 0.830 V, 3 sigma low end at code 64 (mean 0.871 V, sigma 13.4 mV) | tt, 27 C | |
+| tc | at most 300 ppm/C | 143.2 ppm/C | ss_cold | yes |
+| tc_stretch | at most 150 ppm/C | 143.2 ppm/C | ss_cold | yes (stretch) |
+| psrr_dc | at least 30 dB | 46.3 dB | ss_cold | yes |
+| psrr_dc_stretch | at least 40 dB | 46.3 dB | ss_cold | yes (stretch) |
+| psrr_100k | at least 20 dB | 39.5 dB | ff_hot | yes |
+| idd | at most 25 uA | 15.1 uA | tt | yes |
+| startup | at most 50 us | 43.9 us | ff_hot, 125 C | yes |
+| pm | at least 50 deg | 73.1 deg | tt, 100 pF | yes |
+| trim_down | at least 100 mV | 115.5 mV | ss_cold, sample 8 | yes |
+| trim_up | at least 100 mV | 113.0 mV | ss_cold, sample 13 | yes |
+| trim_step | at most 2.5 mV | 2.261 mV | ff_hot, sample 28 | yes |
+| trim_monotonic | at least 0 mV | 1.687 mV | ss_cold, sample 27 | yes |
 | model | at most 2 mV | no figure: the model is not built | | no |
-| tc_mismatch (own row) | at most 300 ppm/C | 247.7 ppm/C | ss_cold, sample 17 | yes |
-| zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9013 V | tt | yes |
+| tc_mismatch (own row) | at most 300 ppm/C | 241.9 ppm/C | ss_cold, sample 6 | yes |
+| psrr_dc_trimmed (own row) | at least 30 dB | 42.9 dB | ss_cold, sample 11 | yes |
+| psrr_100k_trimmed (own row) | at least 20 dB | 39.3 dB | ss_cold, sample 25 | yes |
+| startup_low_supply (own row) | at most 50 us | 37.6 us | ss_cold, 125 C, 1.62 V | yes |
+| zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9002 V | tt | yes |
+| core_psrr_100k (utr_refcore) | at least 20 dB | 43.4 dB | ff_hot | yes |
 
-Both planted faults were caught in that run: startup_missing gave 150 us at
-all six start-up points, kick_open at the three -40 C points.
+The three planted faults were caught in that run: startup_missing and
+kick_open each fail the startup row, and layout_bypass fails LVS.
+
+Over the 90 trimcurve runs of that run the largest step has a mean of
+2.03 mV, and the 63 to 64 carry, the worst step of most samples, a sigma of
+0.14 mV pooled over the corners. The worst carry over the 90 samples is
+2.26 mV, about 1.7 pooled sigma under the 2.5 mV limit. The untrimmed spread
+at code 64 is 13.4 mV sigma at tt, half that of the first cut.
 
 ## Pins
 
@@ -68,53 +83,84 @@ all six start-up points, kick_open at the three -40 C points.
 
 ## Blocks
 
-Every block is one SPICE subcircuit under `ip/`. utr_ptat and utr_trim are
-regular arrays typed out by `ip/gen_netlists.py`, which is committed beside
+Every block is one SPICE subcircuit under `ip/`. utr_mr and utr_trim are
+regular chains typed out by `ip/gen_netlists.py`, which is committed beside
 them. The other blocks are hand-written. Each device carries the reason for its
 size, taken from the gm/ID tables in `gmid/`.
 
-| Block | Contents | Current at tt |
-|---|---|---|
-| utr_startup | VCORE sense, kick into PB, VCORE charge device | 0.008 uA once started |
-| utr_ptat | MN3 and eight MN4 units, MN4 cascode, 108-unit MR, cascoded pfet_01v8_lvt mirrors, cascode bias | 2.0 uA |
-| utr_core | cascoded copy of the generator current into M1 (nfet_01v8 W=0.42 L=4) | 0.48 uA |
-| utr_trim | 86-unit base stack and seven binary segments, each with a series and a bypass switch | none |
-| utr_buffer | nfet_01v8_lvt pair, NMOS cascodes, pfet_01v8_lvt mirror, PMOS output stage, 3 pF MIM returned into the cascode source | 11.5 uA |
-| utr_refcore | utr_ptat, utr_core and utr_trim, the cell to be drawn | |
-| ulutrimref | top level with estimated wire loads | 14.0 uA |
+| Block | Contents |
+|---|---|
+| utr_startup | A reference that runs only while the start-up is active, a kick into PB, a release on a quarter copy of the generator current that latches once the generator carries its current, and a VCORE charge device |
+| utr_ptat | Cascoded pfet_01v8_lvt mirror (W=4 L=8 units), MN3 and eight MN4 units (W=5 L=6) in a common centroid, MN4 cascode, cascode bias |
+| utr_mr | MR, 106 triode units nfet_01v8_lvt W=4 L=0.5 with their gates at VCORE |
+| utr_core | Cascoded copy of the generator current into M1, sixteen nfet_01v8 W=0.42 L=3.8 in four strings of four |
+| utr_trim | 86-unit base stack and seven binary segments. A segment of weight w is a chain of 3w devices W=12 L=0.5, with a series and a bypass switch |
+| utr_buffer | nfet_01v8_lvt pair, NMOS cascodes, pfet_01v8_lvt mirror, PMOS output stage, 3 pF MIM returned into the cascode source |
+| utr_refcore | utr_ptat, utr_mr, utr_core and utr_trim, the drawn cell |
+| ulutrimref | Top level, with estimated wire loads on the nets between the blocks (utr_wireload) |
 
-The block currents are one schematic operating point at tt, 1.8 V, 27 C and
-code 64 from `benches/blocks/buffer_op.sp`. The utr_ptat figure is the
-total less the other blocks. The total agrees with the idd row of the CI run.
+The segment devices have three times the unit's width and three times its count
+for each weight, so a segment has the resistance of its weight in units and
+nine times their gate area. The threshold mismatch of a carry falls by three,
+and the device length and orientation stay those of MR. The mismatch of the
+generator mirrors and of MN3 and MN4, which the self-biased loop amplifies,
+set most of the untrimmed spread. Their devices have four times the area of the
+first cut at the same current density.
 
-The buffer's design notes, with its stability, supply rejection and operating
-point at codes 0, 64 and 127, are in `doc/buffer.md`. The design review findings
-are in `doc/design_review.rst`, and the design failures met so far in
-`doc/failures.rst`.
+The buffer's design notes are in `doc/buffer.md`. The design review findings
+are in `doc/design_review.rst`, the design failures met so far in
+`doc/failures.rst`, and the runs at the crossings of the specification's
+ranges in `doc/crossings.rst`.
+
+## Layout
+
+utr_refcore is drawn by `layout/utr_refcore.py`, one gdstk script, and
+`make layout` writes `build/gds/utr_refcore.gds` (the GDS is never committed).
+The script imports the unit counts and sizes from `ip/gen_netlists.py`, so the
+drawn chains follow the netlists.
+
+![utr_refcore layout](doc/layout.png)
+
+MR, the base stack and the segments share one array in one orientation. Each
+chain is cut into pairs of equal pieces placed point-mirrored about the array
+centre, so a linear gradient moves MR, the base and every segment alike. Each
+piece has a dummy gate at both ends. MN3 and MN4 sit in a common centroid with
+a ring of dummies, and the PMOS mirror units are interdigitated between
+dummies. VCORE and NT run away from VDD wiring. Every port is labelled on
+met1 in the top cell. The cell measures 42.6 by 326.9 um.
+
+The chain devices share diffusion with their neighbours. The netlists carry
+the extracted junctions of a shared side (0.42 um2 and 4.21 um for W=4, 1.26
+um2 and 12.21 um for W=12). The first and last device of each drawn piece have
+a slightly larger end junction in the extraction, which the schematic does not
+carry.
 
 ## Trim procedure
 
 The production trim is `python3 -m trim.procedure`. For one corner and one
 mismatch sample it drives a single ngspice process through libngspice. It
-brings the whole macro to its working state, refuses a state in which the
-generator carries no current, and searches the code by successive approximation
-on VREF at 27 C and 1.8 V, then compares the neighbours of the result. It then
-measures the trimmed VREF at five supplies from 1.62 to 1.98 V and during a
-supply ramp into 10 pF, and prints the worst error (`vref_error_pct`), the code
-and VREF at code 64 (`vref_untrimmed_v`). `python3 -m trim.tc` trims the same
-way and prints the box-method TC from -40 to 125 C. Both read the simulation
-set-up from the SIGNOFF_ environment that the sign-off provides, and both exit
-non-zero with an error, never a figure, when a simulation fails or the code
-curve cannot be trusted.
+refuses a netlist whose utr_refcore still instantiates the schematic blocks,
+because the trim figures must come from the extracted core. It brings the
+whole macro to its working state, refuses a state in which the generator
+carries no current (the check in `benches/working_state.inc`), and searches the
+code by successive approximation on VREF at 27 C and 1.8 V, then compares the
+neighbours of the result. It then measures the trimmed VREF at five supplies
+from 1.62 to 1.98 V and during a supply ramp into 10 pF, and prints the worst
+error (`vref_error_pct`), the code and VREF at code 64 (`vref_untrimmed_v`).
+`python3 -m trim.tc` trims the same way, prints the box-method TC from -40 to
+125 C and the supply rejection at DC and 100 kHz into 10 pF at the code it
+chose. Both read the simulation set-up from the SIGNOFF_ environment that the
+sign-off provides, and both exit non-zero with an error, never a figure, when a
+simulation fails or the code curve cannot be trusted.
 
 ## Getting started
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice with its shared library at
 `/usr/local/lib/libngspice.so`, Python 3.11 and the `signoff` command. `signoff`
-is the project's sign-off tool. It runs the benches at every corner and judges
-each figure against the specification's limits. Only a last line of
-SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed
-is listed in `signoff/pending`.
+is the project's sign-off tool. It runs the benches at every corner, checks the
+drawn layout, and judges each figure against the specification's limits. Only
+a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 Run the whole check, as CI does, with:
 
@@ -123,65 +169,81 @@ Run the whole check, as CI does, with:
 ```
 
 It installs the packages that it needs, regenerates the netlists and the gm/ID
-tables and compares them with the committed ones, runs `signoff run` on every
-configuration in `signoff/`, prints the open items and runs the tests. Run the
-tests alone with:
+tables and compares them with the committed ones, draws the layout, runs
+`signoff run` on every configuration in `signoff/`, prints the open items and
+runs the tests. Run the tests alone with:
 
 ```
 make test
 ```
 
 While you work on one bench, `make sim BENCH=trimcurve` runs it at the typical
-corner through `signoff sim`.
+corner through `signoff sim`. `make crossings` runs the start-up, stability and
+supply-rejection benches at the crossings of the ranges and writes
+`doc/crossings.rst`. `make layout-picture` redraws `doc/layout.png`.
 
 ## Verification
 
-The configuration `signoff/ulutrimref.toml` includes the specification's limits
+`signoff/utr_refcore.toml` (kind analog) checks the drawn core alone: zero DRC
+errors in KLayout and Magic, an LVS match in netgen, and the row
+core_psrr_100k, the rejection from VDD to VCORE at 100 kHz at code 64 with the
+start-up and the buffer as its load (`benches/corepsrr.sp`). Its planted fault
+`tests/faults/layout_bypass.patch` draws one segment's bypass switch onto the
+wrong node, which LVS must catch.
+
+`signoff/ulutrimref.toml` includes the specification's limits
 (`signoff/ulutrimref.limits.toml`, a locked copy that is never edited) and lists
-the benches. Every deck feeds the macro from a 1 ohm supply, drives the trim
-pins through 1 kohm from sources that follow the supply, and checks that the
-generator runs before it prints a figure.
+the benches. utr_refcore is listed with its layout, so every bench simulates
+the utr_refcore extracted in the same run, with the start-up and the buffer as
+schematics. Every deck feeds the macro from a 1 ohm supply, drives the trim
+pins through 1 kohm from sources that follow the supply, and checks the
+working state through `benches/working_state.inc` before it prints a figure.
+That check looks at VCORE, the mirror gate drive VDD - PB and VNT, all port
+nets of utr_refcore, because the extraction keeps no inner names.
 
 | Bench | Kind | Figures |
 |---|---|---|
 | trim | command, trim procedure | vref_error_pct, vref_untrimmed_v |
-| tc | command, trim then temperature sweep | tc_ppm |
+| tc | command, trim then temperature sweep | tc_ppm, psrr_dc_db, psrr_100k_db at the trimmed code |
 | trimcurve | DC sweep of all 128 codes | down_mv, up_mv, step_max_mv, step_min_mv, the steps at codes 0, 64 and 126 and the carries 31 to 32 and 63 to 64 |
 | psrr | AC from the supply into 10 pF | psrr_dc_db, psrr_100k_db |
 | idd | power-up transient, mean supply current once settled | idd_ua |
 | startup | 5 us supply ramp into 100 pF at -40 and 125 C | settle_us |
 | stability | loop broken at the buffer's inverting input | pm_deg, the worst margin over every unity-gain crossing |
-| refcore | temperature sweeps at five codes | zero_tc_code, vref_zero_tc_v, VS over temperature |
+| refcore | temperature sweeps at five codes | zero_tc_code, vref_zero_tc_v, VNT over temperature |
 
-Besides the specification's rows, the configuration holds two rows of its own.
-tc_mismatch holds the trimmed TC to 300 ppm/C on every mismatch sample, because
-the offsets of MN3, MN4, M1 and the buffer are trimmed out at 27 C only.
-zero_tc_centre holds VREF at the zero-TC code within 5 mV of 0.900 V at tt.
-Two planted faults guard the start-up: `tests/faults/startup_missing.patch`
-leaves the start-up block out, and `tests/faults/kick_open.patch` leaves its
-kick unconnected. Each must fail the startup row. The first fails it at -40
-and 125 C. The second fails it at -40 C only, because at 125 C the VCORE
-charge device starts the generator without the kick.
+Besides the specification's rows, the configuration holds rows of its own.
+tc_mismatch holds the trimmed TC to 300 ppm/C on every mismatch sample.
+psrr_dc_trimmed and psrr_100k_trimmed hold the rejection at each sample's
+trimmed code to the specification's limits. startup_low_supply holds the
+start-up at 1.62 V to 50 us at both temperature ends. zero_tc_centre holds
+VREF at the zero-TC code within 5 mV of 0.900 V at tt. Two planted faults guard
+the start-up: `tests/faults/startup_missing.patch` leaves the start-up block
+out, and `tests/faults/kick_open.patch` leaves its kick unconnected. Each must
+fail the startup row.
 
 ## Status
 
-SIGNOFF OPEN, not signed off. The first cut of the whole reference is built on
-transistors, and every transistor row has its bench and a figure at every
-corner that it names. Open, and listed in `signoff/pending`:
+SIGNOFF OPEN, not signed off. The reference is built on transistors with its
+core drawn and extracted, and every transistor row is met on the extracted
+core at every corner and sample that it names. Open, and listed in
+`signoff/pending`:
 
-- trim_step: the 63 to 64 carry exceeds 2.5 mV on 12 of 90 mismatch samples
-  (best design 2.83 mV). The three attempts so far are in `doc/failures.rst`.
-- model: the Verilog-A model, its characterisation and its bench are not built.
-- The drawn and extracted utr_refcore, its configuration of kind analog, and
-  the trim, tc, psrr and model benches on the extracted cell.
-- The datasheet, and the planted faults for the model and the layout.
-- PSRR at each sample's trimmed code: the psrr row runs at code 64, and at
-  ff_hot, code 0 the DC figure is 28.9 dB
-  (`signoff sim signoff/ulutrimref.toml psrr --corner ff_hot --at code=0`,
-  schematic). The trimmed ff_hot samples of the tc row took codes 62 to 110.
+- model: the Verilog-A model, its characterisation and its bench are not
+  built, so the model row has no figure.
+- The datasheet, and the planted circuit fault that must move a figure of the
+  model bench.
+- The start-up at code 0 and 125 C. The start-up row runs at code 64, where it
+  is met, but `make crossings` shows code 0 at 125 C settling in 67 to 135 us
+  at every crossing corner. The release latches at about the same VCORE at
+  every code, and code 0, whose working VCORE is lowest, settles from above.
+  The failure notes give the next attempt.
 
-`make m1-offset` moves the threshold of M1 by 20 mV either way and trims
-again. The worst trimmed TC was 222.7 ppm/C at ss_cold (schematic), against
-the 300 ppm/C limit.
+The start-up's release latches, so a generator that stops while VDD stays up
+is not kicked again until the supply is cycled.
 
-The whole `.ci/run` took 674 s on a clean clone with an empty HOME (its last run, at the commit before this line; the run before it took 656 s and gave the same table).
+The whole `.ci/run` took @CITIME@ on a clean clone with an empty HOME on
+8 cores, above the 30 minutes that CI aims at. Most of it is the trim curve
+(90 sweeps of about 110 s each, with a gmin-stepped operating point at every
+code) and the trim and temperature runs of the command benches (183 runs of
+50 to 100 s). The failure notes describe the attempts to speed up the sweep.
