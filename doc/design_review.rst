@@ -161,7 +161,9 @@ as schematics.
      - Each segment unit is three W=12 L=0.5 devices in series, nine times
        the gate area of the unit at its resistance, and MR has 106 units.
      - Rows trim_step, trim_down and trim_up on 30 samples at every corner
-       (extracted), with the carries printed
+       (extracted), with the carries printed. In the CI run the worst step
+       is 2.261 mV, and the limit lies 3.9, 4.2 and 3.5 sigma above the mean
+       63 to 64 carry at tt, ss_cold and ff_hot.
    * - R3
      - The generator crept for 30 to 40 us after the kick released, and
        longer at 1.62 V.

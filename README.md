@@ -27,15 +27,15 @@ stack units carry the current, and a two-stage Miller buffer drives VREF.
 ## Results
 
 Figures from `signoff run signoff/ulutrimref.toml`, run by `.ci/run` on a
-clean clone with an empty HOME on 2026-12-25. Every bench of that run
-simulates the utr_refcore extracted from the drawn layout in the same run,
-with utr_startup and utr_buffer as schematics. The sign-off labels these rows
-"schematic" because the start-up and the buffer are not drawn, and idd and pm
-are specified on the schematic anyway. Each figure is the worst over the
-corners tt, ss_cold and ff_hot and, where the row has them, over 30 fixed-seed
-mismatch samples. The verdict of that run is SIGNOFF OPEN: only the model row
-is open (see Status). The drawn core passes its own configuration,
-`signoff/utr_refcore.toml`, with SIGNOFF PASS.
+clean clone with an empty HOME on 2026-12-25 (commit d9b4cbd, 2405 s). Every
+bench of that run simulates the utr_refcore extracted from the drawn layout in
+the same run, with utr_startup and utr_buffer as schematics, as the cells file
+of every run folder shows. The sign-off's own table labels these rows "on the
+schematic". Each figure is the worst over the corners tt, ss_cold and ff_hot
+and, where the row has them, over 30 fixed-seed mismatch samples. The verdict
+of that run is SIGNOFF OPEN: only the model row is open (see Status). The
+drawn core passes its own configuration, `signoff/utr_refcore.toml`, with
+SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Met |
 |---|---|---|---|---|
@@ -61,16 +61,17 @@ is open (see Status). The drawn core passes its own configuration,
 | psrr_100k_trimmed (own row) | at least 20 dB | 39.3 dB | ss_cold, sample 25 | yes |
 | startup_low_supply (own row) | at most 50 us | 37.6 us | ss_cold, 125 C, 1.62 V | yes |
 | zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9002 V | tt | yes |
-| core_psrr_100k (utr_refcore) | at least 20 dB | 43.4 dB | ff_hot | yes |
+| core_psrr_100k (utr_refcore) | at least 20 dB | 45.3 dB | ff_hot | yes |
 
 The three planted faults were caught in that run: startup_missing and
 kick_open each fail the startup row, and layout_bypass fails LVS.
 
-Over the 90 trimcurve runs of that run the largest step has a mean of
-2.03 mV, and the 63 to 64 carry, the worst step of most samples, a sigma of
-0.14 mV pooled over the corners. The worst carry over the 90 samples is
-2.26 mV, about 1.7 pooled sigma under the 2.5 mV limit. The untrimmed spread
-at code 64 is 13.4 mV sigma at tt, half that of the first cut.
+The 63 to 64 carry has a mean of 1.98, 1.95 and 2.01 mV and a sigma of 0.134,
+0.130 and 0.139 mV over the 30 samples at tt, ss_cold and ff_hot, so the
+2.5 mV limit lies 3.9, 4.2 and 3.5 sigma above the mean carry. At ff_hot that
+is the margin that the design aimed at and no more. The carry is the largest
+step of 11 to 17 of the 30 samples at each corner. The untrimmed spread at
+code 64 is 13.4 mV sigma at tt, about half that of the first cut.
 
 ## Pins
 
@@ -242,7 +243,7 @@ core at every corner and sample that it names. Open, and listed in
 The start-up's release latches, so a generator that stops while VDD stays up
 is not kicked again until the supply is cycled.
 
-The whole `.ci/run` took @CITIME@ on a clean clone with an empty HOME on
+The whole `.ci/run` took 2405 s (40 minutes) on a clean clone with an empty HOME on
 8 cores, above the 30 minutes that CI aims at. Most of it is the trim curve
 (90 sweeps of about 110 s each, with a gmin-stepped operating point at every
 code) and the trim and temperature runs of the command benches (183 runs of
