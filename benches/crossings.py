@@ -4,16 +4,29 @@
 import argparse
 import csv
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-LIMITS = {
-    "startup": ("max", 50.0),
-    "startup_low_supply": ("max", 50.0),
-    "pm": ("min", 50.0),
-    "psrr_dc": ("min", 30.0),
-    "psrr_100k": ("min", 20.0),
-}
+ROWS = ("startup", "startup_low_supply", "pm", "psrr_dc", "psrr_100k")
+CONFIGS = ("signoff/ulutrimref.limits.toml", "signoff/ulutrimref.toml")
+
+
+def read_limits(root):
+    limits = {}
+    for name in CONFIGS:
+        with open(Path(root, name), "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if spec["name"] in ROWS:
+                    kind = "max" if "max" in spec else "min"
+                    limits[spec["name"]] = (kind, float(spec[kind]))
+    missing = [row for row in ROWS if row not in limits]
+    if missing:
+        raise SystemExit(f"crossings: no limit found for {', '.join(missing)}")
+    return limits
+
+
+LIMITS = read_limits(Path(__file__).resolve().parents[1])
 
 
 def judge(row, value):
