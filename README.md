@@ -235,8 +235,8 @@ core at every corner and sample that it names. Open, and listed in
 - The datasheet, and the planted circuit fault that must move a figure of the
   model bench.
 - The start-up at code 0 and 125 C. The start-up row runs at code 64, where it
-  is met, but `make crossings` shows code 0 at 125 C settling in 67 to 135 us
-  at every crossing corner. The release latches at about the same VCORE at
+  is met, but `make crossings` (extracted utr_refcore, schematic start-up)
+  shows code 0 at 125 C settling in 67 to 135 us at every crossing corner. The release latches at about the same VCORE at
   every code, and code 0, whose working VCORE is lowest, settles from above.
   The failure notes give the next attempt.
 
