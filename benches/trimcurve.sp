@@ -26,6 +26,11 @@ Rk4 k4 t4 1k
 Rk5 k5 t5 1k
 Rk6 k6 t6 1k
 
+* Newton from the previous code does not converge once a bit flips, so every code falls back to an
+* operating point. Going straight to gmin stepping there skips a first Newton attempt that always
+* fails; the swept values are the same to the last printed digit (tt, code 0 to 127).
+.option noopiter
+
 .control
 set num_threads=1
 save v(vref) v(xdut.vcore) v(xdut.nt) v(state) v(code)
