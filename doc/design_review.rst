@@ -171,9 +171,11 @@ as schematics.
      - The kick now holds until MN4 carries about 1.6 reference units, past
        the slow region, and the VCORE charge device runs until then. At
        tt, -40 C the settling fell from 124 us (first cut with the final
-       VCORE load) to 9.9 us at 1.8 V. At 125 C and 1.62 V the loop still
-       needs up to 54.3 us (ss and sf), so the row startup_low_supply is
-       listed as unmet.
+       VCORE load) to 9.9 us at 1.8 V. startup_low_supply is met at code 64
+       (worst 37.6 us in the CI run of d9b4cbd, extracted core). Near its
+       working point the loop itself settles with a time constant of 25 to
+       69 us at 125 C (code 127 to code 0, tt), which the start-up cannot
+       shorten, so low codes at 125 C stay open (see R8).
      - Rows startup and startup_low_supply at -40 and 125 C; ``make
        crossings`` at the skewed corners (``doc/crossings.rst``)
    * - R4
@@ -189,8 +191,15 @@ as schematics.
      - A live sample could be refused, or a dead one passed
      - ``benches/working_state.inc`` holds the one check, on VCORE, the
        mirror gate drive and VNT, and every deck and the trim procedure read
-       its flag.
-     - Every bench; the planted start-up faults
+       its flag. The window is VCORE 0.55 to 1.20 V, VDD-PB over 0.30 V and
+       VNT over 20 mV. The live range over corners and codes is VCORE 0.67
+       to 1.04 V. With the start-up left out (the startup_missing change made
+       by hand in the startup deck, extracted core, eight corner, supply and
+       temperature cases), the dead circuit ends at VCORE 3 to 33 mV and
+       VDD-PB 12 to 208 mV, so both refuse it with margin. VNT alone does not:
+       at -40 C the dead NT floats to 73 to 87 mV.
+     - Every bench; the planted start-up faults; the dead-circuit run above
+       (not kept)
    * - R6
      - utr_ptat's hand-designed devices were typed out by the generator.
      - Review and layout drift
@@ -209,13 +218,20 @@ as schematics.
      - Blocks startup at low codes
      - The release senses a quarter copy of the generator current and then
        latches, so it holds at every code once released and the trim curve
-       is not bent (steps unchanged at tt). It does not follow the code:
-       code 0 at 125 C settles in 57 to 76 us, listed as open. The release
-       is not below the lowest live current, as the finding asked, and a
-       generator that stops while VDD stays up is not kicked again.
+       is not bent (steps unchanged at tt). It does not follow the code.
+       At 125 C code 0 settles in 67 to 135 us, code 32 in 59 us and code 46
+       in 52 to 55 us (tt, ss, sf at 1.8 V), and the trim procedure chose
+       codes down to 46 at ss_cold in the CI run, so some trimmed parts miss
+       50 us hot by up to about 10%. The cause is the core loop's time
+       constant near its working point (69 us at code 0, 125 C), not the
+       release; three attempts and the loop measurements are in the failure
+       notes, and the case is listed as open. The release is not below the
+       lowest live current, as the finding asked, and a generator that stops
+       while VDD stays up is not kicked again.
      - startup at codes 0 and 127 at both temperature ends in ``make
-       crossings``; planted faults startup_missing and kick_open, both
-       caught at -40 and 125 C
+       crossings``; codes 24 to 46 by ``signoff sim benches/crossings.toml
+       startup`` (recorded in the failure notes); planted faults
+       startup_missing and kick_open, both caught at -40 and 125 C
    * - R9
      - Probes of inner devices and nets do not exist in the extracted
        netlist, and the trim procedure included the schematic core.

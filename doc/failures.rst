@@ -217,8 +217,24 @@ The trimcurve sweep does a gmin-stepped operating point at every code, as it
 did in the first cut. With the larger mirrors and MN devices each code takes
 about 0.8 s at tt, so one sweep takes about 110 s instead of 28 s. Raising
 itl2, gminfactor or rshunt, or using KLU, did not remove the gmin stepping.
-Newton from the previous code fails even when no bit changes. The CI time
-grew with it (see the README).
+The CI time grew with it, to 2405 s.
+
+A later look found the pattern. Swept over a source that drives nothing, the
+sweep falls back to gmin stepping at its first two points only and then
+continues by Newton, so the earlier note that Newton fails with no bit change
+was wrong: that test had swept the code by tenths, and the bits change at the
+half. Once a bit flips, Newton from the previous code does not converge even
+with itl2 raised to 1000, and smoothing the pin edges over 0.4 code made more
+points fail, not fewer (27 of 91). Every code of the sweep therefore takes a
+full operating point. ngspice's ``noopiter`` option skips the first Newton
+attempt of that operating point, which always fails here, and goes straight to
+gmin stepping: the sweep at tt fell from about 110 s to 54 s, with the same
+printed values to the last digit (trimcurve bench at tt, samples off, with and
+without the option). The option is set in the trimcurve deck only. In the trim
+procedure it made the runs slower (28.9 s against 24.0 s for tc at tt),
+because that procedure seeds every node with a nodeset, which ``noopiter``
+bypasses. Old-style gmin stepping (``gminsteps=3``) was also tried and
+landed at code 2 in another solution, 80 mV away, so it was dropped.
 
 Start-up at 125 C
 -----------------
@@ -242,10 +258,49 @@ point, code 64 and code 127 meet 50 us at every crossing corner and supply
 67.2 to 135.4 us (sf worst). Source: ``make crossings`` before and after the
 change, extracted utr_refcore with the schematic start-up
 (``doc/crossings.rst`` holds the second run). The latch also means that a generator that stops while
-VDD stays up is not kicked again. The next attempt should release on the
-current through M1 against the generator current, which the NT port makes
-visible, so that the release follows the code, and should re-arm when that
-current falls.
+VDD stays up is not kicked again.
+
+The third look measured the loop instead of the start-up. A 1 A AC current
+into VCORE at 1 Hz gives its low-frequency impedance on the extracted core at
+tt, 1.8 V: 0.97, 0.79 and 0.71 MOhm at -40 C for codes 0, 64 and 127, and 2.99,
+1.30 and 1.10 MOhm at 125 C. With the 23 pF of MR and stack gates this is a
+time constant of 69 us at code 0 and 125 C, 30 us at code 64 and 25 us at
+code 127. The cause is the self-biased loop: VCORE drives MR's gate, so a rise
+of VCORE raises the generator current, which raises VCORE again. With the
+gates of MR, the stack and MN4's cascode held by a source at the working VCORE
+(schematic, tt, 125 C, code 0), a 5 mV step of that source moves VCORE by
+3.2 mV, a loop gain of 0.63; with only MR's gates held it moves VCORE by
+3.8 mV (0.75). The low gate drive of MR at the low VCORE of code 0 makes the
+gain highest there. The four top M1 devices carry 0.22 uA with a gm of about
+3.5 uS in all. The start-up can shorten only the first, large part of the
+approach. The last 1% (6.9 mV at code 0) needs about ln(excursion/6.9 mV)
+time constants from wherever the kick leaves VCORE, so at code 0 and 125 C
+the kick would have to leave VCORE within about 13 mV of its working value.
+
+The probes also showed that code 0 is not the only case. At 125 C and 1.8 V,
+tt gives 59.2 us at code 32 and 52.9 us at code 46, and sf 55.1 us at code 46.
+The codes that the trim procedure chose in the CI run span 63 to 92 at tt,
+46 to 77 at ss_cold and 80 to 107 at ff_hot, so some slow-corner parts
+trimmed near code 46 miss the 50 us at 125 C by up to about 10%. Source:
+``signoff sim benches/crossings.toml startup --at code=24,32`` and
+``--at code=40,46`` over the crossing corners, and an AC impedance deck and a
+loop-break deck, which were not kept.
+
+A study of the start-up's own sizes (tt and sf at 125 C, 1.8 V, codes 0 and
+46; tt, fs and sf at -40 C, 1.62 V) showed that no single size mends both
+ends. Without the VCORE charge device code 46 at 125 C falls to 35.8 to
+42.2 us, but -40 C at 1.62 V rises to 44 to 46 us and code 0 stays at 88.8 us.
+An earlier release (a sink of 0.6 units) and a weaker kick (one reference
+unit) each made some cases worse, up to no start at all within 150 us
+(fs, -40 C, 1.62 V with the earlier release). In the waveforms the kick drives
+VCORE up to 1.14 to 1.18 V before it releases, with the generator current
+about five times its working value, and VCORE then falls back along the slow
+loop mode. Mending this needs the core's time constant cut, not another
+release rule: fewer squares in MR and the stack (a higher generator current at
+the same matching area, which moves every trimmed row), or less of the
+stack's gate capacitance on VCORE. Both change the architecture and need its
+review, so the case stays open in ``signoff/pending`` with this as its third
+recorded attempt.
 
 Zero-TC point moved by the extraction
 -------------------------------------

@@ -234,11 +234,17 @@ core at every corner and sample that it names. Open, and listed in
   built, so the model row has no figure.
 - The datasheet, and the planted circuit fault that must move a figure of the
   model bench.
-- The start-up at code 0 and 125 C. The start-up row runs at code 64, where it
-  is met, but `make crossings` (extracted utr_refcore, schematic start-up)
-  shows code 0 at 125 C settling in 67 to 135 us at every crossing corner. The release latches at about the same VCORE at
-  every code, and code 0, whose working VCORE is lowest, settles from above.
-  The failure notes give the next attempt.
+- The start-up at low codes and 125 C. The start-up row runs at code 64,
+  where it is met, but `make crossings` (extracted utr_refcore, schematic
+  start-up) shows code 0 at 125 C settling in 67 to 135 us at every crossing
+  corner, and probes at tt, 1.8 V give 59 us at code 32 and 53 us at code 46.
+  The trim procedure chose codes down to 46 at ss_cold in the CI run, so some
+  slow-corner parts trimmed low miss 50 us hot by up to about 10%. The cause
+  is the core loop's own time constant near its working point (69 us at
+  code 0, 125 C, from VCORE's measured impedance and its 23 pF of gates),
+  which no release rule shortens; three attempts and the measurements are in
+  `doc/failures.rst`. Mending it changes the core (fewer squares in MR and the
+  stack, or less stack gate capacitance on VCORE).
 
 The start-up's release latches, so a generator that stops while VDD stays up
 is not kicked again until the supply is cycled.
