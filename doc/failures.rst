@@ -298,9 +298,15 @@ about five times its working value, and VCORE then falls back along the slow
 loop mode. Mending this needs the core's time constant cut, not another
 release rule: fewer squares in MR and the stack (a higher generator current at
 the same matching area, which moves every trimmed row), or less of the
-stack's gate capacitance on VCORE. Both change the architecture and need its
-review, so the case stays open in ``signoff/pending`` with this as its third
-recorded attempt.
+stack's gate capacitance on VCORE. The second was probed on the schematic at
+tt with the stack's gates driven from VREF, which takes about 21 pF off
+VCORE: the rejection at 100 kHz into 10 pF fell from 38 to 42 dB to 19 to
+31 dB (18.9 dB at code 127 and -40 C, under the 20 dB row), and the start-up
+did not start within 150 us in any of five cases, because the stack is off
+until the buffer is up. It was dropped. Both ways change the architecture and
+need its review, so the case stays open in ``signoff/pending`` with this as
+its third recorded attempt. Source: a schematic probe deck run by hand at tt
+(codes 0, 46, 64 at 125 C, 64 and 127 at -40 C), which was not kept.
 
 Zero-TC point moved by the extraction
 -------------------------------------
