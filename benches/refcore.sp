@@ -24,6 +24,10 @@ Rk4 k4 t4 1k
 Rk5 k5 t5 1k
 Rk6 k6 t6 1k
 
+* Newton from the previous temperature does not converge here, so every point falls back to an
+* operating point. Going straight to gmin stepping skips a first Newton attempt that always fails.
+.option noopiter
+
 .control
 set num_threads=1
 save v(vref) v(xdut.vcore) v(xdut.nt) v(state)
