@@ -234,7 +234,12 @@ without the option). The option is set in the trimcurve deck only. In the trim
 procedure it made the runs slower (28.9 s against 24.0 s for tc at tt),
 because that procedure seeds every node with a nodeset, which ``noopiter``
 bypasses. Old-style gmin stepping (``gminsteps=3``) was also tried and
-landed at code 2 in another solution, 80 mV away, so it was dropped.
+landed at code 2 in another solution, 80 mV away, so it was dropped. With
+the option in the trimcurve deck, .ci/run took 1744 s on a clean clone
+(commit 0f8575e), with every figure as before. Its last 150 s were the single
+refcore run, whose temperature sweeps behave the same way (a gmin-stepped
+point at every temperature). The option took that run to 88 s with the same
+printed values, and the configuration now lists the longest benches first.
 
 Start-up at 125 C
 -----------------
