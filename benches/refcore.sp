@@ -24,8 +24,8 @@ Rk4 k4 t4 1k
 Rk5 k5 t5 1k
 Rk6 k6 t6 1k
 
-* Newton from the previous temperature does not converge here, so every point falls back to an
-* operating point. Going straight to gmin stepping skips a first Newton attempt that always fails.
+* Each code needs VREF at the two ends of the range and at 27 C only, so each is its own operating
+* point. Going straight to gmin stepping skips a first Newton attempt that always fails here.
 .option noopiter
 
 .control
@@ -40,19 +40,25 @@ alter Ek3 gain=0
 alter Ek4 gain=0
 alter Ek5 gain=0
 alter Ek6 gain=0
-dc temp -40 125 5
+dc temp -40 125 165
 let alive = 0
 let alive = vecmin(v(state)) gt 0.5
 if alive eq 0
   echo "refcore: no working state at code 0, no figure"
   quit 1
 end
-let slope0 = (v(vref)[33] - v(vref)[0]) / 165 * 1e6
-let v27_0 = v(vref)[13]
-let box0 = (vecmax(v(vref)) - vecmin(v(vref))) / v(vref)[13] / 165 * 1e6
+let slope0 = (v(vref)[1] - v(vref)[0]) / 165 * 1e6
 echo "slope_code0_uv_per_k = $&slope0"
-echo "box_code0_ppm = $&box0"
 set keep_slope0 = "$&slope0"
+dc temp 27 27 1
+let alive = 0
+let alive = vecmin(v(state)) gt 0.5
+if alive eq 0
+  echo "refcore: no working state at code 0 and 27 C, no figure"
+  quit 1
+end
+let v27_0 = mean(v(vref))
+echo "vref_27_code0_v = $&v27_0"
 set keep_v27_0 = "$&v27_0"
 
 * code 32
@@ -63,19 +69,25 @@ alter Ek3 gain=0
 alter Ek4 gain=0
 alter Ek5 gain=1
 alter Ek6 gain=0
-dc temp -40 125 5
+dc temp -40 125 165
 let alive = 0
 let alive = vecmin(v(state)) gt 0.5
 if alive eq 0
   echo "refcore: no working state at code 32, no figure"
   quit 1
 end
-let slope32 = (v(vref)[33] - v(vref)[0]) / 165 * 1e6
-let v27_32 = v(vref)[13]
-let box32 = (vecmax(v(vref)) - vecmin(v(vref))) / v(vref)[13] / 165 * 1e6
+let slope32 = (v(vref)[1] - v(vref)[0]) / 165 * 1e6
 echo "slope_code32_uv_per_k = $&slope32"
-echo "box_code32_ppm = $&box32"
 set keep_slope32 = "$&slope32"
+dc temp 27 27 1
+let alive = 0
+let alive = vecmin(v(state)) gt 0.5
+if alive eq 0
+  echo "refcore: no working state at code 32 and 27 C, no figure"
+  quit 1
+end
+let v27_32 = mean(v(vref))
+echo "vref_27_code32_v = $&v27_32"
 set keep_v27_32 = "$&v27_32"
 
 * code 64
@@ -86,28 +98,34 @@ alter Ek3 gain=0
 alter Ek4 gain=0
 alter Ek5 gain=0
 alter Ek6 gain=1
-dc temp -40 125 5
+dc temp -40 125 165
 let alive = 0
 let alive = vecmin(v(state)) gt 0.5
 if alive eq 0
   echo "refcore: no working state at code 64, no figure"
   quit 1
 end
-let slope64 = (v(vref)[33] - v(vref)[0]) / 165 * 1e6
-let v27_64 = v(vref)[13]
-let box64 = (vecmax(v(vref)) - vecmin(v(vref))) / v(vref)[13] / 165 * 1e6
+let slope64 = (v(vref)[1] - v(vref)[0]) / 165 * 1e6
 echo "slope_code64_uv_per_k = $&slope64"
-echo "box_code64_ppm = $&box64"
 set keep_slope64 = "$&slope64"
-set keep_v27_64 = "$&v27_64"
 let vnt_m40 = v(xdut.nt)[0] * 1e3
-let vnt_27 = v(xdut.nt)[13] * 1e3
-let vnt_125 = v(xdut.nt)[33] * 1e3
+let vnt_125 = v(xdut.nt)[1] * 1e3
 let vnt_slope = (vnt_125 - vnt_m40) / 165 * 1e3
 echo "vnt_m40_mv = $&vnt_m40"
-echo "vnt_27_mv = $&vnt_27"
 echo "vnt_125_mv = $&vnt_125"
 echo "vnt_slope_uv_per_k = $&vnt_slope"
+dc temp 27 27 1
+let alive = 0
+let alive = vecmin(v(state)) gt 0.5
+if alive eq 0
+  echo "refcore: no working state at code 64 and 27 C, no figure"
+  quit 1
+end
+let v27_64 = mean(v(vref))
+echo "vref_27_code64_v = $&v27_64"
+let vnt_27 = mean(v(xdut.nt)) * 1e3
+echo "vnt_27_mv = $&vnt_27"
+set keep_v27_64 = "$&v27_64"
 
 * code 96
 alter Ek0 gain=0
@@ -117,19 +135,25 @@ alter Ek3 gain=0
 alter Ek4 gain=0
 alter Ek5 gain=1
 alter Ek6 gain=1
-dc temp -40 125 5
+dc temp -40 125 165
 let alive = 0
 let alive = vecmin(v(state)) gt 0.5
 if alive eq 0
   echo "refcore: no working state at code 96, no figure"
   quit 1
 end
-let slope96 = (v(vref)[33] - v(vref)[0]) / 165 * 1e6
-let v27_96 = v(vref)[13]
-let box96 = (vecmax(v(vref)) - vecmin(v(vref))) / v(vref)[13] / 165 * 1e6
+let slope96 = (v(vref)[1] - v(vref)[0]) / 165 * 1e6
 echo "slope_code96_uv_per_k = $&slope96"
-echo "box_code96_ppm = $&box96"
 set keep_slope96 = "$&slope96"
+dc temp 27 27 1
+let alive = 0
+let alive = vecmin(v(state)) gt 0.5
+if alive eq 0
+  echo "refcore: no working state at code 96 and 27 C, no figure"
+  quit 1
+end
+let v27_96 = mean(v(vref))
+echo "vref_27_code96_v = $&v27_96"
 set keep_v27_96 = "$&v27_96"
 
 * code 127
@@ -140,19 +164,25 @@ alter Ek3 gain=1
 alter Ek4 gain=1
 alter Ek5 gain=1
 alter Ek6 gain=1
-dc temp -40 125 5
+dc temp -40 125 165
 let alive = 0
 let alive = vecmin(v(state)) gt 0.5
 if alive eq 0
   echo "refcore: no working state at code 127, no figure"
   quit 1
 end
-let slope127 = (v(vref)[33] - v(vref)[0]) / 165 * 1e6
-let v27_127 = v(vref)[13]
-let box127 = (vecmax(v(vref)) - vecmin(v(vref))) / v(vref)[13] / 165 * 1e6
+let slope127 = (v(vref)[1] - v(vref)[0]) / 165 * 1e6
 echo "slope_code127_uv_per_k = $&slope127"
-echo "box_code127_ppm = $&box127"
 set keep_slope127 = "$&slope127"
+dc temp 27 27 1
+let alive = 0
+let alive = vecmin(v(state)) gt 0.5
+if alive eq 0
+  echo "refcore: no working state at code 127 and 27 C, no figure"
+  quit 1
+end
+let v27_127 = mean(v(vref))
+echo "vref_27_code127_v = $&v27_127"
 set keep_v27_127 = "$&v27_127"
 
 * carry the figures out of the sweep plots

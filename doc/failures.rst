@@ -239,7 +239,24 @@ the option in the trimcurve deck, .ci/run took 1744 s on a clean clone
 (commit 0f8575e), with every figure as before. Its last 150 s were the single
 refcore run, whose temperature sweeps behave the same way (a gmin-stepped
 point at every temperature). The option took that run to 88 s with the same
-printed values, and the configuration now lists the longest benches first.
+printed values. Listing the longest benches first in the configuration did
+not help: the sign-off queued the refcore run after every other row's runs
+(.ci/run 1772 s at 8f63549, the refcore run alone for its last 103 s), so the
+order was put back. The refcore bench now takes only the three temperatures
+that its figure uses (next note), which took the run to 15 s.
+
+The zero-TC bench read VREF at 25 C
+-----------------------------------
+
+The refcore bench swept -40 to 125 C in 5 C steps and took point 13 as its
+27 C value, but point 13 is 25 C. The row zero_tc_centre and the VNT print
+at 27 C therefore used 25 C. The slopes used only the two ends and were
+right. The bench now runs, at each of its five codes, a sweep of the two ends
+and a separate point at 27 C. At tt the figure moved from 0.900227 V to
+0.900391 V at the same zero-TC code (79.41), and VREF at 27 C and code 64,
+0.871535 V, now equals the trimcurve bench's value at code 64. Source:
+``signoff sim signoff/ulutrimref.toml refcore --corner tt`` before and after,
+extracted core.
 
 Start-up at 125 C
 -----------------
@@ -325,7 +342,8 @@ the whole contacted diffusion of that node (up to 13.9 um2 and 98 um of
 perimeter). The likely mechanism is the junction leakage of that diffusion at
 125 C, which draws current from the MR and stack nodes. It was not isolated
 further. The M1 grid was shortened from L=3.8 to L=3.0, which centres the
-extracted core at 0.9002 V at code 79.4. Source: ``signoff sim
+extracted core at 0.9002 V at code 79.4 (read at 25 C; 0.9004 V at 27 C, see the note
+on the zero-TC bench). Source: ``signoff sim
 signoff/ulutrimref.toml refcore --corner tt`` with and without
 ``--schematic``, and a temperature sweep of VREF at code 64 on the extracted
 netlist with the dummies removed by hand, which was not kept. Dummies with
