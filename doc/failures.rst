@@ -243,7 +243,8 @@ printed values. Listing the longest benches first in the configuration did
 not help: the sign-off queued the refcore run after every other row's runs
 (.ci/run 1772 s at 8f63549, the refcore run alone for its last 103 s), so the
 order was put back. The refcore bench now takes only the three temperatures
-that its figure uses (next note), which took the run to 15 s.
+that its figure uses (next note), which took the run to 15 s, and .ci/run
+then took 1568 s on a clean clone (commit 6b635e0).
 
 The zero-TC bench read VREF at 25 C
 -----------------------------------

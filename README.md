@@ -27,7 +27,7 @@ stack units carry the current, and a two-stage Miller buffer drives VREF.
 ## Results
 
 Figures from `signoff run signoff/ulutrimref.toml`, run by `.ci/run` on a
-clean clone with an empty HOME on 2026-12-25 (commit d9b4cbd, 2405 s). Every
+clean clone with an empty HOME on 2026-12-25 (commit 6b635e0, 1568 s). Every
 bench of that run simulates the utr_refcore extracted from the drawn layout in
 the same run, with utr_startup and utr_buffer as schematics, as the cells file
 of every run folder shows. The sign-off's own table labels these rows "on the
@@ -60,7 +60,7 @@ SIGNOFF PASS.
 | psrr_dc_trimmed (own row) | at least 30 dB | 42.9 dB | ss_cold, sample 11 | yes |
 | psrr_100k_trimmed (own row) | at least 20 dB | 39.3 dB | ss_cold, sample 25 | yes |
 | startup_low_supply (own row) | at most 50 us | 37.6 us | ss_cold, 125 C, 1.62 V | yes |
-| zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9002 V | tt | yes |
+| zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9004 V | tt | yes |
 | core_psrr_100k (utr_refcore) | at least 20 dB | 45.3 dB | ff_hot | yes |
 
 The three planted faults were caught in that run: startup_missing and
@@ -249,8 +249,11 @@ core at every corner and sample that it names. Open, and listed in
 The start-up's release latches, so a generator that stops while VDD stays up
 is not kicked again until the supply is cycled.
 
-The whole `.ci/run` took 2405 s (40 minutes) on a clean clone with an empty HOME on
-8 cores, above the 30 minutes that CI aims at. Most of it is the trim curve
-(90 sweeps of about 110 s each, with a gmin-stepped operating point at every
-code) and the trim and temperature runs of the command benches (183 runs of
-50 to 100 s). The failure notes describe the attempts to speed up the sweep.
+The whole `.ci/run` took 1568 s (26 minutes) on a clean clone with an empty
+HOME on 8 cores (commit 6b635e0), under the 30 minutes that CI aims at; it took
+2405 s before the trim-curve and zero-TC sweeps were made faster. Most of it
+is the trim curve (90 sweeps of about 64 s each under full load, with a
+gmin-stepped operating point at every code, because Newton does not converge
+from the previous code once a bit flips) and the trim and temperature runs of
+the command benches (186 runs of 20 to 45 s). The failure notes give the
+cause and the fix.
