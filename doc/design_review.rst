@@ -174,7 +174,7 @@ as schematics.
        VCORE load) to 9.9 us at 1.8 V. startup_low_supply is met at code 64
        (worst 37.6 us in the CI run of d9b4cbd, extracted core). Near its
        working point the loop itself settles with a time constant of 25 to
-       69 us at 125 C (code 127 to code 0, tt), which the start-up cannot
+       69 us at 125 C (code 127 to code 0, tt, extracted core), which the start-up cannot
        shorten, so low codes at 125 C stay open (see R8).
      - Rows startup and startup_low_supply at -40 and 125 C; ``make
        crossings`` at the skewed corners (``doc/crossings.rst``)
@@ -220,8 +220,9 @@ as schematics.
        latches, so it holds at every code once released and the trim curve
        is not bent (steps unchanged at tt). It does not follow the code.
        At 125 C code 0 settles in 67 to 135 us, code 32 in 59 us and code 46
-       in 52 to 55 us (tt, ss, sf at 1.8 V), and the trim procedure chose
-       codes down to 46 at ss_cold in the CI run, so some trimmed parts miss
+       in 52 to 55 us (tt, ss, sf at 1.8 V, extracted core), and the trim
+       procedure chose codes down to 46 at ss_cold in the CI run of d9b4cbd,
+       so some trimmed parts miss
        50 us hot by up to about 10%. The cause is the core loop's time
        constant near its working point (69 us at code 0, 125 C), not the
        release; three attempts and the loop measurements are in the failure

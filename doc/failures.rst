@@ -229,8 +229,8 @@ points fail, not fewer (27 of 91). Every code of the sweep therefore takes a
 full operating point. ngspice's ``noopiter`` option skips the first Newton
 attempt of that operating point, which always fails here, and goes straight to
 gmin stepping: the sweep at tt fell from about 110 s to 54 s, with the same
-printed values to the last digit (trimcurve bench at tt, samples off, with and
-without the option). The option is set in the trimcurve deck only. In the trim
+printed values to the last digit (trimcurve bench at tt, samples off,
+extracted core, with and without the option). The option is set in the trimcurve deck only. In the trim
 procedure it made the runs slower (28.9 s against 24.0 s for tc at tt),
 because that procedure seeds every node with a nodeset, which ``noopiter``
 bypasses. Old-style gmin stepping (``gminsteps=3``) was also tried and
@@ -300,9 +300,9 @@ approach. The last 1% (6.9 mV at code 0) needs about ln(excursion/6.9 mV)
 time constants from wherever the kick leaves VCORE, so at code 0 and 125 C
 the kick would have to leave VCORE within about 13 mV of its working value.
 
-The probes also showed that code 0 is not the only case. At 125 C and 1.8 V,
-tt gives 59.2 us at code 32 and 52.9 us at code 46, and sf 55.1 us at code 46.
-The codes that the trim procedure chose in the CI run span 63 to 92 at tt,
+The probes also showed that code 0 is not the only case. At 125 C and 1.8 V
+(extracted utr_refcore, schematic start-up), tt gives 59.2 us at code 32 and 52.9 us at code 46, and sf 55.1 us at code 46.
+The codes that the trim procedure chose in the CI run of d9b4cbd span 63 to 92 at tt,
 46 to 77 at ss_cold and 80 to 107 at ff_hot, so some slow-corner parts
 trimmed near code 46 miss the 50 us at 125 C by up to about 10%. Source:
 ``signoff sim benches/crossings.toml startup --at code=24,32`` and
@@ -310,8 +310,9 @@ trimmed near code 46 miss the 50 us at 125 C by up to about 10%. Source:
 loop-break deck, which were not kept.
 
 A study of the start-up's own sizes (tt and sf at 125 C, 1.8 V, codes 0 and
-46; tt, fs and sf at -40 C, 1.62 V) showed that no single size mends both
-ends. Without the VCORE charge device code 46 at 125 C falls to 35.8 to
+46; tt, fs and sf at -40 C, 1.62 V; extracted utr_refcore, with the start-up
+changed by hand in copies of the probe run folders, which were not kept)
+showed that no single size mends both ends. Without the VCORE charge device code 46 at 125 C falls to 35.8 to
 42.2 us, but -40 C at 1.62 V rises to 44 to 46 us and code 0 stays at 88.8 us.
 An earlier release (a sink of 0.6 units) and a weaker kick (one reference
 unit) each made some cases worse, up to no start at all within 150 us

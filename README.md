@@ -237,8 +237,9 @@ core at every corner and sample that it names. Open, and listed in
 - The start-up at low codes and 125 C. The start-up row runs at code 64,
   where it is met, but `make crossings` (extracted utr_refcore, schematic
   start-up) shows code 0 at 125 C settling in 67 to 135 us at every crossing
-  corner, and probes at tt, 1.8 V give 59 us at code 32 and 53 us at code 46.
-  The trim procedure chose codes down to 46 at ss_cold in the CI run, so some
+  corner, and probes of the same netlists at tt, 1.8 V give 59 us at code 32
+  and 53 us at code 46. The trim procedure chose codes down to 46 at ss_cold
+  in the CI run (the same codes at d9b4cbd and 6b635e0), so some
   slow-corner parts trimmed low miss 50 us hot by up to about 10%. The cause
   is the core loop's own time constant near its working point (69 us at
   code 0, 125 C, from VCORE's measured impedance and its 23 pF of gates),
