@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/ulutrimref.toml
 
-.PHONY: all deps netlists gmid check-generated test signoff sim m1-offset crossings layout layout-picture clean
+.PHONY: all deps netlists gmid check-generated test signoff sim m1-offset crossings model model-long layout layout-picture clean
 
-all: deps check-generated layout
+all: deps check-generated layout model
 
 # regenerate the regular netlists in place
 netlists:
@@ -38,6 +38,11 @@ signoff:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner tt
 
+# trim results of build/signoff/ulutrimref over the mismatch samples, for the datasheet
+.PHONY: trim-summary
+trim-summary:
+	$(PYTHON) -m trim.summary build/signoff/ulutrimref --markdown doc/trim_summary.md --histogram doc/trim_histogram.png
+
 # design run: M1 threshold moved 20 mV either way, trimmed TC at every corner (schematic core)
 m1-offset:
 	rm -rf build/m1-offset && mkdir -p build/m1-offset/tree
@@ -53,6 +58,17 @@ crossings: layout
 		--at code=0,64,127 --out build/crossings
 	$(PYTHON) benches/crossings.py build/crossings/spec/values.csv doc/crossings.rst --corners $(CROSSINGS)
 
+# compile the Verilog-A model, as the model bench does in each run folder
+model:
+	mkdir -p build/model
+	openvaf model/ulutrimref.va -o build/model/ulutrimref.osdi
+
+# every code at every temperature through the model, fitted at each corner; outside CI
+model-long: layout
+	rm -rf build/model-long
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model-long/fit
+	$(PYTHON) -m model.long build/model-long/fit/spec/model doc/model_long.rst --work build/model-long/work
+
 # draw utr_refcore into build/gds
 layout:
 	$(PYTHON) layout/utr_refcore.py
@@ -63,3 +79,32 @@ layout-picture: layout
 
 clean:
 	rm -rf build
+
+# datasheet curves and figures, outside CI, into build/datasheet
+# TRIMMED_CODES are the codes that the tc bench chose at each corner without mismatch. They must be
+# updated whenever the trim changes, because tcsweep plots VREF at exactly these codes.
+DATASHEET_CONFIG := benches/datasheet.toml
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+TRIMMED_CODES ?= tt:79 ss_cold:63 ff_hot:94
+
+.PHONY: datasheet-data plots
+
+datasheet-data: layout
+	rm -rf build/datasheet
+	signoff sim $(DATASHEET_CONFIG) noise regulation psrrsweep --corner $(DATASHEET_CORNERS) \
+		--samples 0 -j 3 --out build/datasheet/code64
+	signoff sim $(DATASHEET_CONFIG) supplystep --corner $(DATASHEET_CORNERS) --samples 0 -j 3 \
+		--at vdd=1.8 --out build/datasheet/supplystep
+	signoff sim $(DATASHEET_CONFIG) startupwave --corner $(DATASHEET_CORNERS) --samples 0 -j 3 \
+		--at temp=-40,125 --at vdd=1.8 --out build/datasheet/startup
+	signoff sim $(DATASHEET_CONFIG) trimcurvewave --corner $(DATASHEET_CORNERS) --samples 0 -j 3 \
+		--at temp=27 --at vdd=1.8 --out build/datasheet/trimcurve
+	for entry in $(TRIMMED_CODES); do \
+		corner=$${entry%:*}; code=$${entry#*:}; \
+		signoff sim $(DATASHEET_CONFIG) tcsweep --corner $$corner --samples 0 --at code=$$code \
+			--out build/datasheet/tcsweep_$$corner || exit 1; \
+	done
+
+# datasheet plots and figure table into doc/, from build/datasheet
+plots:
+	$(PYTHON) doc/plots.py build/datasheet doc
