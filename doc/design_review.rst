@@ -91,9 +91,13 @@ schematics.
    * - DR8
      - A model that scales VS from 27 C misses the transistors at 125 C.
      - Blocks the model row
-     - The model will take VNT as a function of code and temperature from a
-       block sweep.
-     - Not built yet. The model and its row stand in signoff/pending.
+     - The model takes VGS of M1 and VNT as surfaces in code and
+       temperature, fitted to a block sweep of the extracted utr_refcore at
+       the same corner, with a junction-leakage term for each trim bit.
+     - The model row at every corner, at the trimmed code (model bench,
+       ``signoff run signoff/ulutrimref.toml``). A model without the leakage
+       terms missed the extracted core by up to 3.7 mV near 125 C, recorded
+       in doc/failures.rst.
    * - Case 1
      - The accuracy, TC and PSRR rows must hold on the extracted layout, but
        a configuration of kind models judges the schematic.

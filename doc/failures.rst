@@ -350,3 +350,25 @@ signoff/ulutrimref.toml refcore --corner tt`` with and without
 ``--schematic``, and a temperature sweep of VREF at code 64 on the extracted
 netlist with the dummies removed by hand, which was not kept. Dummies with
 their own diffusion tied to VSS would remove the leakage at its cause.
+
+Model surfaces without junction leakage
+---------------------------------------
+
+A polynomial in code and temperature (up to cubic in the code and quartic in
+the temperature) fitted to VGS of M1 and VNT over every 8th code and 13
+temperatures missed the extracted core by up to 3.7 mV in VNT and 2.7 mV in
+VGS, against the 2 mV of the model row. The misses sat above 100 C, where VNT
+stops rising and even falls at code 0, and at the 31 to 32 and 63 to 64 carries,
+whose steps grow to 6 and 10 mV at 125 C. The cause is junction leakage in the
+trim array, which grows by e about every 10 to 16 K and differs from bit to bit.
+The model now adds a term that grows as exp((T - 125 C) / tleak) with its own
+weight for each trim bit and for the square of the code, and the bench fits
+tleak. Over the same data the worst VCORE error fell to 0.4 mV, and the model
+row reads 0.23, 0.68 and 0.64 mV at tt, ss_cold and ff_hot. Source: block
+sweeps of the whole macro with the extracted core, by a command bench run with
+``signoff sim`` at the three corners that was not kept, and the model bench
+(``signoff sim signoff/ulutrimref.toml model``) at tt, ss_cold and ff_hot.
+
+A leakage term linear in the code could not be fitted beside the bit terms,
+because the code is a sum of its bits, and the first model bench run stopped
+with a rank error. The term was dropped.

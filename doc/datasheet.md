@@ -1,0 +1,138 @@
+# UluTrimRef datasheet
+
+UluTrimRef is a voltage reference hard macro for SKY130 that gives you 0.900 V within ±1% after a 7-bit trim. It needs no resistor. A self-biased subthreshold generator sets a PTAT current through a long triode transistor, and the reference is the gate-source voltage of a saturated nfet plus the PTAT voltage across a trimmable stack of triode devices of the same kind. A two-stage buffer drives VREF into 10 to 100 pF. The macro runs from 1.62 to 1.98 V and from -40 to 125 C, and draws about 15 uA.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V, may be shared with switching logic |
+| VSS | ground | |
+| TRIM0 to TRIM6 | input | Static trim code at CMOS levels to VDD. TRIM6 is the MSB. VREF rises with the code, and code 64 is the centre |
+| VREF | output | 0.900 V after trim, into 10 to 100 pF with no DC load |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Load on VREF | 10 to 100 pF, no DC load |
+| Trim pins | held static, within 10% of a rail |
+| Supply ramp at power-up | 5 us or slower |
+
+## Trimming the macro
+
+You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes is 1.8 to 2.0 mV at 27 C, so the trimmed VREF lies within about 1 mV of 0.900 V. The reach from code 64 is more than 100 mV each way.
+
+Over the 30 fixed-seed mismatch samples of each corner the untrimmed VREF at code 64 and the chosen codes are:
+
+| Corner | Untrimmed mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Codes chosen | Worst trimmed error |
+|---|---|---|---|---|---|---|
+| tt | 0.8709 V | 13.6 mV | 0.830 V | 0.912 V | 63 to 92 | 0.235 % |
+| ss_cold | 0.9016 V | 14.7 mV | 0.857 V | 0.946 V | 46 to 77 | 0.260 % |
+| ff_hot | 0.8414 V | 12.7 mV | 0.803 V | 0.879 V | 80 to 107 | 0.231 % |
+
+These come from the trim bench of the CI run named under Specification, on the extracted core. The full summary is in `doc/trim_summary.md`, and the histogram below shows the untrimmed and the trimmed VREF.
+
+![Untrimmed and trimmed VREF over the mismatch samples](trim_histogram.png)
+
+
+## Specification
+
+Every figure below comes from `signoff run signoff/ulutrimref.toml` in the CI run of commit 6b635e0 on a clean clone. Every bench of that run simulates utr_refcore extracted from its drawn layout, with the start-up and the buffer as schematics. The model rows compare the Verilog-A model with that extracted netlist. A figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) and, where a row has them, over 30 fixed-seed mismatch samples.
+
+| Row | Limit | Figure | Margin | Where | Source |
+|---|---|---|---|---|---|
+| function_tt | at most 1 % | 0.188 % | 0.812 % | tt, 27 C | extracted core |
+| function | at most 1 % | 0.233 % | 0.767 % | ff_hot, 27 C | extracted core |
+| accuracy, 1.62 to 1.98 V, 27 C | at most 1 % | 0.260 % | 0.740 % | ss_cold, sample 4 | extracted core |
+| untrimmed, 3 sigma (no limit) | | 0.830 to 0.912 V | | tt | extracted core |
+| tc | at most 300 ppm/C | 143.2 ppm/C | 156.8 ppm/C | ss_cold | extracted core |
+| tc_stretch | at most 150 ppm/C | 143.2 ppm/C | 6.8 ppm/C | ss_cold | extracted core |
+| psrr_dc | at least 30 dB | 46.3 dB | 16.3 dB | ss_cold | extracted core |
+| psrr_dc_stretch | at least 40 dB | 46.3 dB | 6.3 dB | ss_cold | extracted core |
+| psrr_100k | at least 20 dB | 39.5 dB | 19.5 dB | ff_hot | extracted core |
+| idd | at most 25 uA | 15.1 uA | 9.9 uA | tt | extracted core |
+| startup | at most 50 us | 43.9 us | 6.1 us | ff_hot, 125 C | extracted core |
+| pm | at least 50 deg | 73.1 deg | 23.1 deg | tt, 100 pF | extracted core |
+| trim_down | at least 100 mV | 115.5 mV | 15.5 mV | ss_cold, sample 8 | extracted core |
+| trim_up | at least 100 mV | 113.0 mV | 13.0 mV | ss_cold, sample 13 | extracted core |
+| trim_step | at most 2.5 mV | 2.261 mV | 0.239 mV | ff_hot, sample 28 | extracted core |
+| trim_monotonic | at least 0 mV | 1.687 mV | 1.687 mV | ss_cold, sample 27 | extracted core |
+| model | at most 2 mV | 0.678 mV | 1.322 mV | ss_cold, 110 C | model against extracted core |
+
+The macro also holds the following rows of its own:
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| tc_mismatch | at most 300 ppm/C | 241.9 ppm/C | ss_cold, sample 6 | extracted core |
+| psrr_dc_trimmed | at least 30 dB | 42.9 dB | ss_cold, sample 11 | extracted core |
+| psrr_100k_trimmed | at least 20 dB | 39.3 dB | ss_cold, sample 25 | extracted core |
+| startup_low_supply, 1.62 V | at most 50 us | 37.6 us | ss_cold, 125 C | extracted core |
+| zero_tc_centre | 0.895 to 0.905 V | 0.9004 V | tt | extracted core |
+| model_psrr_100k | at least 20 dB | 39.6 dB | ss_cold | model |
+| model_tc | at most 300 ppm/C | 144.9 ppm/C | ss_cold | model |
+| core_psrr_100k (drawn core alone) | at least 20 dB | 45.3 dB | ff_hot | extracted core |
+
+## Typical curves
+
+These curves come from `make datasheet-data` and `make plots` at commit 6583bc0 with no mismatch, on the extracted core. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
+
+VREF over temperature at the code that the trim chose at each corner, at the corner supply:
+
+![VREF over temperature](vref_temperature.png)
+
+VREF at every code at 27 C and 1.8 V, and the step from each code to the next:
+
+![Trim curve](trim_curve.png)
+
+Supply rejection from VDD to VREF into 10 pF at code 64:
+
+![PSRR over frequency](psrr.png)
+
+Start-up after a 5 us ramp to 1.8 V into 100 pF at code 64, at -40 and 125 C:
+
+![Start-up](startup.png)
+
+Output noise density at code 64 into 10 pF:
+
+![Noise](noise.png)
+
+## Figures without a limit
+
+The specification sets no limit on these. They come from the same datasheet run, at code 64 unless a row says otherwise.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Output noise at 1 kHz | 1.35 uV/rtHz | 1.32 uV/rtHz | 1.52 uV/rtHz | .noise, extracted core |
+| Output noise, 0.1 to 10 Hz | 51.6 uV rms | 51.3 uV rms | 56.1 uV rms | .noise, extracted core |
+| Line regulation, 1.62 to 1.98 V | 3.3 mV/V | 4.3 mV/V | 3.4 mV/V | extracted core |
+| Load regulation, 0 to 10 uA drawn | 0.25 mV/uA | 0.19 mV/uA | 0.67 mV/uA | extracted core |
+| Load regulation, 0 to 1 uA pushed in | 0.46 mV/uA | 0.31 mV/uA | 2.04 mV/uA | extracted core |
+| VREF peak on a 1.8 to 1.9 V step in 10 ns, 10 pF | 15.2 mV | 16.9 mV | 14.1 mV | extracted core |
+| The same, 100 pF | 6.1 mV | 7.1 mV | 4.8 mV | extracted core |
+| Recovery to 1 mV after that step, 10 pF | 0.39 us | 0.38 us | 0.27 us | extracted core |
+| Highest VREF during start-up, -40 / 125 C | 1.19 / 1.24 V | 1.15 / 1.20 V | 1.23 / 1.26 V | extracted core |
+
+The supply step figures hold each corner's process and temperature with the supply stepped from 1.8 V. The noise figures come from a small-signal .noise analysis about the operating point, so they hold the thermal and flicker noise of the devices and nothing of the supply. The noise is mostly flicker noise of the small generator devices, which the self-biased loop amplifies, so filter VREF if your converter integrates below 10 Hz.
+
+## Layout
+
+utr_refcore is drawn and extracted. It measures 42.6 by 326.9 um. The start-up and the buffer are schematics in this release.
+
+![utr_refcore layout](layout.png)
+
+## Behavioural model
+
+`model/ulutrimref.va` models VREF for system simulation, as a function of temperature, supply and the trim pins, with one supply-rejection pole. Compile it with OpenVAF (`make model` writes `build/model/ulutrimref.osdi`) and load it in ngspice with `pre_osdi`. Its ports are those of the macro. Its parameters are fitted at each corner by the model bench (`python3 -m model.bench`), which writes them as a `.model` card into its run folder. The bench takes VGS of M1 and VNT across the stack from a block sweep of the extracted core over 5 codes at 6 temperatures and 10 more codes at 125 C, the supply slope from 5 points at 1.62 and 1.98 V, and the supply gain from an AC run at 8 frequencies from 10 Hz to 300 kHz. It then trims the model and the transistors the same way and compares them from -40 to 125 C. The model agrees with the extracted core within the figure of the model row above.
+
+The model holds for settled operation only. It has no start-up, no noise, no load dependence and no mismatch, and its supply gain is fitted up to 300 kHz. `make model-long` runs it at every code and every temperature at each corner, and `doc/model_long.rst` holds the result.
+
+## Limitations
+
+The start-up misses 50 us at 125 C when the part is trimmed to a low code. Code 0 takes 67 to 135 us, code 32 about 59 us and code 46 about 53 us at tt. The specification's start-up row is held at code 64, where it is met. This case is still open.
+
+The trim steps grow at high temperature, because junction leakage in the trim array grows by e about every 10 to 16 K. The 63 to 64 carry is 2.0 mV at 27 C and about 10 mV at 125 C. The TC rows include this, because they are taken at the trimmed code.
+
+VREF overshoots to 1.15 to 1.26 V for a few microseconds during start-up.
