@@ -55,7 +55,7 @@ SIGNOFF PASS.
 | trim_up | at least 100 mV | 113.0 mV | ss_cold, sample 13 | yes |
 | trim_step | at most 2.5 mV | 2.261 mV | ff_hot, sample 28 | yes |
 | trim_monotonic | at least 0 mV | 1.687 mV | ss_cold, sample 27 | yes |
-| model | at most 2 mV | no figure: the model is not built | | no |
+| model | at most 2 mV | 0.678 mV (model bench run, see below) | ss_cold, 110 C | yes |
 | tc_mismatch (own row) | at most 300 ppm/C | 241.9 ppm/C | ss_cold, sample 6 | yes |
 | psrr_dc_trimmed (own row) | at least 30 dB | 42.9 dB | ss_cold, sample 11 | yes |
 | psrr_100k_trimmed (own row) | at least 20 dB | 39.3 dB | ss_cold, sample 25 | yes |
@@ -212,6 +212,7 @@ nets of utr_refcore, because the extraction keeps no inner names.
 | startup | 5 us supply ramp into 100 pF at -40 and 125 C | settle_us |
 | stability | loop broken at the buffer's inverting input | pm_deg, the worst margin over every unity-gain crossing |
 | refcore | temperature sweeps at five codes | zero_tc_code, vref_zero_tc_v, VNT over temperature |
+| model | command, model against the transistors | vref_error_mv, tc_ppm, psrr_dc_db, psrr_100k_db, the trimmed codes |
 
 Besides the specification's rows, the configuration holds rows of its own.
 tc_mismatch holds the trimmed TC to 300 ppm/C on every mismatch sample.
@@ -221,19 +222,56 @@ start-up at 1.62 V to 50 us at both temperature ends. zero_tc_centre holds
 VREF at the zero-TC code within 5 mV of 0.900 V at tt. Two planted faults guard
 the start-up: `tests/faults/startup_missing.patch` leaves the start-up block
 out, and `tests/faults/kick_open.patch` leaves its kick unconnected. Each must
-fail the startup row.
+fail the startup row. model_psrr_100k and model_tc hold the model's own PSRR at
+100 kHz and its TC after its own trim to the specification's limits. The
+planted fault `tests/faults/miller_on_gate.patch` returns the buffer's Miller
+capacitor to the output device's gate, so the supply reaches VREF above the
+loop bandwidth. It must fail model_psrr_100k, because the model's supply pole
+is fitted to the transistors of the same run.
+
+## Behavioural model
+
+`model/ulutrimref.va` is the Verilog-A model of VREF over temperature, supply
+and the trim pins, with one supply-rejection pole. It compiles with OpenVAF
+(`make model`) and runs in ngspice through OSDI. Its equations are those of
+the reference: VGS of M1 and VNT across the stack, each a surface in code and
+temperature with a junction-leakage term that grows as exp((T - 125 C) /
+tleak) and weighs each trim bit on its own, plus the buffer's offset, a DC
+supply slope and a high-pass supply term with one pole.
+
+The model bench (`python3 -m model.bench`, a command bench) runs at each
+corner. It trims the whole macro with the extracted core and sweeps it over
+13 temperatures, sweeps the blocks over 5 codes at 6 temperatures and 10 more
+codes at 125 C, takes the supply slope at 5 points and the supply gain at 8
+frequencies, fits the model's parameters (`model/characterise.py`) and writes
+them as a `.model` card into its run folder. It then compiles the model, trims
+it with the same search and prints `vref_error_mv`, the worst difference from
+the transistors from -40 to 125 C at the corner's supply, and the model's own
+`tc_ppm`, `psrr_dc_db` and `psrr_100k_db`. In the run of 8ef8343 (`make
+model-long`, extracted core) the model row read 0.230, 0.678 and 0.642 mV at
+tt, ss_cold and ff_hot, with the same trimmed code as the transistors at each
+corner. `make model-long` then runs the fitted model at every code and every
+temperature and writes `doc/model_long.rst`.
+
+## Datasheet
+
+`doc/datasheet.md` is the user guide with every row, its margin and its
+source. `make datasheet-data` runs the curves and the figures without a limit
+(noise, line and load regulation, supply step, start-up waveforms, trim curve,
+VREF over temperature) from `benches/datasheet.toml`, outside CI, and `make
+plots` draws them. `python3 -m trim.summary` summarises the trim bench of a
+sign-off run over the mismatch samples. CI prints it, and `make trim-summary`
+writes `doc/trim_summary.md` and `doc/trim_histogram.png`.
 
 ## Status
 
 SIGNOFF OPEN, not signed off. The reference is built on transistors with its
-core drawn and extracted, and every transistor row is met on the extracted
-core at every corner and sample that it names. Open, and listed in
-`signoff/pending`:
+core drawn and extracted, every transistor row is met on the extracted core at
+every corner and sample that it names, and the Verilog-A model meets the model
+row at every corner. Open, and listed in `signoff/pending`:
 
-- model: the Verilog-A model, its characterisation and its bench are not
-  built, so the model row has no figure.
-- The datasheet, and the planted circuit fault that must move a figure of the
-  model bench.
+- The power-down pin and the drawn buffer and start-up, which go beyond the
+  specification, are not built yet.
 - The start-up at low codes and 125 C. The start-up row runs at code 64,
   where it is met, but `make crossings` (extracted utr_refcore, schematic
   start-up) shows code 0 at 125 C settling in 67 to 135 us at every crossing
