@@ -8,7 +8,8 @@ UluTrimRef supply current after power-up
 Vsup vsrc 0 pwl(0 {vdd*powered} 5u {vdd})
 Rsup vsrc vdd 1
 Cload vref 0 10p
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref ulutrimref
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref pd ulutrimref
+Rpd pd 0 1k
 
 * pins follow the supply
 Ek0 k0 0 vdd 0 {floor(code/1)-2*floor(code/2)}

@@ -7,7 +7,8 @@ UluTrimRef output noise into 10 pF
 Vsup vsrc 0 dc {vdd} ac 0
 Rsup vsrc vdd 1
 Cload vref 0 10p
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref ulutrimref
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref pd ulutrimref
+Rpd pd 0 1k
 
 * pins follow the supply
 Ek0 k0 0 vdd 0 {floor(code/1)-2*floor(code/2)}

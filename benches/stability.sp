@@ -11,13 +11,15 @@ Cload out 0 {cload}
 
 * reference with the buffer loop opened at INN
 * Vinj drives the INN gate from OUT, so the loop is closed for the operating point and the loop gain is -v(out)/v(inn).
-.subckt stability_macro VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 INN OUT
-xref VDD VSS vcore pb pc nt TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 utr_refcore
-xstart VDD VSS vcore pb utr_startup
-xbuf VDD VSS pb pc vcore INN OUT utr_buffer
+.subckt stability_macro VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 INN OUT PD
+xpower VDD VSS PD vdda OUT utr_power
+xref vdda VSS vcore pb pc nt TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 utr_refcore
+xstart vdda VSS vcore pb utr_startup
+xbuf vdda VSS pb pc vcore INN OUT utr_buffer
 xwire vcore pb pc OUT VSS utr_wireload
 .ends stability_macro
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 inn out stability_macro
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 inn out pd stability_macro
+Rpd pd 0 1k
 Vinj inn out dc 0 ac 1
 
 * pins follow the supply

@@ -9,7 +9,8 @@ UluTrimRef start-up after a supply ramp into 100 pF
 Vsup vsrc 0 pwl(0 {vdd*powered} {ramp} {vdd})
 Rsup vsrc vdd 1
 Cload vref 0 100p
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref ulutrimref
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref pd ulutrimref
+Rpd pd 0 1k
 
 * pins follow the supply
 Ek0 k0 0 vdd 0 {floor(code/1)-2*floor(code/2)}

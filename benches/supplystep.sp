@@ -12,7 +12,8 @@ UluTrimRef response to a supply step
 Vsup vsrc 0 pwl(0 {vlow} 20u {vlow} 20.01u {vhigh} 120u {vhigh} 120.01u {vlow})
 Rsup vsrc vdd 1
 Cload vref 0 10p
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref ulutrimref
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref pd ulutrimref
+Rpd pd 0 1k
 
 * pins follow the supply
 Ek0 k0 0 vdd 0 {floor(code/1)-2*floor(code/2)}

@@ -6,7 +6,8 @@ UluTrimRef trim curve data, all 128 codes by DC
 Vsup vsrc 0 {vdd}
 Rsup vsrc vdd 1
 Cload vref 0 10p
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref ulutrimref
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref pd ulutrimref
+Rpd pd 0 1k
 
 * code source and pin drivers
 * The bits are taken at the code plus one half, so a swept value a hair under an integer never drops a bit.

@@ -112,7 +112,8 @@ class ModelBench:
         lines = [self.title, f".include {card}",
                  f"vsup vsrc 0 dc {self.supply:g} ac 1",
                  f"rsup vsrc vdd {SUPPLY_RESISTANCE:g}",
-                 "nref vdd 0 t0 t1 t2 t3 t4 t5 t6 vref " + MODEL_NAME,
+                 "nref vdd 0 t0 t1 t2 t3 t4 t5 t6 vref pd " + MODEL_NAME,
+                 f"rpd pd 0 {PIN_RESISTANCE:g}",
                  f"cload vref 0 {LOAD_CAPACITANCE:g}"]
         for index in range(search.CODE_BITS):
             lines.append(f"epin{index} s{index} 0 vsrc 0 0")

@@ -3,10 +3,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module ulutrimref_va(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6, VREF);
+module ulutrimref_va(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6, VREF, PD);
     inout VDD, VSS, VREF;
-    input TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6;
-    electrical VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6, VREF;
+    input TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6, PD;
+    electrical VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6, VREF, PD;
     electrical supply_slow;
 
     // operating point of the characterisation
@@ -42,7 +42,7 @@ module ulutrimref_va(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6, 
     parameter real psr_hf = 0.0;
     parameter real tau_psr = 1e-6 from (0:inf);
 
-    real b0, b1, b2, b3, b4, b5, b6;
+    real b0, b1, b2, b3, b4, b5, b6, on;
     real code, u, t, leak, bits_g, bits_n;
     real vgs, vnt, vos, slope, vcore;
 
@@ -103,8 +103,10 @@ module ulutrimref_va(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6, 
         I(supply_slow, VSS) <+ V(supply_slow, VSS) - V(VDD, VSS);
         I(supply_slow, VSS) <+ tau_psr * ddt(V(supply_slow, VSS));
 
+        // power-down holds VREF at VSS
+        on = 1.0 - pin_level(V(PD, VSS), V(VDD, VSS), vpin);
         slope = ps0 + psu * u + pst * t + pstt * t * t;
-        V(VREF, VSS) <+ vcore + vos + slope * (V(VDD, VSS) - vdd_nom)
-                      + psr_hf * (V(VDD, VSS) - V(supply_slow, VSS));
+        V(VREF, VSS) <+ on * (vcore + vos + slope * (V(VDD, VSS) - vdd_nom)
+                      + psr_hf * (V(VDD, VSS) - V(supply_slow, VSS)));
     end
 endmodule

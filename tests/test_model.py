@@ -73,12 +73,13 @@ def test_fit_refuses_zero_gain():
 
 # Compare the compiled model with its equations
 
-def run_point(tmp_path, library, parameters, code, temperature, supply):
+def run_point(tmp_path, library, parameters, code, temperature, supply, power_down=False):
     lines = ["ulutrimref model equations", *characterise.model_card("fitted", parameters),
              f".temp {temperature}", f"vsupply supply 0 {supply}"]
     for bit in range(7):
         lines.append(f"vpin{bit} pin{bit} 0 {supply if (code >> bit) & 1 else 0}")
-    lines.append("nref supply 0 " + " ".join(f"pin{bit}" for bit in range(7)) + " out fitted")
+    lines.append(f"vpd pd 0 {supply if power_down else 0}")
+    lines.append("nref supply 0 " + " ".join(f"pin{bit}" for bit in range(7)) + " out pd fitted")
     lines += [".control", f"pre_osdi {library}", "op", "echo out = $&v(out)", ".endc", ".end"]
     deck = tmp_path / "equations.cir"
     deck.write_text("\n".join(lines) + "\n")
@@ -99,3 +100,8 @@ def test_compiled_model_follows_equations(tmp_path):
         simulated = run_point(tmp_path, library, parameters, code, temperature, supply)
         print(f"code {code}, {temperature:g} C, {supply:g} V: {simulated:.6f} V")
         assert simulated == pytest.approx(expected, abs=1e-6)
+
+    # Hold VREF at VSS in power-down
+    simulated = run_point(tmp_path, library, parameters, 64, 27.0, 1.8, power_down=True)
+    print(f"power-down: {simulated:.6f} V")
+    assert abs(simulated) < 1e-6

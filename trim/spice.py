@@ -256,7 +256,8 @@ class TrimBench:
             f".param code={search.MID_CODE}",
             f"vsup vsrc 0 dc {{vdd}} ac 1 pwl(0 0 {POWER_UP['ramp']:g} {{vdd}})",
             f"rsup vsrc vdd {SUPPLY_RESISTANCE:g}",
-            "xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref ulutrimref",
+            "xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref pd ulutrimref",
+            f"rpd pd 0 {PIN_RESISTANCE:g}",
             f"cload vref 0 {LOAD_CAPACITANCE:g}",
         ]
 
