@@ -81,6 +81,7 @@ code 64 is 13.4 mV sigma at tt, about half that of the first cut.
 | VSS | ground | |
 | TRIM0 to TRIM6 | input | Static trim code, CMOS levels to VDD, TRIM6 is the MSB. VREF rises with the code, and code 64 is the centre |
 | VREF | output | 0.900 V after trim, into 10 to 100 pF with no DC load |
+| PD | input | Power-down, CMOS level to VDD. High switches the macro off and holds VREF at VSS |
 
 ## Blocks
 
@@ -91,6 +92,7 @@ size, taken from the gm/ID tables in `gmid/`.
 
 | Block | Contents |
 |---|---|
+| utr_power | The supply switch (pfet_01v8_hvt W=20 L=0.35) from VDD to the macro's own rail, driven by PD, and two nfets that hold the rail and VREF at VSS in power-down |
 | utr_startup | A reference that runs only while the start-up is active, a kick into PB, a release on a quarter copy of the generator current that latches once the generator carries its current, and a VCORE charge device |
 | utr_ptat | Cascoded pfet_01v8_lvt mirror (W=4 L=8 units), MN3 and eight MN4 units (W=5 L=6) in a common centroid, MN4 cascode, cascode bias |
 | utr_mr | MR, 106 triode units nfet_01v8_lvt W=4 L=0.5 with their gates at VCORE |
@@ -212,6 +214,7 @@ nets of utr_refcore, because the extraction keeps no inner names.
 | startup | 5 us supply ramp into 100 pF at -40 and 125 C | settle_us |
 | stability | loop broken at the buffer's inverting input | pm_deg, the worst margin over every unity-gain crossing |
 | refcore | temperature sweeps at five codes | zero_tc_code, vref_zero_tc_v, VNT over temperature |
+| powerdown | PD high, then released at 10 us into 100 pF | idd_pd_na, vref_pd_mv, restart_us |
 | model | command, model against the transistors | vref_error_mv, tc_ppm, psrr_dc_db, psrr_100k_db, the trimmed codes |
 
 Besides the specification's rows, the configuration holds rows of its own.
@@ -228,6 +231,13 @@ planted fault `tests/faults/miller_on_gate.patch` returns the buffer's Miller
 capacitor to the output device's gate, so the supply reaches VREF above the
 loop bandwidth. It must fail model_psrr_100k, because the model's supply pole
 is fitted to the transistors of the same run.
+
+The power-down pin goes beyond the specification. pd_idd holds the supply
+current with PD high under 10 nA, pd_vref holds VREF under 10 mV there, and
+pd_restart holds the settling to 1% after PD falls to the start-up row's
+50 us, each at -40 and 125 C at every corner (`benches/powerdown.sp`). The
+planted fault `tests/faults/switch_lvt.patch` draws the supply switch in
+pfet_01v8_lvt and must fail pd_idd.
 
 ## Behavioural model
 
@@ -270,8 +280,8 @@ core drawn and extracted, every transistor row is met on the extracted core at
 every corner and sample that it names, and the Verilog-A model meets the model
 row at every corner. Open, and listed in `signoff/pending`:
 
-- The power-down pin and the drawn buffer and start-up, which go beyond the
-  specification, are not built yet.
+- The drawn buffer and start-up, which go beyond the specification, are not
+  built yet.
 - The start-up at low codes and 125 C. The start-up row runs at code 64,
   where it is met, but `make crossings` (extracted utr_refcore, schematic
   start-up) shows code 0 at 125 C settling in 67 to 135 us at every crossing

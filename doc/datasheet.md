@@ -10,6 +10,7 @@ UluTrimRef is a voltage reference hard macro for SKY130 that gives you 0.900 V w
 | VSS | ground | |
 | TRIM0 to TRIM6 | input | Static trim code at CMOS levels to VDD. TRIM6 is the MSB. VREF rises with the code, and code 64 is the centre |
 | VREF | output | 0.900 V after trim, into 10 to 100 pF with no DC load |
+| PD | input | Power-down at CMOS level to VDD. High switches the macro off and holds VREF at VSS. Tie it to VSS if you do not use it |
 
 ## Operating conditions
 
@@ -19,6 +20,7 @@ UluTrimRef is a voltage reference hard macro for SKY130 that gives you 0.900 V w
 | Temperature | -40 to 125 C |
 | Load on VREF | 10 to 100 pF, no DC load |
 | Trim pins | held static, within 10% of a rail |
+| PD | within 10% of a rail, any edge rate |
 | Supply ramp at power-up | 5 us or slower |
 
 ## Trimming the macro
@@ -37,6 +39,10 @@ These come from the trim bench of the CI run named under Specification, on the e
 
 ![Untrimmed and trimmed VREF over the mismatch samples](trim_histogram.png)
 
+
+## Power-down
+
+Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. The supply current in power-down is 0.17 nA at 125 C and a few pA at -40 C, and VREF stays below 1 uV. When PD falls, VREF settles to 1% within the start-up time, as the table under Specification shows. The trim pins may stay at their levels during power-down.
 
 ## Specification
 
