@@ -12,7 +12,7 @@ from model import characterise
 from trim import search
 from trim.procedure import open_bench, progress, run, trim
 from trim.spice import Ngspice, SimulationError, analysis_temperature
-from trim.tc import REJECTION_HZ, TEMPERATURES_C
+from trim.tc import REJECTION_HZ, TEMPERATURES_C, temperature_sweep
 
 SOURCE = Path(__file__).with_name("ulutrimref.va")
 MODEL_NAME = "ulutrimref_fitted"
@@ -22,17 +22,6 @@ SUPPLY_RESISTANCE = 1.0
 
 
 # Transistor side
-
-def transistor_sweep(bench, code, supply):
-    bench.code = code
-    bench.supply = supply
-    values = []
-    for temperature in TEMPERATURES_C:
-        bench.temperature = float(temperature)
-        values.append(bench.operating_point().vref)
-        progress(f"transistors, code {code}, {temperature:4d} C: VREF {values[-1]:.5f} V")
-    return values
-
 
 def block_sweep(bench):
     samples = []
@@ -162,7 +151,7 @@ def model_steps(bench, setup):
 
     # Trim the transistors and sweep them over temperature
     transistors = trim(bench)
-    transistor_values = transistor_sweep(bench, transistors.code, setup.vdd)
+    transistor_values = temperature_sweep(bench, transistors.code, setup.vdd)
 
     # Sweep the blocks and fit the model
     samples = block_sweep(bench)

@@ -8,16 +8,14 @@ import pytest
 from model import characterise
 from model.bench import SOURCE
 
-RNG = np.random.default_rng(7)
-
-
-def synthetic_parameters(scale):
+def synthetic_parameters(scale, seed=7):
+    rng = np.random.default_rng(seed)
     _, names = characterise.surface_columns(np.array([0]), np.array([27.0]), scale)
     parameters = {"tleak": scale, "tleak_ref": characterise.LEAK_REFERENCE_C,
                   "tnom": characterise.NOMINAL_TEMPERATURE_C}
     for prefix, base in (("g", 0.75), ("n", 0.11)):
         for name in names:
-            parameters[prefix + name] = float(RNG.normal(0, 0.01))
+            parameters[prefix + name] = float(rng.normal(0, 0.01))
         parameters[prefix + "00"] = base
     parameters.update({"os0": 1e-4, "os1": 2e-5, "os2": -1e-5, "osu": 3e-5,
                        "ps0": 3.3e-3, "psu": 8e-4, "pst": -2e-4, "pstt": 5e-4,
@@ -105,3 +103,31 @@ def test_compiled_model_follows_equations(tmp_path):
     simulated = run_point(tmp_path, library, parameters, 64, 27.0, 1.8, power_down=True)
     print(f"power-down: {simulated:.6f} V")
     assert abs(simulated) < 1e-6
+
+
+# Sweep every code through the model
+
+def test_long_sweep_reports_every_corner(tmp_path):
+    from model import long
+
+    print("sweeping a known model at every code and temperature")
+    fit_dir = tmp_path / "fit"
+    parameters = synthetic_parameters(12.0)
+    parameters.update({"n10": 0.12, "g10": 0.0})
+    for corner in long.CORNERS:
+        (fit_dir / corner).mkdir(parents=True)
+        (fit_dir / corner / "ulutrimref_model.lib").write_text(
+            "\n".join(characterise.model_card("ulutrimref_fitted", parameters)) + "\n")
+    report = tmp_path / "long.rst"
+    assert long.main([str(fit_dir), str(report), "--work", str(tmp_path / "work")]) == 0
+    text = report.read_text()
+    for corner in long.CORNERS:
+        assert f"\n{corner} " in text
+
+
+def test_long_sweep_refuses_missing_card(tmp_path):
+    from model import long
+
+    (tmp_path / "fit" / "tt").mkdir(parents=True)
+    assert long.main([str(tmp_path / "fit"), str(tmp_path / "long.rst"), "--work", str(tmp_path / "work")]) == 1
+    assert not (tmp_path / "long.rst").exists()
