@@ -69,10 +69,11 @@ model-long: layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model-long/fit
 	$(PYTHON) -m model.long build/model-long/fit/spec/model doc/model_long.rst --work build/model-long/work
 
-# draw utr_refcore and utr_buffer into build/gds
+# draw the cells into build/gds
 layout:
 	$(PYTHON) layout/utr_refcore.py
 	$(PYTHON) layout/utr_buffer.py
+	$(PYTHON) layout/utr_startup.py
 
 # picture of the drawn core for the docs, through KLayout's Python
 layout-picture: layout

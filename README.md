@@ -132,6 +132,15 @@ a ring of dummies, and the PMOS mirror units are interdigitated between
 dummies. VCORE and NT run away from VDD wiring. Every port is labelled on
 met1 in the top cell. The cell measures 42.6 by 326.9 um.
 
+utr_buffer and utr_startup are drawn too, by `layout/utr_buffer.py` and
+`layout/utr_startup.py`, which reuse the drawing class of the core's script.
+The buffer's input pair sits in a common centroid between dummies, its mirror
+load is interdigitated between dummies, and the 3 pF MIM capacitor has its
+bottom plate on VREF and its top plate on the cascode source. The buffer
+measures 105.2 by 50.4 um and the start-up 69.4 by 12.3 um. The start-up's
+sense node is kept short and away from the inverter outputs, because a few fF
+there delay the release. utr_power, the supply switch, is not drawn.
+
 The chain devices share diffusion with their neighbours. The netlists carry
 the extracted junctions of a shared side (0.42 um2 and 4.21 um for W=4, 1.26
 um2 and 12.21 um for W=12). The first and last device of each drawn piece have
@@ -194,11 +203,19 @@ start-up and the buffer as its load (`benches/corepsrr.sp`). Its planted fault
 `tests/faults/layout_bypass.patch` draws one segment's bypass switch onto the
 wrong node, which LVS must catch.
 
+`signoff/utr_buffer.toml` and `signoff/utr_startup.toml` (kind analog) do the
+same for the buffer and the start-up. Their rows are the specification's
+phase margin at 100 pF (`benches/bufferloop.sp`) and start-up time
+(`benches/startupcell.sp`) with the drawn cell extracted and the other blocks
+as schematics, and each has a planted layout fault that LVS must catch
+(`tests/faults/buffer_layout_mirror_gate.patch`,
+`tests/faults/startup_layout_kick_gate.patch`).
+
 `signoff/ulutrimref.toml` includes the specification's limits
 (`signoff/ulutrimref.limits.toml`, a locked copy that is never edited) and lists
-the benches. utr_refcore is listed with its layout, so every bench simulates
-the utr_refcore extracted in the same run, with the start-up and the buffer as
-schematics. Every deck feeds the macro from a 1 ohm supply, drives the trim
+the benches. utr_refcore, utr_buffer and utr_startup are listed with their
+layouts, so every bench simulates the three cells extracted in the same run,
+with utr_power and the top level as schematics. Every deck feeds the macro from a 1 ohm supply, drives the trim
 pins through 1 kohm from sources that follow the supply, and checks the
 working state through `benches/working_state.inc` before it prints a figure.
 That check looks at VCORE, the mirror gate drive VDD - PB and VNT, all port

@@ -125,7 +125,7 @@ The supply step figures hold each corner's process and temperature with the supp
 
 ## Layout
 
-utr_refcore is drawn and extracted. It measures 42.6 by 326.9 um. The start-up and the buffer are schematics in this release.
+The core (utr_refcore, 42.6 by 326.9 um), the buffer (utr_buffer, 105.2 by 50.4 um) and the start-up (utr_startup, 69.4 by 12.3 um) are drawn, clean in Magic and KLayout DRC and matched by netgen LVS, and every figure of the macro is simulated on their extraction. The supply switch and the top-level wiring are not drawn yet, so the top level carries estimated wire loads. The picture shows the core.
 
 ![utr_refcore layout](layout.png)
 
