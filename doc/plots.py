@@ -164,14 +164,24 @@ def read_figures(folder):
     return figures
 
 
+DRAWN_CELLS = ("utr_refcore", "utr_buffer", "utr_startup")
+
+
 def read_core(folder):
+    # Name the drawn cells that the run simulated as schematics, from the cells file
     cells = folder / "cells.spice"
     if not cells.is_file():
         fail(f"{cells} is missing")
+    found = {}
     for line in cells.read_text().splitlines():
-        if line.startswith("* utr_refcore"):
-            return "extracted" if "extracted" in line else "schematic"
-    fail(f"{cells} does not hold utr_refcore")
+        for name in DRAWN_CELLS:
+            if line.startswith(f"* {name}"):
+                found[name] = "extracted" in line
+    missing = [name for name in DRAWN_CELLS if name not in found]
+    if missing:
+        fail(f"{cells} does not hold {', '.join(missing)}")
+    schematic = [name for name in DRAWN_CELLS if not found[name]]
+    return "extracted" if not schematic else "schematic " + ", ".join(schematic)
 
 
 def read_table(path, columns, rows):
@@ -333,14 +343,15 @@ def write_table(root, sections, out):
     ]
     if schematic:
         lines += [
-            "Note that utr_refcore was simulated as a schematic in these runs, not as the extraction",
-            "of the drawn layout:",
+            "Note that some drawn cells were simulated as schematics in these runs, not as the extraction",
+            "of their layouts:",
             "",
-        ] + [f"- `{folder}`" for folder in schematic] + [""]
+        ] + [f"- `{run['folder']}`: {run['core']}" for run in every_run if run["core"] != "extracted"] + [""]
     else:
         lines += [
-            f"In all {len(every_run)} runs utr_refcore is the extraction of the drawn layout, as the",
-            "`cells.spice` file of every run folder shows. utr_startup and utr_buffer are schematics.",
+            f"In all {len(every_run)} runs utr_refcore, utr_buffer and utr_startup are the extractions of",
+            "their drawn layouts, as the `cells.spice` file of every run folder shows. utr_power and the",
+            "top level are schematics.",
             "",
         ]
     lines += [

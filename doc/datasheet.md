@@ -83,7 +83,7 @@ The macro also holds the following rows of its own:
 
 ## Typical curves
 
-These curves come from `make datasheet-data` and `make plots` at commit 6583bc0 with no mismatch, on the extracted core. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
+These curves come from `make datasheet-data` and `make plots` at commit 1d74e60 with no mismatch, on the extracted core, buffer and start-up. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
 
 VREF over temperature at the code that the trim chose at each corner, at the corner supply:
 
@@ -111,15 +111,15 @@ The specification sets no limit on these. They come from the same datasheet run,
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Output noise at 1 kHz | 1.35 uV/rtHz | 1.32 uV/rtHz | 1.52 uV/rtHz | .noise, extracted core |
-| Output noise, 0.1 to 10 Hz | 51.6 uV rms | 51.3 uV rms | 56.1 uV rms | .noise, extracted core |
-| Line regulation, 1.62 to 1.98 V | 3.3 mV/V | 4.3 mV/V | 3.4 mV/V | extracted core |
-| Load regulation, 0 to 10 uA drawn | 0.25 mV/uA | 0.19 mV/uA | 0.67 mV/uA | extracted core |
-| Load regulation, 0 to 1 uA pushed in | 0.46 mV/uA | 0.31 mV/uA | 2.04 mV/uA | extracted core |
-| VREF peak on a 1.8 to 1.9 V step in 10 ns, 10 pF | 15.2 mV | 16.9 mV | 14.1 mV | extracted core |
-| The same, 100 pF | 6.1 mV | 7.1 mV | 4.8 mV | extracted core |
-| Recovery to 1 mV after that step, 10 pF | 0.39 us | 0.38 us | 0.27 us | extracted core |
-| Highest VREF during start-up, -40 / 125 C | 1.19 / 1.24 V | 1.15 / 1.20 V | 1.23 / 1.26 V | extracted core |
+| Output noise at 1 kHz | 1.35 uV/rtHz | 1.32 uV/rtHz | 1.52 uV/rtHz | .noise, extracted cells |
+| Output noise, 0.1 to 10 Hz | 51.6 uV rms | 51.3 uV rms | 56.1 uV rms | .noise, extracted cells |
+| Line regulation, 1.62 to 1.98 V | 3.3 mV/V | 4.4 mV/V | 3.4 mV/V | extracted cells |
+| Load regulation, 0 to 10 uA drawn | 0.25 mV/uA | 0.19 mV/uA | 0.67 mV/uA | extracted cells |
+| Load regulation, 0 to 1 uA pushed in | 0.46 mV/uA | 0.31 mV/uA | 2.04 mV/uA | extracted cells |
+| VREF peak on a 1.8 to 1.9 V step in 10 ns, 10 pF | 17.8 mV | 19.4 mV | 16.1 mV | extracted cells |
+| The same, 100 pF | 6.3 mV | 7.4 mV | 5.0 mV | extracted cells |
+| Recovery to 1 mV after that step, 10 pF | 0.35 us | 0.27 us | 0.29 us | extracted cells |
+| Highest VREF during start-up, -40 / 125 C | 1.19 / 1.23 V | 1.15 / 1.19 V | 1.22 / 1.25 V | extracted cells |
 
 The supply step figures hold each corner's process and temperature with the supply stepped from 1.8 V. The noise figures come from a small-signal .noise analysis about the operating point, so they hold the thermal and flicker noise of the devices and nothing of the supply. The noise is mostly flicker noise of the small generator devices, which the self-biased loop amplifies, so filter VREF if your converter integrates below 10 Hz.
 
@@ -141,4 +141,4 @@ The start-up misses 50 us at 125 C when the part is trimmed to a low code. Code 
 
 The trim steps grow at high temperature, because junction leakage in the trim array grows by e about every 10 to 16 K. The 63 to 64 carry is 2.0 mV at 27 C and about 10 mV at 125 C. The TC rows include this, because they are taken at the trimmed code.
 
-VREF overshoots to 1.15 to 1.26 V for a few microseconds during start-up.
+VREF overshoots to 1.15 to 1.25 V for a few microseconds during start-up.
