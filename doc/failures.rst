@@ -372,3 +372,16 @@ sweeps of the whole macro with the extracted core, by a command bench run with
 A leakage term linear in the code could not be fitted beside the bit terms,
 because the code is a sum of its bits, and the first model bench run stopped
 with a rank error. The term was dropped.
+
+Start-up release delayed by wiring on the sense node
+----------------------------------------------------
+
+In the first drawing of utr_startup the start-up row of its own configuration
+read 36.9 us at ff_hot, 125 C, against 32.0 us for the schematic, and 14.8 us
+against 10.7 us at tt, -40 C. Removing the extracted coupling capacitors in a
+copy of the tt, -40 C run gave the schematic's figure back, and keeping only
+those on the sense node gave 18.4 us, so a few fF on sense delay the release.
+The rows and the channel tracks were reordered to keep sense short and away
+from the inverter outputs, which gave 34.3 us at ff_hot, 125 C. Source:
+``signoff run signoff/utr_startup.toml`` (extracted start-up, schematic core
+and buffer) and hand-edited copies of its tt, -40 C deck that were not kept.
