@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROWS = ("startup", "startup_low_supply", "pm", "psrr_dc", "psrr_100k")
 CONFIGS = ("signoff/ulutrimref.limits.toml", "signoff/ulutrimref.toml")
+DRAWN_CELLS = ("utr_refcore", "utr_buffer", "utr_startup")
 
 
 def read_limits(root):
@@ -47,7 +48,20 @@ def read_values(path):
     return rows
 
 
-def write_report(rows, corners, out):
+def check_cells(spec_dir):
+    # Refuse runs in which a drawn cell was simulated as its schematic
+    folders = sorted(path.parent for path in Path(spec_dir).glob("*/*/cells.spice"))
+    if not folders:
+        raise SystemExit(f"crossings: {spec_dir} holds no run folder with a cells file")
+    for folder in folders:
+        text = (folder / "cells.spice").read_text()
+        for name in DRAWN_CELLS:
+            if f"* {name}, extracted" not in text:
+                raise SystemExit(f"crossings: {folder} did not simulate the extracted {name}")
+    return len(folders)
+
+
+def write_report(rows, corners, out, runs):
     grouped = defaultdict(list)
     for row in rows:
         grouped[row["row"]].append(row)
@@ -59,9 +73,10 @@ def write_report(rows, corners, out):
         "These figures come from ``make crossings``, which runs the shortest bench of each block",
         "once at the crossings of the specification's ranges, outside CI. The corners are defined in",
         "``benches/crossings.toml``: " + ", ".join(corners) + ".",
-        "The netlist column is the sign-off's own label. In these runs utr_refcore is the extraction",
-        "of the drawn layout and utr_startup and utr_buffer are schematics, as the cells file of every",
-        "run folder shows. The startup rows set their own supply and temperature, so the names",
+        "The netlist column is the sign-off's own label. In all " + str(runs) + " runs utr_refcore, utr_buffer",
+        "and utr_startup are the extractions of their drawn layouts and utr_power and the top level are",
+        "schematics, as the cells file of every run folder shows. The startup rows set their own",
+        "supply and temperature, so the names",
         "ending in _cold and _hot give the same startup figures at each of -40 and 125 C.",
         "",
     ]
@@ -88,7 +103,8 @@ def main():
     parser.add_argument("out")
     parser.add_argument("--corners", required=True)
     args = parser.parse_args()
-    write_report(read_values(args.values), args.corners.split(","), args.out)
+    runs = check_cells(Path(args.values).parent)
+    write_report(read_values(args.values), args.corners.split(","), args.out, runs)
 
 
 if __name__ == "__main__":

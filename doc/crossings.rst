@@ -4,9 +4,10 @@ Crossings
 These figures come from ``make crossings``, which runs the shortest bench of each block
 once at the crossings of the specification's ranges, outside CI. The corners are defined in
 ``benches/crossings.toml``: ss_cold, ff_hot_low, ss_cold_caplow, ff_hot_caphigh, sf_cold, fs_cold, sf_hot, fs_hot.
-The netlist column is the sign-off's own label. In these runs utr_refcore is the extraction
-of the drawn layout and utr_startup and utr_buffer are schematics, as the cells file of every
-run folder shows. The startup rows set their own supply and temperature, so the names
+The netlist column is the sign-off's own label. In all 192 runs utr_refcore, utr_buffer
+and utr_startup are the extractions of their drawn layouts and utr_power and the top level are
+schematics, as the cells file of every run folder shows. The startup rows set their own
+supply and temperature, so the names
 ending in _cold and _hot give the same startup figures at each of -40 and 125 C.
 
 216 values were read, and 16 miss the limit of their row.
@@ -22,99 +23,99 @@ psrr_dc (at least 30 dB)
      - Netlist
      - Met
    * - ff_hot_caphigh code=0.0
-     - 49.27
+     - 49.25
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0
-     - 48.29
+     - 48.17
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0
-     - 50.07
+     - 50.02
      - schematic
      - yes
    * - ff_hot_low code=0.0
-     - 47.73
-     - schematic
-     - yes
-   * - ff_hot_low code=127.0
-     - 42.48
-     - schematic
-     - yes
-   * - ff_hot_low code=64.0
-     - 48.41
-     - schematic
-     - yes
-   * - fs_cold code=0.0
-     - 51.33
-     - schematic
-     - yes
-   * - fs_cold code=127.0
-     - 46.01
-     - schematic
-     - yes
-   * - fs_cold code=64.0
-     - 49.16
-     - schematic
-     - yes
-   * - fs_hot code=0.0
-     - 48.9
-     - schematic
-     - yes
-   * - fs_hot code=127.0
-     - 36.91
-     - schematic
-     - yes
-   * - fs_hot code=64.0
      - 47.69
      - schematic
      - yes
+   * - ff_hot_low code=127.0
+     - 41.8
+     - schematic
+     - yes
+   * - ff_hot_low code=64.0
+     - 48.27
+     - schematic
+     - yes
+   * - fs_cold code=0.0
+     - 51.25
+     - schematic
+     - yes
+   * - fs_cold code=127.0
+     - 45.53
+     - schematic
+     - yes
+   * - fs_cold code=64.0
+     - 49.01
+     - schematic
+     - yes
+   * - fs_hot code=0.0
+     - 48.85
+     - schematic
+     - yes
+   * - fs_hot code=127.0
+     - 35.87
+     - schematic
+     - yes
+   * - fs_hot code=64.0
+     - 47.47
+     - schematic
+     - yes
    * - sf_cold code=0.0
-     - 47.38
+     - 47.27
      - schematic
      - yes
    * - sf_cold code=127.0
-     - 43.56
+     - 43.15
      - schematic
      - yes
    * - sf_cold code=64.0
-     - 45.44
+     - 45.25
      - schematic
      - yes
    * - sf_hot code=0.0
-     - 44.78
+     - 44.73
      - schematic
      - yes
    * - sf_hot code=127.0
-     - 43.65
+     - 43.13
      - schematic
      - yes
    * - sf_hot code=64.0
-     - 47.25
+     - 47.11
      - schematic
      - yes
    * - ss_cold code=0.0
-     - 48.26
+     - 48.15
      - schematic
      - yes
    * - ss_cold code=127.0
-     - 44.17
+     - 43.69
      - schematic
      - yes
    * - ss_cold code=64.0
-     - 46.34
+     - 46.14
      - schematic
      - yes
    * - ss_cold_caplow code=0.0
-     - 48.26
+     - 48.15
      - schematic
      - yes
    * - ss_cold_caplow code=127.0
-     - 44.17
+     - 43.69
      - schematic
      - yes
    * - ss_cold_caplow code=64.0
-     - 46.34
+     - 46.14
      - schematic
      - yes
 
@@ -129,99 +130,99 @@ psrr_100k (at least 20 dB)
      - Netlist
      - Met
    * - ff_hot_caphigh code=0.0
-     - 37.73
+     - 37.9
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0
-     - 39.56
+     - 39.25
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0
-     - 39.17
+     - 38.98
      - schematic
      - yes
    * - ff_hot_low code=0.0
-     - 38.05
+     - 38.16
      - schematic
      - yes
    * - ff_hot_low code=127.0
-     - 32.18
+     - 31.56
      - schematic
      - yes
    * - ff_hot_low code=64.0
-     - 38.76
+     - 38.45
      - schematic
      - yes
    * - fs_cold code=0.0
-     - 39.52
+     - 39.27
      - schematic
      - yes
    * - fs_cold code=127.0
-     - 39.33
+     - 38.7
      - schematic
      - yes
    * - fs_cold code=64.0
-     - 40.5
+     - 40.12
      - schematic
      - yes
    * - fs_hot code=0.0
-     - 38.14
+     - 38.17
      - schematic
      - yes
    * - fs_hot code=127.0
-     - 27.31
+     - 26.92
      - schematic
      - yes
    * - fs_hot code=64.0
-     - 35.42
+     - 34.9
      - schematic
      - yes
    * - sf_cold code=0.0
-     - 38.52
+     - 38.3
      - schematic
      - yes
    * - sf_cold code=127.0
-     - 39.87
+     - 39.25
      - schematic
      - yes
    * - sf_cold code=64.0
-     - 40.02
+     - 39.61
      - schematic
      - yes
    * - sf_hot code=0.0
-     - 37.37
+     - 37.69
      - schematic
      - yes
    * - sf_hot code=127.0
-     - 32.89
+     - 32.04
      - schematic
      - yes
    * - sf_hot code=64.0
-     - 38.57
+     - 38.32
      - schematic
      - yes
    * - ss_cold code=0.0
-     - 38.86
+     - 38.64
      - schematic
      - yes
    * - ss_cold code=127.0
-     - 39.43
+     - 38.77
      - schematic
      - yes
    * - ss_cold code=64.0
-     - 40.02
+     - 39.62
      - schematic
      - yes
    * - ss_cold_caplow code=0.0
-     - 39.33
+     - 39.06
      - schematic
      - yes
    * - ss_cold_caplow code=127.0
-     - 39.88
+     - 39.24
      - schematic
      - yes
    * - ss_cold_caplow code=64.0
-     - 40.39
+     - 39.96
      - schematic
      - yes
 
@@ -236,195 +237,195 @@ startup (at most 50 us)
      - Netlist
      - Met
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.8
-     - 35.22
+     - 35.17
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.8
-     - 95.67
+     - 95.63
      - schematic
      - no
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.8
-     - 20.66
+     - 19.52
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.8
-     - 24.98
+     - 21.39
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.8
-     - 27.6
+     - 27.12
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.8
-     - 43.82
+     - 42.84
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.8
-     - 35.23
+     - 35.17
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.8
-     - 95.57
+     - 95.56
      - schematic
      - no
    * - ff_hot_low code=127.0 temp=-40 vdd=1.8
-     - 20.65
+     - 19.52
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.8
-     - 25
+     - 21.37
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.8
-     - 27.6
+     - 27.19
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.8
-     - 43.9
+     - 42.85
      - schematic
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.8
-     - 32.48
+     - 32.51
      - schematic
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.8
-     - 70.24
+     - 70.16
      - schematic
      - no
    * - fs_cold code=127.0 temp=-40 vdd=1.8
-     - 20.7
+     - 19.51
      - schematic
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.8
-     - 23.58
+     - 19.69
      - schematic
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.8
-     - 26.65
+     - 26.04
      - schematic
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.8
-     - 41.07
+     - 40.06
      - schematic
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.8
-     - 32.48
+     - 32.51
      - schematic
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.8
-     - 70.24
+     - 70.16
      - schematic
      - no
    * - fs_hot code=127.0 temp=-40 vdd=1.8
-     - 20.7
+     - 19.51
      - schematic
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.8
-     - 23.58
+     - 19.69
      - schematic
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.8
-     - 26.65
+     - 26.04
      - schematic
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.8
-     - 41.07
+     - 40.06
      - schematic
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.8
-     - 36.51
+     - 36.69
      - schematic
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.8
-     - 135.4
+     - 135.6
      - schematic
      - no
    * - sf_cold code=127.0 temp=-40 vdd=1.8
-     - 21.24
+     - 21.51
      - schematic
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.8
-     - 25.82
+     - 27.84
      - schematic
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.8
-     - 10.79
+     - 10.96
      - schematic
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.8
-     - 33.2
+     - 31.8
      - schematic
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.8
-     - 36.51
+     - 36.69
      - schematic
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.8
-     - 135.4
+     - 135.6
      - schematic
      - no
    * - sf_hot code=127.0 temp=-40 vdd=1.8
-     - 21.24
+     - 21.51
      - schematic
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.8
-     - 25.82
+     - 27.84
      - schematic
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.8
-     - 10.79
+     - 10.96
      - schematic
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.8
-     - 33.2
+     - 31.8
      - schematic
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.8
-     - 33.05
+     - 33.2
      - schematic
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.8
-     - 89.43
+     - 89.52
      - schematic
      - no
    * - ss_cold code=127.0 temp=-40 vdd=1.8
-     - 17.95
+     - 18.52
      - schematic
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.8
-     - 24.02
+     - 26.25
      - schematic
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.8
-     - 11.44
+     - 11.6
      - schematic
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.8
-     - 30.84
+     - 29.57
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.8
-     - 33.02
+     - 33.21
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.8
-     - 89.45
+     - 89.47
      - schematic
      - no
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.8
-     - 17.99
+     - 18.53
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.8
-     - 23.97
+     - 26.38
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.8
-     - 11.44
+     - 11.6
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=125 vdd=1.8
-     - 30.83
+     - 29.58
      - schematic
      - yes
 
@@ -439,291 +440,291 @@ pm (at least 50 deg)
      - Netlist
      - Met
    * - ff_hot_caphigh cload=100p code=0.0
-     - 84.31
+     - 82.99
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=127.0
-     - 78.84
+     - 76.68
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=64.0
-     - 80.97
+     - 79.12
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=0.0
-     - 90.85
+     - 90.19
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=127.0
-     - 89.78
+     - 88.93
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=64.0
-     - 90.2
+     - 89.42
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=0.0
-     - 87.9
+     - 86.91
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=127.0
-     - 85.19
+     - 83.74
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=64.0
-     - 86.27
+     - 84.99
      - schematic
      - yes
    * - ff_hot_low cload=100p code=0.0
-     - 82.3
+     - 80.61
      - schematic
      - yes
    * - ff_hot_low cload=100p code=127.0
-     - 74.53
+     - 71.16
      - schematic
      - yes
    * - ff_hot_low cload=100p code=64.0
-     - 77.65
+     - 75.26
      - schematic
      - yes
    * - ff_hot_low cload=10p code=0.0
-     - 89.78
+     - 88.92
      - schematic
      - yes
    * - ff_hot_low cload=10p code=127.0
-     - 88
+     - 86.68
      - schematic
      - yes
    * - ff_hot_low cload=10p code=64.0
-     - 88.73
+     - 87.69
      - schematic
      - yes
    * - ff_hot_low cload=33p code=0.0
-     - 85.99
+     - 84.65
      - schematic
      - yes
    * - ff_hot_low cload=33p code=127.0
-     - 81.63
+     - 79.16
      - schematic
      - yes
    * - ff_hot_low cload=33p code=64.0
-     - 83.44
+     - 81.66
      - schematic
      - yes
    * - fs_cold cload=100p code=0.0
-     - 73.65
+     - 70.2
      - schematic
      - yes
    * - fs_cold cload=100p code=127.0
-     - 66.82
+     - 62.71
      - schematic
      - yes
    * - fs_cold cload=100p code=64.0
-     - 69.92
+     - 66.2
      - schematic
      - yes
    * - fs_cold cload=10p code=0.0
-     - 89.88
+     - 88.92
      - schematic
      - yes
    * - fs_cold cload=10p code=127.0
-     - 88.5
+     - 87.32
      - schematic
      - yes
    * - fs_cold cload=10p code=64.0
-     - 89.15
+     - 88.09
      - schematic
      - yes
    * - fs_cold cload=33p code=0.0
-     - 84.66
+     - 82.8
      - schematic
      - yes
    * - fs_cold cload=33p code=127.0
-     - 81.17
+     - 78.71
      - schematic
      - yes
    * - fs_cold cload=33p code=64.0
-     - 82.81
+     - 80.7
      - schematic
      - yes
    * - fs_hot cload=100p code=0.0
-     - 85.27
+     - 84.37
      - schematic
      - yes
    * - fs_hot cload=100p code=127.0
-     - 80.31
+     - 77.81
      - schematic
      - yes
    * - fs_hot cload=100p code=64.0
-     - 82.45
+     - 80.99
      - schematic
      - yes
    * - fs_hot cload=10p code=0.0
-     - 89.76
+     - 89.06
      - schematic
      - yes
    * - fs_hot cload=10p code=127.0
-     - 88.69
+     - 87.52
      - schematic
      - yes
    * - fs_hot cload=10p code=64.0
-     - 89.15
+     - 88.28
      - schematic
      - yes
    * - fs_hot cload=33p code=0.0
-     - 86.84
+     - 85.93
      - schematic
      - yes
    * - fs_hot cload=33p code=127.0
-     - 84.01
+     - 82
      - schematic
      - yes
    * - fs_hot cload=33p code=64.0
-     - 85.23
+     - 83.94
      - schematic
      - yes
    * - sf_cold cload=100p code=0.0
-     - 78.61
+     - 75.41
      - schematic
      - yes
    * - sf_cold cload=100p code=127.0
-     - 67.58
+     - 62.5
      - schematic
      - yes
    * - sf_cold cload=100p code=64.0
-     - 74.68
+     - 70.97
      - schematic
      - yes
    * - sf_cold cload=10p code=0.0
-     - 90.95
-     - schematic
-     - yes
-   * - sf_cold cload=10p code=127.0
-     - 89.12
-     - schematic
-     - yes
-   * - sf_cold cload=10p code=64.0
-     - 90.31
-     - schematic
-     - yes
-   * - sf_cold cload=33p code=0.0
-     - 87.2
-     - schematic
-     - yes
-   * - sf_cold cload=33p code=127.0
-     - 82.28
-     - schematic
-     - yes
-   * - sf_cold cload=33p code=64.0
-     - 85.51
-     - schematic
-     - yes
-   * - sf_hot cload=100p code=0.0
-     - 80.82
-     - schematic
-     - yes
-   * - sf_hot cload=100p code=127.0
-     - 68.36
-     - schematic
-     - yes
-   * - sf_hot cload=100p code=64.0
-     - 75.59
-     - schematic
-     - yes
-   * - sf_hot cload=10p code=0.0
-     - 91.15
-     - schematic
-     - yes
-   * - sf_hot cload=10p code=127.0
-     - 88.94
-     - schematic
-     - yes
-   * - sf_hot cload=10p code=64.0
-     - 90.26
-     - schematic
-     - yes
-   * - sf_hot cload=33p code=0.0
-     - 87.82
-     - schematic
-     - yes
-   * - sf_hot cload=33p code=127.0
-     - 81.96
-     - schematic
-     - yes
-   * - sf_hot cload=33p code=64.0
-     - 85.5
-     - schematic
-     - yes
-   * - ss_cold cload=100p code=0.0
-     - 79.54
-     - schematic
-     - yes
-   * - ss_cold cload=100p code=127.0
-     - 71.17
-     - schematic
-     - yes
-   * - ss_cold cload=100p code=64.0
-     - 76.38
-     - schematic
-     - yes
-   * - ss_cold cload=10p code=0.0
-     - 91.2
-     - schematic
-     - yes
-   * - ss_cold cload=10p code=127.0
-     - 89.84
-     - schematic
-     - yes
-   * - ss_cold cload=10p code=64.0
-     - 90.68
-     - schematic
-     - yes
-   * - ss_cold cload=33p code=0.0
-     - 87.73
-     - schematic
-     - yes
-   * - ss_cold cload=33p code=127.0
-     - 84.14
-     - schematic
-     - yes
-   * - ss_cold cload=33p code=64.0
-     - 86.39
-     - schematic
-     - yes
-   * - ss_cold_caplow cload=100p code=0.0
-     - 74.17
-     - schematic
-     - yes
-   * - ss_cold_caplow cload=100p code=127.0
-     - 63.61
-     - schematic
-     - yes
-   * - ss_cold_caplow cload=100p code=64.0
-     - 69.97
-     - schematic
-     - yes
-   * - ss_cold_caplow cload=10p code=0.0
      - 90.11
      - schematic
      - yes
+   * - sf_cold cload=10p code=127.0
+     - 87.86
+     - schematic
+     - yes
+   * - sf_cold cload=10p code=64.0
+     - 89.37
+     - schematic
+     - yes
+   * - sf_cold cload=33p code=0.0
+     - 85.6
+     - schematic
+     - yes
+   * - sf_cold cload=33p code=127.0
+     - 79.5
+     - schematic
+     - yes
+   * - sf_cold cload=33p code=64.0
+     - 83.64
+     - schematic
+     - yes
+   * - sf_hot cload=100p code=0.0
+     - 78.25
+     - schematic
+     - yes
+   * - sf_hot cload=100p code=127.0
+     - 63.61
+     - schematic
+     - yes
+   * - sf_hot cload=100p code=64.0
+     - 72.32
+     - schematic
+     - yes
+   * - sf_hot cload=10p code=0.0
+     - 90.38
+     - schematic
+     - yes
+   * - sf_hot cload=10p code=127.0
+     - 87.63
+     - schematic
+     - yes
+   * - sf_hot cload=10p code=64.0
+     - 89.35
+     - schematic
+     - yes
+   * - sf_hot cload=33p code=0.0
+     - 86.45
+     - schematic
+     - yes
+   * - sf_hot cload=33p code=127.0
+     - 79.12
+     - schematic
+     - yes
+   * - sf_hot cload=33p code=64.0
+     - 83.75
+     - schematic
+     - yes
+   * - ss_cold cload=100p code=0.0
+     - 76.66
+     - schematic
+     - yes
+   * - ss_cold cload=100p code=127.0
+     - 66.73
+     - schematic
+     - yes
+   * - ss_cold cload=100p code=64.0
+     - 73.05
+     - schematic
+     - yes
+   * - ss_cold cload=10p code=0.0
+     - 90.44
+     - schematic
+     - yes
+   * - ss_cold cload=10p code=127.0
+     - 88.79
+     - schematic
+     - yes
+   * - ss_cold cload=10p code=64.0
+     - 89.85
+     - schematic
+     - yes
+   * - ss_cold cload=33p code=0.0
+     - 86.31
+     - schematic
+     - yes
+   * - ss_cold cload=33p code=127.0
+     - 81.89
+     - schematic
+     - yes
+   * - ss_cold cload=33p code=64.0
+     - 84.76
+     - schematic
+     - yes
+   * - ss_cold_caplow cload=100p code=0.0
+     - 70.31
+     - schematic
+     - yes
+   * - ss_cold_caplow cload=100p code=127.0
+     - 58.42
+     - schematic
+     - yes
+   * - ss_cold_caplow cload=100p code=64.0
+     - 65.69
+     - schematic
+     - yes
+   * - ss_cold_caplow cload=10p code=0.0
+     - 89.1
+     - schematic
+     - yes
    * - ss_cold_caplow cload=10p code=127.0
-     - 88.18
+     - 86.76
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=64.0
-     - 89.36
+     - 88.24
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=0.0
-     - 85.07
+     - 83.06
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=127.0
-     - 79.88
+     - 76.69
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=64.0
-     - 83.09
+     - 80.75
      - schematic
      - yes
 
@@ -738,103 +739,103 @@ startup_low_supply (at most 50 us)
      - Netlist
      - Met
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.62
-     - 32.42
+     - 32.31
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.62
-     - 93.39
+     - 93.22
      - schematic
      - no
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.62
-     - 16.93
+     - 19.14
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.62
-     - 30.3
+     - 32.92
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.62
-     - 11.03
+     - 10.51
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.62
-     - 20.69
+     - 16
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.62
-     - 32.43
+     - 32.31
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.62
-     - 93.34
+     - 93.29
      - schematic
      - no
    * - ff_hot_low code=127.0 temp=-40 vdd=1.62
-     - 16.93
+     - 19.24
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.62
-     - 30.31
+     - 32.92
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.62
-     - 11.03
+     - 10.51
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.62
-     - 20.77
+     - 15.89
      - schematic
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.62
-     - 29.1
+     - 28.97
      - schematic
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.62
-     - 67.16
+     - 67.03
      - schematic
      - no
    * - fs_cold code=127.0 temp=-40 vdd=1.62
-     - 18.13
+     - 20.2
      - schematic
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.62
-     - 32.26
+     - 34.49
      - schematic
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.62
-     - 10.3
+     - 10.18
      - schematic
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.62
-     - 14.98
+     - 13.94
      - schematic
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.62
-     - 29.1
+     - 28.97
      - schematic
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.62
-     - 67.16
+     - 67.03
      - schematic
      - no
    * - fs_hot code=127.0 temp=-40 vdd=1.62
-     - 18.13
+     - 20.2
      - schematic
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.62
-     - 32.26
+     - 34.49
      - schematic
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.62
-     - 10.3
+     - 10.18
      - schematic
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.62
-     - 14.98
+     - 13.94
      - schematic
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.62
-     - 27.32
+     - 27.69
      - schematic
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.62
@@ -842,23 +843,23 @@ startup_low_supply (at most 50 us)
      - schematic
      - no
    * - sf_cold code=127.0 temp=-40 vdd=1.62
-     - 34.67
+     - 35.03
      - schematic
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.62
-     - 46.45
+     - 47.27
      - schematic
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.62
-     - 34.24
+     - 34.51
      - schematic
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.62
-     - 36.62
+     - 38.6
      - schematic
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.62
-     - 27.32
+     - 27.69
      - schematic
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.62
@@ -866,66 +867,66 @@ startup_low_supply (at most 50 us)
      - schematic
      - no
    * - sf_hot code=127.0 temp=-40 vdd=1.62
-     - 34.67
+     - 35.03
      - schematic
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.62
-     - 46.45
+     - 47.27
      - schematic
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.62
-     - 34.24
+     - 34.51
      - schematic
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.62
-     - 36.62
+     - 38.6
      - schematic
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.62
-     - 23.11
+     - 23.42
      - schematic
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.62
-     - 84.74
+     - 84.78
      - schematic
      - no
    * - ss_cold code=127.0 temp=-40 vdd=1.62
-     - 33.78
+     - 34.1
      - schematic
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.62
-     - 46.96
+     - 47.72
      - schematic
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.62
-     - 32.26
+     - 32.62
      - schematic
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.62
-     - 37.59
+     - 39.2
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.62
-     - 23.13
+     - 23.42
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.62
-     - 84.72
+     - 84.69
      - schematic
      - no
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.62
-     - 33.73
+     - 34.08
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.62
-     - 46.92
+     - 47.68
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.62
-     - 32.3
+     - 32.61
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=125 vdd=1.62
-     - 37.53
+     - 39.19
      - schematic
      - yes

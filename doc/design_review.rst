@@ -6,9 +6,9 @@ and a second reading added three cases. Each finding below gives the failing
 case, its severity, the fix and the test or run that covers it. Runs named
 ``signoff run`` are part of CI. Figures in the failing cases are the plan's own
 estimates. The other figures name their run, mostly the clean-clone CI run of
-``signoff run signoff/ulutrimref.toml`` named in the README, in which every
-bench simulates the extracted utr_refcore with the start-up and the buffer as
-schematics.
+``signoff run signoff/ulutrimref.toml`` named in the README (commit 4ae0a66),
+in which every bench simulates utr_refcore, utr_buffer and utr_startup
+extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ schematics.
      - The accuracy budget used the stretch PSRR.
      - Costs margin on accuracy
      - The budget is written at 30 dB. The MN4 cascode and the larger
-       mirrors bring the DC rejection to at least 46.3 dB (psrr row) and at
-       least 42.9 dB at each sample's trimmed code (psrr_dc_trimmed) in the
+       mirrors bring the DC rejection to at least 46.1 dB (psrr row) and at
+       least 43.2 dB at each sample's trimmed code (psrr_dc_trimmed) in the
        CI run.
      - accuracy row at every corner with 30 samples, psrr row
    * - DR7
@@ -85,7 +85,7 @@ schematics.
      - Costs margin on pm, startup and idd
      - The buffer is sized for the low-current code.
      - stability, psrr and startup at codes 0, 64 and 127 in ``make
-       crossings`` (``doc/crossings.rst``): the worst margin is 63.6 degrees
+       crossings`` (``doc/crossings.rst``): the worst margin is 58.4 degrees
        (ss_cold_caplow, code 127, 100 pF). Start-up at code 0 and 125 C is
        open.
    * - DR8
@@ -116,15 +116,15 @@ schematics.
        input-pair current, and the stability bench reports the worst margin
        over every unity-gain crossing.
      - stability at 10, 33 and 100 pF at every corner (row pm, worst
-       73.1 degrees at code 64 in the CI run; 63.6 degrees at code 127 in
+       69.5 degrees at code 64 in the CI run; 58.4 degrees at code 127 in
        ``make crossings``)
    * - Case 3
      - The TC budget leaves out the offsets of MN3, MN4, M1 and the buffer,
        which a trim at 27 C does not remove over temperature.
      - Trimmed parts can exceed 300 ppm/C
      - The tc bench runs on the fixed-seed mismatch samples at every corner.
-       Over 30 samples the worst trimmed TC is 140.0 ppm/C at tt,
-       241.9 ppm/C at ss_cold and 191.8 ppm/C at ff_hot in the CI run.
+       Over 30 samples the worst trimmed TC is 158.4 ppm/C at tt,
+       262.9 ppm/C at ss_cold and 186.8 ppm/C at ff_hot in the CI run.
        The untrimmed spread was halved (R1), which cut the mean and the tt
        and ff_hot worst cases, while the worst ss_cold sample moved little.
      - Row tc_mismatch, 30 samples at every corner
@@ -166,7 +166,7 @@ as schematics.
        the gate area of the unit at its resistance, and MR has 106 units.
      - Rows trim_step, trim_down and trim_up on 30 samples at every corner
        (extracted), with the carries printed. In the CI run the worst step
-       is 2.261 mV, and the limit lies 3.9, 4.2 and 3.5 sigma above the mean
+       is 2.210 mV, and the limit lies 4.6, 4.9 and 4.1 sigma above the mean
        63 to 64 carry at tt, ss_cold and ff_hot.
    * - R3
      - The generator crept for 30 to 40 us after the kick released, and
@@ -176,7 +176,7 @@ as schematics.
        the slow region, and the VCORE charge device runs until then. At
        tt, -40 C the settling fell from 124 us (first cut with the final
        VCORE load) to 9.9 us at 1.8 V. startup_low_supply is met at code 64
-       (worst 37.6 us in the CI run of d9b4cbd, extracted core). Near its
+       (worst 39.2 us in the CI run of 4ae0a66, extracted cells). Near its
        working point the loop itself settles with a time constant of 25 to
        69 us at 125 C (code 127 to code 0, tt, extracted core), which the start-up cannot
        shorten, so low codes at 125 C stay open (see R8).
@@ -223,9 +223,10 @@ as schematics.
      - The release senses a quarter copy of the generator current and then
        latches, so it holds at every code once released and the trim curve
        is not bent (steps unchanged at tt). It does not follow the code.
-       At 125 C code 0 settles in 67 to 135 us, code 32 in 59 us and code 46
-       in 52 to 55 us (tt, ss, sf at 1.8 V, extracted core), and the trim
-       procedure chose codes down to 46 at ss_cold in the CI run of d9b4cbd,
+       At 125 C code 0 settles in 67 to 136 us, code 32 in 58 to 59 us,
+       code 41 in 54 to 55 us and code 46 in 52 to 53 us (tt, ss, ff at
+       1.8 V, all three drawn cells extracted), and the trim
+       procedure chose codes down to 41 at ss_cold in the CI run of 4ae0a66,
        so some trimmed parts miss
        50 us hot by up to about 10%. The cause is the core loop's time
        constant near its working point (69 us at code 0, 125 C), not the

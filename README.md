@@ -26,52 +26,60 @@ stack units carry the current, and a two-stage Miller buffer drives VREF.
 
 ## Results
 
-Figures from `signoff run signoff/ulutrimref.toml`, run by `.ci/run` on a
-clean clone with an empty HOME on 2026-12-25 (commit 6b635e0, 1568 s). Every
-bench of that run simulates the utr_refcore extracted from the drawn layout in
-the same run, with utr_startup and utr_buffer as schematics, as the cells file
-of every run folder shows. The sign-off's own table labels these rows "on the
-schematic". Each figure is the worst over the corners tt, ss_cold and ff_hot
-and, where the row has them, over 30 fixed-seed mismatch samples. The verdict
-of that run is SIGNOFF OPEN: only the model row is open (see Status). The
-drawn core passes its own configuration, `signoff/utr_refcore.toml`, with
-SIGNOFF PASS.
+Figures from `signoff run` on every configuration, run by `.ci/run` on a clean
+clone with an empty HOME on 2026-12-25 (commit 4ae0a66, 1816 s). Every bench
+of the macro's configuration simulates utr_refcore, utr_buffer and utr_startup
+extracted from their drawn layouts in the same run, with utr_power and the top
+level as schematics, as the cells file of every run folder shows. The
+sign-off's own table labels these rows "on the schematic". The model rows
+compare the Verilog-A model with the same extracted netlists. Each figure is
+the worst over the corners tt, ss_cold and ff_hot and, where the row has them,
+over 30 fixed-seed mismatch samples. All four configurations end in SIGNOFF
+PASS.
 
 | Row | Limit | Worst figure | Where | Met |
 |---|---|---|---|---|
-| function_tt | at most 1 % | 0.188 % | tt, 27 C | yes |
-| function | at most 1 % | 0.233 % | ff_hot, 27 C | yes |
-| accuracy | at most 1 % | 0.260 % | ss_cold, 27 C, sample 4 | yes |
-| untrimmed (stretch, no limit) | | 0.830 V, 3 sigma low end at code 64 (mean 0.871 V, sigma 13.4 mV) | tt, 27 C | |
-| tc | at most 300 ppm/C | 143.2 ppm/C | ss_cold | yes |
-| tc_stretch | at most 150 ppm/C | 143.2 ppm/C | ss_cold | yes (stretch) |
-| psrr_dc | at least 30 dB | 46.3 dB | ss_cold | yes |
-| psrr_dc_stretch | at least 40 dB | 46.3 dB | ss_cold | yes (stretch) |
-| psrr_100k | at least 20 dB | 39.5 dB | ff_hot | yes |
+| function_tt | at most 1 % | 0.199 % | tt, 27 C | yes |
+| function | at most 1 % | 0.243 % | ff_hot, 27 C | yes |
+| accuracy | at most 1 % | 0.256 % | ss_cold, 27 C, sample 10 | yes |
+| untrimmed (stretch, no limit) | | 0.839 V, 3 sigma low end at code 64 (mean 0.874 V, sigma 11.7 mV) | tt, 27 C | |
+| tc | at most 300 ppm/C | 143.1 ppm/C | ss_cold | yes |
+| tc_stretch | at most 150 ppm/C | 143.1 ppm/C | ss_cold | yes (stretch) |
+| psrr_dc | at least 30 dB | 46.1 dB | ss_cold | yes |
+| psrr_dc_stretch | at least 40 dB | 46.1 dB | ss_cold | yes (stretch) |
+| psrr_100k | at least 20 dB | 39.3 dB | ff_hot | yes |
 | idd | at most 25 uA | 15.1 uA | tt | yes |
-| startup | at most 50 us | 43.9 us | ff_hot, 125 C | yes |
-| pm | at least 50 deg | 73.1 deg | tt, 100 pF | yes |
-| trim_down | at least 100 mV | 115.5 mV | ss_cold, sample 8 | yes |
-| trim_up | at least 100 mV | 113.0 mV | ss_cold, sample 13 | yes |
-| trim_step | at most 2.5 mV | 2.261 mV | ff_hot, sample 28 | yes |
-| trim_monotonic | at least 0 mV | 1.687 mV | ss_cold, sample 27 | yes |
-| model | at most 2 mV | 0.678 mV (model bench run, see below) | ss_cold, 110 C | yes |
-| tc_mismatch (own row) | at most 300 ppm/C | 241.9 ppm/C | ss_cold, sample 6 | yes |
-| psrr_dc_trimmed (own row) | at least 30 dB | 42.9 dB | ss_cold, sample 11 | yes |
-| psrr_100k_trimmed (own row) | at least 20 dB | 39.3 dB | ss_cold, sample 25 | yes |
-| startup_low_supply (own row) | at most 50 us | 37.6 us | ss_cold, 125 C, 1.62 V | yes |
+| startup | at most 50 us | 42.9 us | ff_hot, 125 C | yes |
+| pm | at least 50 deg | 69.5 deg | tt, 100 pF | yes |
+| trim_down | at least 100 mV | 114.4 mV | ss_cold, sample 1 | yes |
+| trim_up | at least 100 mV | 112.3 mV | ss_cold, sample 1 | yes |
+| trim_step | at most 2.5 mV | 2.210 mV | ff_hot, sample 16 | yes |
+| trim_monotonic | at least 0 mV | 1.668 mV | ss_cold, sample 7 | yes |
+| model | at most 2 mV | 0.688 mV (0.230 at tt, 0.669 at ff_hot) | ss_cold, 110 C | yes |
+| tc_mismatch (own row) | at most 300 ppm/C | 262.9 ppm/C | ss_cold, sample 2 | yes |
+| psrr_dc_trimmed (own row) | at least 30 dB | 43.2 dB | ss_cold, sample 25 | yes |
+| psrr_100k_trimmed (own row) | at least 20 dB | 38.8 dB | ss_cold, sample 27 | yes |
+| startup_low_supply (own row) | at most 50 us | 39.2 us | ss_cold, 125 C, 1.62 V | yes |
 | zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9004 V | tt | yes |
+| model_psrr_100k (own row) | at least 20 dB | 39.5 dB | ss_cold | yes |
+| model_tc (own row) | at most 300 ppm/C | 144.9 ppm/C | ss_cold | yes |
+| pd_idd (own row) | at most 10 nA | 0.172 nA | ff_hot, 125 C | yes |
+| pd_vref (own row) | at most 10 mV | under 0.001 mV | ff_hot, 125 C | yes |
+| pd_restart (own row) | at most 50 us | 46.0 us | ff_hot, 125 C | yes |
 | core_psrr_100k (utr_refcore) | at least 20 dB | 45.3 dB | ff_hot | yes |
+| buffer_pm_100p (utr_buffer) | at least 50 deg | 69.8 deg | tt | yes |
+| startup_settle (utr_startup) | at most 50 us | 34.3 us | ff_hot, 125 C | yes |
 
-The three planted faults were caught in that run: startup_missing and
-kick_open each fail the startup row, and layout_bypass fails LVS.
+The seven planted faults were caught in that run: startup_missing and
+kick_open each fail the startup row, miller_on_gate fails model_psrr_100k
+(14.3 to 15.1 dB), switch_lvt fails pd_idd (12.0 uA at ff_hot, 125 C), and
+the three layout faults of the drawn cells each fail LVS.
 
-The 63 to 64 carry has a mean of 1.98, 1.95 and 2.01 mV and a sigma of 0.134,
-0.130 and 0.139 mV over the 30 samples at tt, ss_cold and ff_hot, so the
-2.5 mV limit lies 3.9, 4.2 and 3.5 sigma above the mean carry. At ff_hot that
-is the margin that the design aimed at and no more. The carry is the largest
-step of 11 to 17 of the 30 samples at each corner. The untrimmed spread at
-code 64 is 13.4 mV sigma at tt, about half that of the first cut.
+The 63 to 64 carry has a mean of 1.96, 1.93 and 1.99 mV and a sigma of 0.119,
+0.116 and 0.123 mV over the 30 samples at tt, ss_cold and ff_hot, so the
+2.5 mV limit lies 4.6, 4.9 and 4.1 sigma above the mean carry. The carry is
+the largest step of 14 to 15 of the 30 samples at each corner. The untrimmed
+spread at code 64 is 11.7 mV sigma at tt.
 
 ## Pins
 
@@ -292,34 +300,35 @@ writes `doc/trim_summary.md` and `doc/trim_histogram.png`.
 
 ## Status
 
-SIGNOFF OPEN, not signed off. The reference is built on transistors with its
-core drawn and extracted, every transistor row is met on the extracted core at
-every corner and sample that it names, and the Verilog-A model meets the model
-row at every corner. Open, and listed in `signoff/pending`:
+All four configurations end in SIGNOFF PASS. The reference is built on
+transistors with its core, buffer and start-up drawn and extracted, every row
+is met on the extracted cells at every corner and sample that it names, and the
+Verilog-A model meets the model row at every corner. One case stays open in
+`signoff/pending`, outside the rows:
 
-- The drawn buffer and start-up, which go beyond the specification, are not
-  built yet.
 - The start-up at low codes and 125 C. The start-up row runs at code 64,
-  where it is met, but `make crossings` (extracted utr_refcore, schematic
-  start-up) shows code 0 at 125 C settling in 67 to 135 us at every crossing
-  corner, and probes of the same netlists at tt, 1.8 V give 59 us at code 32
-  and 53 us at code 46. The trim procedure chose codes down to 46 at ss_cold
-  in the CI run (the same codes at d9b4cbd and 6b635e0), so some
-  slow-corner parts trimmed low miss 50 us hot by up to about 10%. The cause
-  is the core loop's own time constant near its working point (69 us at
-  code 0, 125 C, from VCORE's measured impedance and its 23 pF of gates),
-  which no release rule shortens; three attempts and the measurements are in
-  `doc/failures.rst`. Mending it changes the core (fewer squares in MR and the
-  stack, or less stack gate capacitance on VCORE).
+  where it is met, but `make crossings` (all three drawn cells extracted)
+  shows code 0 at 125 C settling in 67 to 136 us at every crossing corner,
+  and the startup bench at 125 C, 1.8 V gives 58 to 59 us at code 32, 54 to
+  55 us at code 41 and 52 to 53 us at code 46 at tt, ss and ff (same
+  netlists). The trim procedure chose codes down to 41 at ss_cold in the CI
+  run, so some parts trimmed low miss 50 us hot by up to about 10%. The
+  restart after power-down shares the case. The cause is the core loop's own
+  time constant near its working point (69 us at code 0, 125 C, from VCORE's
+  measured impedance and its 23 pF of gates), which no release rule shortens.
+  Three attempts and the measurements are in `doc/failures.rst`. Mending it
+  changes the core (fewer squares in MR and the stack, or less stack gate
+  capacitance on VCORE).
 
 The start-up's release latches, so a generator that stops while VDD stays up
 is not kicked again until the supply is cycled.
 
-The whole `.ci/run` took 1568 s (26 minutes) on a clean clone with an empty
-HOME on 8 cores (commit 6b635e0), under the 30 minutes that CI aims at; it took
-2405 s before the trim-curve and zero-TC sweeps were made faster. Most of it
-is the trim curve (90 sweeps of about 64 s each under full load, with a
-gmin-stepped operating point at every code, because Newton does not converge
-from the previous code once a bit flips) and the trim and temperature runs of
-the command benches (186 runs of 20 to 45 s). The failure notes give the
-cause and the fix.
+The whole `.ci/run` took 1816 s (30.3 minutes) on a clean clone with an empty
+HOME on 8 cores (commit 4ae0a66), 16 s over the 30 minutes that CI aims at.
+The run before the model, the power-down bench and the drawn buffer and
+start-up took 1568 s. Most of it is the trim curve (90 sweeps of about 60 s
+each under full load, with a gmin-stepped operating point at every code,
+because Newton does not converge from the previous code once a bit flips),
+the trim and temperature runs of the command benches (186 runs of 20 to
+45 s), the model bench (3 runs of about 105 s) and the fault reruns (218 s,
+most of it the model bench under the Miller fault).

@@ -31,11 +31,11 @@ Over the 30 fixed-seed mismatch samples of each corner the untrimmed VREF at cod
 
 | Corner | Untrimmed mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Codes chosen | Worst trimmed error |
 |---|---|---|---|---|---|---|
-| tt | 0.8709 V | 13.6 mV | 0.830 V | 0.912 V | 63 to 92 | 0.235 % |
-| ss_cold | 0.9016 V | 14.7 mV | 0.857 V | 0.946 V | 46 to 77 | 0.260 % |
-| ff_hot | 0.8414 V | 12.7 mV | 0.803 V | 0.879 V | 80 to 107 | 0.231 % |
+| tt | 0.8745 V | 11.7 mV | 0.839 V | 0.910 V | 59 to 90 | 0.244 % |
+| ss_cold | 0.9053 V | 12.5 mV | 0.868 V | 0.943 V | 41 to 74 | 0.256 % |
+| ff_hot | 0.8449 V | 11.0 mV | 0.812 V | 0.878 V | 75 to 105 | 0.246 % |
 
-These come from the trim bench of the CI run named under Specification, on the extracted core. The full summary is in `doc/trim_summary.md`, and the histogram below shows the untrimmed and the trimmed VREF.
+These come from the trim bench of the CI run named under Specification (commit 4ae0a66), on the extracted cells. The full summary is in `doc/trim_summary.md`, and the histogram below shows the untrimmed and the trimmed VREF.
 
 ![Untrimmed and trimmed VREF over the mismatch samples](trim_histogram.png)
 
@@ -46,40 +46,45 @@ Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from t
 
 ## Specification
 
-Every figure below comes from `signoff run signoff/ulutrimref.toml` in the CI run of commit 6b635e0 on a clean clone. Every bench of that run simulates utr_refcore extracted from its drawn layout, with the start-up and the buffer as schematics. The model rows compare the Verilog-A model with that extracted netlist. A figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) and, where a row has them, over 30 fixed-seed mismatch samples.
+Every figure below comes from `signoff run` in the CI run of commit 4ae0a66 on a clean clone. Every bench of that run simulates utr_refcore, utr_buffer and utr_startup extracted from their drawn layouts, with the supply switch and the top level as schematics. The model rows compare the Verilog-A model with those extracted netlists. A figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) and, where a row has them, over 30 fixed-seed mismatch samples.
 
 | Row | Limit | Figure | Margin | Where | Source |
 |---|---|---|---|---|---|
-| function_tt | at most 1 % | 0.188 % | 0.812 % | tt, 27 C | extracted core |
-| function | at most 1 % | 0.233 % | 0.767 % | ff_hot, 27 C | extracted core |
-| accuracy, 1.62 to 1.98 V, 27 C | at most 1 % | 0.260 % | 0.740 % | ss_cold, sample 4 | extracted core |
-| untrimmed, 3 sigma (no limit) | | 0.830 to 0.912 V | | tt | extracted core |
-| tc | at most 300 ppm/C | 143.2 ppm/C | 156.8 ppm/C | ss_cold | extracted core |
-| tc_stretch | at most 150 ppm/C | 143.2 ppm/C | 6.8 ppm/C | ss_cold | extracted core |
-| psrr_dc | at least 30 dB | 46.3 dB | 16.3 dB | ss_cold | extracted core |
-| psrr_dc_stretch | at least 40 dB | 46.3 dB | 6.3 dB | ss_cold | extracted core |
-| psrr_100k | at least 20 dB | 39.5 dB | 19.5 dB | ff_hot | extracted core |
-| idd | at most 25 uA | 15.1 uA | 9.9 uA | tt | extracted core |
-| startup | at most 50 us | 43.9 us | 6.1 us | ff_hot, 125 C | extracted core |
-| pm | at least 50 deg | 73.1 deg | 23.1 deg | tt, 100 pF | extracted core |
-| trim_down | at least 100 mV | 115.5 mV | 15.5 mV | ss_cold, sample 8 | extracted core |
-| trim_up | at least 100 mV | 113.0 mV | 13.0 mV | ss_cold, sample 13 | extracted core |
-| trim_step | at most 2.5 mV | 2.261 mV | 0.239 mV | ff_hot, sample 28 | extracted core |
-| trim_monotonic | at least 0 mV | 1.687 mV | 1.687 mV | ss_cold, sample 27 | extracted core |
-| model | at most 2 mV | 0.678 mV | 1.322 mV | ss_cold, 110 C | model against extracted core |
+| function_tt | at most 1 % | 0.199 % | 0.801 % | tt, 27 C | extracted cells |
+| function | at most 1 % | 0.243 % | 0.757 % | ff_hot, 27 C | extracted cells |
+| accuracy, 1.62 to 1.98 V, 27 C | at most 1 % | 0.256 % | 0.744 % | ss_cold, sample 10 | extracted cells |
+| untrimmed, 3 sigma (no limit) | | 0.839 to 0.910 V | | tt | extracted cells |
+| tc | at most 300 ppm/C | 143.1 ppm/C | 156.9 ppm/C | ss_cold | extracted cells |
+| tc_stretch | at most 150 ppm/C | 143.1 ppm/C | 6.9 ppm/C | ss_cold | extracted cells |
+| psrr_dc | at least 30 dB | 46.1 dB | 16.1 dB | ss_cold | extracted cells |
+| psrr_dc_stretch | at least 40 dB | 46.1 dB | 6.1 dB | ss_cold | extracted cells |
+| psrr_100k | at least 20 dB | 39.3 dB | 19.3 dB | ff_hot | extracted cells |
+| idd | at most 25 uA | 15.1 uA | 9.9 uA | tt | extracted cells |
+| startup | at most 50 us | 42.9 us | 7.1 us | ff_hot, 125 C | extracted cells |
+| pm | at least 50 deg | 69.5 deg | 19.5 deg | tt, 100 pF | extracted cells |
+| trim_down | at least 100 mV | 114.4 mV | 14.4 mV | ss_cold, sample 1 | extracted cells |
+| trim_up | at least 100 mV | 112.3 mV | 12.3 mV | ss_cold, sample 1 | extracted cells |
+| trim_step | at most 2.5 mV | 2.210 mV | 0.290 mV | ff_hot, sample 16 | extracted cells |
+| trim_monotonic | at least 0 mV | 1.668 mV | 1.668 mV | ss_cold, sample 7 | extracted cells |
+| model | at most 2 mV | 0.688 mV | 1.312 mV | ss_cold, 110 C | model against extracted cells |
 
 The macro also holds the following rows of its own:
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| tc_mismatch | at most 300 ppm/C | 241.9 ppm/C | ss_cold, sample 6 | extracted core |
-| psrr_dc_trimmed | at least 30 dB | 42.9 dB | ss_cold, sample 11 | extracted core |
-| psrr_100k_trimmed | at least 20 dB | 39.3 dB | ss_cold, sample 25 | extracted core |
-| startup_low_supply, 1.62 V | at most 50 us | 37.6 us | ss_cold, 125 C | extracted core |
-| zero_tc_centre | 0.895 to 0.905 V | 0.9004 V | tt | extracted core |
-| model_psrr_100k | at least 20 dB | 39.6 dB | ss_cold | model |
+| tc_mismatch | at most 300 ppm/C | 262.9 ppm/C | ss_cold, sample 2 | extracted cells |
+| psrr_dc_trimmed | at least 30 dB | 43.2 dB | ss_cold, sample 25 | extracted cells |
+| psrr_100k_trimmed | at least 20 dB | 38.8 dB | ss_cold, sample 27 | extracted cells |
+| startup_low_supply, 1.62 V | at most 50 us | 39.2 us | ss_cold, 125 C | extracted cells |
+| zero_tc_centre | 0.895 to 0.905 V | 0.9004 V | tt | extracted cells |
+| model_psrr_100k | at least 20 dB | 39.5 dB | ss_cold | model |
 | model_tc | at most 300 ppm/C | 144.9 ppm/C | ss_cold | model |
+| pd_idd | at most 10 nA | 0.172 nA | ff_hot, 125 C | extracted cells |
+| pd_vref | at most 10 mV | under 0.001 mV | ff_hot, 125 C | extracted cells |
+| pd_restart | at most 50 us | 46.0 us | ff_hot, 125 C | extracted cells |
 | core_psrr_100k (drawn core alone) | at least 20 dB | 45.3 dB | ff_hot | extracted core |
+| buffer_pm_100p (drawn buffer alone) | at least 50 deg | 69.8 deg | tt | extracted buffer |
+| startup_settle (drawn start-up alone) | at most 50 us | 34.3 us | ff_hot, 125 C | extracted start-up |
 
 ## Typical curves
 
@@ -137,7 +142,7 @@ The model holds for settled operation only. It has no start-up, no noise, no loa
 
 ## Limitations
 
-The start-up misses 50 us at 125 C when the part is trimmed to a low code. Code 0 takes 67 to 135 us, code 32 about 59 us and code 46 about 53 us at tt. The specification's start-up row is held at code 64, where it is met. This case is still open.
+The start-up misses 50 us at 125 C when the part is trimmed to a low code. Code 0 takes 67 to 136 us, code 32 about 59 us, code 41 about 54 us and code 46 about 53 us at 1.8 V, and the restart after power-down behaves the same way. The trim chose codes as low as 41 over the mismatch samples at ss_cold. The specification's start-up row is held at code 64, where it is met. This case is still open.
 
 The trim steps grow at high temperature, because junction leakage in the trim array grows by e about every 10 to 16 K. The 63 to 64 carry is 2.0 mV at 27 C and about 10 mV at 125 C. The TC rows include this, because they are taken at the trimmed code.
 
