@@ -119,7 +119,7 @@ def write_report(path, fit_dir, summaries, failures):
         "==============================================",
         "",
         f"These figures come from the Verilog-A model alone, with the parameters that the model bench "
-        f"fitted to the extracted utr_refcore in {fit_dir} (commit {commit_of(Path.cwd())}). The model "
+        f"fitted to the macro with its extracted core, buffer and start-up in {fit_dir} (commit {commit_of(Path.cwd())}). The model "
         f"ran every one of the {search.CODE_COUNT} codes from {grid[0]:g} to {grid[-1]:g} C in steps of "
         f"{TEMPERATURE_STEP_C} C at {', '.join(f'{v:g}' for v in SUPPLIES_V)} V. It was trimmed at 27 C "
         "and 1.8 V by the production search. The run is `make model-long` and is not part of CI.",

@@ -176,7 +176,8 @@ simulation fails or the code curve cannot be trusted.
 ## Getting started
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice with its shared library at
-`/usr/local/lib/libngspice.so`, Python 3.11 and the `signoff` command. `signoff`
+`/usr/local/lib/libngspice.so` and OSDI support, OpenVAF (`openvaf`) for the
+Verilog-A model, Python 3.11 and the `signoff` command. `signoff`
 is the project's sign-off tool. It runs the benches at every corner, checks the
 drawn layout, and judges each figure against the specification's limits. Only
 a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that
@@ -282,10 +283,9 @@ frequencies, fits the model's parameters (`model/characterise.py`) and writes
 them as a `.model` card into its run folder. It then compiles the model, trims
 it with the same search and prints `vref_error_mv`, the worst difference from
 the transistors from -40 to 125 C at the corner's supply, and the model's own
-`tc_ppm`, `psrr_dc_db` and `psrr_100k_db`. In the run of 8ef8343 (`make
-model-long`, extracted core) the model row read 0.230, 0.678 and 0.642 mV at
-tt, ss_cold and ff_hot, with the same trimmed code as the transistors at each
-corner. `make model-long` then runs the fitted model at every code and every
+`tc_ppm`, `psrr_dc_db` and `psrr_100k_db`. In the CI run of 4ae0a66 (extracted
+cells) the model row read 0.230, 0.688 and 0.669 mV at tt, ss_cold and
+ff_hot, with the same trimmed code as the transistors at each corner. `make model-long` then runs the fitted model at every code and every
 temperature and writes `doc/model_long.rst`.
 
 ## Datasheet
