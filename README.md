@@ -324,7 +324,10 @@ The start-up's release latches, so a generator that stops while VDD stays up
 is not kicked again until the supply is cycled.
 
 The whole `.ci/run` took 1816 s (30.3 minutes) on a clean clone with an empty
-HOME on 8 cores (commit 4ae0a66), 16 s over the 30 minutes that CI aims at.
+HOME on 8 cores (commit 4ae0a66), 16 s over the 30 minutes that CI aims at. A
+second clean-clone run at bc919cb, after the decks took their trim pins from
+one include, took 1825 s and gave every figure of the macro's configuration
+to the last printed digit again.
 The run before the model, the power-down bench and the drawn buffer and
 start-up took 1568 s. Most of it is the trim curve (90 sweeps of about 60 s
 each under full load, with a gmin-stepped operating point at every code,
