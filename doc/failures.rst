@@ -385,3 +385,15 @@ The rows and the channel tracks were reordered to keep sense short and away
 from the inverter outputs, which gave 34.3 us at ff_hot, 125 C. Source:
 ``signoff run signoff/utr_startup.toml`` (extracted start-up, schematic core
 and buffer) and hand-edited copies of its tt, -40 C deck that were not kept.
+
+Supply pole fitted up to 1 MHz
+------------------------------
+
+The model's one supply pole was first fitted to the AC gain of the whole macro
+at nine frequencies from 10 Hz to 1 MHz. Above 300 kHz the buffer's loop runs
+out and the gain rises by 11.6 dB from 300 kHz to 1 MHz, which one pole cannot follow,
+so the fit missed by 5.3 dB (tt) and the model's PSRR at 100 kHz read 42.6 dB
+against 39.95 dB on the transistors. The fit now stops at 300 kHz, and the
+datasheet says that the model's supply gain holds to there. The model then
+read 39.9 dB at tt, and 40.1 dB in the CI run of 4ae0a66. Source: the model bench
+(``signoff sim signoff/ulutrimref.toml model --corner tt``, extracted core).

@@ -75,7 +75,7 @@ kick_open each fail the startup row, miller_on_gate fails model_psrr_100k
 (14.3 to 15.1 dB), switch_lvt fails pd_idd (12.0 uA at ff_hot, 125 C), and
 the three layout faults of the drawn cells each fail LVS.
 
-The 63 to 64 carry has a mean of 1.96, 1.93 and 1.99 mV and a sigma of 0.119,
+In that run the 63 to 64 carry has a mean of 1.96, 1.93 and 1.99 mV and a sigma of 0.119,
 0.116 and 0.123 mV over the 30 samples at tt, ss_cold and ff_hot, so the
 2.5 mV limit lies 4.6, 4.9 and 4.1 sigma above the mean carry. The carry is
 the largest step of 14 to 15 of the 30 samples at each corner. The untrimmed

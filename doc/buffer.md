@@ -2,7 +2,7 @@
 
 Every figure in these notes comes from the schematic of the first cut, before
 the generator mirrors were enlarged and the core was drawn. The buffer itself
-has not changed since. The stability and supply-rejection rows of the CI run
+has not changed since, and it is now drawn and checked in its own configuration (`signoff/utr_buffer.toml`). The stability and supply-rejection rows of the CI run
 named in the README, and `doc/crossings.rst`, give its figures on the present
 design. Each table names the bench that made it. The currents in the sizes table are from
 `benches/blocks/buffer_op.sp` at tt, code 64. The compensation numbers are hand

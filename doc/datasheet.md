@@ -25,7 +25,7 @@ UluTrimRef is a voltage reference hard macro for SKY130 that gives you 0.900 V w
 
 ## Trimming the macro
 
-You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes is 1.8 to 2.0 mV at 27 C, so the trimmed VREF lies within about 1 mV of 0.900 V. The reach from code 64 is more than 100 mV each way.
+You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes at 27 C and 1.8 V is 1.83 to 2.01 mV without mismatch (the datasheet run named under Typical curves, extracted cells) and 1.67 to 2.21 mV over the mismatch samples (the CI run named under Specification), so the trimmed VREF lies within about 1.1 mV of 0.900 V. The reach from code 64 is more than 100 mV each way in that CI run.
 
 Over the 30 fixed-seed mismatch samples of each corner the untrimmed VREF at code 64 and the chosen codes are:
 
@@ -42,7 +42,7 @@ These come from the trim bench of the CI run named under Specification (commit 4
 
 ## Power-down
 
-Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. The supply current in power-down is 0.17 nA at 125 C and a few pA at -40 C, and VREF stays below 1 uV. When PD falls, VREF settles to 1% within the start-up time, as the table under Specification shows. The trim pins may stay at their levels during power-down.
+Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. In the CI run named under Specification (extracted cells) the supply current in power-down is at most 0.17 nA at 125 C and at most 4.2 pA at -40 C, and VREF stays below 1 uV. When PD falls, VREF settles to 1% within the start-up time, as the table under Specification shows. The trim pins may stay at their levels during power-down.
 
 ## Specification
 
@@ -142,8 +142,8 @@ The model holds for settled operation only. It has no start-up, no noise, no loa
 
 ## Limitations
 
-The start-up misses 50 us at 125 C when the part is trimmed to a low code. Code 0 takes 67 to 136 us, code 32 about 59 us, code 41 about 54 us and code 46 about 53 us at 1.8 V, and the restart after power-down behaves the same way. The trim chose codes as low as 41 over the mismatch samples at ss_cold. The specification's start-up row is held at code 64, where it is met. This case is still open.
+The start-up misses 50 us at 125 C when the part is trimmed to a low code. Code 0 takes 67 to 136 us at the crossings of the ranges (`make crossings`, `doc/crossings.rst`), and the startup bench gives about 59 us at code 32, 54 us at code 41 and 53 us at code 46 at 1.8 V at tt, ss and ff (both run on the netlists of commit 4ae0a66, extracted cells). The restart after power-down behaves the same way. The trim chose codes as low as 41 over the mismatch samples at ss_cold. The specification's start-up row is held at code 64, where it is met. This case is still open.
 
-The trim steps grow at high temperature, because junction leakage in the trim array grows by e about every 10 to 16 K. The 63 to 64 carry is 2.0 mV at 27 C and about 10 mV at 125 C. The TC rows include this, because they are taken at the trimmed code.
+The trim steps grow at high temperature, because junction leakage in the trim array grows by e about every 10 to 16 K. The 63 to 64 carry is 2.0 mV at 27 C and about 10.4 mV at 125 C at every corner, in the model run of `doc/model_long.rst` (model fitted to the extracted cells) and in a block sweep of the extracted core at 125 C. The TC rows include this, because they are taken at the trimmed code.
 
-VREF overshoots to 1.15 to 1.25 V for a few microseconds during start-up.
+VREF overshoots to 1.15 to 1.25 V for a few microseconds during start-up (datasheet run, extracted cells).
