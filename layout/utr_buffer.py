@@ -165,12 +165,8 @@ def main():
         y = min(y for net, y in lay.lines if net == port)
         lay.label(port, min(lay.lines[(port, y)]), y)
 
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(lay.cell)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(GDS)
-    (left, bottom), (right, upper) = lay.cell.bounding_box()
-    print(f"wrote {GDS.relative_to(ROOT)}: {right - left:.2f} x {upper - bottom:.2f} um, "
+    width, height = lay.write(GDS)
+    print(f"wrote {GDS.relative_to(ROOT)}: {width:.2f} x {height:.2f} um, "
           f"{sum(len(devices) for devices, _ in ROWS)} transistors in {len(ROWS)} rows")
 
 

@@ -175,6 +175,14 @@ class Layout:
         self.cell.add(self.gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[0], texttype=LABEL[1]))
 
     # met1 lines to their spines, spines in met2
+    def write(self, path):
+        library = self.gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(path)
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return x1 - x0, y1 - y0
+
     def finish(self, left_edge, right_edge, outer_left=("VSS", "VDD")):
         spans = {}
         for (net, y), xs in self.lines.items():
@@ -561,12 +569,8 @@ def build(gen):
     lay.box("nsdm", -half - 0.2, first_row - 0.5, half + 0.2, m1_top + 0.2)
     edge = max(half + 1.0, -mn_left + 0.6, 14.0 + 0.6, mirror_end + 0.6)
     spines = lay.finish(snap(-edge), snap(edge))
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(lay.cell)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(GDS)
-    (x0, y0), (x1, y1) = lay.cell.bounding_box()
-    print(f"wrote {GDS.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um, "
+    width, height = lay.write(GDS)
+    print(f"wrote {GDS.relative_to(ROOT)}: {width:.2f} x {height:.2f} um, "
           f"{len(rows)} array rows, {len(spines)} spines")
 
 

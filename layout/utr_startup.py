@@ -99,12 +99,9 @@ def main():
 
     # join the lines and write the cell
     lay.finish(-1.0, p_end + 1.0)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(lay.cell)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(GDS)
-    (x0, y0), (x1, y1) = lay.cell.bounding_box()
-    print(f"wrote {GDS.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(nmos) + len(lvt) + len(regular)} devices")
+    width, height = lay.write(GDS)
+    print(f"wrote {GDS.relative_to(ROOT)}: {width:.2f} x {height:.2f} um, "
+          f"{len(nmos) + len(lvt) + len(regular)} devices")
 
 
 if __name__ == "__main__":

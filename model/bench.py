@@ -4,6 +4,7 @@ import math
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ from model import characterise
 from trim import search
 from trim.procedure import open_bench, progress, run, trim
 from trim.spice import Ngspice, SimulationError, analysis_temperature
-from trim.tc import REJECTION_HZ, TEMPERATURES_C, temperature_sweep
+from trim.tc import TEMPERATURES_C, rejection, temperature_sweep
 
 SOURCE = Path(__file__).with_name("ulutrimref.va")
 MODEL_NAME = "ulutrimref_fitted"
@@ -89,6 +90,11 @@ def compile_model(run_dir):
     return target
 
 
+@dataclass
+class ModelPoint:
+    vref: float
+
+
 class ModelBench:
     title = "ulutrimref model bench"
 
@@ -120,28 +126,24 @@ class ModelBench:
         self.ngspice.command(f"alter vsup dc={self.supply:.6g}")
         self.ngspice.command(f"option temp={self.temperature:.6g}")
 
-    def vref(self):
+    def operating_point(self):
         self._apply()
         lines = self.ngspice.analysis("op")
         reported = analysis_temperature(lines)
         if not math.isclose(reported, self.temperature, abs_tol=1e-6):
             raise SimulationError(f"ngspice ran the model at {reported} C instead of {self.temperature} C")
-        return float(self.ngspice.vector("vref")[0])
+        return ModelPoint(vref=float(self.ngspice.vector("vref")[0]))
+
+    def temperature_sweep(self, start, stop, step):
+        # One DC sweep at the present code and supply, for the long run over every code
+        self._apply()
+        self.ngspice.analysis(f"dc temp {start:g} {stop:g} {step:g}")
+        return self.ngspice.vector("vref")
 
     def rejection_db(self, frequency):
         self._apply()
         gain = supply_gain(self.ngspice, [frequency])[0]
         return -20 * math.log10(abs(gain))
-
-
-def model_sweep(model, code, supply):
-    model.code = code
-    model.supply = supply
-    values = []
-    for temperature in TEMPERATURES_C:
-        model.temperature = float(temperature)
-        values.append(model.vref())
-    return values
 
 
 # Bench
@@ -177,16 +179,13 @@ def model_steps(bench, setup):
             model.code = code
             model.supply = characterise.NOMINAL_SUPPLY_V
             model.temperature = characterise.NOMINAL_TEMPERATURE_C
-            value = model.vref()
+            value = model.operating_point().vref
             progress(f"model, code {code:3d}: VREF {value:.5f} V")
             return value
 
         chosen = search.search_code(measure, search.TARGET_V)
-        model_values = model_sweep(model, chosen.code, setup.vdd)
-        model.code = chosen.code
-        model.supply = setup.vdd
-        model.temperature = setup.temperature
-        rejection = {name: model.rejection_db(frequency) for name, frequency in REJECTION_HZ.items()}
+        model_values = temperature_sweep(model, chosen.code, setup.vdd)
+        model_rejection = rejection(model, chosen.code, setup.vdd, setup.temperature)
     finally:
         model.close()
 
@@ -201,7 +200,7 @@ def model_steps(bench, setup):
         "code_model": chosen.code,
         "tc_ppm": search.box_tc_ppm(TEMPERATURES_C, model_values),
         "tc_transistors_ppm": search.box_tc_ppm(TEMPERATURES_C, transistor_values),
-        **rejection,
+        **model_rejection,
         "fit_error_mv": 1e3 * fit_error,
     }
 

@@ -32,9 +32,7 @@ def temperatures():
 def sweep(model, code, supply):
     model.code = code
     model.supply = supply
-    model._apply()
-    model.ngspice.analysis(f"dc temp {TEMPERATURE_START_C} {TEMPERATURE_STOP_C} {TEMPERATURE_STEP_C}")
-    values = model.ngspice.vector("vref")
+    values = model.temperature_sweep(TEMPERATURE_START_C, TEMPERATURE_STOP_C, TEMPERATURE_STEP_C)
     if len(values) != len(temperatures()):
         raise SimulationError(f"the temperature sweep at code {code} gave {len(values)} points")
     return values
@@ -57,7 +55,7 @@ def judge(corner, table, model):
 
     def measure(code):
         model.code = code
-        return model.vref()
+        return model.operating_point().vref
 
     chosen = search.search_code(measure, search.TARGET_V)
     code = chosen.code
@@ -119,7 +117,8 @@ def write_report(path, fit_dir, summaries, failures):
         "==============================================",
         "",
         f"These figures come from the Verilog-A model alone, with the parameters that the model bench "
-        f"fitted to the macro with its extracted core, buffer and start-up in {fit_dir} (commit {commit_of(Path.cwd())}). The model "
+        f"fitted to the macro with its extracted core, buffer and start-up in {fit_dir} "
+        f"(commit {commit_of(Path.cwd())}). The model "
         f"ran every one of the {search.CODE_COUNT} codes from {grid[0]:g} to {grid[-1]:g} C in steps of "
         f"{TEMPERATURE_STEP_C} C at {', '.join(f'{v:g}' for v in SUPPLIES_V)} V. It was trimmed at 27 C "
         "and 1.8 V by the production search. The run is `make model-long` and is not part of CI.",
