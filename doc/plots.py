@@ -84,6 +84,25 @@ SECTIONS = [
         ],
     },
     {
+        "title": "Sampled load",
+        "group": "sampledload",
+        "bench": "sampledload",
+        "text": "A 1 pF capacitor, precharged to VSS or to VDD, is switched onto VREF at 1 MHz through "
+                "transmission gates, with 10 or 100 pF on VREF, code 64, at the corner supply. The droop is the "
+                "largest deviation from VREF before sampling, and the sample error is VREF at the end of "
+                "a sampling phase less VREF before sampling.",
+        "rows": [
+            ("droop_10p_vss_mv", "Droop, 10 pF, precharged to VSS", "mV"),
+            ("sample_error_10p_vss_mv", "Sample error, 10 pF, precharged to VSS", "mV"),
+            ("mean_shift_10p_vdd_mv", "Mean shift, 10 pF, precharged to VDD", "mV"),
+            ("droop_100p_vss_mv", "Droop, 100 pF, precharged to VSS", "mV"),
+            ("sample_error_100p_vss_mv", "Sample error, 100 pF, precharged to VSS", "mV"),
+            ("droop_100p_vdd_mv", "Droop, 100 pF, precharged to VDD", "mV"),
+            ("sample_error_100p_vdd_mv", "Sample error, 100 pF, precharged to VDD", "mV"),
+            ("mean_shift_100p_vdd_mv", "Mean shift, 100 pF, precharged to VDD", "mV"),
+        ],
+    },
+    {
         "title": "Temperature",
         "group": "tcsweep_{corner}",
         "bench": "tcsweep",
