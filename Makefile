@@ -52,11 +52,17 @@ m1-offset:
 		--at m1_offset=0.02,-0.02 --out ../out
 
 # shortest benches at the crossings of the ranges, outside CI; every value, failures too, goes to doc/crossings.rst
-CROSSINGS := ss_cold,ff_hot_low,ss_cold_caplow,ff_hot_caphigh,sf_cold,fs_cold,sf_hot,fs_hot
+# The headroom runs use the schematic cells, because only they keep the device names that @m probes need.
+CROSSINGS := ss_cold,ff_hot_low,ss_cold_caplow,ff_hot_caphigh,sf_cold,fs_cold,sf_hot,fs_hot,ss_hot,ff_cold
+HEADROOM_CORNERS := tt,ss_hot,ff_hot_low,sf_hot,fs_hot
 crossings: layout
 	-signoff sim benches/crossings.toml startup stability psrr --corner $(CROSSINGS) --samples 0 \
 		--at code=0,64,127 --out build/crossings
-	$(PYTHON) benches/crossings.py build/crossings/spec/values.csv doc/crossings.rst --corners $(CROSSINGS)
+	rm -rf build/crossings-headroom
+	-signoff sim benches/crossings.toml headroom --schematic --corner $(HEADROOM_CORNERS) --samples 0 -j 3 \
+		--at code=127 --at vdd=1.62 --at temp=125 --out build/crossings-headroom
+	$(PYTHON) benches/crossings.py doc/crossings.rst --values build/crossings/spec/values.csv --corners $(CROSSINGS) \
+		--headroom build/crossings-headroom --headroom-corners $(HEADROOM_CORNERS)
 
 # compile the Verilog-A model, as the model bench does in each run folder
 model:

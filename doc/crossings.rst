@@ -930,3 +930,393 @@ startup_low_supply (at most 50 us)
      - 39.19
      - schematic
      - yes
+
+Headroom at 1.62 V, 125 C and code 127
+--------------------------------------
+
+Each value is VDS - VDSAT of a bias or cascode device in mV (magnitudes for PMOS), from an
+operating point of the schematic cells at 1.62 V, 125 C and code 127 (``benches/headroom.sp``).
+The schematic is used because the extraction renames the devices. A negative value means that
+the device is out of saturation. The names give the block and the instance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_hot
+     - ff_hot_low
+     - sf_hot
+     - fs_hot
+     - Smallest
+     - Where
+   * - ptat_xp3
+     - 52.5
+     - 53.7
+     - 51.6
+     - 52.3
+     - 54.3
+     - 51.6
+     - ff_hot_low
+   * - ptat_xp4
+     - 44.0
+     - 47.6
+     - 38.5
+     - 46.5
+     - 33.4
+     - 33.4
+     - fs_hot
+   * - ptat_xc3
+     - 647.3
+     - 650.8
+     - 639.9
+     - 703.6
+     - 580.4
+     - 580.4
+     - fs_hot
+   * - ptat_xc4
+     - 151.5
+     - 238.8
+     - 64.3
+     - 300.0
+     - -2.9
+     - -2.9
+     - fs_hot
+   * - ptat_xpb
+     - 724.8
+     - 725.3
+     - 721.6
+     - 779.1
+     - 664.0
+     - 664.0
+     - fs_hot
+   * - ptat_xpc
+     - 309.5
+     - 396.7
+     - 223.0
+     - 456.7
+     - 158.6
+     - 158.6
+     - fs_hot
+   * - ptat_xn4k
+     - 419.6
+     - 343.6
+     - 490.3
+     - 310.8
+     - 523.2
+     - 310.8
+     - sf_hot
+   * - ptat_xnbd
+     - 461.1
+     - 477.3
+     - 445.1
+     - 430.9
+     - 491.6
+     - 430.9
+     - sf_hot
+   * - ptat_xnbc
+     - 771.7
+     - 703.5
+     - 835.3
+     - 657.6
+     - 879.4
+     - 657.6
+     - sf_hot
+   * - core_xp5
+     - 44.6
+     - 45.5
+     - 43.9
+     - 45.4
+     - 43.5
+     - 43.5
+     - fs_hot
+   * - core_xc5
+     - 170.4
+     - 159.6
+     - 174.8
+     - 243.4
+     - 83.4
+     - 83.4
+     - fs_hot
+   * - buffer_xpb
+     - 28.5
+     - 32.3
+     - 25.1
+     - 32.0
+     - 26.6
+     - 25.1
+     - ff_hot_low
+   * - buffer_xcb
+     - 588.2
+     - 590.4
+     - 582.0
+     - 648.0
+     - 517.8
+     - 517.8
+     - fs_hot
+   * - buffer_xpv
+     - -65.9
+     - -75.2
+     - -60.6
+     - -23.4
+     - -119.2
+     - -119.2
+     - fs_hot
+   * - buffer_xcv
+     - -150.6
+     - -161.4
+     - -144.5
+     - -87.3
+     - -223.9
+     - -223.9
+     - fs_hot
+   * - buffer_xp3a
+     - 277.6
+     - 363.3
+     - 192.4
+     - 421.6
+     - 129.3
+     - 129.3
+     - fs_hot
+   * - buffer_xp3b
+     - 277.6
+     - 363.3
+     - 192.4
+     - 421.6
+     - 129.3
+     - 129.3
+     - fs_hot
+   * - buffer_xp4a
+     - 278.4
+     - 365.3
+     - 191.6
+     - 423.0
+     - 128.0
+     - 128.0
+     - fs_hot
+   * - buffer_xp4b
+     - 278.4
+     - 365.3
+     - 191.6
+     - 423.0
+     - 128.0
+     - 128.0
+     - fs_hot
+   * - buffer_xnv
+     - 488.2
+     - 511.9
+     - 464.7
+     - 455.3
+     - 520.5
+     - 455.3
+     - sf_hot
+   * - buffer_xmc1
+     - 192.4
+     - 112.5
+     - 267.6
+     - 78.1
+     - 307.6
+     - 78.1
+     - sf_hot
+   * - buffer_xmc2
+     - 191.5
+     - 110.5
+     - 268.4
+     - 76.7
+     - 308.9
+     - 76.7
+     - sf_hot
+   * - buffer_xnb
+     - 459.7
+     - 475.9
+     - 443.7
+     - 429.4
+     - 490.3
+     - 429.4
+     - sf_hot
+   * - buffer_xnr1
+     - 406.9
+     - 415.2
+     - 400.0
+     - 398.1
+     - 417.3
+     - 398.1
+     - sf_hot
+   * - buffer_xnr2
+     - 406.9
+     - 415.2
+     - 400.0
+     - 398.1
+     - 417.3
+     - 398.1
+     - sf_hot
+   * - buffer_xnt1
+     - 405.0
+     - 414.6
+     - 397.3
+     - 393.9
+     - 419.0
+     - 393.9
+     - sf_hot
+   * - buffer_xnt2
+     - 405.0
+     - 414.6
+     - 397.3
+     - 393.9
+     - 419.0
+     - 393.9
+     - sf_hot
+   * - buffer_xns1a
+     - 642.3
+     - 653.3
+     - 631.9
+     - 635.7
+     - 644.1
+     - 631.9
+     - ff_hot_low
+   * - buffer_xns1b
+     - 642.3
+     - 653.3
+     - 631.9
+     - 635.7
+     - 644.1
+     - 631.9
+     - ff_hot_low
+   * - buffer_xns1c
+     - 642.3
+     - 653.3
+     - 631.9
+     - 635.7
+     - 644.1
+     - 631.9
+     - ff_hot_low
+   * - buffer_xns1d
+     - 642.3
+     - 653.3
+     - 631.9
+     - 635.7
+     - 644.1
+     - 631.9
+     - ff_hot_low
+   * - buffer_xns1e
+     - 642.3
+     - 653.3
+     - 631.9
+     - 635.7
+     - 644.1
+     - 631.9
+     - ff_hot_low
+   * - buffer_xns2a
+     - 642.3
+     - 653.2
+     - 632.0
+     - 635.6
+     - 644.1
+     - 632.0
+     - ff_hot_low
+   * - buffer_xns2b
+     - 642.3
+     - 653.2
+     - 632.0
+     - 635.6
+     - 644.1
+     - 632.0
+     - ff_hot_low
+   * - buffer_xns2c
+     - 642.3
+     - 653.2
+     - 632.0
+     - 635.6
+     - 644.1
+     - 632.0
+     - ff_hot_low
+   * - buffer_xns2d
+     - 642.3
+     - 653.2
+     - 632.0
+     - 635.6
+     - 644.1
+     - 632.0
+     - ff_hot_low
+   * - buffer_xns2e
+     - 642.3
+     - 653.2
+     - 632.0
+     - 635.6
+     - 644.1
+     - 632.0
+     - ff_hot_low
+   * - buffer_xn7a
+     - 877.6
+     - 907.2
+     - 850.5
+     - 833.9
+     - 925.4
+     - 833.9
+     - sf_hot
+   * - buffer_xn7b
+     - 877.6
+     - 907.2
+     - 850.5
+     - 833.9
+     - 925.4
+     - 833.9
+     - sf_hot
+   * - buffer_xn7c
+     - 877.6
+     - 907.2
+     - 850.5
+     - 833.9
+     - 925.4
+     - 833.9
+     - sf_hot
+   * - buffer_xn7d
+     - 877.6
+     - 907.2
+     - 850.5
+     - 833.9
+     - 925.4
+     - 833.9
+     - sf_hot
+   * - buffer_xn7e
+     - 877.6
+     - 907.2
+     - 850.5
+     - 833.9
+     - 925.4
+     - 833.9
+     - sf_hot
+   * - buffer_xn7f
+     - 877.6
+     - 907.2
+     - 850.5
+     - 833.9
+     - 925.4
+     - 833.9
+     - sf_hot
+   * - buffer_xn7g
+     - 877.6
+     - 907.2
+     - 850.5
+     - 833.9
+     - 925.4
+     - 833.9
+     - sf_hot
+   * - buffer_xn7h
+     - 877.6
+     - 907.2
+     - 850.5
+     - 833.9
+     - 925.4
+     - 833.9
+     - sf_hot
+   * - buffer_xn7i
+     - 877.6
+     - 907.2
+     - 850.5
+     - 833.9
+     - 925.4
+     - 833.9
+     - sf_hot
+
+The smallest margin of all is -223.9 mV, at fs_hot.
