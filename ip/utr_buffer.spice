@@ -2,8 +2,8 @@
 .subckt utr_buffer VDD VSS PB PC INP INN OUT
 
 * NMOS bias diode
-XPB ab PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; generator mirror unit, gm/ID 8
-XCB nb PC ab VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; generator cascode unit, gm/ID 15
+XPB ab PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; a fifth of the generator mirror unit, so the buffer takes a fifth of its current
+XCB nb PC ab VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; a fifth of the generator cascode unit, gm/ID near 15
 XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 17 at 1.06 uA per square, 0.1 V Vdsat keeps the tail saturated at 0.2 V
 
 * cascode gate
@@ -11,8 +11,8 @@ XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 p
 * the input level and the pair keeps its VDS at every code and temperature. Do not tie it to the
 * tail itself, because INN then reaches the cascode gates and, with s2 held to OUT by Cc above
 * 1 MHz, that path is positive feedback that flattens the loop gain at -8 dB.
-XPV av PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; generator mirror unit
-XCV vcn PC av VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; generator cascode unit
+XPV av PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; same as XPB
+XCV vcn PC av VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; same as XCB
 XNV vcn vcn rt VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; gm/ID 7.4 at 7 uA per square, VGS 0.2 V above the cascodes'
 XMRA VDD INP rt VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 23, same density as the pair devices
 XMRB VDD INP rt VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
