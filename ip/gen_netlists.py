@@ -10,7 +10,7 @@ UNIT_W = 8.0
 UNIT_L = 0.3
 
 # unit counts
-MR_UNITS = 95
+MR_UNITS = 96
 BASE_UNITS = 80
 BITS = 7
 

@@ -43,8 +43,8 @@ ROWS = [
       (*PAIR, ("VDD", "d1", "g2")), (*PAIR, ("VDD", "d1", "d1")), P_DUMMY,
       (*PAIR, ("OUT", "g2", "VDD")), (*PAIR, ("VDD", "g2", "OUT")), (*PAIR, ("OUT", "g2", "VDD")), P_DUMMY], "plvt"),
     # bias and cascode-gate generator copies
-    ([(4.0, 1.0, ("nb", "PC", "ab")), (2.0, 4.0, ("ab", "PB", "VDD")),
-      (2.0, 4.0, ("VDD", "PB", "av")), (4.0, 1.0, ("av", "PC", "vcn"))], "plvt"),
+    ([(2.4, 1.0, ("nb", "PC", "ab")), (2.4, 8.0, ("ab", "PB", "VDD")),
+      (2.4, 8.0, ("VDD", "PB", "av")), (2.4, 1.0, ("av", "PC", "vcn"))], "plvt"),
 ]
 
 LEFT_NETS = ["VSS", "VDD", "INP", "INN", "PB", "PC", "nb", "rt", "tail", "ab", "av"]

@@ -11,15 +11,16 @@ LAYER_COLOURS = pathlib.Path("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.ly
 # M1 grid of utr_core
 M1_STRINGS = 4
 M1_SERIES = 4
-M1_W, M1_L = 0.42, 3.0
+M1_W, M1_L = 0.42, 0.5
 
 # Devices in one row of the MR, base and segment array. With a p-tap column at each side this keeps
 # every device within 15 um of a tap contact (LU.2).
-ROW_UNITS = 32
+ROW_UNITS = 48
 
 # hand-drawn matched devices of utr_ptat and utr_core
-MIRROR_W, MIRROR_L = 4.0, 8.0
-MN_W, MN_L = 5.0, 6.0
+MIRROR_W, MIRROR_L = 12.0, 8.0
+MN_W, MN_L = 15.0, 3.5
+BIAS_X = -24.0          # XPB of utr_ptat, left of the PMOS cascodes
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -33,6 +34,7 @@ GATE_GAP = 0.21         # uncontacted gap between series gates
 ROW_SPACE = 1.0         # between the diffusions of array rows
 TRACK = 0.40            # met1 lines and met2 spines
 PIECE_GAP = 1.0         # between pieces that share an array row
+DUMMY_GAP = 0.3         # from an end dummy's own diffusion to its piece
 
 
 def load_generator():
@@ -259,7 +261,7 @@ def array_groups(gen):
 
 
 def piece_width(units, length):
-    return 4 * CONTACT_END + 2 * length + units * length + (units - 1) * GATE_GAP
+    return 6 * CONTACT_END + 2 * length + 2 * DUMMY_GAP + units * length + (units - 1) * GATE_GAP
 
 
 def span(piece):
@@ -333,39 +335,54 @@ def array_rows(gen):
 
 
 def piece_ends(x, piece):
-    ends = [x + 0.145, x + span(piece) - 0.145]
+    dummy_w = 2 * CONTACT_END + piece["length"]
+    ends = [x + dummy_w + DUMMY_GAP + 0.145, x + span(piece) - dummy_w - DUMMY_GAP - 0.145]
     nets = [piece["high"], piece["low"]] if piece["flip"] else [piece["low"], piece["high"]]
     return list(zip(ends, nets))
 
 
 def draw_piece(lay, x, y, piece, lanes):
-    # contacted ends with a dummy gate each, then the devices with uncontacted gaps
     units = piece["units"]
     width = span(piece)
     unit_w, unit_l = piece["width"], piece["length"]
-    lay.box("diff", x, y, x + width, y + unit_w)
-    gates = [x + CONTACT_END]
-    gates += [x + 2 * CONTACT_END + unit_l + index * (unit_l + GATE_GAP) for index in range(units)]
-    gates.append(x + width - CONTACT_END - unit_l)
+    dummy_w = 2 * CONTACT_END + unit_l
+    start, end = x + dummy_w + DUMMY_GAP, x + width - dummy_w - DUMMY_GAP
+
+    # devices on their own diffusion, contacted at the two end nodes only
+    lay.box("diff", start, y, end, y + unit_w)
+    gates = [start + CONTACT_END + index * (unit_l + GATE_GAP) for index in range(units)]
     for gate in gates:
         lay.box("poly", gate, y - 0.13, gate + unit_l, y + unit_w + 0.63)
-    lay.box("poly", gates[1], y + unit_w + 0.30, gates[-2] + unit_l, y + unit_w + 0.63)
-    heads = [gate + unit_l / 2 for gate in gates[1:-1:2]]
+    lay.box("poly", gates[0], y + unit_w + 0.30, gates[-1] + unit_l, y + unit_w + 0.63)
+    heads = [gate + unit_l / 2 for gate in gates[::2]]
     for centre in heads:
+        lay.box("licon", centre - 0.085, y + unit_w + 0.38, centre + 0.085, y + unit_w + 0.55)
         lay.mcon(centre, y + unit_w + 0.465)
         lay.point("VCORE", y + unit_w + 0.465, centre)
-
-    # The end dummies take the end node on gate, drain and source, so LVS drops them.
-    dummies = [gates[0] + unit_l / 2, gates[-1] + unit_l / 2]
-    for centre in heads + dummies:
-        lay.box("licon", centre - 0.085, y + unit_w + 0.38, centre + 0.085, y + unit_w + 0.55)
-    lay.box("npc", dummies[0] - 0.185, y + unit_w + 0.28, dummies[1] + 0.185, y + unit_w + 0.65)
+    lay.box("npc", gates[0] - 0.1, y + unit_w + 0.28, gates[-1] + unit_l + 0.1, y + unit_w + 0.65)
     lay.box("li", heads[0] - 0.085, y + unit_w + 0.30, heads[-1] + 0.085, y + unit_w + 0.63)
-    for left in (x + 0.06, x + CONTACT_END + unit_l + 0.06,
-                 x + width - CONTACT_END + 0.06, x + width - 2 * CONTACT_END - unit_l + 0.06):
+    for left in (start + 0.06, end - 0.23):
         lay.licons(left, y, y + unit_w)
-    lay.box("li", x + 0.06, y, x + 2 * CONTACT_END + unit_l - 0.06, y + unit_w + 0.63)
-    lay.box("li", x + width - 2 * CONTACT_END - unit_l + 0.06, y, x + width - 0.06, y + unit_w + 0.63)
+        lay.box("li", left, y, left + 0.17, y + unit_w)
+
+    # End dummies sit on diffusion of their own with every terminal on VSS, so no chain node
+    # gains their junction and LVS drops them.
+    for left in (x, end + DUMMY_GAP):
+        lay.box("diff", left, y, left + dummy_w, y + unit_w)
+        gate = left + CONTACT_END
+        lay.box("poly", gate, y - 0.13, gate + unit_l, y + unit_w + 0.63)
+        centre = gate + unit_l / 2
+        lay.box("licon", centre - 0.085, y + unit_w + 0.38, centre + 0.085, y + unit_w + 0.55)
+        lay.box("npc", centre - 0.185, y + unit_w + 0.28, centre + 0.185, y + unit_w + 0.65)
+        for strip in (left + 0.06, left + CONTACT_END + unit_l + 0.06):
+            lay.licons(strip, y, y + unit_w)
+        lay.box("li", left + 0.06, y, left + dummy_w - 0.06, y + unit_w + 0.63)
+        if "VSS" not in lanes:
+            lanes.append("VSS")
+        lane = y + 0.3 + TRACK * lanes.index("VSS")
+        lay.mcon(left + 0.145, lane)
+        lay.point("VSS", lane, left + 0.145)
+
     for end_x, net in piece_ends(x, piece):
         lane = y + 0.3 + TRACK * len(lanes)
         assert lane < y + unit_w - 0.3, "too many pieces in one row for their end lanes"
@@ -478,6 +495,7 @@ def build(gen):
         lay.mcon(centre, bar + 0.165)
         lay.point("VCORE", bar + 0.165, centre)
     lay.box("li", m1_x + 0.06, m1_y, m1_x + 0.23, bar + 0.33)
+    lay.box("li", m1_x + 0.06, bar, heads[0] + 0.165, bar + 0.33)
     lay.mcon(m1_x + 0.145, bar + 0.165)
     lay.point("VCORE", bar + 0.165, m1_x + 0.145)
     lay.box("li", m1_x + m1_width - 0.23, m1_y, m1_x + m1_width - 0.06, m1_top)
@@ -509,41 +527,41 @@ def build(gen):
     # MN4 cascode and cascode bias
     # Drops into a shared channel must miss the ones from the other side, hence the odd x.
     n1 = max(below.values()) + 0.8
-    p23 = lay.channel(n1 + 4.0 + 0.8, ["PB", "VCORE", "bd", "PC", "n3"])
+    p23 = lay.channel(n1 + 12.0 + 0.8, ["PB", "VCORE", "bd", "PC", "n3"])
     channels = {"up": p23, "down": below}
     lay.row(n1, [
-        (-6.335, 4.0, 1.0, ("PB", "VCORE", "d4"), ("up", "up", "down")),
+        (-6.335, 12.0, 1.0, ("PB", "VCORE", "d4"), ("up", "up", "down")),
         (-3.5, 2.0, 4.0, ("bd", "bd", "VSS"), ("up", "up", "down")),
         (2.08, 2.0, 4.0, ("PC", "bd", "VSS"), ("up", "up", "down")),
     ], channels)
-    lay.box("lvtn", -6.335 - 0.18, n1 - 0.18, -6.335 + 1.58 + 0.18, n1 + 4.18)
-    lay.box("nsdm", -6.335 - 0.2, n1 - 0.2, 2.08 + 4.58 + 0.2, n1 + 4.2)
+    lay.box("lvtn", -6.335 - 0.18, n1 - 0.18, -6.335 + 1.58 + 0.18, n1 + 12.18)
+    lay.box("nsdm", -6.335 - 0.2, n1 - 0.2, 2.08 + 4.58 + 0.2, n1 + 12.2)
 
     # PMOS cascodes and cascode bias, an n-tap under the VDD line above them
     p2 = max(p23.values()) + 0.8
-    p12 = lay.channel(p2 + 4.0 + 0.8, ["VDD", "a3", "a4", "a5", "PC", "PB"])
+    p12 = lay.channel(p2 + 12.0 + 0.8, ["VDD", "a3", "a4", "a5", "PC", "PB"])
     channels = {"up": p12, "down": p23}
     lay.row(p2, [
-        (-14.0, 2.0, 4.0, ("VDD", "PB", "bd"), ("up", "up", "down")),
-        (-9.0, 4.0, 1.0, ("a3", "PC", "n3"), ("up", "up", "down")),
-        (-3.9, 4.0, 1.0, ("a4", "PC", "PB"), ("up", "up", "down")),
-        (1.0, 1.0, 4.0, ("VDD", "PC", "PC"), ("up", "up", "up")),
-        (6.5, 4.0, 1.0, ("a5", "PC", "VCORE"), ("up", "up", "down")),
+        (BIAS_X, 2.0, 8.0, ("VDD", "PB", "bd"), ("up", "up", "down")),
+        (-9.0, 12.0, 1.0, ("a3", "PC", "n3"), ("up", "up", "down")),
+        (-3.9, 12.0, 1.0, ("a4", "PC", "PB"), ("up", "up", "down")),
+        (1.0, 0.5, 4.0, ("VDD", "PC", "PC"), ("up", "up", "up")),
+        (6.5, 12.0, 1.0, ("a5", "PC", "VCORE"), ("up", "up", "down")),
     ], channels)
-    lay.box("psdm", -14.0 - 0.2, p2 - 0.2, 6.5 + 1.58 + 0.2, p2 + 4.2)
-    lay.box("lvtn", -14.0 - 0.2, p2 - 0.2, 6.5 + 1.58 + 0.2, p2 + 4.2)
+    lay.box("psdm", BIAS_X - 0.2, p2 - 0.2, 6.5 + 1.58 + 0.2, p2 + 12.2)
+    lay.box("lvtn", BIAS_X - 0.2, p2 - 0.2, 6.5 + 1.58 + 0.2, p2 + 12.2)
 
     # PMOS mirror, interdigitated between dummies
     mirror_pitch = MIRROR_W + 1.0
     mirror_x = snap(-(5 * mirror_pitch - 1.0) / 2 + 0.25)
     mirror_end = mirror_x + 5 * mirror_pitch - 1.0
-    lay.tap_strip(-14.0, p12["VDD"] - 0.145, mirror_end, p12["VDD"] + 0.145, "nsdm", "VDD")
+    lay.tap_strip(min(BIAS_X, mirror_x - 0.5), p12["VDD"] - 0.145, mirror_end, p12["VDD"] + 0.145, "nsdm", "VDD")
     p1 = max(p12.values()) + 0.6
     p1_top = p1 + 2 * CONTACT_END + MIRROR_L
     p0 = lay.channel(p1_top + 0.6, ["PB", "VDD"])
     # drains step along their strips to miss the cascode drops below
-    for index, (drain, drain_x) in enumerate((("VDD", -10.3), ("a3", -5.5), ("a4", -0.5), ("a5", 4.4),
-                                               ("VDD", 10.0))):
+    for index, (drain, drain_x) in enumerate((("VDD", -25.0), ("a3", -12.0), ("a4", -1.0), ("a5", 12.0),
+                                               ("VDD", 26.0))):
         x = mirror_x + index * mirror_pitch
         gate = "VDD" if drain == "VDD" else "PB"
         lay.vertical(x, p1, MIRROR_W, MIRROR_L, (drain, gate, "VDD"), ("down", "up", "up"),
@@ -551,7 +569,7 @@ def build(gen):
     lay.box("psdm", mirror_x - 0.2, p1 - 0.2, mirror_end + 0.2, p1_top + 0.2)
     lay.box("lvtn", mirror_x - 0.2, p1 - 0.2, mirror_end + 0.2, p1_top + 0.2)
     lay.tap_strip(mirror_x - 0.5, p0["VDD"] - 0.145, mirror_end, p0["VDD"] + 0.145, "nsdm", "VDD")
-    lay.box("nwell", -14.0 - 0.4, p2 - 0.6, mirror_end + 0.4, p0["VDD"] + 0.6)
+    lay.box("nwell", min(BIAS_X, mirror_x - 0.5) - 0.4, p2 - 0.6, mirror_end + 0.4, p0["VDD"] + 0.6)
 
     # p-tap columns beside the array
     for left in (tap_left, tap_right):
@@ -567,7 +585,7 @@ def build(gen):
     lay.label("NT", m1_x + m1_width - 0.145, nt_line)
 
     lay.box("nsdm", -half - 0.2, first_row - 0.5, half + 0.2, m1_top + 0.2)
-    edge = max(half + 1.0, -mn_left + 0.6, 14.0 + 0.6, mirror_end + 0.6)
+    edge = max(half + 1.0, -mn_left + 0.6, -BIAS_X + 0.6, mirror_end + 0.6)
     spines = lay.finish(snap(-edge), snap(edge))
     width, height = lay.write(GDS)
     print(f"wrote {GDS.relative_to(ROOT)}: {width:.2f} x {height:.2f} um, "
