@@ -32,33 +32,58 @@ INVERTER_L = 0.15
 # diffusion of a single-finger device with one contact row each side
 DIFFUSION_UM = 0.29
 
+# Devices in one row of the drawn array. A chain is drawn as pieces of at most this many devices,
+# each with a contacted diffusion at both ends.
+ROW_UNITS = 48
+
 # Units in a chain share their diffusion with the next unit. These are the values that the
-# extraction of the drawn array gives for a shared side.
+# extraction of the drawn array gives for a shared side. The two ends of a drawn piece are
+# contacted and take the full contacted diffusion.
 UNIT_JUNCTION_AREA = 0.84
 UNIT_JUNCTION_PERIMETER = 8.21
 SEGMENT_JUNCTION_AREA = 1.68
 SEGMENT_JUNCTION_PERIMETER = 16.21
 
 
-def device(name, drain, gate, source, bulk, flavour, width, length, comment="", junction=None):
-    area = DIFFUSION_UM * width
-    perimeter = 2 * width + 2 * DIFFUSION_UM
-    if junction is not None:
-        area, perimeter = junction
+def contacted(width):
+    return DIFFUSION_UM * width, 2 * width + 2 * DIFFUSION_UM
+
+
+def device(name, drain, gate, source, bulk, flavour, width, length, comment="", drain_junction=None,
+           source_junction=None):
+    drain_area, drain_perimeter = drain_junction or contacted(width)
+    source_area, source_perimeter = source_junction or contacted(width)
     line = (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{flavour} "
-            f"W={width:g} L={length:g} nf=1 ad={area:.4g} as={area:.4g} "
-            f"pd={perimeter:.4g} ps={perimeter:.4g}")
+            f"W={width:g} L={length:g} nf=1 ad={drain_area:.4g} as={source_area:.4g} "
+            f"pd={drain_perimeter:.4g} ps={source_perimeter:.4g}")
     return f"{line} ; {comment}" if comment else line
+
+
+def piece_sizes(count):
+    # An even chain is cut into pairs of equal pieces. An odd one stays whole for the centre row.
+    if count % 2:
+        assert count <= ROW_UNITS, f"an odd chain of {count} must fit the centre row"
+        return [count]
+    pairs = -(-count // (2 * ROW_UNITS))
+    size, extra = divmod(count // 2, pairs)
+    return [piece for piece in [size + 1] * extra + [size] * (pairs - extra) for _ in range(2)]
 
 
 def chain(prefix, bottom, top, count, comment, width=UNIT_W,
           junction=(UNIT_JUNCTION_AREA, UNIT_JUNCTION_PERIMETER)):
     nodes = [bottom] + [f"{prefix.lower()}{index}" for index in range(1, count)] + [top]
+    starts, ends, index = set(), set(), 0
+    for size in piece_sizes(count):
+        starts.add(index)
+        ends.add(index + size - 1)
+        index += size
     lines = []
     for index in range(count):
         note = comment if index == 0 else ""
+        drain = contacted(width) if index in ends else junction
+        source = contacted(width) if index in starts else junction
         lines.append(device(f"X{prefix}{index}", nodes[index + 1], "VCORE", nodes[index], "VB",
-                            UNIT_FLAVOUR, width, UNIT_L, note, junction))
+                            UNIT_FLAVOUR, width, UNIT_L, note, drain, source))
     return lines
 
 
@@ -94,7 +119,7 @@ def trim():
                        "twice the unit width and count, half the carry mismatch of a unit chain" if bit == 0 else "",
                        SEGMENT_W, (SEGMENT_JUNCTION_AREA, SEGMENT_JUNCTION_PERIMETER))
         lines.append(device(f"XSS{bit}", high, f"TRIM{bit}", f"m{bit}", "VSS", "nfet_01v8", SWITCH_W, SWITCH_L,
-                            "series switch, 0.1 unit when on" if bit == 0 else ""))
+                            "series switch, exactly one of the two switches of a bit is on" if bit == 0 else ""))
         lines.append(device(f"XSB{bit}", high, f"TRIMB{bit}", low, "VSS", "nfet_01v8", SWITCH_W, SWITCH_L,
                             "bypass, same size as the series switch" if bit == 0 else ""))
         lines.append(device(f"XIP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VDD", "VDD", "pfet_01v8",

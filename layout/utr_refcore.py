@@ -13,9 +13,6 @@ M1_STRINGS = 4
 M1_SERIES = 4
 M1_W, M1_L = 0.42, 0.5
 
-# Devices in one row of the MR, base and segment array. With a p-tap column at each side this keeps
-# every device within 15 um of a tap contact (LU.2).
-ROW_UNITS = 48
 
 # hand-drawn matched devices of utr_ptat and utr_core
 MIRROR_W, MIRROR_L = 12.0, 8.0
@@ -226,20 +223,9 @@ class Layout:
         return spine_x
 
 
-# MR, base and segment pieces: each chain in rows of at most ROW_UNITS, pieces paired for mirrored rows
-def split(count, parts):
-    size, extra = divmod(count, parts)
-    return [size + 1] * extra + [size] * (parts - extra)
-
-
-def chain_pieces(name, low, high, count, width, length):
-    # An even chain is cut into pairs of equal pieces. An odd one stays whole for the centre row.
-    if count % 2:
-        assert count <= ROW_UNITS, f"{name}: an odd chain must fit the centre row"
-        sizes = [count]
-    else:
-        pairs = -(-count // (2 * ROW_UNITS))
-        sizes = [size for size in split(count // 2, pairs) for _ in range(2)]
+# MR, base and segment pieces as the generator cuts them, pieces paired for mirrored rows
+def chain_pieces(gen, name, low, high, count, width, length):
+    sizes = gen.piece_sizes(count)
     nets = [low] + [f"{name}_{index}" for index in range(1, len(sizes))] + [high]
     return [dict(units=size, low=nets[index], high=nets[index + 1], flip=index % 2 == 1,
                  width=width, length=length)
@@ -252,7 +238,7 @@ def array_groups(gen):
         chains.append((f"g{bit}", f"s{bit}", f"m{bit}", gen.SEGMENT_SCALE * 2 ** bit, gen.SEGMENT_W))
     groups = []
     for name, low, high, count, width in chains:
-        pieces = chain_pieces(name, low, high, count, width, gen.UNIT_L)
+        pieces = chain_pieces(gen, name, low, high, count, width, gen.UNIT_L)
         if len(pieces) == 1:
             groups.append(dict(centre=pieces, pairs=[]))
         else:
@@ -271,7 +257,7 @@ def span(piece):
 def array_rows(gen):
     # Every pair sits point-symmetric about the array centre, one piece above and one below, so
     # each chain has its centroid there. An odd chain sits whole in the middle of a centre row.
-    capacity = piece_width(ROW_UNITS, gen.UNIT_L)
+    capacity = piece_width(gen.ROW_UNITS, gen.UNIT_L)
     groups = array_groups(gen)
     centre = [piece for group in groups for piece in group["centre"]]
     assert len({piece["width"] for piece in centre}) <= 1, "centre pieces of one width only"
@@ -396,7 +382,7 @@ def build(gen):
 
     lay = Layout(gdstk)
     rows = array_rows(gen)
-    half = piece_width(ROW_UNITS, gen.UNIT_L) / 2
+    half = piece_width(gen.ROW_UNITS, gen.UNIT_L) / 2
     tap_left = snap(-half - 0.45 - 0.29)
     tap_right = snap(half + 0.45)
     lay.taps = [tap_left + 0.145, tap_right + 0.145]
