@@ -8,15 +8,15 @@ XP4 a4 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=8 nf=1 ad=3.48 as=3.48 pd=2
 XC4 PB PC a4 VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same unit as XC3
 
 * MN3 and MN4, 1 and 8 units of a 3x3 common centroid
-XN3 n3 n3 VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; gm/ID near 19, L=3.5 puts the zero-TC VREF at 0.900 V at tt
-XN4A d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; gm/ID near 23, bulk at VSS so VS follows VT ln 8
-XN4B d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XN4C d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XN4D d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XN4E d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XN4F d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XN4G d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XN4H d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XN3 n3 n3 VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; gm/ID near 19, L=3.8 puts the zero-TC VREF at 0.900 V at tt
+XN4A d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; gm/ID near 23, bulk at VSS so VS follows VT ln 8
+XN4B d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XN4C d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XN4D d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XN4E d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XN4F d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XN4G d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XN4H d4 n3 VS VSS sky130_fd_pr__nfet_01v8 W=15 L=3.8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * MN4 cascode
 * The gate sits at VCORE, so MN4's drain no longer follows PB and VDD. Without it,

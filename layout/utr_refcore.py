@@ -16,7 +16,7 @@ M1_W, M1_L = 0.42, 0.5
 
 # hand-drawn matched devices of utr_ptat and utr_core
 MIRROR_W, MIRROR_L = 12.0, 8.0
-MN_W, MN_L = 15.0, 3.5
+MN_W, MN_L = 15.0, 3.8
 BIAS_X = -24.0          # XPB of utr_ptat, left of the PMOS cascodes
 
 LAYERS = {
@@ -212,7 +212,7 @@ class Layout:
             if net in spine_x:
                 points.append(spine_x[net])
                 self.via(spine_x[net], y)
-            if net == "VSS" and self.tap_span[0] < y < self.tap_span[1]:
+            if net in ("VSS", "s0") and self.tap_span[0] < y < self.tap_span[1]:
                 for tap in self.taps:
                     points.append(tap)
                     self.mcon(tap, y)
@@ -233,9 +233,10 @@ def chain_pieces(gen, name, low, high, count, width, length):
 
 
 def array_groups(gen):
-    chains = [("mr", "VSS", "VS", gen.MR_UNITS, gen.UNIT_W), ("base", "VSS", "s0", gen.BASE_UNITS, gen.UNIT_W)]
+    chains = [("mr", "VSS", "VS", gen.MR_UNITS, gen.UNIT_W),
+              ("base", f"s{gen.BITS}", "NT", gen.BASE_UNITS, gen.UNIT_W)]
     for bit in range(gen.BITS):
-        chains.append((f"g{bit}", f"s{bit}", f"m{bit}", gen.SEGMENT_SCALE * 2 ** bit, gen.SEGMENT_W))
+        chains.append((f"g{bit}", gen.segment_nodes(bit)[0], f"m{bit}", gen.SEGMENT_SCALE * 2 ** bit, gen.SEGMENT_W))
     groups = []
     for name, low, high, count, width in chains:
         pieces = chain_pieces(gen, name, low, high, count, width, gen.UNIT_L)
@@ -410,11 +411,12 @@ def build(gen):
     nets = []
     for bit in range(gen.BITS):
         nets += [f"s{bit}", f"m{bit}"]
-    stack = lay.channel(switch_row + gen.SWITCH_W + 0.5, nets + ["NT"])
+    # The lowest segment starts on VSS. Its switch keeps the name s0, whose line the tap columns join to VSS.
+    stack = lay.channel(switch_row + gen.SWITCH_W + 0.5, nets + [f"s{gen.BITS}"])
     switch_l = 2 * CONTACT_END + gen.SWITCH_L
     for bit in range(gen.BITS):
         trim, trimb = f"TRIM{bit}", f"TRIMB{bit}"
-        high = f"s{bit + 1}" if bit < gen.BITS - 1 else "NT"
+        high = gen.segment_nodes(bit)[1]
         channels = {"up": {trim: mid["TRIM"], trimb: mid["TRIMB"]}, "down": {"VDD": vdd_rail}}
         lay.transistor(inverter_x[bit], p_row, gen.INVERTER_P_W, gen.INVERTER_L,
                        ("VDD", trim, trimb), ("down", "up", "up"), channels, jog=0.25)
@@ -447,7 +449,7 @@ def build(gen):
     lay.box("nsdm", columns[0] - 0.2, switch_row - 0.2, strip_end + 0.2, switch_row + gen.SWITCH_W + 0.2)
 
     # MR, base and segment array, rows mirrored about the centre
-    first_row = stack["NT"] + 0.6
+    first_row = max(stack.values()) + 0.6
     y = first_row
     for device_w, placed in rows:
         lanes = []
