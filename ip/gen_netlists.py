@@ -95,7 +95,7 @@ def mr():
         f"* MR, {MR_UNITS} triode units, gates at VCORE",
     ]
     lines += chain("MR", "VSS", "VS", MR_UNITS,
-                   f"{MR_UNITS} units set the trim step near 1.9 mV at the top of the stack")
+                   f"{MR_UNITS} units set the trim step near 1.85 mV")
     lines += ["", ".ends utr_mr"]
     return "\n".join(lines) + "\n"
 

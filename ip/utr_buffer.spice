@@ -3,8 +3,8 @@
 
 * NMOS bias diode
 XPB ab PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; a fifth of the generator mirror unit, so the buffer takes a fifth of its current
-XCB nb PC ab VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; a fifth of the generator cascode unit, gm/ID near 15
-XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 17 at 1.06 uA per square, 0.1 V Vdsat keeps the tail saturated at 0.2 V
+XCB nb PC ab VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; a fifth of the generator cascode unit, gm/ID 15
+XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 18 at 0.75 uA per square, keeps the tail saturated at 0.2 V
 
 * cascode gate
 * The diode stands on a replica of the tail driven from INP alone, so the cascode sources follow
@@ -13,8 +13,8 @@ XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 p
 * 1 MHz, that path is positive feedback that flattens the loop gain at -8 dB.
 XPV av PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; same as XPB
 XCV vcn PC av VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; same as XCB
-XNV vcn vcn rt VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; gm/ID 7.4 at 7 uA per square, VGS 0.2 V above the cascodes'
-XMRA VDD INP rt VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 23, same density as the pair devices
+XNV vcn vcn rt VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; gm/ID 9 at 5 uA per square, VGS 0.2 V above the cascodes'
+XMRA VDD INP rt VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 25, same density as the pair devices
 XMRB VDD INP rt VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNR1 rt nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias unit
 XNR2 rt nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,7 +24,7 @@ XNT1 tail nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.5
 XNT2 tail nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, two devices a side
-XM1A s1 INN tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 23 at 0.13 uA per square, weak inversion
+XM1A s1 INN tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 25 at 0.09 uA per square, weak inversion
 XM1B s1 INN tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2A s2 INP tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2B s2 INP tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -44,11 +44,11 @@ XNS2D s2 nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58
 XNS2E s2 nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascodes
-XMC1 d1 vcn s1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 20 at 0.4 uA per square, 62 uS
+XMC1 d1 vcn s1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 22 at 0.28 uA per square, 50 uS
 XMC2 g2 vcn s2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as XMC1
 
 * mirror load
-XP3A d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 9.3 at 0.8 uA per square, gm/gds 160
+XP3A d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 10 at 0.56 uA per square, gm/gds 130
 XP3B d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP4A g2 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP4B g2 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -57,7 +57,7 @@ XP4B g2 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8
 XP6A OUT g2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; density of the load, so g2 rests at d1 and the systematic offset stays under 0.6 mV
 XP6B OUT g2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP6C OUT g2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN7A OUT nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nine bias units, 4.3 uA at tt
+XN7A OUT nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nine bias units, 3.4 uA at tt
 XN7B OUT nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN7C OUT nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN7D OUT nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,6 +68,6 @@ XN7H OUT nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58
 XN7I OUT nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation into the cascode source
-XCC s2 OUT sky130_fd_pr__cap_mim_m3_1 w=39 l=39 ; 3 pF, gm1/Cc near 0.6 MHz, bottom plate on OUT
+XCC s2 OUT sky130_fd_pr__cap_mim_m3_1 w=39 l=39 ; 3 pF, gm1/Cc near 0.5 MHz, bottom plate on OUT
 
 .ends utr_buffer
