@@ -485,6 +485,10 @@ The figures include the contacted junction at both ends of every drawn piece,
 as the extraction reports it. A SEGMENT_SCALE of 1 was rejected because the
 largest step at tt, 27 C over 30 mismatch samples already read 2.49 mV against
 2.5 mV with a scale of 2 (trimcurve, schematic, segments still on top).
+With the segments at the bottom the same 30 samples give a largest step of
+2.29 mV and a smallest of 1.70 mV, and reach at least 113 mV each way. One of
+the 30 runs was voided by an ngspice error in the working-state source during
+gmin stepping, although it printed a full set of figures.
 
 The largest step at 125 C, 1.8 V (trimcurve, extracted core) is 3.48 mV at
 tt, 3.38 mV at ss and 3.59 mV at ff, all at the 63 to 64 carry, against
