@@ -101,9 +101,13 @@ def mr():
 
 
 def segment_nodes(bit):
-    # The segments sit at the bottom of the stack and the base on top of them. A bypassed segment
-    # then rests near VSS, where its junctions leak little at 125 C.
-    return ("VSS" if bit == 0 else f"s{bit}"), f"s{bit + 1}"
+    # The segments sit at the bottom of the stack and the base on top of them, so a bypassed segment
+    # rests near VSS, where its junctions leak little at 125 C. The largest segment is lowest, so at a
+    # carry such as 63 to 64 the bypassed segments leak at the upper code rather than the lower one,
+    # and the leakage narrows the hot carry instead of widening it.
+    low = "VSS" if bit == BITS - 1 else f"s{bit}"
+    high = f"s{BITS}" if bit == 0 else f"s{bit - 1}"
+    return low, high
 
 
 def trim():

@@ -53,6 +53,7 @@ class Layout:
         self.side = {}          # net -> "left" or "right" spine
         self.taps = []          # x of the p-tap columns, which every VSS line between them contacts
         self.tap_span = (0, 0)
+        self.vss_alias = None   # a stack line that the tap columns join to VSS
 
     def box(self, layer, x0, y0, x1, y1):
         layer, datatype = LAYERS[layer]
@@ -212,7 +213,7 @@ class Layout:
             if net in spine_x:
                 points.append(spine_x[net])
                 self.via(spine_x[net], y)
-            if net in ("VSS", "s0") and self.tap_span[0] < y < self.tap_span[1]:
+            if net in ("VSS", self.vss_alias) and self.tap_span[0] < y < self.tap_span[1]:
                 for tap in self.taps:
                     points.append(tap)
                     self.mcon(tap, y)
@@ -411,7 +412,8 @@ def build(gen):
     nets = []
     for bit in range(gen.BITS):
         nets += [f"s{bit}", f"m{bit}"]
-    # The lowest segment starts on VSS. Its switch keeps the name s0, whose line the tap columns join to VSS.
+    # The lowest segment starts on VSS. Its bypass switch keeps the name of its bit, whose line the tap columns join to VSS.
+    lay.vss_alias = f"s{gen.BITS - 1}"
     stack = lay.channel(switch_row + gen.SWITCH_W + 0.5, nets + [f"s{gen.BITS}"])
     switch_l = 2 * CONTACT_END + gen.SWITCH_L
     for bit in range(gen.BITS):
