@@ -44,7 +44,7 @@ foreach level 0 0.8
   let ratio = nt_end / $nt_ref
   let outside = abs(v(vref) - $vref_ref) gt (0.01 * $vref_ref)
   let late = vecmax(time * outside) * 1e6 - 40
-  let recover = late * (late gt 0)
+  let recover = abs(late * (late gt 0))
   let back = (abs(final - $vref_ref) lt (0.01 * $vref_ref)) and (ratio gt 0.7) and (ratio lt 1.3) and (state_end gt 0.5)
   if back eq 0
     echo "dip: after the dip to $level V, VREF or the generator current did not return within the run"

@@ -49,7 +49,7 @@ print final nt_end ratio
 let vref_dc = $vref_ref
 let outside = abs(v(vref) - vref_dc) gt (0.01 * vref_dc)
 let late = vecmax(time * outside) * 1e6 - 1000
-let settle = late * (late gt 0)
+let settle = abs(late * (late gt 0))
 let started = (abs(final - vref_dc) lt (0.01 * vref_dc)) and (ratio gt 0.7) and (ratio lt 1.3) and (state_end gt 0.5)
 if started eq 0
   echo "ramp: VREF or the generator current did not reach its working value within the run"

@@ -39,6 +39,6 @@ XIP2 active_b active VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 a
 XIN2 active_b active VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * charge VCORE
-XSC VCORE active_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2.4 to 2.9 uA at tt lifts the 23 pF of MR and stack gates in about 5 us
+XSC VCORE active_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1.3 uA at tt, half of the first charger, because a stronger one lifted VCORE 0.3 V past its working value after a re-arm
 
 .ends utr_startup
