@@ -4,6 +4,7 @@ UluTrimRef start-up on a 1 ms supply ramp into 100 pF
 .param code=0
 .param powered=0
 .param ramp=1m
+.csparam ramp_end = {ramp}
 
 * supply ramp and load
 Vsup vsrc 0 pwl(0 {vdd*powered} {ramp} {vdd})
@@ -37,10 +38,17 @@ set vref_ref = "$&vref_op"
 alterparam powered=0
 reset
 save v(vref) v(xdut.nt) v(state)
-tran 1u 1.15m 0 2u uic
-meas tran final avg v(vref) from=1.13m to=1.15m
-meas tran nt_end avg v(xdut.nt) from=1.13m to=1.15m
-meas tran state_end min v(state) from=1.13m to=1.15m
+let stop_time = ramp_end + 150u
+let step_time = ramp_end / 500
+let window_time = ramp_end + 130u
+set ramp_len = "$&ramp_end"
+set stop = "$&stop_time"
+set step_max = "$&step_time"
+set window = "$&window_time"
+tran 1u $stop 0 $step_max uic
+meas tran final avg v(vref) from=$window to=$stop
+meas tran nt_end avg v(xdut.nt) from=$window to=$stop
+meas tran state_end min v(state) from=$window to=$stop
 let ratio = nt_end / $nt_ref
 print final nt_end ratio
 
@@ -48,7 +56,7 @@ print final nt_end ratio
 * A reference that never starts stays outside the band to the last point and reads the whole 150 us.
 let vref_dc = $vref_ref
 let outside = abs(v(vref) - vref_dc) gt (0.01 * vref_dc)
-let late = vecmax(time * outside) * 1e6 - 1000
+let late = (vecmax(time * outside) - $ramp_len) * 1e6
 let settle = abs(late * (late gt 0))
 let started = (abs(final - vref_dc) lt (0.01 * vref_dc)) and (ratio gt 0.7) and (ratio lt 1.3) and (state_end gt 0.5)
 if started eq 0

@@ -14,23 +14,25 @@ XRP6 bias7 VSS bias6 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0
 XRP7 bias8 VSS bias7 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRP8 bias9 VSS bias8 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRP9 bias VSS bias9 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRN bias bias VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; gm/ID 22 at 58 nA
+XRN bias bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=4 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; gm/ID 22 at 58 nA, short so the chain charges its gates within a 5 us ramp
 
 * copy of the generator current
 XCP sense KICK VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as XP4, gm/ID 8, saturated while sense is below about 1.5 V
 
 * sinks on sense
-* XSS is always on and re-arms the start-up whenever the copy falls below one reference. While
-* active, XSX adds the kick's own current plus half a reference, so the release needs the generator
-* itself to carry 1.5 references, about half of its code-0 current at ff and sf, 125 C.
-XSS sense bias VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one reference, 33 to 101 nA
-XSX sink bias VSS VSS sky130_fd_pr__nfet_01v8 W=3.75 L=8 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 ; kick plus half a reference
-XSW sense active sink VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, under 10 mV at 0.3 uA
-XCS VSS sense VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 30 fF filters the copy's charging current at the first kick
+* XSS is always on and re-arms the start-up whenever the copy falls below one reference, well under
+* the code-0 current at every corner. While active, XSX adds the kick's own current plus six
+* references, so the release waits until the charged VCORE has lifted the generator to about seven
+* references. VCORE then settles from above, which the M1 stack does much faster than the generator
+* can lift it from below.
+XSS sense bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=4 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; one reference, 33 to 101 nA
+XSX sink bias VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; kick plus six references
+XSW sense active sink VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, a few mV at 0.8 uA
+XCS VSS sense VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=4.0136 pd=4.58 ps=32.32 ; 30 fF filters the copy's charging current at the first kick
 
 * kick PB
-XSK pull bias VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; two references, about 0.12 uA at tt
-XKW KICK active pull VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
+XSK pull bias VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two references, about 0.12 uA at tt
+XKW KICK active pull VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, same as XSW
 
 * buffer sense
 XIP1 active sense VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; stronger than XIN1, so the start-up re-arms as soon as sense leaves VDD

@@ -11,31 +11,36 @@ GDS = ROOT / "build" / "gds" / "utr_startup.gds"
 # devices left to right as (width, length, (left, gate, right) nets)
 NMOS = [
     (0.42, 1.0, ("VSS", "active", "active_b")),     # XIN2
-    (0.42, 2.0, ("VSS", "sense", "active")),        # XIN1
-    (4.0, 4.0, ("VSS", "sense", "VSS")),            # XCS
-    (1.8, 4.0, ("VSS", "bias", "sense")),           # XSS
-    (4.0, 4.0, ("VSS", "bias", "KICK")),            # XSK
-    (0.42, 1.0, ("VSS", "active_b", "bias")),       # XBD
-    (2.0, 4.0, ("VSS", "bias", "bias")),            # XRN
+    (0.42, 4.0, ("VSS", "sense", "active")),        # XIN1
+    (2.0, 2.0, ("VSS", "sense", "VSS")),            # XCS
+    (1.0, 1.0, ("sink", "active", "sense")),        # XSW
+    (6.0, 4.0, ("VSS", "bias", "sink")),            # XSX
+    (0.75, 4.0, ("VSS", "bias", "sense")),          # XSS
+    (0.75, 4.0, ("VSS", "bias", "bias")),           # XRN
+    (1.5, 4.0, ("VSS", "bias", "pull")),            # XSK
+    (1.0, 1.0, ("pull", "active", "KICK")),         # XKW
 ]
-PMOS = [
+CHAIN = [
+    (0.42, 20.0, ("VDD" if index == 0 else f"bias{index}", "VSS",
+                  "bias" if index == 9 else f"bias{index + 1}"))
+    for index in range(10)
+]                                                   # XRP0 to XRP9
+PMOS = CHAIN + [
     (0.42, 1.0, ("VDD", "active", "active_b")),     # XIP2
-    (0.42, 2.0, ("VDD", "sense", "active")),        # XIP1
+    (0.42, 1.0, ("VDD", "sense", "active")),        # XIP1
 ]
 PMOS_LVT = [
-    (1.0, 8.0, ("VDD", "KICK", "sense")),           # XCP
-    (0.42, 8.0, ("VDD", "active_b", "VCORE")),      # XSC
-    (0.42, 20.0, ("bias", "active_b", "bias_mid")), # XRP2
-    (0.42, 20.0, ("bias_mid", "active_b", "VDD")),  # XRP1
+    (4.0, 8.0, ("VDD", "KICK", "sense")),           # XCP
+    (0.42, 16.0, ("VDD", "active_b", "VCORE")),     # XSC
 ]
 
-# Channel tracks from the NMOS row up. KICK and sense keep away from the inverter outputs, because
-# coupling into sense delays the release and lengthens the settling.
-TRACKS = ["active_b", "active", "bias", "sense", "bias_mid", "VCORE", "KICK"]
+# Channel tracks from the NMOS row up. The chain's own lines lie on top, so no NMOS drop ever
+# reaches the height of a chain drop.
+TRACKS = ["sink", "pull", "active_b", "active", "bias", "sense", "KICK", "VCORE", "VSS", "chain"]
 
-# The NMOS row starts 2.3 um in. Wherever one of its drops then passes within 0.45 um of a PMOS drop,
-# the NMOS track lies at least two below the PMOS track, so the two drops never overlap.
-NMOS_X = 2.3
+# The NMOS row sits under the end of the chain, whose drops reach only the two top tracks, and it
+# ends before the last chain drain, so no NMOS drop passes near a PMOS drop.
+NMOS_X = 170.0
 GAP = 1.0
 LVT_GAP = 1.5
 
@@ -76,11 +81,18 @@ def main():
     p_row = max(mid.values()) + 1.0
     vdd_y = p_row + p_width + 0.9
 
+    # inner nodes of the chain share one track, because each spans only the gap between two gates
+    for index in range(1, 10):
+        mid[f"bias{index}"] = mid["chain"]
+
     # draw the NMOS row, sources down to the p-tap line
     nmos, n_end = place(core, NMOS, NMOS_X, "VSS", "down")
     lay.row(n_row, nmos, {"up": mid, "down": {"VSS": vss_y}}, head="top")
     lay.box("nsdm", NMOS_X - 0.2, n_row - 0.2, n_end + 0.2, n_row + n_width + 0.2)
-    lay.tap_strip(NMOS_X - 0.5, vss_y - 0.145, n_end + 0.5, vss_y + 0.145, "psdm", "VSS")
+    lay.tap_strip(NMOS_X - 2.0, vss_y - 0.145, n_end + 0.5, vss_y + 0.145, "psdm", "VSS")
+
+    # tie the chain gates down to the p-tap line, left of the NMOS row
+    lay.drop(NMOS_X - 1.85, vss_y, "VSS", mid["VSS"])
 
     # draw the PMOS row, lvt group last
     regular, regular_end = place(core, PMOS, 0.0, "VDD", "up")
@@ -91,14 +103,15 @@ def main():
     lay.tap_strip(-0.3, vdd_y - 0.145, p_end + 0.3, vdd_y + 0.145, "nsdm", "VDD")
     lay.box("nwell", -0.7, p_row - 0.8, p_end + 0.7, vdd_y + 0.6)
 
-    # label the ports
+    # label the ports and the enable, which the benches probe
     lay.label("VSS", NMOS_X, vss_y)
     lay.label("VDD", 0.0, vdd_y)
-    lay.label("KICK", drain_x(core, nmos[4]), mid["KICK"])
+    lay.label("KICK", drain_x(core, nmos[8]), mid["KICK"])
     lay.label("VCORE", drain_x(core, lvt[1]), mid["VCORE"])
+    lay.label("active", drain_x(core, nmos[1]), mid["active"])
 
     # join the lines and write the cell
-    lay.finish(-1.0, p_end + 1.0)
+    lay.finish(-1.0, max(p_end, n_end) + 1.0)
     width, height = lay.write(GDS)
     print(f"wrote {GDS.relative_to(ROOT)}: {width:.2f} x {height:.2f} um, "
           f"{len(nmos) + len(lvt) + len(regular)} devices")
