@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ulutrimref.toml
 
-.PHONY: all deps netlists gmid check-generated test signoff sim m1-offset crossings model model-long layout layout-picture clean
+.PHONY: all deps netlists gmid check-generated test signoff sim m1-offset crossings model model-long ramp-long layout layout-picture clean
 
 all: deps check-generated layout model
 
@@ -68,6 +68,24 @@ model-long: layout
 	rm -rf build/model-long
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model-long/fit
 	$(PYTHON) -m model.long build/model-long/fit/spec/model doc/model_long.rst --work build/model-long/work
+
+# 10 ms supply ramps at tt, hot and cold, with the drawn cells; outside CI, figures into doc/ramp_long.rst
+ramp-long: layout
+	rm -rf build/ramp-long
+	-signoff sim $(CONFIG) ramp --corner tt --samples 0 -j 3 --at ramp=0.01 --at temp=-40,125 \
+		--at vdd=1.62,1.8 --out build/ramp-long
+	{ printf 'Start-up on a 10 ms supply ramp\n===============================\n\n'; \
+	  printf 'These figures come from the ramp bench with a 10 ms ramp from 0 V into 100 pF at code 0, at tt, '; \
+	  printf 'with the extracted utr_refcore, utr_buffer and utr_startup (commit %s). ' "$$(git rev-parse --short HEAD)"; \
+	  printf 'Settling is counted from the end of the ramp to the last point outside 1%% of the operating point '; \
+	  printf 'at the final supply, so 0 means that VREF was already settled when the supply reached its '; \
+	  printf 'final value, and a reference that never starts reads 150 us. The run is '; \
+	  printf '`make ramp-long` in build/ramp-long and is not part of CI.\n\n'; \
+	  printf '========================================  ===========\n'; \
+	  printf 'Run                                       Settling us\n'; \
+	  printf '========================================  ===========\n'; \
+	  awk -F, '$$1 == "ramp_slow" { printf "%-40s  %s\n", $$2, $$3 }' build/ramp-long/spec/values.csv; \
+	  printf '========================================  ===========\n'; } > doc/ramp_long.rst
 
 # draw the cells into build/gds
 layout:

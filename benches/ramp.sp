@@ -39,16 +39,15 @@ alterparam powered=0
 reset
 save v(vref) v(xdut.nt) v(state)
 let stop_time = ramp_end + 150u
-let step_time = ramp_end / 500
-let window_time = ramp_end + 130u
+let window_start = ramp_end + 100u
+let window_end = ramp_end + 149u
 set ramp_len = "$&ramp_end"
 set stop = "$&stop_time"
-set step_max = "$&step_time"
-set window = "$&window_time"
-tran 1u $stop 0 $step_max uic
-meas tran final avg v(vref) from=$window to=$stop
-meas tran nt_end avg v(xdut.nt) from=$window to=$stop
-meas tran state_end min v(state) from=$window to=$stop
+set window = "from=$&window_start to=$&window_end"
+tran 1u $stop 0 2u uic
+meas tran final avg v(vref) $window
+meas tran nt_end avg v(xdut.nt) $window
+meas tran state_end min v(state) $window
 let ratio = nt_end / $nt_ref
 print final nt_end ratio
 

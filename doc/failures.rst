@@ -397,3 +397,35 @@ against 39.95 dB on the transistors. The fit now stops at 300 kHz, and the
 datasheet says that the model's supply gain holds to there. The model then
 read 39.9 dB at tt, and 40.1 dB in the CI run of 4ae0a66. Source: the model bench
 (``signoff sim signoff/ulutrimref.toml model --corner tt``, extracted core).
+
+Start-up that latched and armed on the ramp's speed
+---------------------------------------------------
+
+The first start-up had no pull-down on its sense node until it was active, so
+on a 1 ms ramp at 125 C the leakage of its copy device lifted sense with the
+supply and the reference never started. Below about 1 V the kick pulled PB to
+VSS and the copy released the start-up early, and the release latched, so a
+supply dip left the generator to crawl back. The start-up now takes an
+always-on reference of about 58 nA at tt from ten series PMOS with their gates
+at VSS. One reference sinks sense at all times and re-arms the start-up
+whenever a full copy of the generator mirror falls below it. While active,
+a second sink adds the kick's own current and six references, so the release
+waits until the generator carries about seven references. The reference only
+conducts above about 1 V, which also keeps the kick off while the mirrors
+cannot carry it. A 1 ms ramp to 1.62 V now starts at tt, ss_cold and ff_hot,
+hot and cold, and the copy of the generator current holds sense at VDD at the
+working point at code 0, 125 C (VREF moves by less than 1 uV in 200 us).
+
+The start-up cannot shorten the core's own settling at code 0, 125 C. After a
+5 us ramp VREF takes 97 to 103 us to settle there, and after a 20 us dip it is
+still outside 1% 110 us after the supply returns, because VCORE approaches its
+working value with the loop's own time constant. The dip to 0.8 V does not stop
+the generator, so the start-up stays off and VCORE recovers from about 0.56 V.
+Releasing at 1.5 or 3 references instead of seven left VCORE below its
+working value at code 64 and gave 52 to 65 us at tt and ff_hot, 125 C, on the
+schematic in copies of the tree that were not kept, so the release threshold
+was raised. At code 127 and 1.62 V the release still comes before
+VCORE reaches its working value, which gives 53 to 57 us at 125 C. Source:
+``signoff sim signoff/ulutrimref.toml startup ramp dip quiet powerdown`` at
+tt, ss_cold and ff_hot with the drawn utr_refcore, utr_buffer and utr_startup
+extracted, at the commit that adds this note.

@@ -106,7 +106,7 @@ def main():
     # label the ports and the enable, which the benches probe
     lay.label("VSS", NMOS_X, vss_y)
     lay.label("VDD", 0.0, vdd_y)
-    lay.label("KICK", drain_x(core, nmos[8]), mid["KICK"])
+    lay.label("KICK", drain_x(core, nmos[-1]), mid["KICK"])
     lay.label("VCORE", drain_x(core, lvt[1]), mid["VCORE"])
     lay.label("active", drain_x(core, nmos[1]), mid["active"])
 
