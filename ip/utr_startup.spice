@@ -17,7 +17,7 @@ XRP9 bias VSS bias9 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.
 XRN bias bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=4 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; gm/ID 22 at 58 nA, short so the chain charges its gates within a 5 us ramp
 
 * copy of the generator current
-XCP sense KICK VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as XP4, gm/ID 8, saturated while sense is below about 1.5 V
+XCP sense KICK VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same unit as XP4, gm/ID 8, so it carries the generator current itself
 
 * sinks on sense
 * XSS is always on and re-arms the start-up whenever the copy falls below one reference, well under

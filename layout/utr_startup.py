@@ -30,7 +30,7 @@ PMOS = CHAIN + [
     (0.42, 1.0, ("VDD", "sense", "active")),        # XIP1
 ]
 PMOS_LVT = [
-    (4.0, 8.0, ("VDD", "KICK", "sense")),           # XCP
+    (12.0, 8.0, ("VDD", "KICK", "sense")),          # XCP
     (0.42, 16.0, ("VDD", "active_b", "VCORE")),     # XSC
 ]
 
