@@ -14,17 +14,18 @@ NMOS = [
     (0.42, 4.0, ("VSS", "sense", "active")),        # XIN1
     (2.0, 2.0, ("VSS", "sense", "VSS")),            # XCS
     (1.0, 1.0, ("sink", "active", "sense")),        # XSW
-    (6.0, 4.0, ("VSS", "bias", "sink")),            # XSX
-    (0.75, 4.0, ("VSS", "bias", "sense")),          # XSS
+    (5.25, 4.0, ("VSS", "bias", "sink")),           # XSX
+    (0.42, 4.5, ("VSS", "bias", "sense")),          # XSS
     (0.75, 4.0, ("VSS", "bias", "bias")),           # XRN
-    (1.5, 4.0, ("VSS", "bias", "pull")),            # XSK
+    (3.0, 4.0, ("VSS", "bias", "pull")),            # XSK
     (1.0, 1.0, ("pull", "active", "KICK")),         # XKW
 ]
+CHAIN_LENGTH = 5
 CHAIN = [
     (0.42, 20.0, ("VDD" if index == 0 else f"bias{index}", "VSS",
-                  "bias" if index == 9 else f"bias{index + 1}"))
-    for index in range(10)
-]                                                   # XRP0 to XRP9
+                  "bias" if index == CHAIN_LENGTH - 1 else f"bias{index + 1}"))
+    for index in range(CHAIN_LENGTH)
+]                                                   # XRP0 to XRP4
 PMOS = CHAIN + [
     (0.42, 1.0, ("VDD", "active", "active_b")),     # XIP2
     (0.42, 1.0, ("VDD", "sense", "active")),        # XIP1
@@ -40,7 +41,7 @@ TRACKS = ["sink", "pull", "active_b", "active", "bias", "sense", "KICK", "VCORE"
 
 # The NMOS row sits under the end of the chain, whose drops reach only the two top tracks, and it
 # ends before the last chain drain, so no NMOS drop passes near a PMOS drop.
-NMOS_X = 170.0
+NMOS_X = 66.0
 GAP = 1.0
 LVT_GAP = 1.5
 
@@ -82,7 +83,7 @@ def main():
     vdd_y = p_row + p_width + 0.9
 
     # inner nodes of the chain share one track, because each spans only the gap between two gates
-    for index in range(1, 10):
+    for index in range(1, CHAIN_LENGTH):
         mid[f"bias{index}"] = mid["chain"]
 
     # draw the NMOS row, sources down to the p-tap line
