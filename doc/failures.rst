@@ -530,3 +530,42 @@ XP4 at ff and 28 mV on XC4 and XC5 at fs as the smallest margins. XPV and XCV
 of the buffer remain 61 to 274 mV out at 125 C, because the cascode gate vcn
 sits 0.19 V below VDD at fs, 1.62 V, code 127, where the two PMOS devices need
 about 0.6 V. Fixing them takes a different source for vcn.
+
+Start-up on the microamp core
+-----------------------------
+
+With the generator at microamps the start-up's copy XCP, still a W=4 device, carried a third of the
+generator current, so the release at about seven references would have come only above the code-0
+working current at ff, 125 C. XCP is now the W=12 L=8 mirror unit and carries the generator current
+itself. At the working point the generator runs at 0.76 to 1.19 uA at code 0 and 2.3 to 2.4 uA at
+code 127 over tt, ss and ff at -40 and 125 C (operating points of the schematic cells).
+
+The copy alone did not shorten the start-up. At ff, 125 C, code 0 the ten-device reference came up
+only 2 us after the end of a 5 us ramp, because its 84 um2 of channel charges like a distributed RC
+line. Until then nothing sank sense, the start-up stayed released, and the buffer, with no bias from
+PB, lifted VREF to 0.37 V. Once the kick came, the weak kick of two references left the buffer at a
+few tens of nA while VCORE rose, so VREF ran to 1.26 V and came down at about 15 mV/us, which is
+the buffer's sink into 100 pF. The startup_codes row read 47.1 us and pd_restart_low_code 53.0 us
+there. The reference now has five devices (RC four times shorter, about 0.12 uA at tt), so it is up
+within the ramp, and the kick is four references, which biases the buffer while VCORE rises. XSS
+is drawn as half a reference (it sinks 0.65 of one, 37 to 109 nA over the corners) and XSX the
+kick plus three references, so the re-arm and release currents stay near those of the ten-device
+reference. At the working point the start-up draws only the reference and XSS, 0.18 uA at tt,
+0.10 uA at ss_cold and 0.27 uA at ff_hot (operating points of the schematic cells at code 0). VREF still overshoots VCORE by 0.3 to 0.4 V at code 0 and 125 C
+and then falls at the buffer's slew rate, which sets the remaining settling time there.
+
+===================== ================ ================ ================
+Row (worst run)       tt (us)          ss_cold (us)     ff_hot (us)
+===================== ================ ================ ================
+startup               17.9             20.1             17.9
+startup_low_supply    21.2             23.4             22.6
+startup_codes         26.4             22.6             35.5
+ramp_slow             0                0                0
+dip_recovery          27.7             27.1             35.8
+pd_restart            14.3             19.6             15.6
+pd_restart_low_code   23.4             15.2             36.9
+===================== ================ ================ ================
+
+quiet_code0 reads 0 mV at every corner. Source: ``signoff sim signoff/ulutrimref.toml startup ramp
+dip quiet powerdown`` at tt, ss_cold and ff_hot with the drawn utr_refcore, utr_buffer and
+utr_startup extracted, at the commit that adds this note.

@@ -19,7 +19,7 @@ XCP sense KICK VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=8 nf=1 ad=3.48 as=3.48
 * XSS is always on and re-arms the start-up whenever the copy falls below half a reference, far under
 * the code-0 current at every corner. While active, XSX adds the kick's own current plus three
 * references, so the release waits until the generator carries about seven half references.
-XSS sense bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half a reference
+XSS sense bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drawn as half a reference, sinks about 0.65 of one
 XSX sink bias VSS VSS sky130_fd_pr__nfet_01v8 W=5.25 L=4 nf=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 ; kick plus three references
 XSW sense active sink VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, a few mV at 1 uA
 XCS VSS sense VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=4.0136 pd=4.58 ps=32.32 ; 30 fF filters the copy's charging current at the first kick
