@@ -405,7 +405,7 @@ The first start-up had no pull-down on its sense node until it was active, so
 on a 1 ms ramp at 125 C the leakage of its copy device lifted sense with the
 supply and the reference never started. Below about 1 V the kick pulled PB to
 VSS and the copy released the start-up early, and the release latched, so a
-supply dip left the generator to crawl back. The start-up now takes an
+supply dip left the generator to crawl back. The redesigned start-up took an
 always-on reference of about 58 nA at tt from ten series PMOS with their gates
 at VSS. One reference sinks sense at all times and re-arms the start-up
 whenever a full copy of the generator mirror falls below it. While active,
@@ -544,15 +544,16 @@ The copy alone did not shorten the start-up. At ff, 125 C, code 0 the ten-device
 only 2 us after the end of a 5 us ramp, because its 84 um2 of channel charges like a distributed RC
 line. Until then nothing sank sense, the start-up stayed released, and the buffer, with no bias from
 PB, lifted VREF to 0.37 V. Once the kick came, the weak kick of two references left the buffer at a
-few tens of nA while VCORE rose, so VREF ran to 1.26 V and came down at about 15 mV/us, which is
-the buffer's sink into 100 pF. The startup_codes row read 47.1 us and pd_restart_low_code 53.0 us
-there. The reference now has five devices (RC four times shorter, about 0.12 uA at tt), so it is up
-within the ramp, and the kick is four references, which biases the buffer while VCORE rises. XSS
-is drawn as half a reference (it sinks 0.65 of one, 37 to 109 nA over the corners) and XSX the
-kick plus three references, so the re-arm and release currents stay near those of the ten-device
-reference. At the working point the start-up draws only the reference and XSS, 0.18 uA at tt,
-0.10 uA at ss_cold and 0.27 uA at ff_hot (operating points of the schematic cells at code 0). VREF still overshoots VCORE by 0.3 to 0.4 V at code 0 and 125 C
-and then falls at the buffer's slew rate, which sets the remaining settling time there.
+few tens of nA while VCORE rose, so VREF ran to 1.26 V and came down at about 15 mV/us, which is the
+buffer's sink into 100 pF. The startup_codes row read 47.1 us and pd_restart_low_code 53.0 us there
+with the wider copy alone (commit 119c6e6). The reference now has five devices (RC four times
+shorter, about 0.12 uA at tt), so it is up within the ramp, and the kick is four references, which
+biases the buffer while VCORE rises. XSS is drawn as half a reference (it sinks 0.65 of one, 37 to
+109 nA over the corners) and XSX the kick plus three references, so the re-arm and release currents
+stay near those of the ten-device reference. At the working point the start-up draws only the
+reference and XSS, 0.18 uA at tt, 0.10 uA at ss_cold and 0.27 uA at ff_hot (operating points of the
+schematic cells at code 0). VREF still overshoots VCORE by 0.3 to 0.5 V at code 0 and 125 C and then
+falls at the buffer's slew rate, which sets the remaining settling time there.
 
 ===================== ================ ================ ================
 Row (worst run)       tt (us)          ss_cold (us)     ff_hot (us)
@@ -568,4 +569,18 @@ pd_restart_low_code   23.4             15.2             36.9
 
 quiet_code0 reads 0 mV at every corner. Source: ``signoff sim signoff/ulutrimref.toml startup ramp
 dip quiet powerdown`` at tt, ss_cold and ff_hot with the drawn utr_refcore, utr_buffer and
-utr_startup extracted, at the commit that adds this note.
+utr_startup extracted, at commit 44aba76.
+
+A stronger kick was tried on the extracted cells and not kept. Eight references (XSX eleven) brought
+the worst ff_hot run from 36.9 to 31.3 us, but at ss_cold, -40 C, 1.62 V the deeper pull on PB let
+the copy pass the release threshold while the generator itself carried only about 200 nA. Once the
+kick stopped, the generator fell to 20 to 40 nA, just above the re-arm current, and VCORE climbed
+from 0.63 V in the loop's slow low-current region, so startup_codes read 33.6 us there against 15.6
+us with four references. Six references gave 38.0 us at the same point. These runs were made with
+the same command on copies of the start-up that were not kept.
+
+After a dip to 0 V the reference's bias node discharges, so at ff, 125 C the reference comes back
+about 1 us after the supply, and until then the copy, with PB still low, holds the start-up
+released. The kick then starts within 1.5 us of the supply's return, and the settling that follows
+is again the buffer's overshoot. The dip to 0.8 V leaves the generator running and the start-up off,
+and VREF recovers in 11 to 21 us.

@@ -3,8 +3,8 @@
 
 * always-on reference
 * Five regular PMOS in series with their gates at VSS set about 0.12 uA at tt. The chain is kept short
-* because its channel charges like a distributed RC line, so a ten-device chain came up 4 us after a 5 us
-* ramp and the start-up sat released in the meantime.
+* because its channel charges like a distributed RC line, so a ten-device chain came up 2 to 3 us after
+* the end of a 5 us ramp and the start-up sat released in the meantime.
 XRP0 bias1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 100 um of channel, strong inversion, turns on above about 1 V
 XRP1 bias2 VSS bias1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRP2 bias3 VSS bias2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
