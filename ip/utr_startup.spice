@@ -25,7 +25,7 @@ XSW sense active sink VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 p
 XCS VSS sense VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=4.0136 pd=4.58 ps=32.32 ; 30 fF filters the copy's charging current at the first kick
 
 * kick PB
-XSK pull bias VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; four references, about 0.5 uA at tt, so the buffer is biased while VCORE rises
+XSK pull bias VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; four references, about 0.45 uA at tt, so the buffer is biased while VCORE rises
 XKW KICK active pull VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, same as XSW
 
 * buffer sense
