@@ -398,6 +398,38 @@ datasheet says that the model's supply gain holds to there. The model then
 read 39.9 dB at tt, and 40.1 dB in the CI run of 4ae0a66. Source: the model bench
 (``signoff sim signoff/ulutrimref.toml model --corner tt``, extracted core).
 
+Start-up that latched and armed on the ramp's speed
+---------------------------------------------------
+
+The first start-up had no pull-down on its sense node until it was active, so
+on a 1 ms ramp at 125 C the leakage of its copy device lifted sense with the
+supply and the reference never started. Below about 1 V the kick pulled PB to
+VSS and the copy released the start-up early, and the release latched, so a
+supply dip left the generator to crawl back. The redesigned start-up took an
+always-on reference of about 58 nA at tt from ten series PMOS with their gates
+at VSS. One reference sinks sense at all times and re-arms the start-up
+whenever a full copy of the generator mirror falls below it. While active,
+a second sink adds the kick's own current and six references, so the release
+waits until the generator carries about seven references. The reference only
+conducts above about 1 V, which also keeps the kick off while the mirrors
+cannot carry it. A 1 ms ramp to 1.62 V now starts at tt, ss_cold and ff_hot,
+hot and cold, and the copy of the generator current holds sense at VDD at the
+working point at code 0, 125 C (VREF moves by less than 1 uV in 200 us).
+
+The start-up cannot shorten the core's own settling at code 0, 125 C. After a
+5 us ramp VREF takes 97 to 103 us to settle there, and after a 20 us dip it is
+still outside 1% 110 us after the supply returns, because VCORE approaches its
+working value with the loop's own time constant. The dip to 0.8 V does not stop
+the generator, so the start-up stays off and VCORE recovers from about 0.56 V.
+Releasing at 1.5 or 3 references instead of seven left VCORE below its
+working value at code 64 and gave 52 to 65 us at tt and ff_hot, 125 C, on the
+schematic in copies of the tree that were not kept, so the release threshold
+was raised. At code 127 and 1.62 V the release still comes before
+VCORE reaches its working value, which gives 53 to 57 us at 125 C. Source:
+``signoff sim signoff/ulutrimref.toml startup ramp dip quiet powerdown`` at
+tt, ss_cold and ff_hot with the drawn utr_refcore, utr_buffer and utr_startup
+extracted, at the commit that adds this note.
+
 Slow core loop at half a microamp
 ---------------------------------
 
@@ -508,3 +540,57 @@ XP4 at ff and 20 mV on XC5 at fs as the smallest margins. XPV and XCV of the
 buffer remain 67 to 281 mV out at 125 C, because the cascode gate vcn sits
 about 0.19 V below VDD at fs, 1.62 V, code 127, where the two PMOS devices
 need about 0.6 V. Fixing them takes a different source for vcn.
+
+Start-up on the microamp core
+-----------------------------
+
+With the generator at microamps the start-up's copy XCP, still a W=4 device, carried a third of the
+generator current, so the release at about seven references would have come only above the code-0
+working current at ff, 125 C. XCP is now the W=12 L=8 mirror unit and carries the generator current
+itself. At the working point the generator runs at 0.76 to 1.19 uA at code 0 and 2.3 to 2.4 uA at
+code 127 over tt, ss and ff at -40 and 125 C (operating points of the schematic cells).
+
+The copy alone did not shorten the start-up. At ff, 125 C, code 0 the ten-device reference came up
+only 2 us after the end of a 5 us ramp, because its 84 um2 of channel charges like a distributed RC
+line. Until then nothing sank sense, the start-up stayed released, and the buffer, with no bias from
+PB, lifted VREF to 0.37 V. Once the kick came, the weak kick of two references left the buffer at a
+few tens of nA while VCORE rose, so VREF ran to 1.26 V and came down at about 15 mV/us, which is the
+buffer's sink into 100 pF. The startup_codes row read 47.1 us and pd_restart_low_code 53.0 us there
+with the wider copy alone (commit 119c6e6). The reference now has five devices (RC four times
+shorter, about 0.12 uA at tt), so it is up within the ramp, and the kick is four references, which
+biases the buffer while VCORE rises. XSS is drawn as half a reference (it sinks 0.65 of one, 37 to
+109 nA over the corners) and XSX the kick plus three references, so the re-arm and release currents
+stay near those of the ten-device reference. At the working point the start-up draws only the
+reference and XSS, 0.18 uA at tt, 0.10 uA at ss_cold and 0.27 uA at ff_hot (operating points of the
+schematic cells at code 0). VREF still overshoots VCORE by 0.3 to 0.5 V at code 0 and 125 C and then
+falls at the buffer's slew rate, which sets the remaining settling time there.
+
+===================== ================ ================ ================
+Row (worst run)       tt (us)          ss_cold (us)     ff_hot (us)
+===================== ================ ================ ================
+startup               17.9             20.1             17.9
+startup_low_supply    21.2             23.4             22.6
+startup_codes         26.4             22.6             35.5
+ramp_slow             0                0                0
+dip_recovery          27.7             27.1             35.8
+pd_restart            14.3             19.6             15.6
+pd_restart_low_code   23.4             15.2             36.9
+===================== ================ ================ ================
+
+quiet_code0 reads 0 mV at every corner. Source: ``signoff sim signoff/ulutrimref.toml startup ramp
+dip quiet powerdown`` at tt, ss_cold and ff_hot with the drawn utr_refcore, utr_buffer and
+utr_startup extracted, at commit 44aba76.
+
+A stronger kick was tried on the extracted cells and not kept. Eight references (XSX eleven) brought
+the worst ff_hot run from 36.9 to 31.3 us, but at ss_cold, -40 C, 1.62 V the deeper pull on PB let
+the copy pass the release threshold while the generator itself carried only about 200 nA. Once the
+kick stopped, the generator fell to 20 to 40 nA, just above the re-arm current, and VCORE climbed
+from 0.63 V in the loop's slow low-current region, so startup_codes read 33.6 us there against 15.6
+us with four references. Six references gave 38.0 us at the same point. These runs were made with
+the same command on copies of the start-up that were not kept.
+
+After a dip to 0 V the reference's bias node discharges, so at ff, 125 C the reference comes back
+about 1 us after the supply, and until then the copy, with PB still low, holds the start-up
+released. The kick then starts within 1.5 us of the supply's return, and the settling that follows
+is again the buffer's overshoot. The dip to 0.8 V leaves the generator running and the start-up off,
+and VREF recovers in 11 to 21 us.

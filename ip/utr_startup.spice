@@ -1,30 +1,40 @@
 * utr_startup
 .subckt utr_startup VDD VSS VCORE KICK
 
-* bias the start-up while active
-XRP1 bias_mid active_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two in series for about 0.55 uA at tt while active, cut off once released
-XRP2 bias active_b bias_mid VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRN bias bias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror input, gm/ID 16 at 0.55 uA
-XBD bias active_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; grounds the mirror once released, so the kick leaks nothing into PB
+* always-on reference
+* Five regular PMOS in series with their gates at VSS set about 0.12 uA at tt. The chain is kept short
+* because its channel charges like a distributed RC line, so a ten-device chain came up 2 to 3 us after
+* the end of a 5 us ramp and the start-up sat released in the meantime.
+XRP0 bias1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 100 um of channel, strong inversion, turns on above about 1 V
+XRP1 bias2 VSS bias1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP2 bias3 VSS bias2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP3 bias4 VSS bias3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP4 bias VSS bias4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN bias bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=4 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; gm/ID 20 at 0.12 uA, one reference
+
+* copy of the generator current
+XCP sense KICK VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same unit as XP4, gm/ID 8, so it carries the generator current itself
+
+* sinks on sense
+* XSS is always on and re-arms the start-up whenever the copy falls below half a reference, far under
+* the code-0 current at every corner. While active, XSX adds the kick's own current plus three
+* references, so the release waits until the generator carries about seven half references.
+XSS sense bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drawn as half a reference, sinks about 0.65 of one
+XSX sink bias VSS VSS sky130_fd_pr__nfet_01v8 W=5.25 L=4 nf=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 ; kick plus three references
+XSW sense active sink VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, a few mV at 1 uA
+XCS VSS sense VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=4.0136 pd=4.58 ps=32.32 ; 30 fF filters the copy's charging current at the first kick
 
 * kick PB
-XSK KICK bias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two reference units, about 1.3 uA at tt
-
-* release on the generator current
-* The sink takes 0.9 reference units against a quarter copy of the mirror current. The kick accounts for
-* 0.5 units of the copy, so sense rises only once MN4 itself carries about 1.6 units. The reference
-* and the sink then switch off, and the copy holds sense at VDD for any generator current.
-XCP sense KICK VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter of the XP4 unit, gm/ID 4.6 in the kick, no idle current with sense at VDD
-XSS sense bias VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; 0.9 reference units, same length as XRN
-XCS VSS sense VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.13 pF holds sense low while VDD ramps
+XSK pull bias VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; four references, about 0.45 uA at tt, so the buffer is biased while VCORE rises
+XKW KICK active pull VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, same as XSW
 
 * buffer sense
-XIP1 active sense VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, to limit the crowbar current near the trip point
-XIN1 active sense VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP1 active sense VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; stronger than XIN1, so the start-up re-arms as soon as sense leaves VDD
+XIN1 active sense VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, to limit the crowbar current near the trip point
 XIP2 active_b active VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum device, no static current
 XIN2 active_b active VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * charge VCORE
-XSC VCORE active_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2.4 to 2.9 uA at tt lifts the 23 pF of MR and stack gates in about 5 us
+XSC VCORE active_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1.3 uA at tt, half of the first charger, because a stronger one lifted VCORE 0.3 V past its working value after a re-arm
 
 .ends utr_startup
