@@ -3,7 +3,7 @@
 
 * NMOS bias diode
 XPB ab PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; a fifth of the generator mirror unit, so the buffer takes a fifth of its current
-XCB nb PC ab VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; gm/ID 16, short for its higher threshold, so ab sits low and XPB keeps 130 mV at 1.62 V
+XCB nb PC ab VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; gm/ID 16, short for its higher threshold, so ab sits low and XPB keeps 100 mV at 1.62 V
 XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 18 at 0.75 uA per square, keeps the tail saturated at 0.2 V
 
 * cascode gate
