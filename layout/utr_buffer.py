@@ -44,7 +44,7 @@ ROWS = [
       (*PAIR, ("OUT", "g2", "VDD")), (*PAIR, ("VDD", "g2", "OUT")), (*PAIR, ("OUT", "g2", "VDD")), P_DUMMY], "plvt"),
     # bias and cascode-gate generator copies
     ([(2.4, 0.6, ("nb", "PC", "ab")), (2.4, 8.0, ("ab", "PB", "VDD")),
-      (8.0, 1.0, ("VDD", "pv", "vcn")), (8.0, 1.0, ("pv", "pv", "VDD"))], "plvt"),
+      (8.0, 2.0, ("VDD", "pv", "vcn")), (8.0, 2.0, ("pv", "pv", "VDD"))], "plvt"),
 ]
 
 LEFT_NETS = ["VSS", "VDD", "INP", "INN", "PB", "PC", "nb", "rt", "tail", "ab", "pv"]
