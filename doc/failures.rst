@@ -558,7 +558,7 @@ The rows of the buffer were run on the extracted buffer, core and start-up
 ==================================== =============== ===============
 Figure                               Before          After
 ==================================== =============== ===============
-Phase margin, 10 pF, smallest of 3  88.4 deg        88.7 deg
+Phase margin, 10 pF, least of three  88.4 deg        88.7 deg
 Phase margin, 100 pF, tt             72.2 deg        72.1 deg
 Phase margin, 100 pF, ss, -40 C      75.5 deg        75.5 deg
 Phase margin, 100 pF, ff, 125 C      77.9 deg        77.9 deg
