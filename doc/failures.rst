@@ -573,4 +573,6 @@ Start-up settling, tt, 125 C         22.9 us         22.9 us
 
 The buffer's own configuration gives 72.3 to 78.0 deg of phase margin at
 100 pF over tt, ss, -40 C and ff, 125 C on the drawn buffer, which passes DRC
-and LVS.
+and LVS. Over the ten crossings of the ranges at codes 0 and 127, with 10 to
+100 pF, the phase margin is at least 63.6 deg, at ff, 1.98 V, -40 C, code 127
+and 100 pF (stability bench of the crossings, extracted cells).
