@@ -111,7 +111,7 @@ clean:
 # updated whenever the trim changes, because tcsweep plots VREF at exactly these codes.
 DATASHEET_CONFIG := benches/datasheet.toml
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
-TRIMMED_CODES ?= tt:79 ss_cold:63 ff_hot:94
+TRIMMED_CODES ?= tt:62 ss_cold:38 ff_hot:84
 
 .PHONY: datasheet-data plots
 

@@ -86,8 +86,8 @@ extracted from their layouts.
      - The buffer is sized for the low-current code.
      - stability, psrr and startup at codes 0, 64 and 127 in ``make
        crossings`` (``doc/crossings.rst``): the worst margin is 58.4 degrees
-       (ss_cold_caplow, code 127, 100 pF). Start-up at code 0 and 125 C is
-       open.
+       (ss_cold_caplow, code 127, 100 pF). Start-up at codes 0 and 127 is
+       held by its own row, startup_codes.
    * - DR8
      - A model that scales VS from 27 C misses the transistors at 125 C.
      - Blocks the model row
@@ -220,24 +220,16 @@ as schematics.
      - A release on VCORE cannot clear every live state over codes and
        corners.
      - Blocks startup at low codes
-     - The release senses a quarter copy of the generator current and then
-       latches, so it holds at every code once released and the trim curve
-       is not bent (steps unchanged at tt). It does not follow the code.
-       At 125 C code 0 settles in 67 to 136 us, code 32 in 58 to 59 us,
-       code 41 in 54 to 55 us and code 46 in 52 to 53 us (tt, ss, ff at
-       1.8 V, all three drawn cells extracted), and the trim
-       procedure chose codes down to 41 at ss_cold in the CI run of 4ae0a66,
-       so some trimmed parts miss
-       50 us hot by up to about 10%. The cause is the core loop's time
-       constant near its working point (69 us at code 0, 125 C), not the
-       release; three attempts and the loop measurements are in the failure
-       notes, and the case is listed as open. The release is not below the
-       lowest live current, as the finding asked, and a generator that stops
-       while VDD stays up is not kicked again.
-     - startup at codes 0 and 127 at both temperature ends in ``make
-       crossings``; codes 24 to 46 by ``signoff sim benches/crossings.toml
-       startup`` (recorded in the failure notes); planted faults
-       startup_missing and kick_open, both caught at -40 and 125 C
+     - The release senses a saturated copy of the generator current and no
+       longer latches. The first design latched, and code 0 then settled in
+       67 to 136 us at 125 C, because the core loop's own time constant
+       near its working point was about 26 us at code 0. The revision that
+       answers R12 to R21 cut that time constant to 5.8 to 8.2 us with a
+       three times stronger generator, so the start-up rows now hold at
+       codes 0 and 127.
+     - Rows startup_codes, dip_recovery and pd_restart_low_code at every
+       corner; planted faults startup_missing, kick_open and
+       startup_no_arming_sink
    * - R9
      - Probes of inner devices and nets do not exist in the extracted
        netlist, and the trim procedure included the schematic core.
@@ -262,3 +254,102 @@ as schematics.
        stability bench both instantiate. The NT load was dropped because NT
        is drawn.
      - stability and every macro bench
+   * - R12
+     - A 1 ms supply ramp at 125 C never started the reference (VREF stayed
+       at 0.18 to 0.55 V), because sense had no pull-down until the
+       start-up was active and the copy device's leakage lifted it with VDD.
+     - Blocks power-up on a slow supply
+     - An always-on reference of five series pfet_01v8 (about 0.11 uA at tt)
+       biases a permanent sink on sense, so the start-up is armed by a DC
+       current whatever the ramp. It conducts only above about 1 V.
+     - Row ramp_slow (1 ms ramp to 1.62 V, code 0, -40 and 125 C, every
+       corner); ``make ramp-long`` records 10 ms ramps in
+       ``doc/ramp_long.rst``; planted fault startup_no_arming_sink (sink
+       left out) reads 150 us at tt, 125 C on ramp_slow
+   * - R13
+     - A false release at fs, -40 C on a 1 ms ramp, at VDD = 0.92 V with
+       VCORE at 0.28 V.
+     - Blocks power-up on a slow supply
+     - The copy XCP is the saturated W=12 L=8 mirror unit. The release waits
+       until the copy carries about 3.65 references (about 0.39 uA at tt)
+       against sinks that the reference only biases above about 1 V.
+     - Row ramp_slow at every corner of the run. fs at -40 C on a 1 ms ramp
+       has not been run on this start-up
+   * - R14
+     - After a 20 us dip to 0 or 0.6 V the latching start-up did not fire
+       again, and recovery took up to 167 us.
+     - Blocks recovery after a supply dip
+     - The release no longer latches. The always-on sink re-arms the
+       start-up whenever the copy falls below about two thirds of a
+       reference, and the release at about 3.65 references gives the
+       hysteresis.
+     - Row dip_recovery (20 us dips to 0 V and 0.8 V with 5 us edges, code
+       0, -40 and 125 C, every corner)
+   * - R15
+     - With a 1 pF capacitor sampled at 1 MHz on 10 pF, VREF droops by
+       75 to 77 mV, because the class-A output sinks about 4 uA.
+     - Limits the converters that the macro can drive directly
+     - The datasheet states the droop and the settling error per sample and
+       the reservoir capacitance that a sampled load needs. A class-AB
+       output stays a later option.
+     - Datasheet bench sampledload (``make datasheet-data``), figures in the
+       datasheet's sampled-load section
+   * - R16
+     - At 1.62 V, 125 C, code 127 the buffer's XCV and XPV sat 62 to 224 mV
+       out of saturation and the generator cascode XC4 3 to 19 mV out at
+       fs. The crossings did not include ss at 1.62 V, 125 C or ff at
+       1.98 V, -40 C.
+     - Costs the margin of every row at low supply and high temperature
+     - The buffer's cascode gate is fed from an NMOS bias unit through a
+       PMOS mirror, and XPC was narrowed so that every mirror and cascode of
+       the generator is saturated. ``make crossings`` adds ss_hot and
+       ff_cold and tabulates VDS - VDSAT of each bias and cascode device.
+     - ``make crossings`` headroom table in ``doc/crossings.rst``
+   * - R17
+     - Junction leakage of the chains at 125 C bent the hot carries (63 to
+       64 read 7.05 mV at ff on the schematic), and the chain leaked 8.2%
+       of the branch current at code 0.
+     - Costs tc_mismatch margin
+     - Fewer squares per unit raise the branch current three times, the
+       segments hold two instead of three unit widths, the segments sit at
+       the bottom of the stack with the largest lowest, and the end dummies
+       of each drawn piece sit on diffusion of their own tied to VSS. The
+       leakage is 0.52% of the branch current at code 0, ff, 125 C, above
+       the 0.4% budget, and the largest step at 125 C is 3.01 mV at ff.
+     - Row trim_step_hot (largest step at 125 C, 1.8 V, nominal, every
+       corner); ``benches/blocks/chainleak.sp`` figures in the failure notes
+   * - R18
+     - A shorter unit has a higher threshold, and a code step from 64 to 0
+       could collapse VCORE.
+     - Risk to the working point at low codes
+     - The unit W=8 L=0.3 was chosen from the threshold and conductance
+       sweeps (``benches/blocks/unitsweep.sp``). VCORE's time constant at
+       code 0, 125 C fell from 26 to 27 us to 5.8 to 8.2 us, and the loop
+       gain there is 0.47 to 0.54 (``benches/blocks/coreloop.sp``).
+     - Row codestep (64 to 0 and 0 to 127, -40 and 125 C, every corner)
+   * - R19
+     - Listing the whole macro alone breaks the benches that open the loop
+       at an inner net.
+     - Blocks the drawing of the whole macro
+     - Not built yet. The macro is still listed as its drawn blocks, so the
+       stability bench keeps its loop break.
+     - None yet. The finding stays open until the whole macro is drawn
+   * - R20
+     - The current budget ignored the code. The supply current was 8.9,
+       15.1 and 21.2 uA at codes 0, 64 and 127.
+     - Would break idd with a stronger core
+     - The cascode bias runs from a sixth of the branch current and the
+       buffer's bias from a fifth, so the budget holds at code 127.
+     - Rows idd_budget (20 uA at code 64) and idd_code127 (25 uA at code
+       127) at tt
+   * - R21
+     - Recovery was checked at code 64 and cold only, and a re-arm
+       threshold set at code 64 could fire at the working point of a part
+       trimmed to code 0.
+     - Hides the slowest and the false cases
+     - The re-arm threshold lies below the code-0 working current at every
+       corner, and the start-up rows run at codes 0 and 127.
+     - Rows startup_codes (codes 0 and 127, -40 and 125 C, 1.62 and
+       1.8 V), dip_recovery, pd_restart_low_code and quiet_code0 (VREF at
+       rest at code 0, 125 C, with the start-up's enable checked), every
+       corner

@@ -101,22 +101,26 @@ size, taken from the gm/ID tables in `gmid/`.
 | Block | Contents |
 |---|---|
 | utr_power | The supply switch (pfet_01v8_hvt W=20 L=0.35) from VDD to the macro's own rail, driven by PD, and two nfets that hold the rail and VREF at VSS in power-down |
-| utr_startup | A reference that runs only while the start-up is active, a kick into PB, a release on a quarter copy of the generator current that latches once the generator carries its current, and a VCORE charge device |
-| utr_ptat | Cascoded pfet_01v8_lvt mirror (W=4 L=8 units), MN3 and eight MN4 units (W=5 L=6) in a common centroid, MN4 cascode, cascode bias |
-| utr_mr | MR, 106 triode units nfet_01v8_lvt W=4 L=0.5 with their gates at VCORE |
-| utr_core | Cascoded copy of the generator current into M1, sixteen nfet_01v8 W=0.42 L=3.8 in four strings of four |
-| utr_trim | 86-unit base stack and seven binary segments. A segment of weight w is a chain of 3w devices W=12 L=0.5, with a series and a bypass switch |
-| utr_buffer | nfet_01v8_lvt pair, NMOS cascodes, pfet_01v8_lvt mirror, PMOS output stage, 3 pF MIM returned into the cascode source |
+| utr_startup | An always-on reference of about 0.11 uA, a kick into PB and a VCORE charge device while active, and a comparator of a saturated copy of the generator current (the W=12 L=8 mirror unit) against sinks from the reference. It releases once the copy carries about 3.65 references and re-arms whenever it falls below about two thirds of one |
+| utr_ptat | Cascoded pfet_01v8_lvt mirror (W=12 L=8 units), MN3 and eight MN4 units (W=15 L=3.8) in a common centroid, MN4 cascode, cascode bias from a sixth of the branch current |
+| utr_mr | MR, 96 triode units nfet_01v8_lvt W=8 L=0.3 with their gates at VCORE |
+| utr_core | Cascoded copy of the generator current into M1, sixteen nfet_01v8 W=0.42 L=0.5 in four strings of four |
+| utr_trim | Seven binary segments at the bottom of the stack, the largest lowest, and an 80-unit base stack on top. A segment of weight w is a chain of 2w devices W=16 L=0.3, with a series and a bypass switch |
+| utr_buffer | nfet_01v8_lvt pair, NMOS cascodes whose gate is fed from an NMOS bias unit through a PMOS mirror, pfet_01v8_lvt mirror, PMOS output stage, 3 pF MIM returned into the cascode source, bias from a fifth of the branch current |
 | utr_refcore | utr_ptat, utr_mr, utr_core and utr_trim, the drawn cell |
 | ulutrimref | Top level, with estimated wire loads on the nets between the blocks (utr_wireload) |
 
-The segment devices have three times the unit's width and three times its count
-for each weight, so a segment has the resistance of its weight in units and
-nine times their gate area. The threshold mismatch of a carry falls by three,
-and the device length and orientation stay those of MR. The mismatch of the
+The segment devices have twice the unit's width and twice its count for each
+weight, so a segment has the resistance of its weight in units and four times
+their gate area, and the threshold mismatch of a carry falls by two. The device
+length and orientation stay those of MR. The unit W=8 L=0.3 has 0.3 times the
+squares of the first unit (W=4 L=0.5), so at the same trim step the generator
+branches run at about 1.7 uA at code 64 and tt, three times the first core.
+This shortens VCORE's time constant at
+code 0 and 125 C from about 26 us to 6 to 8 us and makes the chains' junction
+leakage at 125 C small against the branch current. The mismatch of the
 generator mirrors and of MN3 and MN4, which the self-biased loop amplifies,
-set most of the untrimmed spread. Their devices have four times the area of the
-first cut at the same current density.
+sets most of the untrimmed spread.
 
 The buffer's design notes are in `doc/buffer.md`. The design review findings
 are in `doc/design_review.rst`, the design failures met so far in
@@ -135,25 +139,27 @@ drawn chains follow the netlists.
 MR, the base stack and the segments share one array in one orientation. Each
 chain is cut into pairs of equal pieces placed point-mirrored about the array
 centre, so a linear gradient moves MR, the base and every segment alike. Each
-piece has a dummy gate at both ends. MN3 and MN4 sit in a common centroid with
+piece has a dummy gate at both ends, on diffusion of its own with every
+terminal on VSS, so no chain node takes the dummy's junction, which leaks at
+125 C. MN3 and MN4 sit in a common centroid with
 a ring of dummies, and the PMOS mirror units are interdigitated between
 dummies. VCORE and NT run away from VDD wiring. Every port is labelled on
-met1 in the top cell. The cell measures 42.6 by 326.9 um.
+met1 in the top cell. The cell measures 89.8 by 302.9 um.
 
 utr_buffer and utr_startup are drawn too, by `layout/utr_buffer.py` and
 `layout/utr_startup.py`, which reuse the drawing class of the core's script.
 The buffer's input pair sits in a common centroid between dummies, its mirror
 load is interdigitated between dummies, and the 3 pF MIM capacitor has its
 bottom plate on VREF and its top plate on the cascode source. The buffer
-measures 105.2 by 50.4 um and the start-up 69.4 by 12.3 um. The start-up's
+measures 105.6 by 54.8 um and the start-up 141.1 by 25.7 um. The start-up's
 sense node is kept short and away from the inverter outputs, because a few fF
 there delay the release. utr_power, the supply switch, is not drawn.
 
 The chain devices share diffusion with their neighbours. The netlists carry
-the extracted junctions of a shared side (0.42 um2 and 4.21 um for W=4, 1.26
-um2 and 12.21 um for W=12). The first and last device of each drawn piece have
-a slightly larger end junction in the extraction, which the schematic does not
-carry.
+the extracted junctions of a shared side (0.84 um2 and 8.21 um for W=8, 1.68
+um2 and 16.21 um for W=16) and the contacted junction at both ends of every
+drawn piece, because the generator cuts the chains into the same pieces as the
+layout.
 
 ## Trim procedure
 
@@ -241,6 +247,10 @@ nets of utr_refcore, because the extraction keeps no inner names.
 | stability | loop broken at the buffer's inverting input | pm_deg, the worst margin over every unity-gain crossing |
 | refcore | temperature sweeps at five codes | zero_tc_code, vref_zero_tc_v, VNT over temperature |
 | powerdown | PD high, then released at 10 us into 100 pF | idd_pd_na, vref_pd_mv, restart_us |
+| ramp | 1 ms supply ramp to 1.62 V into 100 pF, settling judged from the ramp's end | settle_us |
+| dip | 20 us supply dips to 0 V and to 0.8 V with 5 us edges from the settled state | recover_0v_us, recover_0v8_us, recover_us |
+| quiet | 200 us at rest from the settled state, with the start-up's enable probed | vref_pp_mv |
+| codestep | trim code stepped from 64 to 0 and then to 127 into 10 pF | settle_down_us, settle_up_us, settle_us |
 | model | command, model against the transistors | vref_error_mv, tc_ppm, psrr_dc_db, psrr_100k_db, the trimmed codes |
 
 Besides the specification's rows, the configuration holds rows of its own.
@@ -257,6 +267,23 @@ planted fault `tests/faults/miller_on_gate.patch` returns the buffer's Miller
 capacitor to the output device's gate, so the supply reaches VREF above the
 loop bandwidth. It must fail model_psrr_100k, because the model's supply pole
 is fitted to the transistors of the same run.
+
+The start-up has rows of its own at the cases where it is weakest.
+startup_codes holds the start-up at codes 0 and 127, at -40 and 125 C and at
+1.62 and 1.8 V, to 50 us. ramp_slow holds the settling after a 1 ms ramp to
+1.62 V at code 0, and dip_recovery the recovery after supply dips to 0 V and
+0.8 V at code 0, to 50 us, both at -40 and 125 C. pd_restart_low_code holds the
+restart after power-down at code 0. quiet_code0 holds VREF at rest at code 0
+and 125 C to 1 mV peak to peak and refuses a start-up whose enable is asserted
+at the working point. The planted fault
+`tests/faults/startup_no_arming_sink.patch` leaves the always-on sink out of
+the start-up, in the schematic and in the drawn cell, and must fail ramp_slow.
+codestep holds the settling after a code step to 50 us at -40 and 125 C.
+idd_budget holds the supply current at code 64 to 20 uA and idd_code127 at
+code 127 to the specification's 25 uA, both at tt, because the buffer's bias
+follows the generator current and so the code. trim_step_hot holds the largest
+trim step at 125 C and 1.8 V to 3.5 mV at every corner, because the chains'
+junction leakage bends the carries there.
 
 The power-down pin goes beyond the specification. pd_idd holds the supply
 current with PD high under 10 nA, pd_vref holds VREF under 10 mV there, and
