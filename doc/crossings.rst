@@ -3,14 +3,14 @@ Crossings
 
 These figures come from ``make crossings``, which runs the shortest bench of each block
 once at the crossings of the specification's ranges, outside CI. The corners are defined in
-``benches/crossings.toml``: ss_cold, ff_hot_low, ss_cold_caplow, ff_hot_caphigh, sf_cold, fs_cold, sf_hot, fs_hot.
-The netlist column is the sign-off's own label. In all 192 runs utr_refcore, utr_buffer
+``benches/crossings.toml``: ss_cold, ff_hot_low, ss_cold_caplow, ff_hot_caphigh, sf_cold, fs_cold, sf_hot, fs_hot, ss_hot, ff_cold.
+The netlist column is the sign-off's own label. In all 240 runs utr_refcore, utr_buffer
 and utr_startup are the extractions of their drawn layouts and utr_power and the top level are
 schematics, as the cells file of every run folder shows. The startup rows set their own
 supply and temperature, so the names
 ending in _cold and _hot give the same startup figures at each of -40 and 125 C.
 
-216 values were read, and 16 miss the limit of their row.
+270 values were read, and 0 miss the limit of their row.
 
 psrr_dc (at least 30 dB)
 ------------------------
@@ -22,100 +22,124 @@ psrr_dc (at least 30 dB)
      - Value
      - Netlist
      - Met
+   * - ff_cold code=0.0
+     - 55.59
+     - schematic
+     - yes
+   * - ff_cold code=127.0
+     - 52.05
+     - schematic
+     - yes
+   * - ff_cold code=64.0
+     - 53.63
+     - schematic
+     - yes
    * - ff_hot_caphigh code=0.0
-     - 49.25
+     - 54.17
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0
-     - 48.17
+     - 54.98
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0
-     - 50.02
+     - 55.39
      - schematic
      - yes
    * - ff_hot_low code=0.0
-     - 47.69
+     - 58.45
      - schematic
      - yes
    * - ff_hot_low code=127.0
-     - 41.8
+     - 49.08
      - schematic
      - yes
    * - ff_hot_low code=64.0
-     - 48.27
+     - 69.32
      - schematic
      - yes
    * - fs_cold code=0.0
-     - 51.25
+     - 61.25
      - schematic
      - yes
    * - fs_cold code=127.0
-     - 45.53
+     - 58.02
      - schematic
      - yes
    * - fs_cold code=64.0
-     - 49.01
+     - 57.1
      - schematic
      - yes
    * - fs_hot code=0.0
-     - 48.85
+     - 73.25
      - schematic
      - yes
    * - fs_hot code=127.0
-     - 35.87
+     - 32.76
      - schematic
      - yes
    * - fs_hot code=64.0
-     - 47.47
+     - 65.63
      - schematic
      - yes
    * - sf_cold code=0.0
-     - 47.27
+     - 57.36
      - schematic
      - yes
    * - sf_cold code=127.0
-     - 43.15
+     - 55.88
      - schematic
      - yes
    * - sf_cold code=64.0
-     - 45.25
+     - 56.74
      - schematic
      - yes
    * - sf_hot code=0.0
-     - 44.73
+     - 59.7
      - schematic
      - yes
    * - sf_hot code=127.0
-     - 43.13
+     - 57.75
      - schematic
      - yes
    * - sf_hot code=64.0
-     - 47.11
+     - 69.37
      - schematic
      - yes
    * - ss_cold code=0.0
-     - 48.15
+     - 68.77
      - schematic
      - yes
    * - ss_cold code=127.0
-     - 43.69
+     - 62.11
      - schematic
      - yes
    * - ss_cold code=64.0
-     - 46.14
+     - 63.04
      - schematic
      - yes
    * - ss_cold_caplow code=0.0
-     - 48.15
+     - 68.77
      - schematic
      - yes
    * - ss_cold_caplow code=127.0
-     - 43.69
+     - 62.11
      - schematic
      - yes
    * - ss_cold_caplow code=64.0
-     - 46.14
+     - 63.04
+     - schematic
+     - yes
+   * - ss_hot code=0.0
+     - 58.59
+     - schematic
+     - yes
+   * - ss_hot code=127.0
+     - 46.96
+     - schematic
+     - yes
+   * - ss_hot code=64.0
+     - 54.77
      - schematic
      - yes
 
@@ -129,100 +153,124 @@ psrr_100k (at least 20 dB)
      - Value
      - Netlist
      - Met
+   * - ff_cold code=0.0
+     - 38.18
+     - schematic
+     - yes
+   * - ff_cold code=127.0
+     - 38.81
+     - schematic
+     - yes
+   * - ff_cold code=64.0
+     - 38.37
+     - schematic
+     - yes
    * - ff_hot_caphigh code=0.0
-     - 37.9
+     - 33.25
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0
-     - 39.25
+     - 36.47
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0
-     - 38.98
+     - 35.48
      - schematic
      - yes
    * - ff_hot_low code=0.0
-     - 38.16
+     - 34.59
      - schematic
      - yes
    * - ff_hot_low code=127.0
-     - 31.56
+     - 35.83
      - schematic
      - yes
    * - ff_hot_low code=64.0
-     - 38.45
+     - 36
      - schematic
      - yes
    * - fs_cold code=0.0
-     - 39.27
+     - 37.67
      - schematic
      - yes
    * - fs_cold code=127.0
-     - 38.7
+     - 37.37
      - schematic
      - yes
    * - fs_cold code=64.0
-     - 40.12
+     - 37.33
      - schematic
      - yes
    * - fs_hot code=0.0
-     - 38.17
+     - 34.5
      - schematic
      - yes
    * - fs_hot code=127.0
-     - 26.92
+     - 31.47
      - schematic
      - yes
    * - fs_hot code=64.0
-     - 34.9
+     - 34.59
      - schematic
      - yes
    * - sf_cold code=0.0
-     - 38.3
+     - 35.59
      - schematic
      - yes
    * - sf_cold code=127.0
-     - 39.25
+     - 36.87
      - schematic
      - yes
    * - sf_cold code=64.0
-     - 39.61
+     - 36.38
      - schematic
      - yes
    * - sf_hot code=0.0
-     - 37.69
+     - 32.7
      - schematic
      - yes
    * - sf_hot code=127.0
-     - 32.04
+     - 34.96
      - schematic
      - yes
    * - sf_hot code=64.0
-     - 38.32
+     - 34.87
      - schematic
      - yes
    * - ss_cold code=0.0
-     - 38.64
+     - 35.82
      - schematic
      - yes
    * - ss_cold code=127.0
-     - 38.77
+     - 36.1
      - schematic
      - yes
    * - ss_cold code=64.0
-     - 39.62
+     - 35.93
      - schematic
      - yes
    * - ss_cold_caplow code=0.0
-     - 39.06
+     - 37.2
      - schematic
      - yes
    * - ss_cold_caplow code=127.0
-     - 39.24
+     - 36.95
      - schematic
      - yes
    * - ss_cold_caplow code=64.0
-     - 39.96
+     - 36.93
+     - schematic
+     - yes
+   * - ss_hot code=0.0
+     - 33.27
+     - schematic
+     - yes
+   * - ss_hot code=127.0
+     - 32.1
+     - schematic
+     - yes
+   * - ss_hot code=64.0
+     - 33.91
      - schematic
      - yes
 
@@ -236,196 +284,244 @@ startup (at most 50 us)
      - Value
      - Netlist
      - Met
+   * - ff_cold code=0.0 temp=-40 vdd=1.8
+     - 15.02
+     - schematic
+     - yes
+   * - ff_cold code=0.0 temp=125 vdd=1.8
+     - 40.35
+     - schematic
+     - yes
+   * - ff_cold code=127.0 temp=-40 vdd=1.8
+     - 12.76
+     - schematic
+     - yes
+   * - ff_cold code=127.0 temp=125 vdd=1.8
+     - 22.68
+     - schematic
+     - yes
+   * - ff_cold code=64.0 temp=-40 vdd=1.8
+     - 9.751
+     - schematic
+     - yes
+   * - ff_cold code=64.0 temp=125 vdd=1.8
+     - 21.91
+     - schematic
+     - yes
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.8
-     - 35.17
+     - 15.03
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.8
-     - 95.63
+     - 41.32
      - schematic
-     - no
+     - yes
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.8
-     - 19.52
+     - 12.77
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.8
-     - 21.39
+     - 22.58
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.8
-     - 27.12
+     - 10.18
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.8
-     - 42.84
+     - 22.41
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.8
-     - 35.17
+     - 15.02
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.8
-     - 95.56
+     - 40.35
      - schematic
-     - no
+     - yes
    * - ff_hot_low code=127.0 temp=-40 vdd=1.8
-     - 19.52
+     - 12.76
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.8
-     - 21.37
+     - 22.68
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.8
-     - 27.19
+     - 9.751
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.8
-     - 42.85
+     - 21.91
      - schematic
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.8
-     - 32.51
+     - 10.04
      - schematic
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.8
-     - 70.16
+     - 34.55
      - schematic
-     - no
+     - yes
    * - fs_cold code=127.0 temp=-40 vdd=1.8
-     - 19.51
+     - 13.39
      - schematic
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.8
-     - 19.69
+     - 23.41
      - schematic
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.8
-     - 26.04
+     - 10.78
      - schematic
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.8
-     - 40.06
+     - 21.24
      - schematic
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.8
-     - 32.51
+     - 10.04
      - schematic
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.8
-     - 70.16
+     - 34.55
      - schematic
-     - no
+     - yes
    * - fs_hot code=127.0 temp=-40 vdd=1.8
-     - 19.51
+     - 13.39
      - schematic
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.8
-     - 19.69
+     - 23.41
      - schematic
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.8
-     - 26.04
+     - 10.78
      - schematic
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.8
-     - 40.06
+     - 21.24
      - schematic
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.8
-     - 36.69
+     - 12.99
      - schematic
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.8
-     - 135.6
+     - 38.04
      - schematic
-     - no
+     - yes
    * - sf_cold code=127.0 temp=-40 vdd=1.8
-     - 21.51
+     - 18.26
      - schematic
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.8
-     - 27.84
+     - 24.15
      - schematic
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.8
-     - 10.96
+     - 17.31
      - schematic
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.8
-     - 31.8
+     - 24.64
      - schematic
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.8
-     - 36.69
+     - 12.99
      - schematic
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.8
-     - 135.6
+     - 38.04
      - schematic
-     - no
+     - yes
    * - sf_hot code=127.0 temp=-40 vdd=1.8
-     - 21.51
+     - 18.26
      - schematic
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.8
-     - 27.84
+     - 24.15
      - schematic
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.8
-     - 10.96
+     - 17.31
      - schematic
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.8
-     - 31.8
+     - 24.64
      - schematic
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.8
-     - 33.2
+     - 13.55
      - schematic
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.8
-     - 89.52
+     - 31.74
      - schematic
-     - no
+     - yes
    * - ss_cold code=127.0 temp=-40 vdd=1.8
-     - 18.52
+     - 17.61
      - schematic
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.8
-     - 26.25
+     - 23.8
      - schematic
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.8
-     - 11.6
+     - 16.9
      - schematic
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.8
-     - 29.57
+     - 23.49
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.8
-     - 33.21
+     - 12.97
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.8
-     - 89.47
+     - 30.12
      - schematic
-     - no
+     - yes
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.8
-     - 18.53
+     - 17.65
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.8
-     - 26.38
+     - 23.8
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.8
-     - 11.6
+     - 16.9
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=125 vdd=1.8
-     - 29.58
+     - 23.49
+     - schematic
+     - yes
+   * - ss_hot code=0.0 temp=-40 vdd=1.8
+     - 13.55
+     - schematic
+     - yes
+   * - ss_hot code=0.0 temp=125 vdd=1.8
+     - 31.74
+     - schematic
+     - yes
+   * - ss_hot code=127.0 temp=-40 vdd=1.8
+     - 17.61
+     - schematic
+     - yes
+   * - ss_hot code=127.0 temp=125 vdd=1.8
+     - 23.8
+     - schematic
+     - yes
+   * - ss_hot code=64.0 temp=-40 vdd=1.8
+     - 16.9
+     - schematic
+     - yes
+   * - ss_hot code=64.0 temp=125 vdd=1.8
+     - 23.49
      - schematic
      - yes
 
@@ -439,292 +535,364 @@ pm (at least 50 deg)
      - Value
      - Netlist
      - Met
+   * - ff_cold cload=100p code=0.0
+     - 71.51
+     - schematic
+     - yes
+   * - ff_cold cload=100p code=127.0
+     - 63.62
+     - schematic
+     - yes
+   * - ff_cold cload=100p code=64.0
+     - 67.07
+     - schematic
+     - yes
+   * - ff_cold cload=10p code=0.0
+     - 89.57
+     - schematic
+     - yes
+   * - ff_cold cload=10p code=127.0
+     - 87.87
+     - schematic
+     - yes
+   * - ff_cold cload=10p code=64.0
+     - 88.64
+     - schematic
+     - yes
+   * - ff_cold cload=33p code=0.0
+     - 83.63
+     - schematic
+     - yes
+   * - ff_cold cload=33p code=127.0
+     - 79.38
+     - schematic
+     - yes
+   * - ff_cold cload=33p code=64.0
+     - 81.33
+     - schematic
+     - yes
    * - ff_hot_caphigh cload=100p code=0.0
-     - 82.99
+     - 83.86
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=127.0
-     - 76.68
-     - schematic
-     - yes
-   * - ff_hot_caphigh cload=100p code=64.0
-     - 79.12
-     - schematic
-     - yes
-   * - ff_hot_caphigh cload=10p code=0.0
-     - 90.19
-     - schematic
-     - yes
-   * - ff_hot_caphigh cload=10p code=127.0
-     - 88.93
-     - schematic
-     - yes
-   * - ff_hot_caphigh cload=10p code=64.0
-     - 89.42
-     - schematic
-     - yes
-   * - ff_hot_caphigh cload=33p code=0.0
-     - 86.91
-     - schematic
-     - yes
-   * - ff_hot_caphigh cload=33p code=127.0
-     - 83.74
-     - schematic
-     - yes
-   * - ff_hot_caphigh cload=33p code=64.0
-     - 84.99
-     - schematic
-     - yes
-   * - ff_hot_low cload=100p code=0.0
-     - 80.61
-     - schematic
-     - yes
-   * - ff_hot_low cload=100p code=127.0
-     - 71.16
-     - schematic
-     - yes
-   * - ff_hot_low cload=100p code=64.0
-     - 75.26
-     - schematic
-     - yes
-   * - ff_hot_low cload=10p code=0.0
-     - 88.92
-     - schematic
-     - yes
-   * - ff_hot_low cload=10p code=127.0
-     - 86.68
-     - schematic
-     - yes
-   * - ff_hot_low cload=10p code=64.0
-     - 87.69
-     - schematic
-     - yes
-   * - ff_hot_low cload=33p code=0.0
-     - 84.65
-     - schematic
-     - yes
-   * - ff_hot_low cload=33p code=127.0
-     - 79.16
-     - schematic
-     - yes
-   * - ff_hot_low cload=33p code=64.0
-     - 81.66
-     - schematic
-     - yes
-   * - fs_cold cload=100p code=0.0
-     - 70.2
-     - schematic
-     - yes
-   * - fs_cold cload=100p code=127.0
-     - 62.71
-     - schematic
-     - yes
-   * - fs_cold cload=100p code=64.0
-     - 66.2
-     - schematic
-     - yes
-   * - fs_cold cload=10p code=0.0
-     - 88.92
-     - schematic
-     - yes
-   * - fs_cold cload=10p code=127.0
-     - 87.32
-     - schematic
-     - yes
-   * - fs_cold cload=10p code=64.0
-     - 88.09
-     - schematic
-     - yes
-   * - fs_cold cload=33p code=0.0
-     - 82.8
-     - schematic
-     - yes
-   * - fs_cold cload=33p code=127.0
      - 78.71
      - schematic
      - yes
+   * - ff_hot_caphigh cload=100p code=64.0
+     - 80.84
+     - schematic
+     - yes
+   * - ff_hot_caphigh cload=10p code=0.0
+     - 90.7
+     - schematic
+     - yes
+   * - ff_hot_caphigh cload=10p code=127.0
+     - 89.7
+     - schematic
+     - yes
+   * - ff_hot_caphigh cload=10p code=64.0
+     - 90.12
+     - schematic
+     - yes
+   * - ff_hot_caphigh cload=33p code=0.0
+     - 87.53
+     - schematic
+     - yes
+   * - ff_hot_caphigh cload=33p code=127.0
+     - 85
+     - schematic
+     - yes
+   * - ff_hot_caphigh cload=33p code=64.0
+     - 86.07
+     - schematic
+     - yes
+   * - ff_hot_low cload=100p code=0.0
+     - 81.69
+     - schematic
+     - yes
+   * - ff_hot_low cload=100p code=127.0
+     - 74.36
+     - schematic
+     - yes
+   * - ff_hot_low cload=100p code=64.0
+     - 77.47
+     - schematic
+     - yes
+   * - ff_hot_low cload=10p code=0.0
+     - 89.51
+     - schematic
+     - yes
+   * - ff_hot_low cload=10p code=127.0
+     - 87.8
+     - schematic
+     - yes
+   * - ff_hot_low cload=10p code=64.0
+     - 88.55
+     - schematic
+     - yes
+   * - ff_hot_low cload=33p code=0.0
+     - 85.43
+     - schematic
+     - yes
+   * - ff_hot_low cload=33p code=127.0
+     - 81.29
+     - schematic
+     - yes
+   * - ff_hot_low cload=33p code=64.0
+     - 83.11
+     - schematic
+     - yes
+   * - fs_cold cload=100p code=0.0
+     - 71.69
+     - schematic
+     - yes
+   * - fs_cold cload=100p code=127.0
+     - 65.53
+     - schematic
+     - yes
+   * - fs_cold cload=100p code=64.0
+     - 68.35
+     - schematic
+     - yes
+   * - fs_cold cload=10p code=0.0
+     - 89.6
+     - schematic
+     - yes
+   * - fs_cold cload=10p code=127.0
+     - 88.27
+     - schematic
+     - yes
+   * - fs_cold cload=10p code=64.0
+     - 88.89
+     - schematic
+     - yes
+   * - fs_cold cload=33p code=0.0
+     - 83.78
+     - schematic
+     - yes
+   * - fs_cold cload=33p code=127.0
+     - 80.5
+     - schematic
+     - yes
    * - fs_cold cload=33p code=64.0
-     - 80.7
+     - 82.05
      - schematic
      - yes
    * - fs_hot cload=100p code=0.0
-     - 84.37
+     - 84.97
      - schematic
      - yes
    * - fs_hot cload=100p code=127.0
-     - 77.81
+     - 80.37
      - schematic
      - yes
    * - fs_hot cload=100p code=64.0
-     - 80.99
+     - 82.54
      - schematic
      - yes
    * - fs_hot cload=10p code=0.0
-     - 89.06
+     - 89.51
      - schematic
      - yes
    * - fs_hot cload=10p code=127.0
-     - 87.52
+     - 88.41
      - schematic
      - yes
    * - fs_hot cload=10p code=64.0
-     - 88.28
+     - 88.95
      - schematic
      - yes
    * - fs_hot cload=33p code=0.0
-     - 85.93
+     - 86.44
      - schematic
      - yes
    * - fs_hot cload=33p code=127.0
-     - 82
+     - 83.69
      - schematic
      - yes
    * - fs_hot cload=33p code=64.0
-     - 83.94
+     - 85.02
      - schematic
      - yes
    * - sf_cold cload=100p code=0.0
-     - 75.41
+     - 77.71
      - schematic
      - yes
    * - sf_cold cload=100p code=127.0
-     - 62.5
+     - 70.37
      - schematic
      - yes
    * - sf_cold cload=100p code=64.0
-     - 70.97
+     - 74.24
      - schematic
      - yes
    * - sf_cold cload=10p code=0.0
-     - 90.11
+     - 90.88
      - schematic
      - yes
    * - sf_cold cload=10p code=127.0
-     - 87.86
+     - 89.62
      - schematic
      - yes
    * - sf_cold cload=10p code=64.0
-     - 89.37
+     - 90.28
      - schematic
      - yes
    * - sf_cold cload=33p code=0.0
-     - 85.6
+     - 86.84
      - schematic
      - yes
    * - sf_cold cload=33p code=127.0
-     - 79.5
+     - 83.56
      - schematic
      - yes
    * - sf_cold cload=33p code=64.0
-     - 83.64
+     - 85.33
      - schematic
      - yes
    * - sf_hot cload=100p code=0.0
-     - 78.25
+     - 79.02
      - schematic
      - yes
    * - sf_hot cload=100p code=127.0
-     - 63.61
+     - 70.3
      - schematic
      - yes
    * - sf_hot cload=100p code=64.0
-     - 72.32
+     - 74.71
      - schematic
      - yes
    * - sf_hot cload=10p code=0.0
-     - 90.38
+     - 90.91
      - schematic
      - yes
    * - sf_hot cload=10p code=127.0
-     - 87.63
-     - schematic
-     - yes
-   * - sf_hot cload=10p code=64.0
      - 89.35
      - schematic
      - yes
+   * - sf_hot cload=10p code=64.0
+     - 90.15
+     - schematic
+     - yes
    * - sf_hot cload=33p code=0.0
-     - 86.45
+     - 87.05
      - schematic
      - yes
    * - sf_hot cload=33p code=127.0
-     - 79.12
+     - 82.97
      - schematic
      - yes
    * - sf_hot cload=33p code=64.0
-     - 83.75
+     - 85.11
      - schematic
      - yes
    * - ss_cold cload=100p code=0.0
-     - 76.66
+     - 78.12
      - schematic
      - yes
    * - ss_cold cload=100p code=127.0
-     - 66.73
+     - 72.2
      - schematic
      - yes
    * - ss_cold cload=100p code=64.0
-     - 73.05
+     - 75.44
      - schematic
      - yes
    * - ss_cold cload=10p code=0.0
-     - 90.44
+     - 91.05
      - schematic
      - yes
    * - ss_cold cload=10p code=127.0
-     - 88.79
+     - 90.03
      - schematic
      - yes
    * - ss_cold cload=10p code=64.0
-     - 89.85
+     - 90.58
      - schematic
      - yes
    * - ss_cold cload=33p code=0.0
-     - 86.31
+     - 87.18
      - schematic
      - yes
    * - ss_cold cload=33p code=127.0
-     - 81.89
+     - 84.58
      - schematic
      - yes
    * - ss_cold cload=33p code=64.0
-     - 84.76
+     - 86.02
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=0.0
-     - 70.31
+     - 72.17
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=127.0
-     - 58.42
+     - 64.7
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=64.0
-     - 65.69
+     - 68.67
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=0.0
-     - 89.1
+     - 89.81
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=127.0
-     - 86.76
+     - 88.35
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=64.0
-     - 88.24
+     - 89.13
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=0.0
-     - 83.06
+     - 84.16
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=127.0
-     - 76.69
+     - 80.37
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=64.0
-     - 80.75
+     - 82.44
+     - schematic
+     - yes
+   * - ss_hot cload=100p code=0.0
+     - 79.83
+     - schematic
+     - yes
+   * - ss_hot cload=100p code=127.0
+     - 73.07
+     - schematic
+     - yes
+   * - ss_hot cload=100p code=64.0
+     - 76.81
+     - schematic
+     - yes
+   * - ss_hot cload=10p code=0.0
+     - 91.08
+     - schematic
+     - yes
+   * - ss_hot cload=10p code=127.0
+     - 89.86
+     - schematic
+     - yes
+   * - ss_hot cload=10p code=64.0
+     - 90.54
+     - schematic
+     - yes
+   * - ss_hot cload=33p code=0.0
+     - 87.44
+     - schematic
+     - yes
+   * - ss_hot cload=33p code=127.0
+     - 84.3
+     - schematic
+     - yes
+   * - ss_hot cload=33p code=64.0
+     - 86.08
      - schematic
      - yes
 
@@ -738,196 +906,244 @@ startup_low_supply (at most 50 us)
      - Value
      - Netlist
      - Met
+   * - ff_cold code=0.0 temp=-40 vdd=1.62
+     - 15.85
+     - schematic
+     - yes
+   * - ff_cold code=0.0 temp=125 vdd=1.62
+     - 39.78
+     - schematic
+     - yes
+   * - ff_cold code=127.0 temp=-40 vdd=1.62
+     - 15.9
+     - schematic
+     - yes
+   * - ff_cold code=127.0 temp=125 vdd=1.62
+     - 25.87
+     - schematic
+     - yes
+   * - ff_cold code=64.0 temp=-40 vdd=1.62
+     - 12.39
+     - schematic
+     - yes
+   * - ff_cold code=64.0 temp=125 vdd=1.62
+     - 26.34
+     - schematic
+     - yes
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.62
-     - 32.31
+     - 15.88
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.62
-     - 93.22
+     - 40.68
      - schematic
-     - no
+     - yes
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.62
-     - 19.14
+     - 15.93
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.62
-     - 32.92
+     - 25.82
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.62
-     - 10.51
+     - 12.95
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.62
-     - 16
+     - 26.34
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.62
-     - 32.31
+     - 15.85
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.62
-     - 93.29
+     - 39.78
      - schematic
-     - no
+     - yes
    * - ff_hot_low code=127.0 temp=-40 vdd=1.62
-     - 19.24
+     - 15.9
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.62
-     - 32.92
+     - 25.87
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.62
-     - 10.51
+     - 12.39
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.62
-     - 15.89
+     - 26.34
      - schematic
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.62
-     - 28.97
+     - 12.54
      - schematic
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.62
-     - 67.03
+     - 29.81
      - schematic
-     - no
+     - yes
    * - fs_cold code=127.0 temp=-40 vdd=1.62
-     - 20.2
+     - 16.03
      - schematic
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.62
-     - 34.49
+     - 27
      - schematic
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.62
-     - 10.18
+     - 14.3
      - schematic
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.62
-     - 13.94
+     - 26.77
      - schematic
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.62
-     - 28.97
+     - 12.54
      - schematic
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.62
-     - 67.03
+     - 29.81
      - schematic
-     - no
+     - yes
    * - fs_hot code=127.0 temp=-40 vdd=1.62
-     - 20.2
+     - 16.03
      - schematic
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.62
-     - 34.49
+     - 27
      - schematic
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.62
-     - 10.18
+     - 14.3
      - schematic
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.62
-     - 13.94
+     - 26.77
      - schematic
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.62
-     - 27.69
+     - 18.04
      - schematic
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.62
-     - 132.6
+     - 49.79
      - schematic
-     - no
+     - yes
    * - sf_cold code=127.0 temp=-40 vdd=1.62
-     - 35.03
+     - 21.6
      - schematic
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.62
-     - 47.27
+     - 27.15
      - schematic
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.62
-     - 34.51
+     - 20.54
      - schematic
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.62
-     - 38.6
+     - 28.42
      - schematic
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.62
-     - 27.69
+     - 18.04
      - schematic
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.62
-     - 132.6
+     - 49.79
      - schematic
-     - no
+     - yes
    * - sf_hot code=127.0 temp=-40 vdd=1.62
-     - 35.03
+     - 21.6
      - schematic
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.62
-     - 47.27
+     - 27.15
      - schematic
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.62
-     - 34.51
+     - 20.54
      - schematic
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.62
-     - 38.6
+     - 28.42
      - schematic
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.62
-     - 23.42
+     - 19.39
      - schematic
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.62
-     - 84.78
+     - 41.1
      - schematic
-     - no
+     - yes
    * - ss_cold code=127.0 temp=-40 vdd=1.62
-     - 34.1
+     - 20.59
      - schematic
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.62
-     - 47.72
+     - 26.91
      - schematic
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.62
-     - 32.62
+     - 19.96
      - schematic
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.62
-     - 39.2
+     - 27.14
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.62
-     - 23.42
+     - 19.37
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.62
-     - 84.69
+     - 39.38
      - schematic
-     - no
+     - yes
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.62
-     - 34.08
+     - 20.57
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.62
-     - 47.68
+     - 26.85
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.62
-     - 32.61
+     - 19.9
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=125 vdd=1.62
-     - 39.19
+     - 27.24
+     - schematic
+     - yes
+   * - ss_hot code=0.0 temp=-40 vdd=1.62
+     - 19.39
+     - schematic
+     - yes
+   * - ss_hot code=0.0 temp=125 vdd=1.62
+     - 41.1
+     - schematic
+     - yes
+   * - ss_hot code=127.0 temp=-40 vdd=1.62
+     - 20.59
+     - schematic
+     - yes
+   * - ss_hot code=127.0 temp=125 vdd=1.62
+     - 26.91
+     - schematic
+     - yes
+   * - ss_hot code=64.0 temp=-40 vdd=1.62
+     - 19.96
+     - schematic
+     - yes
+   * - ss_hot code=64.0 temp=125 vdd=1.62
+     - 27.14
      - schematic
      - yes
 
@@ -951,372 +1167,380 @@ the device is out of saturation. The names give the block and the instance.
      - Smallest
      - Where
    * - ptat_xp3
-     - 52.5
-     - 53.7
-     - 51.6
-     - 52.3
-     - 54.3
-     - 51.6
+     - 33.1
+     - 43.2
+     - 25.8
+     - 33.4
+     - 35.2
+     - 25.8
      - ff_hot_low
    * - ptat_xp4
-     - 44.0
-     - 47.6
-     - 38.5
-     - 46.5
-     - 33.4
-     - 33.4
-     - fs_hot
+     - 26.3
+     - 37.9
+     - 16.5
+     - 28.3
+     - 22.0
+     - 16.5
+     - ff_hot_low
    * - ptat_xc3
-     - 647.3
-     - 650.8
-     - 639.9
-     - 703.6
-     - 580.4
-     - 580.4
+     - 652.2
+     - 647.4
+     - 650.9
+     - 713.4
+     - 581.6
+     - 581.6
      - fs_hot
    * - ptat_xc4
-     - 151.5
-     - 238.8
-     - 64.3
-     - 300.0
-     - -2.9
-     - -2.9
+     - 182.4
+     - 260.0
+     - 102.1
+     - 329.0
+     - 27.9
+     - 27.9
      - fs_hot
    * - ptat_xpb
-     - 724.8
-     - 725.3
-     - 721.6
-     - 779.1
-     - 664.0
-     - 664.0
+     - 744.9
+     - 746.1
+     - 741.2
+     - 805.6
+     - 679.6
+     - 679.6
      - fs_hot
    * - ptat_xpc
-     - 309.5
-     - 396.7
-     - 223.0
-     - 456.7
-     - 158.6
-     - 158.6
+     - 300.2
+     - 401.4
+     - 201.7
+     - 452.9
+     - 143.4
+     - 143.4
      - fs_hot
    * - ptat_xn4k
-     - 419.6
-     - 343.6
-     - 490.3
-     - 310.8
-     - 523.2
-     - 310.8
+     - 348.2
+     - 262.7
+     - 427.7
+     - 258.5
+     - 436.5
+     - 258.5
      - sf_hot
    * - ptat_xnbd
-     - 461.1
-     - 477.3
-     - 445.1
-     - 430.9
-     - 491.6
-     - 430.9
+     - 448.1
+     - 464.1
+     - 432.2
+     - 416.9
+     - 479.1
+     - 416.9
      - sf_hot
    * - ptat_xnbc
-     - 771.7
-     - 703.5
-     - 835.3
-     - 657.6
-     - 879.4
-     - 657.6
+     - 762.8
+     - 685.3
+     - 833.1
+     - 657.4
+     - 863.2
+     - 657.4
      - sf_hot
    * - core_xp5
-     - 44.6
-     - 45.5
-     - 43.9
-     - 45.4
-     - 43.5
-     - 43.5
-     - fs_hot
+     - 24.6
+     - 33.5
+     - 18.0
+     - 26.3
+     - 21.3
+     - 18.0
+     - ff_hot_low
    * - core_xc5
-     - 170.4
-     - 159.6
-     - 174.8
-     - 243.4
-     - 83.4
-     - 83.4
+     - 122.3
+     - 91.4
+     - 143.9
+     - 213.6
+     - 21.5
+     - 21.5
      - fs_hot
    * - buffer_xpb
-     - 28.5
-     - 32.3
-     - 25.1
-     - 32.0
-     - 26.6
-     - 25.1
-     - ff_hot_low
+     - 109.4
+     - 114.3
+     - 107.5
+     - 106.0
+     - 116.0
+     - 106.0
+     - sf_hot
    * - buffer_xcb
-     - 588.2
-     - 590.4
-     - 582.0
-     - 648.0
-     - 517.8
-     - 517.8
+     - 522.5
+     - 522.8
+     - 516.0
+     - 595.2
+     - 439.8
+     - 439.8
+     - fs_hot
+   * - buffer_xpd
+     - 215.9
+     - 301.3
+     - 130.6
+     - 357.7
+     - 68.7
+     - 68.7
      - fs_hot
    * - buffer_xpv
-     - -65.9
-     - -75.2
-     - -60.6
-     - -23.4
-     - -119.2
-     - -119.2
-     - fs_hot
-   * - buffer_xcv
-     - -150.6
-     - -161.4
-     - -144.5
-     - -87.3
-     - -223.9
-     - -223.9
+     - 149.7
+     - 114.5
+     - 178.8
+     - 225.9
+     - 67.9
+     - 67.9
      - fs_hot
    * - buffer_xp3a
-     - 277.6
-     - 363.3
-     - 192.4
-     - 421.6
-     - 129.3
-     - 129.3
+     - 264.8
+     - 350.8
+     - 179.3
+     - 407.9
+     - 116.8
+     - 116.8
      - fs_hot
    * - buffer_xp3b
-     - 277.6
-     - 363.3
-     - 192.4
-     - 421.6
-     - 129.3
-     - 129.3
+     - 264.8
+     - 350.8
+     - 179.3
+     - 407.9
+     - 116.8
+     - 116.8
      - fs_hot
    * - buffer_xp4a
-     - 278.4
-     - 365.3
-     - 191.6
-     - 423.0
-     - 128.0
-     - 128.0
+     - 265.7
+     - 353.1
+     - 178.3
+     - 409.4
+     - 115.5
+     - 115.5
      - fs_hot
    * - buffer_xp4b
-     - 278.4
-     - 365.3
-     - 191.6
-     - 423.0
-     - 128.0
-     - 128.0
+     - 265.7
+     - 353.1
+     - 178.3
+     - 409.4
+     - 115.5
+     - 115.5
      - fs_hot
    * - buffer_xnv
-     - 488.2
-     - 511.9
-     - 464.7
-     - 455.3
-     - 520.5
-     - 455.3
+     - 484.8
+     - 508.7
+     - 461.4
+     - 449.4
+     - 520.4
+     - 449.4
      - sf_hot
    * - buffer_xmc1
-     - 192.4
-     - 112.5
-     - 267.6
-     - 78.1
-     - 307.6
-     - 78.1
-     - sf_hot
+     - 241.1
+     - 150.9
+     - 324.6
+     - 151.9
+     - 327.5
+     - 150.9
+     - ss_hot
    * - buffer_xmc2
-     - 191.5
-     - 110.5
-     - 268.4
-     - 76.7
-     - 308.9
-     - 76.7
-     - sf_hot
+     - 240.2
+     - 148.6
+     - 325.5
+     - 150.4
+     - 328.8
+     - 148.6
+     - ss_hot
    * - buffer_xnb
-     - 459.7
-     - 475.9
-     - 443.7
-     - 429.4
-     - 490.3
-     - 429.4
+     - 451.9
+     - 468.1
+     - 435.9
+     - 420.8
+     - 483.0
+     - 420.8
+     - sf_hot
+   * - buffer_xnd
+     - 1156.4
+     - 1077.6
+     - 1233.6
+     - 1025.9
+     - 1289.5
+     - 1025.9
      - sf_hot
    * - buffer_xnr1
-     - 406.9
-     - 415.2
-     - 400.0
-     - 398.1
-     - 417.3
-     - 398.1
+     - 478.9
+     - 497.3
+     - 463.4
+     - 457.9
+     - 501.5
+     - 457.9
      - sf_hot
    * - buffer_xnr2
-     - 406.9
-     - 415.2
-     - 400.0
-     - 398.1
-     - 417.3
-     - 398.1
+     - 478.9
+     - 497.3
+     - 463.4
+     - 457.9
+     - 501.5
+     - 457.9
      - sf_hot
    * - buffer_xnt1
-     - 405.0
-     - 414.6
-     - 397.3
-     - 393.9
-     - 419.0
-     - 393.9
+     - 471.3
+     - 491.1
+     - 454.5
+     - 450.5
+     - 493.5
+     - 450.5
      - sf_hot
    * - buffer_xnt2
-     - 405.0
-     - 414.6
-     - 397.3
-     - 393.9
-     - 419.0
-     - 393.9
+     - 471.3
+     - 491.1
+     - 454.5
+     - 450.5
+     - 493.5
+     - 450.5
      - sf_hot
    * - buffer_xns1a
-     - 642.3
-     - 653.3
-     - 631.9
-     - 635.7
-     - 644.1
-     - 631.9
-     - ff_hot_low
+     - 662.8
+     - 681.1
+     - 648.0
+     - 634.7
+     - 693.4
+     - 634.7
+     - sf_hot
    * - buffer_xns1b
-     - 642.3
-     - 653.3
-     - 631.9
-     - 635.7
-     - 644.1
-     - 631.9
-     - ff_hot_low
+     - 662.8
+     - 681.1
+     - 648.0
+     - 634.7
+     - 693.4
+     - 634.7
+     - sf_hot
    * - buffer_xns1c
-     - 642.3
-     - 653.3
-     - 631.9
-     - 635.7
-     - 644.1
-     - 631.9
-     - ff_hot_low
+     - 662.8
+     - 681.1
+     - 648.0
+     - 634.7
+     - 693.4
+     - 634.7
+     - sf_hot
    * - buffer_xns1d
-     - 642.3
-     - 653.3
-     - 631.9
-     - 635.7
-     - 644.1
-     - 631.9
-     - ff_hot_low
+     - 662.8
+     - 681.1
+     - 648.0
+     - 634.7
+     - 693.4
+     - 634.7
+     - sf_hot
    * - buffer_xns1e
-     - 642.3
-     - 653.3
-     - 631.9
-     - 635.7
-     - 644.1
-     - 631.9
-     - ff_hot_low
+     - 662.8
+     - 681.1
+     - 648.0
+     - 634.7
+     - 693.4
+     - 634.7
+     - sf_hot
    * - buffer_xns2a
-     - 642.3
-     - 653.2
-     - 632.0
-     - 635.6
-     - 644.1
-     - 632.0
-     - ff_hot_low
+     - 662.8
+     - 681.1
+     - 648.0
+     - 634.7
+     - 693.5
+     - 634.7
+     - sf_hot
    * - buffer_xns2b
-     - 642.3
-     - 653.2
-     - 632.0
-     - 635.6
-     - 644.1
-     - 632.0
-     - ff_hot_low
+     - 662.8
+     - 681.1
+     - 648.0
+     - 634.7
+     - 693.5
+     - 634.7
+     - sf_hot
    * - buffer_xns2c
-     - 642.3
-     - 653.2
-     - 632.0
-     - 635.6
-     - 644.1
-     - 632.0
-     - ff_hot_low
+     - 662.8
+     - 681.1
+     - 648.0
+     - 634.7
+     - 693.5
+     - 634.7
+     - sf_hot
    * - buffer_xns2d
-     - 642.3
-     - 653.2
-     - 632.0
-     - 635.6
-     - 644.1
-     - 632.0
-     - ff_hot_low
+     - 662.8
+     - 681.1
+     - 648.0
+     - 634.7
+     - 693.5
+     - 634.7
+     - sf_hot
    * - buffer_xns2e
-     - 642.3
-     - 653.2
-     - 632.0
-     - 635.6
-     - 644.1
-     - 632.0
-     - ff_hot_low
+     - 662.8
+     - 681.1
+     - 648.0
+     - 634.7
+     - 693.5
+     - 634.7
+     - sf_hot
    * - buffer_xn7a
-     - 877.6
-     - 907.2
-     - 850.5
-     - 833.9
-     - 925.4
-     - 833.9
+     - 935.9
+     - 977.6
+     - 897.9
+     - 879.6
+     - 993.7
+     - 879.6
      - sf_hot
    * - buffer_xn7b
-     - 877.6
-     - 907.2
-     - 850.5
-     - 833.9
-     - 925.4
-     - 833.9
+     - 935.9
+     - 977.6
+     - 897.9
+     - 879.6
+     - 993.7
+     - 879.6
      - sf_hot
    * - buffer_xn7c
-     - 877.6
-     - 907.2
-     - 850.5
-     - 833.9
-     - 925.4
-     - 833.9
+     - 935.9
+     - 977.6
+     - 897.9
+     - 879.6
+     - 993.7
+     - 879.6
      - sf_hot
    * - buffer_xn7d
-     - 877.6
-     - 907.2
-     - 850.5
-     - 833.9
-     - 925.4
-     - 833.9
+     - 935.9
+     - 977.6
+     - 897.9
+     - 879.6
+     - 993.7
+     - 879.6
      - sf_hot
    * - buffer_xn7e
-     - 877.6
-     - 907.2
-     - 850.5
-     - 833.9
-     - 925.4
-     - 833.9
+     - 935.9
+     - 977.6
+     - 897.9
+     - 879.6
+     - 993.7
+     - 879.6
      - sf_hot
    * - buffer_xn7f
-     - 877.6
-     - 907.2
-     - 850.5
-     - 833.9
-     - 925.4
-     - 833.9
+     - 935.9
+     - 977.6
+     - 897.9
+     - 879.6
+     - 993.7
+     - 879.6
      - sf_hot
    * - buffer_xn7g
-     - 877.6
-     - 907.2
-     - 850.5
-     - 833.9
-     - 925.4
-     - 833.9
+     - 935.9
+     - 977.6
+     - 897.9
+     - 879.6
+     - 993.7
+     - 879.6
      - sf_hot
    * - buffer_xn7h
-     - 877.6
-     - 907.2
-     - 850.5
-     - 833.9
-     - 925.4
-     - 833.9
+     - 935.9
+     - 977.6
+     - 897.9
+     - 879.6
+     - 993.7
+     - 879.6
      - sf_hot
    * - buffer_xn7i
-     - 877.6
-     - 907.2
-     - 850.5
-     - 833.9
-     - 925.4
-     - 833.9
+     - 935.9
+     - 977.6
+     - 897.9
+     - 879.6
+     - 993.7
+     - 879.6
      - sf_hot
 
-The smallest margin of all is -223.9 mV, at fs_hot.
+The smallest margin of all is 16.5 mV, at ff_hot_low.

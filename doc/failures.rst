@@ -662,3 +662,41 @@ The buffer's own configuration gives 72.3 to 78.0 deg of phase margin at
 and LVS. Over the ten crossings of the ranges at codes 0 and 127, with 10 to
 100 pF, the phase margin is at least 63.6 deg, at ff, 1.98 V, -40 C, code 127
 and 100 pF (stability bench of the crossings, extracted cells).
+
+Largest trim step at 125 C
+--------------------------
+
+The row trim_step_hot holds the largest step at 125 C and 1.8 V to 3.5 mV at
+tt, ss and ff. With the segments at the bottom of the stack and segment 0
+lowest, the first microamp core read 3.48, 3.38 and 3.59 mV, always at the 63
+to 64 carry, so ff missed (trimcurve at 125 C, extracted core). More MR units
+shrink every step, but 100 units in place of 96 gave only 3.53 mV at ff,
+because VCORE and the gate drive of the stack fall with the current, and they
+cut the reach at ss, 27 C to 109.3 mV against 100 mV over the mismatch
+samples. That attempt was not kept.
+
+The carry grew at 125 C because the bypassed segment 6 sat above the
+conducting segments at code 63, where its 128 junctions are reverse biased by
+about 50 mV and draw current from the chain below it, while at code 64 it
+conducts from VSS up. With the largest segment lowest, the bypassed segments
+of a carry sit above the conducting one at the upper code instead, and the
+leakage narrows the carry. At 125 C and 1.8 V the largest step is then 2.78,
+2.58 and 3.01 mV at tt, ss and ff, at the step from code 0 to 1, and the 63 to
+64 carry reads 1.38, 1.35 and 1.41 mV (trimcurve, extracted core, runs on the
+netlists of 887c28e). At 27 C the carry moves from 15% above the mean step to
+about 12% below it, and the largest step without mismatch falls from 2.15 to
+2.02 mV.
+
+Working-state source stopped by gmin stepping
+---------------------------------------------
+
+In one of 30 mismatch samples of the trim curve (tt, schematic) ngspice
+stopped the working-state B-source with "inf, 0.02 out of range", because gmin
+stepping had driven VNT to inf on one iteration. The step then completed and
+the run printed every figure, but the error in the log voided it. The margins
+of the check (VCORE against its window, VDD - PB and VNT against their
+minimums) are now formed by controlled sources and compared with zero by u(),
+which takes inf without an error. The failing run could not be repeated,
+because its run folder had since been overwritten by a later run. That later
+deck gave the same figures with the old and the new check (0.805507 V at code
+0), with no error in either.

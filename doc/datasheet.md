@@ -21,11 +21,11 @@ UluTrimRef is a voltage reference hard macro for SKY130 that gives you 0.900 V w
 | Load on VREF | 10 to 100 pF, no DC load |
 | Trim pins | held static, within 10% of a rail |
 | PD | within 10% of a rail, any edge rate |
-| Supply ramp at power-up | 5 us or slower |
+| Supply ramp at power-up | 5 us to 10 ms from 0 V, and any dip or power-down pulse |
 
 ## Trimming the macro
 
-You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes at 27 C and 1.8 V is 1.83 to 2.01 mV without mismatch (the datasheet run named under Typical curves, extracted cells) and 1.67 to 2.21 mV over the mismatch samples (the CI run named under Specification), so the trimmed VREF lies within about 1.1 mV of 0.900 V. The reach from code 64 is more than 100 mV each way in that CI run.
+You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes at 27 C and 1.8 V is 1.60 to 2.02 mV without mismatch (the datasheet run named under Typical curves, extracted cells) and 1.67 to 2.21 mV over the mismatch samples (the CI run named under Specification), so the trimmed VREF lies within about 1.1 mV of 0.900 V. The reach from code 64 is more than 100 mV each way in that CI run.
 
 Over the 30 fixed-seed mismatch samples of each corner the untrimmed VREF at code 64 and the chosen codes are:
 
@@ -39,6 +39,36 @@ These come from the trim bench of the CI run named under Specification (commit 4
 
 ![Untrimmed and trimmed VREF over the mismatch samples](trim_histogram.png)
 
+
+## Start-up and recovery
+
+The macro starts by itself from any supply ramp from 5 us to 10 ms and recovers by itself from any supply dip or power-down pulse, at every code. An always-on reference of about 0.11 uA (0.10 to 0.27 uA over the corners, with the start-up's sink) arms the start-up, which kicks the generator and charges VCORE until a copy of the generator current shows the working current. It re-arms whenever that current falls, so a dip that stops the generator is followed by a fresh start. At the working point the start-up draws nothing beyond the reference and its sink. The table gives the slowest case of each row over tt, ss_cold and ff_hot, from the CI run named under Specification (extracted cells, 100 pF).
+
+| Case | Code | Limit | Slowest |
+|---|---|---|---|
+| 5 us ramp to 1.62 and 1.8 V, -40 and 125 C | 0 and 127 | 50 us | STARTUP_CODES |
+| 1 ms ramp to 1.62 V, -40 and 125 C, from the end of the ramp | 0 | 50 us | RAMP_SLOW |
+| 20 us dips to 0 V and to 0.8 V, 5 us edges, from the return of the supply | 0 | 50 us | DIP |
+| PD released, -40 and 125 C | 0 | 50 us | PD_LOW |
+| Code step 64 to 0 and 0 to 127, into 10 pF | | 50 us | CODESTEP |
+
+A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.25 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
+
+## Sampled-capacitor loads
+
+The buffer's output stage is class A, and its sink follows the generator current (4.8 uA at code 127 and tt in an operating point of the schematic cells, less at low codes), so a switched-capacitor load is served mostly by the capacitor on VREF. When a capacitor Cs, discharged or charged to the other rail, is connected to VREF, VREF first jumps by about 0.9 V times Cs / (Cs + C). The buffer then restores it. The sampled-load bench (`benches/sampledload.sp`) switches a 1 pF capacitor onto VREF at 1 MHz through transmission gates, precharged to VSS or to VDD, at code 64. The run is the datasheet run named under Typical curves (extracted cells).
+
+| Figure | Load | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Droop, precharged to VSS | 10 pF | 75.6 mV | 62.1 mV | 75.0 mV |
+| Error at the end of a sample, precharged to VSS | 10 pF | 3.0 mV | 0.3 mV | 6.8 mV |
+| Shift of the mean VREF, precharged to VDD | 10 pF | 14.5 mV | 4.0 mV | 27.9 mV |
+| Droop, precharged to VSS | 100 pF | 8.8 mV | 7.2 mV | 8.6 mV |
+| Droop, precharged to VDD | 100 pF | 8.5 mV | 5.1 mV | 12.7 mV |
+| Error at the end of a sample, either precharge | 100 pF | 1.6 mV | 1.2 mV | 4.7 mV |
+| Shift of the mean VREF, either precharge | 100 pF | 0.9 mV | 0.4 mV | 5.4 mV |
+
+Use the largest reservoir that the load range allows, 100 pF, whenever VREF is sampled. A converter that needs its sampled reference within a given error e must keep 0.9 V times Cs / C below e, which for 1 pF and e = 0.5 mV takes about 1.8 nF. The buffer's stability is verified to 100 pF only, so such a converter needs a reference driver of its own between VREF and its sampling capacitors.
 
 ## Power-down
 
@@ -88,7 +118,7 @@ The macro also holds the following rows of its own:
 
 ## Typical curves
 
-These curves come from `make datasheet-data` and `make plots` at commit 1d74e60 with no mismatch, on the extracted core, buffer and start-up. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
+These curves come from `make datasheet-data` and `make plots` at commit 870e2ff with no mismatch, on the extracted core, buffer and start-up. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
 
 VREF over temperature at the code that the trim chose at each corner, at the corner supply:
 
@@ -116,21 +146,21 @@ The specification sets no limit on these. They come from the same datasheet run,
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Output noise at 1 kHz | 1.35 uV/rtHz | 1.32 uV/rtHz | 1.52 uV/rtHz | .noise, extracted cells |
-| Output noise, 0.1 to 10 Hz | 51.6 uV rms | 51.3 uV rms | 56.1 uV rms | .noise, extracted cells |
-| Line regulation, 1.62 to 1.98 V | 3.3 mV/V | 4.4 mV/V | 3.4 mV/V | extracted cells |
-| Load regulation, 0 to 10 uA drawn | 0.25 mV/uA | 0.19 mV/uA | 0.67 mV/uA | extracted cells |
-| Load regulation, 0 to 1 uA pushed in | 0.46 mV/uA | 0.31 mV/uA | 2.04 mV/uA | extracted cells |
-| VREF peak on a 1.8 to 1.9 V step in 10 ns, 10 pF | 17.8 mV | 19.4 mV | 16.1 mV | extracted cells |
-| The same, 100 pF | 6.3 mV | 7.4 mV | 5.0 mV | extracted cells |
-| Recovery to 1 mV after that step, 10 pF | 0.35 us | 0.27 us | 0.29 us | extracted cells |
-| Highest VREF during start-up, -40 / 125 C | 1.19 / 1.23 V | 1.15 / 1.19 V | 1.22 / 1.25 V | extracted cells |
+| Output noise at 1 kHz | 1.19 uV/rtHz | 1.16 uV/rtHz | 1.26 uV/rtHz | .noise, extracted cells |
+| Output noise, 0.1 to 10 Hz | 47.6 uV rms | 46.9 uV rms | 50.5 uV rms | .noise, extracted cells |
+| Line regulation, 1.62 to 1.98 V | 0.42 mV/V | 0.30 mV/V | 1.14 mV/V | extracted cells |
+| Load regulation, 0 to 10 uA drawn | 0.31 mV/uA | 0.23 mV/uA | 0.80 mV/uA | extracted cells |
+| Load regulation, 0 to 1 uA pushed in | 0.64 mV/uA | 0.43 mV/uA | 3.16 mV/uA | extracted cells |
+| VREF peak on a 100 mV supply step (1.8 to 1.9 V in 10 ns), 10 pF | 22.8 mV | 25.2 mV | 20.6 mV | extracted cells |
+| The same, 100 pF | 7.7 mV | 9.0 mV | 6.2 mV | extracted cells |
+| Recovery to 1 mV after that step, 10 pF | 0.57 us | 0.63 us | 0.66 us | extracted cells |
+| Highest VREF during start-up, -40 / 125 C | 0.91 / 1.21 V | 0.95 / 1.23 V | 0.88 / 1.25 V | extracted cells |
 
-The supply step figures hold each corner's process and temperature with the supply stepped from 1.8 V. The noise figures come from a small-signal .noise analysis about the operating point, so they hold the thermal and flicker noise of the devices and nothing of the supply. The noise is mostly flicker noise of the small generator devices, which the self-biased loop amplifies, so filter VREF if your converter integrates below 10 Hz.
+The supply step stands for the switching logic that shares the supply: a 100 mV step in 10 ns, with each corner's process and temperature and the supply stepped from 1.8 V. The noise figures come from a small-signal .noise analysis about the operating point, so they hold the thermal and flicker noise of the devices and nothing of the supply. The noise is mostly flicker noise of the small generator devices, which the self-biased loop amplifies, so filter VREF if your converter integrates below 10 Hz.
 
 ## Layout
 
-The core (utr_refcore, 42.6 by 326.9 um), the buffer (utr_buffer, 105.2 by 50.4 um) and the start-up (utr_startup, 69.4 by 12.3 um) are drawn, clean in Magic and KLayout DRC and matched by netgen LVS, and every figure of the macro is simulated on their extraction. The supply switch and the top-level wiring are not drawn yet, so the top level carries estimated wire loads. The picture shows the core.
+The core (utr_refcore, 89.8 by 302.9 um), the buffer (utr_buffer, 105.6 by 54.8 um) and the start-up (utr_startup, 141.1 by 25.7 um) are drawn, clean in Magic and KLayout DRC and matched by netgen LVS, and every figure of the macro is simulated on their extraction. The supply switch and the top-level wiring are not drawn yet, so the top level carries estimated wire loads. The picture shows the core.
 
 ![utr_refcore layout](layout.png)
 
@@ -142,8 +172,10 @@ The model holds for settled operation only. It has no start-up, no noise, no loa
 
 ## Limitations
 
-The start-up misses 50 us at 125 C when the part is trimmed to a low code. Code 0 takes 67 to 136 us at the crossings of the ranges (`make crossings`, `doc/crossings.rst`), and the startup bench gives about 59 us at code 32, 54 us at code 41 and 53 us at code 46 at 1.8 V at tt, ss and ff (both run on the netlists of commit 4ae0a66, extracted cells). The restart after power-down behaves the same way. The trim chose codes as low as 41 over the mismatch samples at ss_cold. The specification's start-up row is held at code 64, where it is met. This case is still open.
+The trim steps grow at high temperature, because the knob itself grows by 45 to 50% from 27 to 125 C and junction leakage in the trim array grows by e about every 10 to 16 K. At 125 C and 1.8 V the largest step is 2.78, 2.58 and 3.01 mV at tt, ss and ff, at the step from code 0 to 1, and the 63 to 64 carry narrows to 1.35 to 1.41 mV (trimcurve bench at 125 C, extracted cells, commit 887c28e). The TC rows include this, because they are taken at the trimmed code.
 
-The trim steps grow at high temperature, because junction leakage in the trim array grows by e about every 10 to 16 K. The 63 to 64 carry is 2.0 mV at 27 C and about 10.4 mV at 125 C at every corner, in the model run of `doc/model_long.rst` (model fitted to the extracted cells) and in a block sweep of the extracted core at 125 C. The TC rows include this, because they are taken at the trimmed code.
+The chains leak 0.52% of the branch current at code 0, ff, 125 C (`benches/blocks/chainleak.sp`, schematic), above the 0.4% that the design aimed at. The largest hot step meets its own row with the figure above.
 
-VREF overshoots to 1.15 to 1.25 V for a few microseconds during start-up (datasheet run, extracted cells).
+VREF overshoots to about 1.25 V for a few microseconds during a start-up at 125 C (datasheet run, extracted cells).
+
+A sampled-capacitor load at 1 MHz needs the reservoir and, for errors under a few millivolts, the reference driver described under Sampled-capacitor loads.

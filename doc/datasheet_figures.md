@@ -12,7 +12,7 @@ read them, because it judges its own rows with its own benches.
 | `doc/startup.png` | VDD and VREF during start-up, hot and cold |
 | `doc/noise.png` | Output noise density from 0.1 Hz to 10 MHz |
 
-In all 24 runs utr_refcore, utr_buffer and utr_startup are the extractions of
+In all 27 runs utr_refcore, utr_buffer and utr_startup are the extractions of
 their drawn layouts, as the `cells.spice` file of every run folder shows. utr_power and the
 top level are schematics.
 
@@ -32,8 +32,8 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Spot noise density at 1 kHz | nV/rtHz | 1353 | 1318 | 1517 |
-| Noise from 0.1 to 10 Hz | uV rms | 51.55 | 51.27 | 56.11 |
+| Spot noise density at 1 kHz | nV/rtHz | 1185 | 1164 | 1260 |
+| Noise from 0.1 to 10 Hz | uV rms | 47.61 | 46.93 | 50.5 |
 | Run folder | | `code64/spec/noise/tt` | `code64/spec/noise/ss_cold` | `code64/spec/noise/ff_hot` |
 
 ## Supply rejection
@@ -43,8 +43,8 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Rejection at 10 Hz | dB | 49.55 | 46.14 | 50.02 |
-| Rejection at 100 kHz | dB | 39.67 | 39.62 | 39.29 |
+| Rejection at 10 Hz | dB | 65.95 | 63.04 | 55.39 |
+| Rejection at 100 kHz | dB | 36.58 | 35.93 | 36.6 |
 | Run folder | | `code64/spec/psrrsweep/tt` | `code64/spec/psrrsweep/ss_cold` | `code64/spec/psrrsweep/ff_hot` |
 
 ## Line and load regulation
@@ -54,10 +54,10 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Line regulation, 1.62 to 1.98 V | mV/V | 3.338 | 4.374 | 3.438 |
-| VREF span, 1.62 to 1.98 V | mV | 1.202 | 1.575 | 1.238 |
-| Load regulation, 0 to 10 uA drawn | mV/uA | 0.2541 | 0.194 | 0.672 |
-| Load regulation, 0 to 1 uA pushed in | mV/uA | 0.4575 | 0.3132 | 2.044 |
+| Line regulation, 1.62 to 1.98 V | mV/V | 0.4178 | 0.2987 | 1.14 |
+| VREF span, 1.62 to 1.98 V | mV | 0.1701 | 0.1395 | 0.4105 |
+| Load regulation, 0 to 10 uA drawn | mV/uA | 0.306 | 0.2338 | 0.8044 |
+| Load regulation, 0 to 1 uA pushed in | mV/uA | 0.6399 | 0.4344 | 3.157 |
 | Run folder | | `code64/spec/regulation/tt` | `code64/spec/regulation/ss_cold` | `code64/spec/regulation/ff_hot` |
 
 ## Supply step
@@ -67,15 +67,32 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Peak deviation, step up, 10 pF | mV | 17.75 | 19.44 | 16.14 |
-| Peak deviation, step down, 10 pF | mV | 14.97 | 16.11 | 13.02 |
-| Settling to 1 mV, step up, 10 pF | us | 0.3451 | 0.2717 | 0.2929 |
-| Settling to 1 mV, step down, 10 pF | us | 0.339 | 0.2823 | 0.4125 |
-| Peak deviation, step up, 100 pF | mV | 6.292 | 7.436 | 5.038 |
-| Peak deviation, step down, 100 pF | mV | 4.261 | 4.589 | 3.096 |
-| Settling to 1 mV, step up, 100 pF | us | 0.4768 | 0.5113 | 0.3443 |
-| Settling to 1 mV, step down, 100 pF | us | 0.2437 | 0.2507 | 0.2708 |
+| Peak deviation, step up, 10 pF | mV | 22.84 | 25.2 | 20.65 |
+| Peak deviation, step down, 10 pF | mV | 15.75 | 15.98 | 14.62 |
+| Settling to 1 mV, step up, 10 pF | us | 0.5694 | 0.6339 | 0.656 |
+| Settling to 1 mV, step down, 10 pF | us | 0.857 | 0.6754 | 0.3666 |
+| Peak deviation, step up, 100 pF | mV | 7.727 | 9.002 | 6.18 |
+| Peak deviation, step down, 100 pF | mV | 4.469 | 4.83 | 2.997 |
+| Settling to 1 mV, step up, 100 pF | us | 0.4618 | 0.3613 | 1.072 |
+| Settling to 1 mV, step down, 100 pF | us | 0.548 | 0.4248 | 0.3483 |
 | Run folder | | `supplystep/spec/supplystep/tt_vdd_1.8` | `supplystep/spec/supplystep/ss_cold_vdd_1.8` | `supplystep/spec/supplystep/ff_hot_vdd_1.8` |
+
+## Sampled load
+
+A 1 pF capacitor, precharged to VSS or to VDD, is switched onto VREF at 1 MHz through transmission gates, with 10 or 100 pF on VREF, code 64, at the corner supply. The droop is the largest deviation from VREF before sampling, and the sample error is VREF at the end of a sampling phase less VREF before sampling.
+The last row names the run folder of each column under `build/datasheet`.
+
+| Figure | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Droop, 10 pF, precharged to VSS | mV | 75.65 | 62.15 | 75.02 |
+| Sample error, 10 pF, precharged to VSS | mV | 2.982 | 0.2523 | 6.845 |
+| Mean shift, 10 pF, precharged to VDD | mV | 14.5 | 3.956 | 27.87 |
+| Droop, 100 pF, precharged to VSS | mV | 8.784 | 7.162 | 8.597 |
+| Sample error, 100 pF, precharged to VSS | mV | 1.603 | 0.7685 | 0.2709 |
+| Droop, 100 pF, precharged to VDD | mV | 8.472 | 5.09 | 12.67 |
+| Sample error, 100 pF, precharged to VDD | mV | -1.379 | -1.164 | 4.652 |
+| Mean shift, 100 pF, precharged to VDD | mV | 0.9335 | 0.3897 | 5.367 |
+| Run folder | | `sampledload/spec/sampledload/tt` | `sampledload/spec/sampledload/ss_cold` | `sampledload/spec/sampledload/ff_hot` |
 
 ## Temperature
 
@@ -84,13 +101,13 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Trim code |  | 79 | 63 | 94 |
-| VREF at -40 C | V | 0.9022 | 0.9069 | 0.8977 |
-| VREF at 25 C | V | 0.8994 | 0.8996 | 0.8994 |
-| VREF at 125 C | V | 0.901 | 0.8857 | 0.9105 |
-| VREF span, -40 to 125 C | mV | 10.79 | 21.24 | 19.99 |
-| Box-method TC | ppm/C | 72.74 | 143.1 | 134.7 |
-| Run folder | | `tcsweep_tt/spec/tcsweep/tt_code_79.0` | `tcsweep_ss_cold/spec/tcsweep/ss_cold_code_63.0` | `tcsweep_ff_hot/spec/tcsweep/ff_hot_code_94.0` |
+| Trim code |  | 62 | 38 | 84 |
+| VREF at -40 C | V | 0.9078 | 0.9149 | 0.902 |
+| VREF at 25 C | V | 0.8993 | 0.9003 | 0.9001 |
+| VREF at 125 C | V | 0.9079 | 0.8952 | 0.9212 |
+| VREF span, -40 to 125 C | mV | 8.578 | 20.02 | 22.51 |
+| Box-method TC | ppm/C | 57.81 | 134.8 | 151.5 |
+| Run folder | | `tcsweep_tt/spec/tcsweep/tt_code_62.0` | `tcsweep_ss_cold/spec/tcsweep/ss_cold_code_38.0` | `tcsweep_ff_hot/spec/tcsweep/ff_hot_code_84.0` |
 
 ## Trim curve
 
@@ -99,9 +116,9 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VREF at code 0 | V | 0.7507 | 0.7837 | 0.7187 |
-| VREF at code 64 | V | 0.8715 | 0.9022 | 0.842 |
-| VREF at code 127 | V | 0.9899 | 1.019 | 0.9624 |
+| VREF at code 0 | V | 0.7838 | 0.8324 | 0.7368 |
+| VREF at code 64 | V | 0.9028 | 0.9463 | 0.8617 |
+| VREF at code 127 | V | 1.02 | 1.061 | 0.9826 |
 | Run folder | | `trimcurve/spec/trimcurvewave/tt_temp_27.0_vdd_1.8` | `trimcurve/spec/trimcurvewave/ss_cold_temp_27.0_vdd_1.8` | `trimcurve/spec/trimcurvewave/ff_hot_temp_27.0_vdd_1.8` |
 
 ## Start-up
@@ -111,6 +128,6 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt, -40 C | tt, 125 C | ss_cold, -40 C | ss_cold, 125 C | ff_hot, -40 C | ff_hot, 125 C |
 |---|---|---|---|---|---|---|---|
-| Start-up time | us | 23.08 | 40.05 | 11.6 | 29.57 | 27.19 | 42.85 |
-| Highest VREF during start-up | V | 1.188 | 1.226 | 1.148 | 1.192 | 1.219 | 1.245 |
+| Start-up time | us | 13.61 | 21.41 | 16.9 | 23.49 | 9.751 | 21.91 |
+| Highest VREF during start-up | V | 0.9107 | 1.21 | 0.9524 | 1.229 | 0.8751 | 1.25 |
 | Run folder | | `startup/spec/startupwave/tt_temp_-40.0_vdd_1.8` | `startup/spec/startupwave/tt_temp_125.0_vdd_1.8` | `startup/spec/startupwave/ss_cold_temp_-40.0_vdd_1.8` | `startup/spec/startupwave/ss_cold_temp_125.0_vdd_1.8` | `startup/spec/startupwave/ff_hot_temp_-40.0_vdd_1.8` | `startup/spec/startupwave/ff_hot_temp_125.0_vdd_1.8` |
