@@ -96,7 +96,7 @@ end
 set block = buffer
 set path = xdut.xbuf
 set model = sky130_fd_pr__pfet_01v8_lvt
-foreach device xpb xcb xpd xpv xp3a xp3b xp4a xp4b
+foreach device xpb xcb xpv xcv xp3a xp3b xp4a xp4b
   let vds = abs(@m.{$path}.{$device}.m{$model}[vds])
   let vdsat = abs(@m.{$path}.{$device}.m{$model}[vdsat])
   let headroom = (vds - vdsat) * 1e3
@@ -126,7 +126,7 @@ end
 set block = buffer
 set path = xdut.xbuf
 set model = sky130_fd_pr__nfet_01v8
-foreach device xnb xnd xnr1 xnr2 xnt1 xnt2 xns1a xns1b xns1c xns1d xns1e xns2a xns2b xns2c xns2d xns2e xn7a xn7b xn7c xn7d xn7e xn7f xn7g xn7h xn7i
+foreach device xnb xnr1 xnr2 xnt1 xnt2 xns1a xns1b xns1c xns1d xns1e xns2a xns2b xns2c xns2d xns2e xn7a xn7b xn7c xn7d xn7e xn7f xn7g xn7h xn7i
   let vds = abs(@m.{$path}.{$device}.m{$model}[vds])
   let vdsat = abs(@m.{$path}.{$device}.m{$model}[vdsat])
   let headroom = (vds - vdsat) * 1e3

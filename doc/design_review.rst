@@ -300,10 +300,13 @@ as schematics.
        fs. The crossings did not include ss at 1.62 V, 125 C or ff at
        1.98 V, -40 C.
      - Costs the margin of every row at low supply and high temperature
-     - The buffer's cascode gate is fed from an NMOS bias unit through a
-       PMOS mirror, and XPC was narrowed so that every mirror and cascode of
-       the generator is saturated. ``make crossings`` adds ss_hot and
-       ff_cold and tabulates VDS - VDSAT of each bias and cascode device.
+     - XPC was narrowed so that every mirror and cascode of the generator
+       is saturated, with 16.5 mV on XP4 as the least. ``make crossings``
+       adds ss_hot and ff_cold and tabulates VDS - VDSAT of each bias and
+       cascode device. The buffer's XPV and XCV stay out of saturation. A
+       vcn feed through an NMOS bias unit and a PMOS mirror restored them
+       but slowed the restart after PD at ff, 125 C, code 0 to 80 us, and
+       was withdrawn. The case stays open in signoff/pending.
      - ``make crossings`` headroom table in ``doc/crossings.rst``
    * - R17
      - Junction leakage of the chains at 125 C bent the hot carries (63 to

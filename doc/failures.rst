@@ -598,70 +598,33 @@ and VREF recovers in 11 to 21 us.
 Buffer cascode bias at 1.62 V
 -----------------------------
 
-The buffer's cascode gate vcn was fed by XPV and XCV, a copy of the
+The buffer's cascode gate vcn is fed by XPV and XCV, a copy of the
 generator's cascoded mirror on PB and PC. vcn stands on the replica of the
 tail, so it follows INP and sits at INP plus about 0.3 V. At 1.62 V, 125 C and
 code 127 this leaves only 0.2 to 0.3 V below VDD, where the two PMOS devices
-need about 0.6 V. Both were out of saturation at every process corner, and
-XPB kept only 32 mV at ff. The rows still passed, but with no margin left to
-lose.
+need about 0.6 V. Both are out of saturation at every process corner (headroom
+table of ``doc/crossings.rst``), and XPB keeps only about 30 mV at ff. The
+rows still pass, with no margin left to lose.
 
-The PB copy is gone. An NMOS bias unit XND on nb now feeds the diode XPD,
-and its mirror XPV (both W=8 L=2, weak inversion) feeds the diode XNV. XNV
-went from W=0.6 to W=0.8, which lowers vcn and still leaves the input pair
-0.18 to 0.20 V of VDS at 125 C and 0.13 V at ss, -40 C. XCB went from L=1 to
-L=0.6. Its higher threshold lowers ab and gives XPB its margin. The change
-adds about 0.4 uA of supply current.
+One fix was drawn and then withdrawn. An NMOS bias unit XND on nb fed a
+weak-inversion PMOS diode XPD, whose mirror XPV (both W=8 L=2) fed the diode
+XNV, widened from W=0.6 to W=0.8, and XCB went from L=1 to L=0.6 to give XPB
+its margin. Every bias and cascode device of the buffer then kept 66 mV or
+more at 1.62 V, 125 C and code 127 and 101 mV at ss, -40 C (headroom bench,
+schematic), the phase margin did not move (72.1 to 77.9 deg at 100 pF), and
+the PSRR at 100 kHz fell by about 3 dB to 36.9 to 37.9 dB. The drawn buffer
+passed DRC and LVS.
 
-You must keep XPV at 2 um or longer. It has no cascode, so its output
-resistance sets how much supply ripple reaches vcn and, through s2 and Cc,
-VREF above the loop bandwidth. With L=1 the PSRR at 100 kHz read 35.7 dB, and
-with L=2 it reads 38.8 dB (tt, schematic).
-
-The figures below are the smallest VDS - VDSAT of the buffer's bias and
-cascode devices at 1.62 V and code 127 (headroom bench, schematic cells). The
-after column comes from a copy of the bench whose buffer lists name XPD and
-XND in place of XCV, because the committed lists still name XCV.
-
-============ ============== ================= ================= ====================
-Process      Temperature    Before (mV)       After (mV)        Device after
-============ ============== ================= ================= ====================
-tt           125 C          -190 (XCV)        109               XPB
-ss           125 C          -214 (XCV)        113               XPV
-ff           125 C          -171 (XCV)        108               XPB
-sf           125 C          -103 (XCV)        106               XPB
-fs           125 C          -281 (XCV)        66                XPV
-ss           -40 C          16 (XCV)          101               XPB
-============ ============== ================= ================= ====================
-
-At fs, 125 C, XPV went from -144 to 66 mV and XPB from 41 to 116 mV. The
-diode XPD reads 69 mV there. No other device of the buffer lost saturation.
-The input pair keeps at least 110 mV at 125 C and 83 mV at ss, -40 C.
-
-The rows of the buffer were run on the extracted buffer, core and start-up
-(signoff sim of the macro configuration) before and after the change.
-
-==================================== =============== ===============
-Figure                               Before          After
-==================================== =============== ===============
-Phase margin, 10 pF, least of three  88.4 deg        88.7 deg
-Phase margin, 100 pF, tt             72.2 deg        72.1 deg
-Phase margin, 100 pF, ss, -40 C      75.5 deg        75.5 deg
-Phase margin, 100 pF, ff, 125 C      77.9 deg        77.9 deg
-PSRR at DC, tt                       67.3 dB         67.3 dB
-PSRR at 100 kHz, tt                  40.8 dB         37.7 dB
-PSRR at 100 kHz, ss, -40 C           39.8 dB         36.9 dB
-PSRR at 100 kHz, ff, 125 C           41.0 dB         37.9 dB
-Supply current, tt, code 64          14.66 uA        15.22 uA
-Supply current, tt, code 127         20.36 uA        21.11 uA
-Start-up settling, tt, 125 C         22.9 us         22.9 us
-==================================== =============== ===============
-
-The buffer's own configuration gives 72.3 to 78.0 deg of phase margin at
-100 pF over tt, ss, -40 C and ff, 125 C on the drawn buffer, which passes DRC
-and LVS. Over the ten crossings of the ranges at codes 0 and 127, with 10 to
-100 pF, the phase margin is at least 63.6 deg, at ff, 1.98 V, -40 C, code 127
-and 100 pF (stability bench of the crossings, extracted cells).
+The CI run of 2d557b0 then failed pd_restart_low_code at ff, 1.98 V, 125 C,
+code 0: VREF was still 40 mV high after 80 us. After the PD release the gate
+of XPV starts at VSS, so XPV dumps charge into vcn before its diode settles,
+the cascodes pull g2 low, and the output stage drives VREF to 1.82 V. The
+class-A sink, under 1 uA at code 0 and 125 C, then takes about 70 us to bring
+it down into 100 pF (rerun of that run folder to 300 us). With the PB copy the
+same case settles in 36.9 us, because vcn only rises with the generator. The
+buffer went back to the PB copy, and the headroom of XPV and XCV stays open in
+signoff/pending. A fix must keep vcn low until the generator runs, for
+example by feeding XPD's diode from a device that PB also controls.
 
 Largest trim step at 125 C
 --------------------------

@@ -3,7 +3,7 @@
 
 * NMOS bias diode
 XPB ab PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; a fifth of the generator mirror unit, so the buffer takes a fifth of its current
-XCB nb PC ab VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; gm/ID 16, short for its higher threshold, so ab sits low and XPB keeps 100 mV at 1.62 V
+XCB nb PC ab VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; a fifth of the generator cascode unit, gm/ID 15
 XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 18 at 0.75 uA per square, keeps the tail saturated at 0.2 V
 
 * cascode gate
@@ -11,14 +11,9 @@ XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 p
 * the input level and the pair keeps its VDS at every code and temperature. Do not tie it to the
 * tail itself, because INN then reaches the cascode gates and, with s2 held to OUT by Cc above
 * 1 MHz, that path is positive feedback that flattens the loop gain at -8 dB.
-* vcn rests only 0.2 to 0.3 V below VDD at 1.62 V, 125 C and code 127, too little for a copy
-* from PB. Its current is therefore turned by an NMOS bias unit into a weak-inversion PMOS mirror.
-* XPV has no cascode, so its output resistance decides how much supply ripple reaches vcn and,
-* through s2 and Cc, VREF above the loop bandwidth. Keep its length at 2 um or more.
-XND pv nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias unit, 0.4 uA
-XPD pv pv VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 16 at 0.1 uA per square, weak inversion for a low VDSAT
-XPV vcn pv VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as XPD
-XNV vcn vcn rt VSS sky130_fd_pr__nfet_01v8_lvt W=0.8 L=8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; gm/ID 10 at 4.1 uA per square, pair VDS 0.15 V at 27 C and 0.19 V at 125 C
+XPV av PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; same as XPB
+XCV vcn PC av VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; same as XCB
+XNV vcn vcn rt VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; gm/ID 9 at 5 uA per square, VGS 0.2 V above the cascodes'
 XMRA VDD INP rt VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 25, same density as the pair devices
 XMRB VDD INP rt VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNR1 rt nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias unit

@@ -28,26 +28,26 @@ ROWS = [
     ([NDUMMY] + [OUT_SINK] * 9 + [NDUMMY], "n"),
     # common-gate sinks, interleaved
     ([NDUMMY, S1_SINK, S2_SINK, S2_SINK, S1_SINK, S1_SINK, S2_SINK, S2_SINK, S1_SINK, NDUMMY], "n"),
-    # last sinks, tail, replica tail, bias diode and cascode-gate sink
+    # last sinks, tail, replica tail and bias diode
     ([NDUMMY, S1_SINK, (*UNIT, ("tail", "nb", "VSS")), (*UNIT, ("rt", "nb", "VSS")), (*UNIT, ("nb", "nb", "VSS")),
-      (*UNIT, ("pv", "nb", "VSS")), (*UNIT, ("VSS", "nb", "rt")), (*UNIT, ("VSS", "nb", "tail")), S2_SINK, NDUMMY], "n"),
+      (*UNIT, ("VSS", "nb", "rt")), (*UNIT, ("VSS", "nb", "tail")), S2_SINK, NDUMMY], "n"),
     # replica pair outside, input pair common centroid
     ([(*PAIR, ("VDD", "INP", "rt")), LVT_DUMMY,
       (*PAIR, ("s1", "INN", "tail")), (*PAIR, ("s2", "INP", "tail")),
       (*PAIR, ("tail", "INP", "s2")), (*PAIR, ("tail", "INN", "s1")),
       LVT_DUMMY, (*PAIR, ("rt", "INP", "VDD"))], "nlvt"),
     # cascodes and cascode gate diode
-    ([(8.0, 1.0, ("d1", "vcn", "s1")), (8.0, 1.0, ("s2", "vcn", "g2")), (0.8, 8.0, ("vcn", "vcn", "rt"))], "nlvt"),
+    ([(8.0, 1.0, ("d1", "vcn", "s1")), (8.0, 1.0, ("s2", "vcn", "g2")), (0.6, 8.0, ("vcn", "vcn", "rt"))], "nlvt"),
     # mirror load interdigitated, output stage
     ([P_DUMMY, (*PAIR, ("d1", "d1", "VDD")), (*PAIR, ("g2", "d1", "VDD")),
       (*PAIR, ("VDD", "d1", "g2")), (*PAIR, ("VDD", "d1", "d1")), P_DUMMY,
       (*PAIR, ("OUT", "g2", "VDD")), (*PAIR, ("VDD", "g2", "OUT")), (*PAIR, ("OUT", "g2", "VDD")), P_DUMMY], "plvt"),
-    # bias copy from PB and the cascode-gate mirror
-    ([(2.4, 0.6, ("nb", "PC", "ab")), (2.4, 8.0, ("ab", "PB", "VDD")),
-      (8.0, 2.0, ("VDD", "pv", "vcn")), (8.0, 2.0, ("pv", "pv", "VDD"))], "plvt"),
+    # bias and cascode-gate generator copies
+    ([(2.4, 1.0, ("nb", "PC", "ab")), (2.4, 8.0, ("ab", "PB", "VDD")),
+      (2.4, 8.0, ("VDD", "PB", "av")), (2.4, 1.0, ("av", "PC", "vcn"))], "plvt"),
 ]
 
-LEFT_NETS = ["VSS", "VDD", "INP", "INN", "PB", "PC", "nb", "rt", "tail", "ab", "pv"]
+LEFT_NETS = ["VSS", "VDD", "INP", "INN", "PB", "PC", "nb", "rt", "tail", "ab", "av"]
 RIGHT_NETS = ["OUT", "s1", "s2", "d1", "g2", "vcn"]
 PORTS = ["VDD", "VSS", "PB", "PC", "INP", "INN", "OUT"]
 

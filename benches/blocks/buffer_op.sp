@@ -40,7 +40,7 @@ print v(xdut.vcore) v(vref) v(xdut.xbuf.tail) v(xdut.xbuf.rt) v(xdut.xbuf.s1) v(
 echo "offset_mv = $&offset"
 
 * supply current of the buffer
-let ibuf_ua = 1e6 * (abs(@m.xdut.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbuf.xpd.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbuf.xpv.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbuf.xp3a.msky130_fd_pr__pfet_01v8_lvt[id]))
+let ibuf_ua = 1e6 * (abs(@m.xdut.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbuf.xpv.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbuf.xp3a.msky130_fd_pr__pfet_01v8_lvt[id]))
 let ibuf_ua = ibuf_ua + 1e6 * (abs(@m.xdut.xbuf.xp3b.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbuf.xp4a.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbuf.xp4b.msky130_fd_pr__pfet_01v8_lvt[id]))
 let ibuf_ua = ibuf_ua + 1e6 * (abs(@m.xdut.xbuf.xp6a.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbuf.xp6b.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbuf.xp6c.msky130_fd_pr__pfet_01v8_lvt[id]))
 let ibuf_ua = ibuf_ua + 1e6 * (@m.xdut.xbuf.xmra.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbuf.xmrb.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -60,7 +60,7 @@ echo "iptat_ua = $&iptat_ua"
 let sat_xpb = abs(@m.xdut.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xcb = abs(@m.xdut.xbuf.xcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xpv = abs(@m.xdut.xbuf.xpv.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xpv.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_xpd = abs(@m.xdut.xbuf.xpd.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_xcv = abs(@m.xdut.xbuf.xcv.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xcv.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xp3a = abs(@m.xdut.xbuf.xp3a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xp3a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xp3b = abs(@m.xdut.xbuf.xp3b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xp3b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xp4a = abs(@m.xdut.xbuf.xp4a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xp4a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -101,14 +101,14 @@ let sat_xn7f = abs(@m.xdut.xbuf.xn7f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdu
 let sat_xn7g = abs(@m.xdut.xbuf.xn7g.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xn7g.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_xn7h = abs(@m.xdut.xbuf.xn7h.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xn7h.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_xn7i = abs(@m.xdut.xbuf.xn7i.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xn7i.msky130_fd_pr__nfet_01v8[vdsat])
-print sat_xpb sat_xcb sat_xpd sat_xpv sat_xp3a sat_xp3b sat_xp4a sat_xp4b sat_xp6a sat_xp6b sat_xp6c sat_xnv
+print sat_xpb sat_xcb sat_xpv sat_xcv sat_xp3a sat_xp3b sat_xp4a sat_xp4b sat_xp6a sat_xp6b sat_xp6c sat_xnv
 print sat_xmra sat_xmrb sat_xm1a sat_xm1b sat_xm2a sat_xm2b sat_xmc1 sat_xmc2 sat_xnb sat_xnr1 sat_xnr2 sat_xnt1
 print sat_xnt2 sat_xns1a sat_xns1b sat_xns1c sat_xns1d sat_xns1e sat_xns2a sat_xns2b sat_xns2c sat_xns2d sat_xns2e sat_xn7a
 print sat_xn7b sat_xn7c sat_xn7d sat_xn7e sat_xn7f sat_xn7g sat_xn7h sat_xn7i
 
 * worst margin
 let worst = 1
-foreach margin sat_xpb sat_xcb sat_xpd sat_xpv sat_xp3a sat_xp3b sat_xp4a sat_xp4b sat_xp6a sat_xp6b sat_xp6c sat_xnv sat_xmra sat_xmrb sat_xm1a sat_xm1b sat_xm2a sat_xm2b sat_xmc1 sat_xmc2 sat_xnb sat_xnr1 sat_xnr2 sat_xnt1 sat_xnt2 sat_xns1a sat_xns1b sat_xns1c sat_xns1d sat_xns1e sat_xns2a sat_xns2b sat_xns2c sat_xns2d sat_xns2e sat_xn7a sat_xn7b sat_xn7c sat_xn7d sat_xn7e sat_xn7f sat_xn7g sat_xn7h sat_xn7i
+foreach margin sat_xpb sat_xcb sat_xpv sat_xcv sat_xp3a sat_xp3b sat_xp4a sat_xp4b sat_xp6a sat_xp6b sat_xp6c sat_xnv sat_xmra sat_xmrb sat_xm1a sat_xm1b sat_xm2a sat_xm2b sat_xmc1 sat_xmc2 sat_xnb sat_xnr1 sat_xnr2 sat_xnt1 sat_xnt2 sat_xns1a sat_xns1b sat_xns1c sat_xns1d sat_xns1e sat_xns2a sat_xns2b sat_xns2c sat_xns2d sat_xns2e sat_xn7a sat_xn7b sat_xn7c sat_xn7d sat_xn7e sat_xn7f sat_xn7g sat_xn7h sat_xn7i
   let this = $margin
   if this lt worst
     let worst = this
