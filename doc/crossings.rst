@@ -23,47 +23,47 @@ psrr_dc (at least 30 dB)
      - Netlist
      - Met
    * - ff_cold code=0.0
-     - 55.59
+     - 55.6
      - schematic
      - yes
    * - ff_cold code=127.0
-     - 52.05
+     - 52.06
      - schematic
      - yes
    * - ff_cold code=64.0
-     - 53.63
+     - 53.64
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0
-     - 54.17
+     - 54.21
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0
-     - 54.98
+     - 55.01
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0
-     - 55.39
+     - 55.41
      - schematic
      - yes
    * - ff_hot_low code=0.0
-     - 58.45
+     - 58.48
      - schematic
      - yes
    * - ff_hot_low code=127.0
-     - 49.08
+     - 49.07
      - schematic
      - yes
    * - ff_hot_low code=64.0
-     - 69.32
+     - 69.36
      - schematic
      - yes
    * - fs_cold code=0.0
-     - 61.25
+     - 61.24
      - schematic
      - yes
    * - fs_cold code=127.0
-     - 58.02
+     - 57.96
      - schematic
      - yes
    * - fs_cold code=64.0
@@ -71,75 +71,75 @@ psrr_dc (at least 30 dB)
      - schematic
      - yes
    * - fs_hot code=0.0
-     - 73.25
+     - 72.98
      - schematic
      - yes
    * - fs_hot code=127.0
-     - 32.76
+     - 32.79
      - schematic
      - yes
    * - fs_hot code=64.0
-     - 65.63
+     - 66.2
      - schematic
      - yes
    * - sf_cold code=0.0
-     - 57.36
+     - 57.38
      - schematic
      - yes
    * - sf_cold code=127.0
-     - 55.88
+     - 55.93
      - schematic
      - yes
    * - sf_cold code=64.0
-     - 56.74
+     - 56.75
      - schematic
      - yes
    * - sf_hot code=0.0
-     - 59.7
+     - 59.72
      - schematic
      - yes
    * - sf_hot code=127.0
-     - 57.75
+     - 57.8
      - schematic
      - yes
    * - sf_hot code=64.0
-     - 69.37
+     - 69.4
      - schematic
      - yes
    * - ss_cold code=0.0
-     - 68.77
+     - 68.74
      - schematic
      - yes
    * - ss_cold code=127.0
-     - 62.11
+     - 62.04
      - schematic
      - yes
    * - ss_cold code=64.0
-     - 63.04
+     - 63.03
      - schematic
      - yes
    * - ss_cold_caplow code=0.0
-     - 68.77
+     - 68.74
      - schematic
      - yes
    * - ss_cold_caplow code=127.0
-     - 62.11
+     - 62.04
      - schematic
      - yes
    * - ss_cold_caplow code=64.0
-     - 63.04
+     - 63.03
      - schematic
      - yes
    * - ss_hot code=0.0
-     - 58.59
+     - 58.58
      - schematic
      - yes
    * - ss_hot code=127.0
-     - 46.96
+     - 47.03
      - schematic
      - yes
    * - ss_hot code=64.0
-     - 54.77
+     - 54.78
      - schematic
      - yes
 
@@ -154,123 +154,123 @@ psrr_100k (at least 20 dB)
      - Netlist
      - Met
    * - ff_cold code=0.0
-     - 38.18
+     - 41.94
      - schematic
      - yes
    * - ff_cold code=127.0
-     - 38.81
+     - 40.11
      - schematic
      - yes
    * - ff_cold code=64.0
-     - 38.37
+     - 40.3
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0
-     - 33.25
+     - 39.48
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0
-     - 36.47
+     - 38.47
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0
-     - 35.48
+     - 38.56
      - schematic
      - yes
    * - ff_hot_low code=0.0
-     - 34.59
+     - 39.98
      - schematic
      - yes
    * - ff_hot_low code=127.0
-     - 35.83
+     - 29.55
      - schematic
      - yes
    * - ff_hot_low code=64.0
-     - 36
+     - 37.57
      - schematic
      - yes
    * - fs_cold code=0.0
-     - 37.67
+     - 41.07
      - schematic
      - yes
    * - fs_cold code=127.0
-     - 37.37
+     - 35.95
      - schematic
      - yes
    * - fs_cold code=64.0
-     - 37.33
+     - 39.15
      - schematic
      - yes
    * - fs_hot code=0.0
-     - 34.5
+     - 38.92
      - schematic
      - yes
    * - fs_hot code=127.0
-     - 31.47
+     - 24.85
      - schematic
      - yes
    * - fs_hot code=64.0
-     - 34.59
+     - 30.98
      - schematic
      - yes
    * - sf_cold code=0.0
-     - 35.59
+     - 40.01
      - schematic
      - yes
    * - sf_cold code=127.0
-     - 36.87
+     - 38.41
      - schematic
      - yes
    * - sf_cold code=64.0
-     - 36.38
+     - 38.81
      - schematic
      - yes
    * - sf_hot code=0.0
-     - 32.7
+     - 38.86
      - schematic
      - yes
    * - sf_hot code=127.0
-     - 34.96
+     - 30.44
      - schematic
      - yes
    * - sf_hot code=64.0
-     - 34.87
+     - 37.46
      - schematic
      - yes
    * - ss_cold code=0.0
-     - 35.82
+     - 39.83
      - schematic
      - yes
    * - ss_cold code=127.0
-     - 36.1
+     - 36.74
      - schematic
      - yes
    * - ss_cold code=64.0
-     - 35.93
+     - 38.39
      - schematic
      - yes
    * - ss_cold_caplow code=0.0
-     - 37.2
+     - 40.72
      - schematic
      - yes
    * - ss_cold_caplow code=127.0
-     - 36.95
+     - 37.47
      - schematic
      - yes
    * - ss_cold_caplow code=64.0
-     - 36.93
+     - 38.99
      - schematic
      - yes
    * - ss_hot code=0.0
-     - 33.27
+     - 38.46
      - schematic
      - yes
    * - ss_hot code=127.0
-     - 32.1
+     - 23.61
      - schematic
      - yes
    * - ss_hot code=64.0
-     - 33.91
+     - 33.16
      - schematic
      - yes
 
@@ -285,243 +285,243 @@ startup (at most 50 us)
      - Netlist
      - Met
    * - ff_cold code=0.0 temp=-40 vdd=1.8
-     - 15.02
+     - 17.03
      - schematic
      - yes
    * - ff_cold code=0.0 temp=125 vdd=1.8
-     - 40.35
+     - 34.9
      - schematic
      - yes
    * - ff_cold code=127.0 temp=-40 vdd=1.8
-     - 12.76
+     - 12.83
      - schematic
      - yes
    * - ff_cold code=127.0 temp=125 vdd=1.8
-     - 22.68
+     - 22.5
      - schematic
      - yes
    * - ff_cold code=64.0 temp=-40 vdd=1.8
-     - 9.751
+     - 11.56
      - schematic
      - yes
    * - ff_cold code=64.0 temp=125 vdd=1.8
-     - 21.91
+     - 22.08
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.8
-     - 15.03
+     - 17.31
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.8
-     - 41.32
+     - 36
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.8
-     - 12.77
+     - 12.81
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.8
-     - 22.58
+     - 22.69
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.8
-     - 10.18
+     - 11.7
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.8
-     - 22.41
+     - 21.79
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.8
-     - 15.02
+     - 17.03
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.8
-     - 40.35
+     - 34.9
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=-40 vdd=1.8
-     - 12.76
+     - 12.83
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.8
-     - 22.68
+     - 22.5
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.8
-     - 9.751
+     - 11.56
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.8
-     - 21.91
+     - 22.08
      - schematic
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.8
-     - 10.04
+     - 11.83
      - schematic
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.8
-     - 34.55
+     - 25.56
      - schematic
      - yes
    * - fs_cold code=127.0 temp=-40 vdd=1.8
-     - 13.39
+     - 13.43
      - schematic
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.8
-     - 23.41
+     - 23.44
      - schematic
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.8
-     - 10.78
+     - 10.77
      - schematic
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.8
-     - 21.24
+     - 22.36
      - schematic
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.8
-     - 10.04
+     - 11.83
      - schematic
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.8
-     - 34.55
+     - 25.56
      - schematic
      - yes
    * - fs_hot code=127.0 temp=-40 vdd=1.8
-     - 13.39
+     - 13.43
      - schematic
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.8
-     - 23.41
+     - 23.44
      - schematic
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.8
-     - 10.78
+     - 10.77
      - schematic
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.8
-     - 21.24
+     - 22.36
      - schematic
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.8
-     - 12.99
+     - 17.8
      - schematic
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.8
-     - 38.04
+     - 36.51
      - schematic
      - yes
    * - sf_cold code=127.0 temp=-40 vdd=1.8
-     - 18.26
+     - 18.21
      - schematic
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.8
-     - 24.15
+     - 24.18
      - schematic
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.8
-     - 17.31
+     - 17.22
      - schematic
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.8
-     - 24.64
+     - 24.68
      - schematic
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.8
-     - 12.99
+     - 17.8
      - schematic
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.8
-     - 38.04
+     - 36.51
      - schematic
      - yes
    * - sf_hot code=127.0 temp=-40 vdd=1.8
-     - 18.26
+     - 18.21
      - schematic
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.8
-     - 24.15
+     - 24.18
      - schematic
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.8
-     - 17.31
+     - 17.22
      - schematic
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.8
-     - 24.64
+     - 24.68
      - schematic
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.8
-     - 13.55
+     - 13.13
      - schematic
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.8
-     - 31.74
+     - 25.35
      - schematic
      - yes
    * - ss_cold code=127.0 temp=-40 vdd=1.8
-     - 17.61
+     - 17.72
      - schematic
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.8
-     - 23.8
+     - 23.84
      - schematic
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.8
-     - 16.9
+     - 16.91
      - schematic
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.8
-     - 23.49
+     - 23.53
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.8
-     - 12.97
+     - 13.23
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.8
-     - 30.12
+     - 24.84
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.8
-     - 17.65
+     - 17.68
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.8
-     - 23.8
+     - 23.82
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.8
-     - 16.9
+     - 16.89
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=125 vdd=1.8
-     - 23.49
+     - 23.54
      - schematic
      - yes
    * - ss_hot code=0.0 temp=-40 vdd=1.8
-     - 13.55
+     - 13.13
      - schematic
      - yes
    * - ss_hot code=0.0 temp=125 vdd=1.8
-     - 31.74
+     - 25.35
      - schematic
      - yes
    * - ss_hot code=127.0 temp=-40 vdd=1.8
-     - 17.61
+     - 17.72
      - schematic
      - yes
    * - ss_hot code=127.0 temp=125 vdd=1.8
-     - 23.8
+     - 23.84
      - schematic
      - yes
    * - ss_hot code=64.0 temp=-40 vdd=1.8
-     - 16.9
+     - 16.91
      - schematic
      - yes
    * - ss_hot code=64.0 temp=125 vdd=1.8
-     - 23.49
+     - 23.53
      - schematic
      - yes
 
@@ -536,43 +536,43 @@ pm (at least 50 deg)
      - Netlist
      - Met
    * - ff_cold cload=100p code=0.0
-     - 71.51
+     - 71.64
      - schematic
      - yes
    * - ff_cold cload=100p code=127.0
-     - 63.62
+     - 63.91
      - schematic
      - yes
    * - ff_cold cload=100p code=64.0
-     - 67.07
+     - 67.29
      - schematic
      - yes
    * - ff_cold cload=10p code=0.0
-     - 89.57
+     - 89.23
      - schematic
      - yes
    * - ff_cold cload=10p code=127.0
-     - 87.87
+     - 87.57
      - schematic
      - yes
    * - ff_cold cload=10p code=64.0
-     - 88.64
+     - 88.31
      - schematic
      - yes
    * - ff_cold cload=33p code=0.0
-     - 83.63
+     - 83.47
      - schematic
      - yes
    * - ff_cold cload=33p code=127.0
-     - 79.38
+     - 79.35
      - schematic
      - yes
    * - ff_cold cload=33p code=64.0
-     - 81.33
+     - 81.22
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=0.0
-     - 83.86
+     - 83.83
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=127.0
@@ -580,211 +580,211 @@ pm (at least 50 deg)
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=64.0
-     - 80.84
+     - 80.82
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=0.0
-     - 90.7
+     - 90.41
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=127.0
-     - 89.7
+     - 89.36
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=64.0
-     - 90.12
+     - 89.79
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=0.0
-     - 87.53
+     - 87.35
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=127.0
-     - 85
+     - 84.8
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=64.0
-     - 86.07
+     - 85.87
      - schematic
      - yes
    * - ff_hot_low cload=100p code=0.0
-     - 81.69
+     - 81.72
      - schematic
      - yes
    * - ff_hot_low cload=100p code=127.0
-     - 74.36
+     - 74.1
      - schematic
      - yes
    * - ff_hot_low cload=100p code=64.0
-     - 77.47
+     - 77.52
      - schematic
      - yes
    * - ff_hot_low cload=10p code=0.0
-     - 89.51
+     - 89.22
      - schematic
      - yes
    * - ff_hot_low cload=10p code=127.0
-     - 87.8
+     - 87.43
      - schematic
      - yes
    * - ff_hot_low cload=10p code=64.0
-     - 88.55
+     - 88.24
      - schematic
      - yes
    * - ff_hot_low cload=33p code=0.0
-     - 85.43
+     - 85.28
      - schematic
      - yes
    * - ff_hot_low cload=33p code=127.0
-     - 81.29
+     - 80.96
      - schematic
      - yes
    * - ff_hot_low cload=33p code=64.0
-     - 83.11
-     - schematic
-     - yes
-   * - fs_cold cload=100p code=0.0
-     - 71.69
-     - schematic
-     - yes
-   * - fs_cold cload=100p code=127.0
-     - 65.53
-     - schematic
-     - yes
-   * - fs_cold cload=100p code=64.0
-     - 68.35
-     - schematic
-     - yes
-   * - fs_cold cload=10p code=0.0
-     - 89.6
-     - schematic
-     - yes
-   * - fs_cold cload=10p code=127.0
-     - 88.27
-     - schematic
-     - yes
-   * - fs_cold cload=10p code=64.0
-     - 88.89
-     - schematic
-     - yes
-   * - fs_cold cload=33p code=0.0
-     - 83.78
-     - schematic
-     - yes
-   * - fs_cold cload=33p code=127.0
-     - 80.5
-     - schematic
-     - yes
-   * - fs_cold cload=33p code=64.0
-     - 82.05
-     - schematic
-     - yes
-   * - fs_hot cload=100p code=0.0
-     - 84.97
-     - schematic
-     - yes
-   * - fs_hot cload=100p code=127.0
-     - 80.37
-     - schematic
-     - yes
-   * - fs_hot cload=100p code=64.0
-     - 82.54
-     - schematic
-     - yes
-   * - fs_hot cload=10p code=0.0
-     - 89.51
-     - schematic
-     - yes
-   * - fs_hot cload=10p code=127.0
-     - 88.41
-     - schematic
-     - yes
-   * - fs_hot cload=10p code=64.0
-     - 88.95
-     - schematic
-     - yes
-   * - fs_hot cload=33p code=0.0
-     - 86.44
-     - schematic
-     - yes
-   * - fs_hot cload=33p code=127.0
-     - 83.69
-     - schematic
-     - yes
-   * - fs_hot cload=33p code=64.0
-     - 85.02
-     - schematic
-     - yes
-   * - sf_cold cload=100p code=0.0
-     - 77.71
-     - schematic
-     - yes
-   * - sf_cold cload=100p code=127.0
-     - 70.37
-     - schematic
-     - yes
-   * - sf_cold cload=100p code=64.0
-     - 74.24
-     - schematic
-     - yes
-   * - sf_cold cload=10p code=0.0
-     - 90.88
-     - schematic
-     - yes
-   * - sf_cold cload=10p code=127.0
-     - 89.62
-     - schematic
-     - yes
-   * - sf_cold cload=10p code=64.0
-     - 90.28
-     - schematic
-     - yes
-   * - sf_cold cload=33p code=0.0
-     - 86.84
-     - schematic
-     - yes
-   * - sf_cold cload=33p code=127.0
-     - 83.56
-     - schematic
-     - yes
-   * - sf_cold cload=33p code=64.0
-     - 85.33
-     - schematic
-     - yes
-   * - sf_hot cload=100p code=0.0
-     - 79.02
-     - schematic
-     - yes
-   * - sf_hot cload=100p code=127.0
-     - 70.3
-     - schematic
-     - yes
-   * - sf_hot cload=100p code=64.0
-     - 74.71
-     - schematic
-     - yes
-   * - sf_hot cload=10p code=0.0
-     - 90.91
-     - schematic
-     - yes
-   * - sf_hot cload=10p code=127.0
-     - 89.35
-     - schematic
-     - yes
-   * - sf_hot cload=10p code=64.0
-     - 90.15
-     - schematic
-     - yes
-   * - sf_hot cload=33p code=0.0
-     - 87.05
-     - schematic
-     - yes
-   * - sf_hot cload=33p code=127.0
      - 82.97
      - schematic
      - yes
+   * - fs_cold cload=100p code=0.0
+     - 71.82
+     - schematic
+     - yes
+   * - fs_cold cload=100p code=127.0
+     - 65.56
+     - schematic
+     - yes
+   * - fs_cold cload=100p code=64.0
+     - 68.53
+     - schematic
+     - yes
+   * - fs_cold cload=10p code=0.0
+     - 89.29
+     - schematic
+     - yes
+   * - fs_cold cload=10p code=127.0
+     - 87.93
+     - schematic
+     - yes
+   * - fs_cold cload=10p code=64.0
+     - 88.57
+     - schematic
+     - yes
+   * - fs_cold cload=33p code=0.0
+     - 83.63
+     - schematic
+     - yes
+   * - fs_cold cload=33p code=127.0
+     - 80.3
+     - schematic
+     - yes
+   * - fs_cold cload=33p code=64.0
+     - 81.93
+     - schematic
+     - yes
+   * - fs_hot cload=100p code=0.0
+     - 84.99
+     - schematic
+     - yes
+   * - fs_hot cload=100p code=127.0
+     - 80.07
+     - schematic
+     - yes
+   * - fs_hot cload=100p code=64.0
+     - 82.49
+     - schematic
+     - yes
+   * - fs_hot cload=10p code=0.0
+     - 89.25
+     - schematic
+     - yes
+   * - fs_hot cload=10p code=127.0
+     - 88.1
+     - schematic
+     - yes
+   * - fs_hot cload=10p code=64.0
+     - 88.65
+     - schematic
+     - yes
+   * - fs_hot cload=33p code=0.0
+     - 86.32
+     - schematic
+     - yes
+   * - fs_hot cload=33p code=127.0
+     - 83.35
+     - schematic
+     - yes
+   * - fs_hot cload=33p code=64.0
+     - 84.83
+     - schematic
+     - yes
+   * - sf_cold cload=100p code=0.0
+     - 77.72
+     - schematic
+     - yes
+   * - sf_cold cload=100p code=127.0
+     - 70.01
+     - schematic
+     - yes
+   * - sf_cold cload=100p code=64.0
+     - 74.34
+     - schematic
+     - yes
+   * - sf_cold cload=10p code=0.0
+     - 90.57
+     - schematic
+     - yes
+   * - sf_cold cload=10p code=127.0
+     - 89.2
+     - schematic
+     - yes
+   * - sf_cold cload=10p code=64.0
+     - 89.96
+     - schematic
+     - yes
+   * - sf_cold cload=33p code=0.0
+     - 86.63
+     - schematic
+     - yes
+   * - sf_cold cload=33p code=127.0
+     - 83.18
+     - schematic
+     - yes
+   * - sf_cold cload=33p code=64.0
+     - 85.15
+     - schematic
+     - yes
+   * - sf_hot cload=100p code=0.0
+     - 78.97
+     - schematic
+     - yes
+   * - sf_hot cload=100p code=127.0
+     - 69.42
+     - schematic
+     - yes
+   * - sf_hot cload=100p code=64.0
+     - 74.72
+     - schematic
+     - yes
+   * - sf_hot cload=10p code=0.0
+     - 90.58
+     - schematic
+     - yes
+   * - sf_hot cload=10p code=127.0
+     - 88.83
+     - schematic
+     - yes
+   * - sf_hot cload=10p code=64.0
+     - 89.8
+     - schematic
+     - yes
+   * - sf_hot cload=33p code=0.0
+     - 86.81
+     - schematic
+     - yes
+   * - sf_hot cload=33p code=127.0
+     - 82.29
+     - schematic
+     - yes
    * - sf_hot cload=33p code=64.0
-     - 85.11
+     - 84.88
      - schematic
      - yes
    * - ss_cold cload=100p code=0.0
@@ -792,107 +792,107 @@ pm (at least 50 deg)
      - schematic
      - yes
    * - ss_cold cload=100p code=127.0
-     - 72.2
+     - 71.39
      - schematic
      - yes
    * - ss_cold cload=100p code=64.0
-     - 75.44
+     - 75.45
      - schematic
      - yes
    * - ss_cold cload=10p code=0.0
-     - 91.05
+     - 90.74
      - schematic
      - yes
    * - ss_cold cload=10p code=127.0
-     - 90.03
+     - 89.56
      - schematic
      - yes
    * - ss_cold cload=10p code=64.0
-     - 90.58
+     - 90.25
      - schematic
      - yes
    * - ss_cold cload=33p code=0.0
-     - 87.18
+     - 86.97
      - schematic
      - yes
    * - ss_cold cload=33p code=127.0
-     - 84.58
+     - 84
      - schematic
      - yes
    * - ss_cold cload=33p code=64.0
-     - 86.02
+     - 85.8
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=0.0
-     - 72.17
+     - 72.29
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=127.0
-     - 64.7
+     - 63.93
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=64.0
-     - 68.67
+     - 68.82
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=0.0
-     - 89.81
+     - 89.49
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=127.0
-     - 88.35
+     - 87.86
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=64.0
-     - 89.13
+     - 88.81
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=0.0
-     - 84.16
+     - 84
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=127.0
-     - 80.37
+     - 79.78
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=64.0
-     - 82.44
+     - 82.3
      - schematic
      - yes
    * - ss_hot cload=100p code=0.0
-     - 79.83
+     - 79.76
      - schematic
      - yes
    * - ss_hot cload=100p code=127.0
-     - 73.07
+     - 72.06
      - schematic
      - yes
    * - ss_hot cload=100p code=64.0
-     - 76.81
+     - 76.65
      - schematic
      - yes
    * - ss_hot cload=10p code=0.0
-     - 91.08
+     - 90.76
      - schematic
      - yes
    * - ss_hot cload=10p code=127.0
-     - 89.86
+     - 89.4
      - schematic
      - yes
    * - ss_hot cload=10p code=64.0
-     - 90.54
+     - 90.18
      - schematic
      - yes
    * - ss_hot cload=33p code=0.0
-     - 87.44
+     - 87.2
      - schematic
      - yes
    * - ss_hot cload=33p code=127.0
-     - 84.3
+     - 83.57
      - schematic
      - yes
    * - ss_hot cload=33p code=64.0
-     - 86.08
+     - 85.78
      - schematic
      - yes
 
@@ -907,243 +907,243 @@ startup_low_supply (at most 50 us)
      - Netlist
      - Met
    * - ff_cold code=0.0 temp=-40 vdd=1.62
-     - 15.85
+     - 15.47
      - schematic
      - yes
    * - ff_cold code=0.0 temp=125 vdd=1.62
-     - 39.78
+     - 31.84
      - schematic
      - yes
    * - ff_cold code=127.0 temp=-40 vdd=1.62
-     - 15.9
+     - 16.16
      - schematic
      - yes
    * - ff_cold code=127.0 temp=125 vdd=1.62
-     - 25.87
+     - 25.91
      - schematic
      - yes
    * - ff_cold code=64.0 temp=-40 vdd=1.62
-     - 12.39
+     - 12.32
      - schematic
      - yes
    * - ff_cold code=64.0 temp=125 vdd=1.62
-     - 26.34
+     - 26.26
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.62
-     - 15.88
+     - 15.82
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.62
-     - 40.68
+     - 33.05
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.62
-     - 15.93
+     - 16.15
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.62
-     - 25.82
+     - 25.79
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.62
-     - 12.95
+     - 12.42
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.62
-     - 26.34
+     - 26.26
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.62
-     - 15.85
+     - 15.47
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.62
-     - 39.78
+     - 31.84
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=-40 vdd=1.62
-     - 15.9
+     - 16.16
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.62
-     - 25.87
+     - 25.91
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.62
-     - 12.39
+     - 12.32
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.62
-     - 26.34
+     - 26.26
      - schematic
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.62
-     - 12.54
+     - 11.36
      - schematic
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.62
-     - 29.81
+     - 21.28
      - schematic
      - yes
    * - fs_cold code=127.0 temp=-40 vdd=1.62
-     - 16.03
+     - 16.2
      - schematic
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.62
-     - 27
+     - 27.04
      - schematic
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.62
-     - 14.3
+     - 14.49
      - schematic
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.62
-     - 26.77
+     - 26.86
      - schematic
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.62
-     - 12.54
+     - 11.36
      - schematic
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.62
-     - 29.81
+     - 21.28
      - schematic
      - yes
    * - fs_hot code=127.0 temp=-40 vdd=1.62
-     - 16.03
+     - 16.2
      - schematic
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.62
-     - 27
+     - 27.04
      - schematic
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.62
-     - 14.3
+     - 14.49
      - schematic
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.62
-     - 26.77
+     - 26.86
      - schematic
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.62
-     - 18.04
+     - 24.57
      - schematic
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.62
-     - 49.79
+     - 33.59
      - schematic
      - yes
    * - sf_cold code=127.0 temp=-40 vdd=1.62
-     - 21.6
+     - 26.34
      - schematic
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.62
-     - 27.15
+     - 27.16
      - schematic
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.62
-     - 20.54
+     - 25.43
      - schematic
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.62
-     - 28.42
+     - 28.3
      - schematic
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.62
-     - 18.04
+     - 24.57
      - schematic
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.62
-     - 49.79
+     - 33.59
      - schematic
      - yes
    * - sf_hot code=127.0 temp=-40 vdd=1.62
-     - 21.6
+     - 26.34
      - schematic
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.62
-     - 27.15
+     - 27.16
      - schematic
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.62
-     - 20.54
+     - 25.43
      - schematic
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.62
-     - 28.42
+     - 28.3
      - schematic
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.62
-     - 19.39
+     - 19.63
      - schematic
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.62
-     - 41.1
+     - 28.35
      - schematic
      - yes
    * - ss_cold code=127.0 temp=-40 vdd=1.62
-     - 20.59
+     - 20.71
      - schematic
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.62
-     - 26.91
+     - 27
      - schematic
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.62
-     - 19.96
+     - 20.11
      - schematic
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.62
-     - 27.14
+     - 27.26
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.62
-     - 19.37
+     - 19.58
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.62
-     - 39.38
+     - 28.38
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.62
-     - 20.57
+     - 20.72
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.62
-     - 26.85
-     - schematic
-     - yes
-   * - ss_cold_caplow code=64.0 temp=-40 vdd=1.62
-     - 19.9
-     - schematic
-     - yes
-   * - ss_cold_caplow code=64.0 temp=125 vdd=1.62
-     - 27.24
-     - schematic
-     - yes
-   * - ss_hot code=0.0 temp=-40 vdd=1.62
-     - 19.39
-     - schematic
-     - yes
-   * - ss_hot code=0.0 temp=125 vdd=1.62
-     - 41.1
-     - schematic
-     - yes
-   * - ss_hot code=127.0 temp=-40 vdd=1.62
-     - 20.59
-     - schematic
-     - yes
-   * - ss_hot code=127.0 temp=125 vdd=1.62
      - 26.91
      - schematic
      - yes
+   * - ss_cold_caplow code=64.0 temp=-40 vdd=1.62
+     - 20.06
+     - schematic
+     - yes
+   * - ss_cold_caplow code=64.0 temp=125 vdd=1.62
+     - 27.25
+     - schematic
+     - yes
+   * - ss_hot code=0.0 temp=-40 vdd=1.62
+     - 19.63
+     - schematic
+     - yes
+   * - ss_hot code=0.0 temp=125 vdd=1.62
+     - 28.35
+     - schematic
+     - yes
+   * - ss_hot code=127.0 temp=-40 vdd=1.62
+     - 20.71
+     - schematic
+     - yes
+   * - ss_hot code=127.0 temp=125 vdd=1.62
+     - 27
+     - schematic
+     - yes
    * - ss_hot code=64.0 temp=-40 vdd=1.62
-     - 19.96
+     - 20.11
      - schematic
      - yes
    * - ss_hot code=64.0 temp=125 vdd=1.62
-     - 27.14
+     - 27.26
      - schematic
      - yes
 
@@ -1171,7 +1171,7 @@ the device is out of saturation. The names give the block and the instance.
      - 43.2
      - 25.8
      - 33.4
-     - 35.2
+     - 35.3
      - 25.8
      - ff_hot_low
    * - ptat_xp4
@@ -1183,28 +1183,28 @@ the device is out of saturation. The names give the block and the instance.
      - 16.5
      - ff_hot_low
    * - ptat_xc3
-     - 652.2
-     - 647.4
-     - 650.9
-     - 713.4
-     - 581.6
-     - 581.6
+     - 652.5
+     - 647.8
+     - 651.3
+     - 713.8
+     - 581.9
+     - 581.9
      - fs_hot
    * - ptat_xc4
      - 182.4
      - 260.0
      - 102.1
-     - 329.0
+     - 328.9
      - 27.9
      - 27.9
      - fs_hot
    * - ptat_xpb
-     - 744.9
-     - 746.1
-     - 741.2
-     - 805.6
-     - 679.6
-     - 679.6
+     - 745.3
+     - 746.5
+     - 741.6
+     - 806.0
+     - 680.0
+     - 680.0
      - fs_hot
    * - ptat_xpc
      - 300.2
@@ -1215,12 +1215,12 @@ the device is out of saturation. The names give the block and the instance.
      - 143.4
      - fs_hot
    * - ptat_xn4k
-     - 348.2
-     - 262.7
-     - 427.7
-     - 258.5
-     - 436.5
-     - 258.5
+     - 348.5
+     - 263.0
+     - 428.1
+     - 258.9
+     - 436.9
+     - 258.9
      - sf_hot
    * - ptat_xnbd
      - 448.1
@@ -1231,15 +1231,15 @@ the device is out of saturation. The names give the block and the instance.
      - 416.9
      - sf_hot
    * - ptat_xnbc
-     - 762.8
-     - 685.3
-     - 833.1
-     - 657.4
-     - 863.2
-     - 657.4
+     - 763.2
+     - 685.6
+     - 833.5
+     - 657.8
+     - 863.6
+     - 657.8
      - sf_hot
    * - core_xp5
-     - 24.6
+     - 24.7
      - 33.5
      - 18.0
      - 26.3
@@ -1247,300 +1247,292 @@ the device is out of saturation. The names give the block and the instance.
      - 18.0
      - ff_hot_low
    * - core_xc5
-     - 122.3
-     - 91.4
-     - 143.9
-     - 213.6
-     - 21.5
-     - 21.5
+     - 122.7
+     - 91.8
+     - 144.3
+     - 214.0
+     - 21.8
+     - 21.8
      - fs_hot
    * - buffer_xpb
-     - 109.4
-     - 114.3
-     - 107.5
-     - 106.0
-     - 116.0
-     - 106.0
-     - sf_hot
+     - 38.8
+     - 48.9
+     - 31.6
+     - 39.2
+     - 41.0
+     - 31.6
+     - ff_hot_low
    * - buffer_xcb
-     - 522.5
-     - 522.8
-     - 516.0
-     - 595.2
-     - 439.8
-     - 439.8
-     - fs_hot
-   * - buffer_xpd
-     - 215.9
-     - 301.3
-     - 130.6
-     - 357.7
-     - 68.7
-     - 68.7
+     - 578.6
+     - 574.3
+     - 576.7
+     - 648.7
+     - 498.9
+     - 498.9
      - fs_hot
    * - buffer_xpv
-     - 149.7
-     - 114.5
-     - 178.8
-     - 225.9
-     - 67.9
-     - 67.9
+     - -78.8
+     - -94.6
+     - -67.3
+     - -22.5
+     - -143.2
+     - -143.2
+     - fs_hot
+   * - buffer_xcv
+     - -187.9
+     - -213.1
+     - -169.2
+     - -101.5
+     - -279.8
+     - -279.8
      - fs_hot
    * - buffer_xp3a
-     - 264.8
-     - 350.8
-     - 179.3
-     - 407.9
-     - 116.8
-     - 116.8
+     - 264.1
+     - 350.2
+     - 178.5
+     - 407.2
+     - 116.2
+     - 116.2
      - fs_hot
    * - buffer_xp3b
-     - 264.8
-     - 350.8
-     - 179.3
-     - 407.9
-     - 116.8
-     - 116.8
+     - 264.1
+     - 350.2
+     - 178.5
+     - 407.2
+     - 116.2
+     - 116.2
      - fs_hot
    * - buffer_xp4a
-     - 265.7
-     - 353.1
-     - 178.3
-     - 409.4
-     - 115.5
-     - 115.5
+     - 265.0
+     - 352.5
+     - 177.5
+     - 408.5
+     - 114.8
+     - 114.8
      - fs_hot
    * - buffer_xp4b
-     - 265.7
-     - 353.1
-     - 178.3
-     - 409.4
-     - 115.5
-     - 115.5
+     - 265.0
+     - 352.5
+     - 177.5
+     - 408.5
+     - 114.8
+     - 114.8
      - fs_hot
    * - buffer_xnv
-     - 484.8
-     - 508.7
-     - 461.4
-     - 449.4
-     - 520.4
-     - 449.4
+     - 487.0
+     - 511.7
+     - 462.4
+     - 452.4
+     - 520.3
+     - 452.4
      - sf_hot
    * - buffer_xmc1
-     - 241.1
-     - 150.9
-     - 324.6
-     - 151.9
-     - 327.5
-     - 150.9
-     - ss_hot
-   * - buffer_xmc2
-     - 240.2
-     - 148.6
-     - 325.5
-     - 150.4
-     - 328.8
-     - 148.6
-     - ss_hot
-   * - buffer_xnb
-     - 451.9
-     - 468.1
-     - 435.9
-     - 420.8
-     - 483.0
-     - 420.8
+     - 229.8
+     - 139.6
+     - 316.5
+     - 127.9
+     - 339.7
+     - 127.9
      - sf_hot
-   * - buffer_xnd
-     - 1156.4
-     - 1077.6
-     - 1233.6
-     - 1025.9
-     - 1289.5
-     - 1025.9
+   * - buffer_xmc2
+     - 228.9
+     - 137.4
+     - 317.5
+     - 126.5
+     - 341.1
+     - 126.5
+     - sf_hot
+   * - buffer_xnb
+     - 451.5
+     - 467.7
+     - 435.4
+     - 420.3
+     - 482.5
+     - 420.3
      - sf_hot
    * - buffer_xnr1
-     - 478.9
-     - 497.3
-     - 463.4
-     - 457.9
-     - 501.5
-     - 457.9
+     - 474.9
+     - 492.4
+     - 459.5
+     - 457.2
+     - 492.4
+     - 457.2
      - sf_hot
    * - buffer_xnr2
-     - 478.9
-     - 497.3
-     - 463.4
-     - 457.9
-     - 501.5
-     - 457.9
+     - 474.9
+     - 492.4
+     - 459.5
+     - 457.2
+     - 492.4
+     - 457.2
      - sf_hot
    * - buffer_xnt1
-     - 471.3
-     - 491.1
-     - 454.5
-     - 450.5
-     - 493.5
-     - 450.5
+     - 473.2
+     - 492.7
+     - 456.5
+     - 452.5
+     - 495.0
+     - 452.5
      - sf_hot
    * - buffer_xnt2
-     - 471.3
-     - 491.1
-     - 454.5
-     - 450.5
-     - 493.5
-     - 450.5
+     - 473.2
+     - 492.7
+     - 456.5
+     - 452.5
+     - 495.0
+     - 452.5
      - sf_hot
    * - buffer_xns1a
-     - 662.8
-     - 681.1
-     - 648.0
-     - 634.7
-     - 693.4
-     - 634.7
-     - sf_hot
+     - 677.8
+     - 695.5
+     - 660.4
+     - 661.9
+     - 685.4
+     - 660.4
+     - ff_hot_low
    * - buffer_xns1b
-     - 662.8
-     - 681.1
-     - 648.0
-     - 634.7
-     - 693.4
-     - 634.7
-     - sf_hot
+     - 677.8
+     - 695.5
+     - 660.4
+     - 661.9
+     - 685.4
+     - 660.4
+     - ff_hot_low
    * - buffer_xns1c
-     - 662.8
-     - 681.1
-     - 648.0
-     - 634.7
-     - 693.4
-     - 634.7
-     - sf_hot
+     - 677.8
+     - 695.5
+     - 660.4
+     - 661.9
+     - 685.4
+     - 660.4
+     - ff_hot_low
    * - buffer_xns1d
-     - 662.8
-     - 681.1
-     - 648.0
-     - 634.7
-     - 693.4
-     - 634.7
-     - sf_hot
+     - 677.8
+     - 695.5
+     - 660.4
+     - 661.9
+     - 685.4
+     - 660.4
+     - ff_hot_low
    * - buffer_xns1e
-     - 662.8
-     - 681.1
-     - 648.0
-     - 634.7
-     - 693.4
-     - 634.7
-     - sf_hot
+     - 677.8
+     - 695.5
+     - 660.4
+     - 661.9
+     - 685.4
+     - 660.4
+     - ff_hot_low
    * - buffer_xns2a
-     - 662.8
-     - 681.1
-     - 648.0
-     - 634.7
-     - 693.5
-     - 634.7
-     - sf_hot
+     - 677.8
+     - 695.4
+     - 660.4
+     - 661.9
+     - 685.5
+     - 660.4
+     - ff_hot_low
    * - buffer_xns2b
-     - 662.8
-     - 681.1
-     - 648.0
-     - 634.7
-     - 693.5
-     - 634.7
-     - sf_hot
+     - 677.8
+     - 695.4
+     - 660.4
+     - 661.9
+     - 685.5
+     - 660.4
+     - ff_hot_low
    * - buffer_xns2c
-     - 662.8
-     - 681.1
-     - 648.0
-     - 634.7
-     - 693.5
-     - 634.7
-     - sf_hot
+     - 677.8
+     - 695.4
+     - 660.4
+     - 661.9
+     - 685.5
+     - 660.4
+     - ff_hot_low
    * - buffer_xns2d
-     - 662.8
-     - 681.1
-     - 648.0
-     - 634.7
-     - 693.5
-     - 634.7
-     - sf_hot
+     - 677.8
+     - 695.4
+     - 660.4
+     - 661.9
+     - 685.5
+     - 660.4
+     - ff_hot_low
    * - buffer_xns2e
-     - 662.8
-     - 681.1
-     - 648.0
-     - 634.7
-     - 693.5
-     - 634.7
-     - sf_hot
+     - 677.8
+     - 695.4
+     - 660.4
+     - 661.9
+     - 685.5
+     - 660.4
+     - ff_hot_low
    * - buffer_xn7a
-     - 935.9
-     - 977.6
-     - 897.9
-     - 879.6
-     - 993.7
-     - 879.6
+     - 936.8
+     - 978.3
+     - 898.9
+     - 880.5
+     - 994.5
+     - 880.5
      - sf_hot
    * - buffer_xn7b
-     - 935.9
-     - 977.6
-     - 897.9
-     - 879.6
-     - 993.7
-     - 879.6
+     - 936.8
+     - 978.3
+     - 898.9
+     - 880.5
+     - 994.5
+     - 880.5
      - sf_hot
    * - buffer_xn7c
-     - 935.9
-     - 977.6
-     - 897.9
-     - 879.6
-     - 993.7
-     - 879.6
+     - 936.8
+     - 978.3
+     - 898.9
+     - 880.5
+     - 994.5
+     - 880.5
      - sf_hot
    * - buffer_xn7d
-     - 935.9
-     - 977.6
-     - 897.9
-     - 879.6
-     - 993.7
-     - 879.6
+     - 936.8
+     - 978.3
+     - 898.9
+     - 880.5
+     - 994.5
+     - 880.5
      - sf_hot
    * - buffer_xn7e
-     - 935.9
-     - 977.6
-     - 897.9
-     - 879.6
-     - 993.7
-     - 879.6
+     - 936.8
+     - 978.3
+     - 898.9
+     - 880.5
+     - 994.5
+     - 880.5
      - sf_hot
    * - buffer_xn7f
-     - 935.9
-     - 977.6
-     - 897.9
-     - 879.6
-     - 993.7
-     - 879.6
+     - 936.8
+     - 978.3
+     - 898.9
+     - 880.5
+     - 994.5
+     - 880.5
      - sf_hot
    * - buffer_xn7g
-     - 935.9
-     - 977.6
-     - 897.9
-     - 879.6
-     - 993.7
-     - 879.6
+     - 936.8
+     - 978.3
+     - 898.9
+     - 880.5
+     - 994.5
+     - 880.5
      - sf_hot
    * - buffer_xn7h
-     - 935.9
-     - 977.6
-     - 897.9
-     - 879.6
-     - 993.7
-     - 879.6
+     - 936.8
+     - 978.3
+     - 898.9
+     - 880.5
+     - 994.5
+     - 880.5
      - sf_hot
    * - buffer_xn7i
-     - 935.9
-     - 977.6
-     - 897.9
-     - 879.6
-     - 993.7
-     - 879.6
+     - 936.8
+     - 978.3
+     - 898.9
+     - 880.5
+     - 994.5
+     - 880.5
      - sf_hot
 
-The smallest margin of all is 16.5 mV, at ff_hot_low.
+The smallest margin of all is -279.8 mV, at fs_hot.

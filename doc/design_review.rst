@@ -85,8 +85,8 @@ extracted from their layouts.
      - Costs margin on pm, startup and idd
      - The buffer is sized for the low-current code.
      - stability, psrr and startup at codes 0, 64 and 127 in ``make
-       crossings`` (``doc/crossings.rst``): the worst margin is 58.4 degrees
-       (ss_cold_caplow, code 127, 100 pF). Start-up at codes 0 and 127 is
+       crossings`` (``doc/crossings.rst``): the worst margin is 63.9 degrees
+       (ff_cold, code 127, 100 pF). Start-up at codes 0 and 127 is
        held by its own row, startup_codes.
    * - DR8
      - A model that scales VS from 27 C misses the transistors at 125 C.
@@ -116,8 +116,8 @@ extracted from their layouts.
        input-pair current, and the stability bench reports the worst margin
        over every unity-gain crossing.
      - stability at 10, 33 and 100 pF at every corner (row pm, worst
-       69.5 degrees at code 64 in the CI run; 58.4 degrees at code 127 in
-       ``make crossings``)
+       69.5 degrees at code 64 in the CI run of 4ae0a66; 63.9 degrees at
+       code 127 in ``make crossings`` on the microamp core)
    * - Case 3
      - The TC budget leaves out the offsets of MN3, MN4, M1 and the buffer,
        which a trim at 27 C does not remove over temperature.

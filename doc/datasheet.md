@@ -52,21 +52,21 @@ The macro starts by itself from any supply ramp from 5 us to 10 ms and recovers 
 | PD released, -40 and 125 C | 0 | 50 us | PD_LOW |
 | Code step 64 to 0 and 0 to 127, into 10 pF | | 50 us | CODESTEP |
 
-A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.25 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
+A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.14 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
 
 ## Sampled-capacitor loads
 
-The buffer's output stage is class A, and its sink follows the generator current (4.8 uA at code 127 and tt in an operating point of the schematic cells, less at low codes), so a switched-capacitor load is served mostly by the capacitor on VREF. When a capacitor Cs, discharged or charged to the other rail, is connected to VREF, VREF first jumps by about 0.9 V times Cs / (Cs + C). The buffer then restores it. The sampled-load bench (`benches/sampledload.sp`) switches a 1 pF capacitor onto VREF at 1 MHz through transmission gates, precharged to VSS or to VDD, at code 64. The run is the datasheet run named under Typical curves (extracted cells).
+The buffer's output stage is class A, and its sink follows the generator current (4.7 uA at code 127 and tt in an operating point of the schematic cells, less at low codes), so a switched-capacitor load is served mostly by the capacitor on VREF. When a capacitor Cs, discharged or charged to the other rail, is connected to VREF, VREF first jumps by about 0.9 V times Cs / (Cs + C). The buffer then restores it. The sampled-load bench (`benches/sampledload.sp`) switches a 1 pF capacitor onto VREF at 1 MHz through transmission gates, precharged to VSS or to VDD, at code 64. The run is the datasheet run named under Typical curves (extracted cells).
 
 | Figure | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Droop, precharged to VSS | 10 pF | 75.6 mV | 62.1 mV | 75.0 mV |
-| Error at the end of a sample, precharged to VSS | 10 pF | 3.0 mV | 0.3 mV | 6.8 mV |
-| Shift of the mean VREF, precharged to VDD | 10 pF | 14.5 mV | 4.0 mV | 27.9 mV |
+| Droop, precharged to VSS | 10 pF | 75.6 mV | 62.5 mV | 74.7 mV |
+| Error at the end of a sample, precharged to VSS | 10 pF | 4.4 mV | 0.7 mV | 8.7 mV |
+| Shift of the mean VREF, precharged to VDD | 10 pF | 15.1 mV | 4.2 mV | 29.0 mV |
 | Droop, precharged to VSS | 100 pF | 8.8 mV | 7.2 mV | 8.6 mV |
-| Droop, precharged to VDD | 100 pF | 8.5 mV | 5.1 mV | 12.7 mV |
-| Error at the end of a sample, either precharge | 100 pF | 1.6 mV | 1.2 mV | 4.7 mV |
-| Shift of the mean VREF, either precharge | 100 pF | 0.9 mV | 0.4 mV | 5.4 mV |
+| Droop, precharged to VDD | 100 pF | 8.4 mV | 5.1 mV | 12.8 mV |
+| Error at the end of a sample, either precharge | 100 pF | 1.5 mV | 1.1 mV | 4.9 mV |
+| Shift of the mean VREF, either precharge | 100 pF | 1.0 mV | 0.4 mV | 5.6 mV |
 
 Use the largest reservoir that the load range allows, 100 pF, whenever VREF is sampled. A converter that needs its sampled reference within a given error e must keep 0.9 V times Cs / C below e, which for 1 pF and e = 0.5 mV takes about 1.8 nF. The buffer's stability is verified to 100 pF only, so such a converter needs a reference driver of its own between VREF and its sampling capacitors.
 
@@ -118,7 +118,7 @@ The macro also holds the following rows of its own:
 
 ## Typical curves
 
-These curves come from `make datasheet-data` and `make plots` at commit 870e2ff with no mismatch, on the extracted core, buffer and start-up. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
+These curves come from `make datasheet-data` and `make plots` at commit 16160be with no mismatch, on the extracted core, buffer and start-up. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
 
 VREF over temperature at the code that the trim chose at each corner, at the corner supply:
 
@@ -146,15 +146,15 @@ The specification sets no limit on these. They come from the same datasheet run,
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Output noise at 1 kHz | 1.19 uV/rtHz | 1.16 uV/rtHz | 1.26 uV/rtHz | .noise, extracted cells |
-| Output noise, 0.1 to 10 Hz | 47.6 uV rms | 46.9 uV rms | 50.5 uV rms | .noise, extracted cells |
+| Output noise at 1 kHz | 1.19 uV/rtHz | 1.17 uV/rtHz | 1.26 uV/rtHz | .noise, extracted cells |
+| Output noise, 0.1 to 10 Hz | 47.7 uV rms | 47.0 uV rms | 50.6 uV rms | .noise, extracted cells |
 | Line regulation, 1.62 to 1.98 V | 0.42 mV/V | 0.30 mV/V | 1.14 mV/V | extracted cells |
-| Load regulation, 0 to 10 uA drawn | 0.31 mV/uA | 0.23 mV/uA | 0.80 mV/uA | extracted cells |
-| Load regulation, 0 to 1 uA pushed in | 0.64 mV/uA | 0.43 mV/uA | 3.16 mV/uA | extracted cells |
-| VREF peak on a 100 mV supply step (1.8 to 1.9 V in 10 ns), 10 pF | 22.8 mV | 25.2 mV | 20.6 mV | extracted cells |
-| The same, 100 pF | 7.7 mV | 9.0 mV | 6.2 mV | extracted cells |
-| Recovery to 1 mV after that step, 10 pF | 0.57 us | 0.63 us | 0.66 us | extracted cells |
-| Highest VREF during start-up, -40 / 125 C | 0.91 / 1.21 V | 0.95 / 1.23 V | 0.88 / 1.25 V | extracted cells |
+| Load regulation, 0 to 10 uA drawn | 0.31 mV/uA | 0.24 mV/uA | 0.81 mV/uA | extracted cells |
+| Load regulation, 0 to 1 uA pushed in | 0.65 mV/uA | 0.44 mV/uA | 3.26 mV/uA | extracted cells |
+| VREF peak on a 100 mV supply step (1.8 to 1.9 V in 10 ns), 10 pF | 13.5 mV | 14.6 mV | 12.3 mV | extracted cells |
+| The same, 100 pF | 4.2 mV | 5.0 mV | 3.4 mV | extracted cells |
+| Recovery to 1 mV after that step, 10 pF | 0.54 us | 0.63 us | 0.68 us | extracted cells |
+| Highest VREF during start-up, -40 / 125 C | 0.96 / 1.11 V | 0.95 / 1.08 V | 1.01 / 1.14 V | extracted cells |
 
 The supply step stands for the switching logic that shares the supply: a 100 mV step in 10 ns, with each corner's process and temperature and the supply stepped from 1.8 V. The noise figures come from a small-signal .noise analysis about the operating point, so they hold the thermal and flicker noise of the devices and nothing of the supply. The noise is mostly flicker noise of the small generator devices, which the self-biased loop amplifies, so filter VREF if your converter integrates below 10 Hz.
 
@@ -176,6 +176,6 @@ The trim steps grow at high temperature, because the knob itself grows by 45 to 
 
 The chains leak 0.52% of the branch current at code 0, ff, 125 C (`benches/blocks/chainleak.sp`, schematic), above the 0.4% that the design aimed at. The largest hot step meets its own row with the figure above.
 
-VREF overshoots to about 1.25 V for a few microseconds during a start-up at 125 C (datasheet run, extracted cells).
+VREF overshoots to about 1.14 V for a few microseconds during a start-up at 125 C (datasheet run, extracted cells), and further after a PD release at low codes, where the restart takes up to 36.9 us.
 
 A sampled-capacitor load at 1 MHz needs the reservoir and, for errors under a few millivolts, the reference driver described under Sampled-capacitor loads.
