@@ -27,7 +27,7 @@ stack units carry the current, and a two-stage Miller buffer drives VREF.
 ## Results
 
 Figures from `signoff run` on every configuration, run by `.ci/run` on a clean
-clone with an empty HOME on 2026-12-25 (commit 4ae0a66, 1816 s). Every bench
+clone with an empty HOME on 2026-12-26 (commit e1980ed, 1980 s). Every bench
 of the macro's configuration simulates utr_refcore, utr_buffer and utr_startup
 extracted from their drawn layouts in the same run, with utr_power and the top
 level as schematics, as the cells file of every run folder shows. The
@@ -39,47 +39,58 @@ PASS.
 
 | Row | Limit | Worst figure | Where | Met |
 |---|---|---|---|---|
-| function_tt | at most 1 % | 0.199 % | tt, 27 C | yes |
-| function | at most 1 % | 0.243 % | ff_hot, 27 C | yes |
-| accuracy | at most 1 % | 0.256 % | ss_cold, 27 C, sample 10 | yes |
-| untrimmed (stretch, no limit) | | 0.839 V, 3 sigma low end at code 64 (mean 0.874 V, sigma 11.7 mV) | tt, 27 C | |
-| tc | at most 300 ppm/C | 143.1 ppm/C | ss_cold | yes |
-| tc_stretch | at most 150 ppm/C | 143.1 ppm/C | ss_cold | yes (stretch) |
-| psrr_dc | at least 30 dB | 46.1 dB | ss_cold | yes |
-| psrr_dc_stretch | at least 40 dB | 46.1 dB | ss_cold | yes (stretch) |
-| psrr_100k | at least 20 dB | 39.3 dB | ff_hot | yes |
-| idd | at most 25 uA | 15.1 uA | tt | yes |
-| startup | at most 50 us | 42.9 us | ff_hot, 125 C | yes |
-| pm | at least 50 deg | 69.5 deg | tt, 100 pF | yes |
-| trim_down | at least 100 mV | 114.4 mV | ss_cold, sample 1 | yes |
-| trim_up | at least 100 mV | 112.3 mV | ss_cold, sample 1 | yes |
-| trim_step | at most 2.5 mV | 2.210 mV | ff_hot, sample 16 | yes |
-| trim_monotonic | at least 0 mV | 1.668 mV | ss_cold, sample 7 | yes |
-| model | at most 2 mV | 0.688 mV (0.230 at tt, 0.669 at ff_hot) | ss_cold, 110 C | yes |
-| tc_mismatch (own row) | at most 300 ppm/C | 262.9 ppm/C | ss_cold, sample 2 | yes |
-| psrr_dc_trimmed (own row) | at least 30 dB | 43.2 dB | ss_cold, sample 25 | yes |
-| psrr_100k_trimmed (own row) | at least 20 dB | 38.8 dB | ss_cold, sample 27 | yes |
-| startup_low_supply (own row) | at most 50 us | 39.2 us | ss_cold, 125 C, 1.62 V | yes |
-| zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9004 V | tt | yes |
-| model_psrr_100k (own row) | at least 20 dB | 39.5 dB | ss_cold | yes |
-| model_tc (own row) | at most 300 ppm/C | 144.9 ppm/C | ss_cold | yes |
+| function_tt | at most 1 % | 0.128 % | tt, 27 C | yes |
+| function | at most 1 % | 0.128 % | tt, 27 C | yes |
+| accuracy | at most 1 % | 0.172 % | ff_hot, 27 C, sample 18 | yes |
+| untrimmed (stretch, no limit) | | 0.869 V, 3 sigma low end at code 64 (mean 0.904 V, sigma 11.7 mV) | tt, 27 C | |
+| tc | at most 300 ppm/C | 150.9 ppm/C | ff_hot | yes |
+| tc_stretch | at most 150 ppm/C | 150.9 ppm/C | ff_hot | no (stretch, gates nothing) |
+| psrr_dc | at least 30 dB | 55.4 dB | ff_hot | yes |
+| psrr_dc_stretch | at least 40 dB | 55.4 dB | ff_hot | yes (stretch) |
+| psrr_100k | at least 20 dB | 38.4 dB | ss_cold | yes |
+| idd | at most 25 uA | 14.8 uA | tt | yes |
+| startup | at most 50 us | 23.5 us | ss_cold, 125 C | yes |
+| pm | at least 50 deg | 72.1 deg | tt, 100 pF | yes |
+| trim_down | at least 100 mV | 109.4 mV | ss_cold, sample 3 | yes |
+| trim_up | at least 100 mV | 111.3 mV | ss_cold, sample 3 | yes |
+| trim_step | at most 2.5 mV | 2.162 mV | ff_hot, sample 29 | yes |
+| trim_monotonic | at least 0 mV | 1.355 mV | ss_cold, sample 29 | yes |
+| model | at most 2 mV | 0.227 mV | tt | yes |
+| tc_mismatch (own row) | at most 300 ppm/C | 243.8 ppm/C | ss_cold, sample 26 | yes |
+| psrr_dc_trimmed (own row) | at least 30 dB | 51.1 dB | ff_hot, sample 5 | yes |
+| psrr_100k_trimmed (own row) | at least 20 dB | 39.0 dB | tt, sample 14 | yes |
+| startup_low_supply (own row) | at most 50 us | 27.3 us | ss_cold, 125 C, 1.62 V | yes |
+| startup_codes (own row) | at most 50 us | 34.9 us | ff_hot, code 0, 125 C, 1.8 V | yes |
+| ramp_slow (own row) | at most 50 us | 0 us | every corner and temperature | yes |
+| dip_recovery (own row) | at most 50 us | 31.8 us | ss_cold, code 0, 125 C | yes |
+| quiet_code0 (own row) | at most 1 mV | 0 mV, start-up never enabled | every corner | yes |
+| codestep (own row) | at most 50 us | 20.0 us | ff_hot, 125 C | yes |
+| zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9008 V | tt | yes |
+| idd_budget (own row) | at most 20 uA | 14.8 uA | tt, code 64 | yes |
+| idd_code127 (own row) | at most 25 uA | 20.5 uA | tt, code 127 | yes |
+| trim_step_hot (own row) | at most 3.5 mV | 3.011 mV | ff_hot, 125 C, 1.8 V | yes |
+| model_psrr_100k (own row) | at least 20 dB | 39.3 dB | tt | yes |
+| model_tc (own row) | at most 300 ppm/C | 152.3 ppm/C | ff_hot | yes |
 | pd_idd (own row) | at most 10 nA | 0.172 nA | ff_hot, 125 C | yes |
 | pd_vref (own row) | at most 10 mV | under 0.001 mV | ff_hot, 125 C | yes |
-| pd_restart (own row) | at most 50 us | 46.0 us | ff_hot, 125 C | yes |
-| core_psrr_100k (utr_refcore) | at least 20 dB | 45.3 dB | ff_hot | yes |
-| buffer_pm_100p (utr_buffer) | at least 50 deg | 69.8 deg | tt | yes |
-| startup_settle (utr_startup) | at most 50 us | 34.3 us | ff_hot, 125 C | yes |
+| pd_restart (own row) | at most 50 us | 23.3 us | ss_cold, 125 C | yes |
+| pd_restart_low_code (own row) | at most 50 us | 36.9 us | ff_hot, code 0, 125 C | yes |
+| core_psrr_100k (utr_refcore) | at least 20 dB | 44.8 dB | ff_hot | yes |
+| buffer_pm_100p (utr_buffer) | at least 50 deg | 72.3 deg | tt | yes |
+| startup_settle (utr_startup) | at most 50 us | 23.2 us | ss_cold, 125 C | yes |
 
-The seven planted faults were caught in that run: startup_missing and
-kick_open each fail the startup row, miller_on_gate fails model_psrr_100k
-(14.3 to 15.1 dB), switch_lvt fails pd_idd (12.0 uA at ff_hot, 125 C), and
-the three layout faults of the drawn cells each fail LVS.
+The eight planted faults were caught in that run: startup_missing and
+kick_open each fail the startup row, startup_no_arming_sink fails ramp_slow
+(150 us at tt, 125 C), miller_on_gate fails model_psrr_100k (9.0 to 11.9 dB),
+switch_lvt fails pd_idd (12.0 uA at ff_hot, 125 C), and the three layout
+faults of the drawn cells each fail LVS.
 
-In that run the 63 to 64 carry has a mean of 1.96, 1.93 and 1.99 mV and a sigma of 0.119,
-0.116 and 0.123 mV over the 30 samples at tt, ss_cold and ff_hot, so the
-2.5 mV limit lies 4.6, 4.9 and 4.1 sigma above the mean carry. The carry is
-the largest step of 14 to 15 of the 30 samples at each corner. The untrimmed
-spread at code 64 is 11.7 mV sigma at tt.
+In that run the 63 to 64 carry has a mean of 1.63, 1.58 and 1.68 mV and a
+sigma of 0.131, 0.122 and 0.141 mV over the 30 samples at tt, ss_cold and
+ff_hot. It is the smallest step of 19 to 23 of the 30 samples at each corner,
+because the largest segment sits lowest in the stack, and the largest step over
+all samples is 2.162 mV. The untrimmed spread at code 64 is 11.7 mV sigma at
+tt.
 
 ## Pins
 
@@ -206,8 +217,10 @@ make test
 
 While you work on one bench, `make sim BENCH=trimcurve` runs it at the typical
 corner through `signoff sim`. `make crossings` runs the start-up, stability and
-supply-rejection benches at the crossings of the ranges and writes
-`doc/crossings.rst`. `make layout-picture` redraws `doc/layout.png`.
+supply-rejection benches at the crossings of the ranges, and the bias headroom
+of the schematic cells at 1.62 V, 125 C and code 127, and writes
+`doc/crossings.rst`. `make ramp-long` runs 10 ms supply ramps at tt and writes
+`doc/ramp_long.rst`. `make layout-picture` redraws `doc/layout.png`.
 
 ## Verification
 
@@ -310,9 +323,9 @@ frequencies, fits the model's parameters (`model/characterise.py`) and writes
 them as a `.model` card into its run folder. It then compiles the model, trims
 it with the same search and prints `vref_error_mv`, the worst difference from
 the transistors from -40 to 125 C at the corner's supply, and the model's own
-`tc_ppm`, `psrr_dc_db` and `psrr_100k_db`. In the CI run of 4ae0a66 (extracted
-cells) the model row read 0.230, 0.688 and 0.669 mV at tt, ss_cold and
-ff_hot, with the same trimmed code as the transistors at each corner. `make model-long` then runs the fitted model at every code and every
+`tc_ppm`, `psrr_dc_db` and `psrr_100k_db`. In the CI run of e1980ed (extracted
+cells) the model row read 0.227 mV at worst over tt, ss_cold and ff_hot
+(0.127 mV at best). `make model-long` then runs the fitted model at every code and every
 temperature and writes `doc/model_long.rst`.
 
 ## Datasheet
@@ -330,35 +343,33 @@ writes `doc/trim_summary.md` and `doc/trim_histogram.png`.
 All four configurations end in SIGNOFF PASS. The reference is built on
 transistors with its core, buffer and start-up drawn and extracted, every row
 is met on the extracted cells at every corner and sample that it names, and the
-Verilog-A model meets the model row at every corner. One case stays open in
-`signoff/pending`, outside the rows:
+Verilog-A model meets the model row at every corner. The start-up meets its
+rows at codes 0 and 127, hot and cold, after 5 us and 1 ms ramps, supply dips
+and power-down pulses, and `make ramp-long` shows 10 ms ramps at tt. Two cases
+stay open in `signoff/pending`, outside the CI corners:
 
-- The start-up at low codes and 125 C. The start-up row runs at code 64,
-  where it is met, but `make crossings` (all three drawn cells extracted)
-  shows code 0 at 125 C settling in 67 to 136 us at every crossing corner,
-  and the startup bench at 125 C, 1.8 V gives 58 to 59 us at code 32, 54 to
-  55 us at code 41 and 52 to 53 us at code 46 at tt, ss and ff (same
-  netlists). The trim procedure chose codes down to 41 at ss_cold in the CI
-  run, so some parts trimmed low miss 50 us hot by up to about 10%. The
-  restart after power-down shares the case. The cause is the core loop's own
-  time constant near its working point (69 us at code 0, 125 C, from VCORE's
-  measured impedance and its 23 pF of gates), which no release rule shortens.
-  Three attempts and the measurements are in `doc/failures.rst`. Mending it
-  changes the core (fewer squares in MR and the stack, or less stack gate
-  capacitance on VCORE).
+- The buffer's cascode-gate copy XPV and XCV sits out of saturation at 1.62 V,
+  125 C and code 127 at every process corner (headroom table of
+  `doc/crossings.rst`). A vcn feed from an NMOS bias unit restored it but
+  slowed the restart after a PD release at ff, 125 C, code 0 to 80 us in CI,
+  and was withdrawn (`doc/failures.rst`). Every row is still met there.
+- At the sf crossing (1.62 V, 125 C, code 0) a 20 us dip to 0.8 V recovers
+  in 51.2 us, against the 50 us of the dip row, because the generator keeps
+  running through the dip and the core climbs back with its own time
+  constant. The row is met at tt, ss_cold and ff_hot (31.8 us worst).
 
-The start-up's release latches, so a generator that stops while VDD stays up
-is not kicked again until the supply is cycled.
+The leakage of the chains is 0.52% of the branch current at code 0, ff,
+125 C, above the 0.4% that the design aimed at, and the largest hot step meets
+its own row at 3.01 mV. The smallest VDS - VDSAT of the generator's mirrors is
+16.5 mV (XP4 at ff, 1.62 V, 125 C, code 127), in saturation but with little
+margin, because the lvt PMOS leaves only about 50 mV for XP4 and XC4 together
+there.
 
-The whole `.ci/run` took 1816 s (30.3 minutes) on a clean clone with an empty
-HOME on 8 cores (commit 4ae0a66), 16 s over the 30 minutes that CI aims at. A
-second clean-clone run at bc919cb, after the decks took their trim pins from
-one include, took 1825 s and gave every figure of the macro's configuration
-to the last printed digit again.
-The run before the model, the power-down bench and the drawn buffer and
-start-up took 1568 s. Most of it is the trim curve (90 sweeps of about 60 s
-each under full load, with a gmin-stepped operating point at every code,
-because Newton does not converge from the previous code once a bit flips),
-the trim and temperature runs of the command benches (186 runs of 20 to
-45 s), the model bench (3 runs of about 105 s) and the fault reruns (218 s,
-most of it the model bench under the Miller fault).
+The whole `.ci/run` took 1980 s (33.0 minutes) on a clean clone with an empty
+HOME on 8 cores (commit e1980ed), above the 27 minutes aimed at. The run
+before it, at 2d557b0 with the withdrawn buffer, took 1522 s. Most of the time
+is the trim curve: 93 runs of 38 to 122 s, 7895 s of CPU in all, because every
+code takes a gmin-stepped operating point. Newton does not converge from the
+previous code, nor from the same point with nothing changed, so a DC sweep or
+a slow transient of the code was tried and was slower (the quarter-code sweep
+took 140 s against 51 s, the transient 117 to 207 s, schematic tt).
