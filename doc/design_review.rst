@@ -273,8 +273,10 @@ as schematics.
      - The copy XCP is the saturated W=12 L=8 mirror unit. The release waits
        until the copy carries about 3.65 references (about 0.39 uA at tt)
        against sinks that the reference only biases above about 1 V.
-     - Row ramp_slow at every corner of the run. fs at -40 C on a 1 ms ramp
-       has not been run on this start-up
+     - Row ramp_slow at every corner of the run. The ramp bench at the ten
+       crossing corners of ``benches/crossings.toml``, fs at -40 C among
+       them, settles by the end of the 1 ms ramp (0 us) on the netlists of
+       870e2ff
    * - R14
      - After a 20 us dip to 0 or 0.6 V the latching start-up did not fire
        again, and recovery took up to 167 us.
