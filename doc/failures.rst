@@ -474,11 +474,13 @@ ff, 0       0.64              0.54              26.0               8.2
 ff, 127     0.21              0.04              11.6               3.0
 =========== ================= ================= ================== ==================
 
-A code step from 64 to 0 settles to 1% in 20.3 us at ff and 13.9 us at ss,
+A code step from 64 to 0 settled to 1% in 20.3 us at ff and 13.9 us at ss,
 125 C, and a step from 0 to 127 in 14.6 us at ff, 125 C, with no collapse of
-VCORE (``benches/blocks/codestep.sp``, schematic). This deck and the start-up
-figures below need the start-up's copy device to follow the mirror, as the
-next paragraph explains.
+VCORE (a block deck on the schematic cells, since replaced by
+``benches/codestep.sp``, whose row codestep reads at most 20.0 us in the CI
+run of e1980ed, extracted cells). These figures and the start-up figures
+below need the start-up's copy device to follow the mirror, as the next
+paragraph explains.
 
 The start-up in its present form senses a W=1 L=8 copy of PB, which was a
 quarter of the old W=4 mirror unit and is now a twelfth of the W=12 one. At
@@ -663,3 +665,21 @@ which takes inf without an error. The failing run could not be repeated,
 because its run folder had since been overwritten by a later run. That later
 deck gave the same figures with the old and the new check (0.805507 V at code
 0), with no error in either.
+
+Dip to 0.8 V at the sf crossing
+-------------------------------
+
+The ramp and dip benches were run once at the ten crossing corners of
+``benches/crossings.toml`` (``signoff sim benches/crossings.toml ramp dip``,
+netlists of 870e2ff, extracted cells). Every ramp settled by the end of the
+ramp, and every dip recovered within 50 us except one. At sf, 1.62 V, 125 C,
+code 0 the dip to 0.8 V recovers in 51.2 us. A rerun of that run folder with
+more nets saved shows the cause. The generator keeps running through the dip,
+so the start-up is never re-armed, and VCORE falls from 0.669 to 0.506 V. When
+the supply returns the core climbs back with its own time constant, which is
+long that far below the working point, and VREF follows it (0.53 V at 40 us,
+0.666 V at 100 us). No fix is in place. Raising the re-arm threshold would not
+catch this case, because the generator current stays well above one reference
+there, and a threshold near the release point would remove the hysteresis.
+The case is listed in signoff/pending. The row is met at tt, ss_cold and
+ff_hot, where CI runs it.

@@ -112,7 +112,7 @@ size, taken from the gm/ID tables in `gmid/`.
 | Block | Contents |
 |---|---|
 | utr_power | The supply switch (pfet_01v8_hvt W=20 L=0.35) from VDD to the macro's own rail, driven by PD, and two nfets that hold the rail and VREF at VSS in power-down |
-| utr_startup | An always-on reference of about 0.11 uA, a kick into PB and a VCORE charge device while active, and a comparator of a saturated copy of the generator current (the W=12 L=8 mirror unit) against sinks from the reference. It releases once the copy carries about 3.65 references and re-arms whenever it falls below about two thirds of one |
+| utr_startup | An always-on reference of about 0.1 uA, a kick into PB and a VCORE charge device while active, and a comparator of a saturated copy of the generator current (the W=12 L=8 mirror unit) against sinks from the reference. It releases once the copy carries about 3.65 references and re-arms whenever it falls below about two thirds of one |
 | utr_ptat | Cascoded pfet_01v8_lvt mirror (W=12 L=8 units), MN3 and eight MN4 units (W=15 L=3.8) in a common centroid, MN4 cascode, cascode bias from a sixth of the branch current |
 | utr_mr | MR, 96 triode units nfet_01v8_lvt W=8 L=0.3 with their gates at VCORE |
 | utr_core | Cascoded copy of the generator current into M1, sixteen nfet_01v8 W=0.42 L=0.5 in four strings of four |
@@ -126,9 +126,9 @@ weight, so a segment has the resistance of its weight in units and four times
 their gate area, and the threshold mismatch of a carry falls by two. The device
 length and orientation stay those of MR. The unit W=8 L=0.3 has 0.3 times the
 squares of the first unit (W=4 L=0.5), so at the same trim step the generator
-branches run at about 1.7 uA at code 64 and tt, three times the first core.
+branches run at about 1.7 uA at code 64 and tt (operating point of the schematic cells), three times the first core.
 This shortens VCORE's time constant at
-code 0 and 125 C from about 26 us to 6 to 8 us and makes the chains' junction
+code 0 and 125 C from about 26 us to 6 to 8 us (`benches/blocks/coreloop.sp`, schematic, ss and ff) and makes the chains' junction
 leakage at 125 C small against the branch current. The mismatch of the
 generator mirrors and of MN3 and MN4, which the self-biased loop amplifies,
 sets most of the untrimmed spread.

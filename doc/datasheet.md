@@ -42,7 +42,7 @@ These come from the trim bench of the CI run named under Specification (commit e
 
 ## Start-up and recovery
 
-The macro starts by itself from any supply ramp from 5 us to 10 ms and recovers by itself from any supply dip or power-down pulse, at every code. An always-on reference of about 0.11 uA (0.10 to 0.27 uA over the corners, with the start-up's sink) arms the start-up, which kicks the generator and charges VCORE until a copy of the generator current shows the working current. It re-arms whenever that current falls, so a dip that stops the generator is followed by a fresh start. At the working point the start-up draws nothing beyond the reference and its sink. The table gives the slowest case of each row over tt, ss_cold and ff_hot, from the CI run named under Specification (extracted cells, 100 pF).
+The macro starts by itself from supply ramps of 5 us to 10 ms and recovers by itself from supply dips and power-down pulses. The rows below hold this at codes 0, 64 and 127. An always-on reference of about 0.1 uA (0.10 to 0.27 uA with the start-up's sink over tt, ss_cold and ff_hot, operating points of the schematic cells) arms the start-up, which kicks the generator and charges VCORE until a copy of the generator current shows the working current. It re-arms whenever that current falls, so a dip that stops the generator is followed by a fresh start. At the working point the start-up draws nothing beyond the reference and its sink. The table gives the slowest case of each row over tt, ss_cold and ff_hot, from the CI run named under Specification (extracted cells, 100 pF).
 
 | Case | Code | Limit | Slowest |
 |---|---|---|---|
@@ -56,7 +56,7 @@ At the crossing of the sf process with 1.62 V and 125 C a dip to 0.8 V at code 0
 
 ## Sampled-capacitor loads
 
-The buffer's output stage is class A, and its sink follows the generator current (4.7 uA at code 127 and tt in an operating point of the schematic cells, less at low codes), so a switched-capacitor load is served mostly by the capacitor on VREF. When a capacitor Cs, discharged or charged to the other rail, is connected to VREF, VREF first jumps by about 0.9 V times Cs / (Cs + C). The buffer then restores it. The sampled-load bench (`benches/sampledload.sp`) switches a 1 pF capacitor onto VREF at 1 MHz through transmission gates, precharged to VSS or to VDD, at code 64. The run is the datasheet run named under Typical curves (extracted cells).
+The buffer's output stage is class A, and its sink follows the generator current (4.7 uA at code 127 and tt, from an operating point of the headroom bench on the schematic cells, less at low codes), so a switched-capacitor load is served mostly by the capacitor on VREF. When a capacitor Cs, discharged or charged to the other rail, is connected to VREF, VREF first jumps by about 0.9 V times Cs / (Cs + C). The buffer then restores it. The sampled-load bench (`benches/sampledload.sp`) switches a 1 pF capacitor onto VREF at 1 MHz through transmission gates, precharged to VSS or to VDD, at code 64. The run is the datasheet run named under Typical curves (extracted cells).
 
 | Figure | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
