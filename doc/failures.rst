@@ -677,8 +677,8 @@ code 0 the dip to 0.8 V recovers in 51.2 us. A rerun of that run folder with
 more nets saved shows the cause. The generator keeps running through the dip,
 so the start-up is never re-armed, and VCORE falls from 0.669 to 0.506 V. When
 the supply returns the core climbs back with its own time constant, which is
-long that far below the working point, and VREF follows it (0.53 V at 40 us,
-0.666 V at 100 us). No fix is in place. Raising the re-arm threshold would not
+long that far below the working point. VCORE is 0.532 V when the supply is
+back at 40 us and 0.666 V at 100 us, and VREF follows it from about 55 us. No fix is in place. Raising the re-arm threshold would not
 catch this case, because the generator current stays well above one reference
 there, and a threshold near the release point would remove the hysteresis.
 The case is listed in signoff/pending. The row is met at tt, ss_cold and
