@@ -1,4 +1,4 @@
-UluTrimRef trim curve, all 128 codes by DC
+UluTrimRef trim curve, all 128 codes, one operating point each
 .include ip/ulutrimref.spice
 .include benches/working_state.inc
 
@@ -27,22 +27,37 @@ Rk4 k4 t4 1k
 Rk5 k5 t5 1k
 Rk6 k6 t6 1k
 
-* Newton from the previous code does not converge once a bit flips, so every code falls back to an
-* operating point. Going straight to gmin stepping there skips a first Newton attempt that always
-* fails; the swept values are the same to the last printed digit (tt, code 0 to 127).
-.option noopiter
+* One operating point a code, straight to gmin stepping. Newton from the previous code's solution
+* never converges here (the switches' drains cross zero along the stack), so a DC sweep spends its
+* transfer-curve iterations first on every code and then falls back to the same operating point.
+* KLU factors the extracted netlist faster than the default solver; the figures are the same to the
+* last printed digit (tt, 125 C, code 0 to 127).
+.option noopiter klu
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vcore) v(xdut.nt) v(state) v(code)
-dc Vcode 0 127 1
+let vr = vector(128) * 0
+let vcore = vector(128) * 0
+let vnt = vector(128) * 0
+let vstate = vector(128) * 0
+let c = 0
+while c < 128
+  alter Vcode dc = $&c
+  op
+  let vr[c] = v(vref)
+  let vcore[c] = v(xdut.vcore)
+  let vnt[c] = v(xdut.nt)
+  let vstate[c] = v(state)
+  destroy
+  let c = c + 1
+end
 
 * check the working state at every code
-let points = length(v(vref))
-let vcore_low = vecmin(v(xdut.vcore))
-let vcore_high = vecmax(v(xdut.vcore))
-let nt_low = vecmin(v(xdut.nt))
-let alive = (points eq 128) and (vecmin(v(state)) gt 0.5)
+let points = c
+let vcore_low = vecmin(vcore)
+let vcore_high = vecmax(vcore)
+let nt_low = vecmin(vnt)
+let alive = (points eq 128) and (vecmin(vstate) gt 0.5)
 print points vcore_low vcore_high nt_low
 if alive eq 0
   echo "trimcurve: the generator is not in its working state, no figure"
@@ -50,7 +65,6 @@ if alive eq 0
 end
 
 * reach and steps
-let vr = v(vref)
 let steps = (vr[1,127] - vr[0,126]) * 1e3
 let down = (vr[64] - vr[0]) * 1e3
 let up = (vr[127] - vr[64]) * 1e3
@@ -76,11 +90,11 @@ echo "step_code64_mv = $&step64"
 echo "step_code126_mv = $&step126"
 echo "carry_31_32_mv = $&carry32"
 echo "carry_63_64_mv = $&carry64"
-let nt64 = v(xdut.nt)[64]
+let nt64 = vnt[64]
 echo "vnt_code64_v = $&nt64"
 
 * gate-source voltage of the top stack unit at code 64
-let stack_top_vgs = v(xdut.vcore)[64] - nt64
+let stack_top_vgs = vcore[64] - nt64
 echo "stack_top_vgs_v = $&stack_top_vgs"
 .endc
 .end

@@ -269,6 +269,8 @@ class TrimBench:
             lines.append(f"rpin{index} s{index} t{index} {PIN_RESISTANCE:g}")
 
         lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(self.nodesets.items())]
+        # KLU factors the extracted netlist faster than the default solver, with the same figures
+        lines.append(".option klu")
         lines.append(".end")
         return lines
 
