@@ -96,7 +96,7 @@ end
 set block = buffer
 set path = xdut.xbuf
 set model = sky130_fd_pr__pfet_01v8_lvt
-foreach device xpb xcb xpv xcv xp3a xp3b xp4a xp4b
+foreach device xpb xcb xpv xp3a xp3b xp4a xp4b
   let vds = abs(@m.{$path}.{$device}.m{$model}[vds])
   let vdsat = abs(@m.{$path}.{$device}.m{$model}[vdsat])
   let headroom = (vds - vdsat) * 1e3
@@ -111,7 +111,7 @@ end
 set block = buffer
 set path = xdut.xbuf
 set model = sky130_fd_pr__nfet_01v8_lvt
-foreach device xnv xmc1 xmc2
+foreach device xnv xmc1a xmc1b xmc1c xmc1d xmc2a xmc2b xmc2c xmc2d xm1a xm1b xm2a xm2b
   let vds = abs(@m.{$path}.{$device}.m{$model}[vds])
   let vdsat = abs(@m.{$path}.{$device}.m{$model}[vdsat])
   let headroom = (vds - vdsat) * 1e3

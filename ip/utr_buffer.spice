@@ -11,9 +11,12 @@ XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 p
 * the input level and the pair keeps its VDS at every code and temperature. Do not tie it to the
 * tail itself, because INN then reaches the cascode gates and, with s2 held to OUT by Cc above
 * 1 MHz, that path is positive feedback that flattens the loop gain at -8 dB.
-XPV av PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; same as XPB
-XCV vcn PC av VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; same as XCB
-XNV vcn vcn rt VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; gm/ID 9 at 5 uA per square, VGS 0.2 V above the cascodes'
+* XPV has no cascode: vcn rests only 0.2 to 0.4 V below VDD at 1.62 V, 125 C and code 127, and a
+* copy from PB needs about 0.32 V there. Its 8 um length keeps the supply ripple that its output
+* resistance lets into vcn small. vcn rises only with the generator, so a PD release leaves the
+* cascodes off until PB carries current.
+XPV vcn PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; same as XPB, gm/ID 8
+XNV vcn vcn rt VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 18 at 0.77 uA per square, VGS 0.07 V above the cascodes', pair VDS 0.09 V at tt
 XMRA VDD INP rt VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 25, same density as the pair devices
 XMRB VDD INP rt VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNR1 rt nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias unit
@@ -44,8 +47,15 @@ XNS2D s2 nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58
 XNS2E s2 nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascodes
-XMC1 d1 vcn s1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 22 at 0.28 uA per square, 50 uS
-XMC2 g2 vcn s2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as XMC1
+* Each cascode is four W=6 units, interdigitated with the other's in one row.
+XMC1A d1 vcn s1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.55 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gm/ID 25 at 0.09 uA per square, 56 uS a side, wide and short for a low VGS, so vcn fits under XPV
+XMC1B d1 vcn s1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.55 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC1C d1 vcn s1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.55 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC1D d1 vcn s1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.55 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC2A g2 vcn s2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.55 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as XMC1
+XMC2B g2 vcn s2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.55 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC2C g2 vcn s2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.55 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC2D g2 vcn s2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.55 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * mirror load
 XP3A d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 10 at 0.56 uA per square, gm/gds 130

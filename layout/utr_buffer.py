@@ -22,6 +22,13 @@ PAIR = (4.0, 2.0)
 LVT_DUMMY = (*PAIR, ("VSS", "VSS", "VSS"))
 P_DUMMY = (*PAIR, ("VDD", "VDD", "VDD"))
 
+# cascode units, W=6 L=0.55, four a side; 0.55 um keeps the gate drop clear of both diffusion drops
+CASC = (6.0, 0.55)
+CASC1 = (*CASC, ("d1", "vcn", "s1"))
+CASC1_FLIPPED = (*CASC, ("s1", "vcn", "d1"))
+CASC2 = (*CASC, ("g2", "vcn", "s2"))
+CASC2_FLIPPED = (*CASC, ("s2", "vcn", "g2"))
+
 # rows from the bottom as (devices, device type), each (width, length, (left, gate, right))
 ROWS = [
     # output sinks
@@ -36,18 +43,19 @@ ROWS = [
       (*PAIR, ("s1", "INN", "tail")), (*PAIR, ("s2", "INP", "tail")),
       (*PAIR, ("tail", "INP", "s2")), (*PAIR, ("tail", "INN", "s1")),
       LVT_DUMMY, (*PAIR, ("rt", "INP", "VDD"))], "nlvt"),
-    # cascodes and cascode gate diode
-    ([(8.0, 1.0, ("d1", "vcn", "s1")), (8.0, 1.0, ("s2", "vcn", "g2")), (0.6, 8.0, ("vcn", "vcn", "rt"))], "nlvt"),
+    # cascodes interdigitated ABBABAAB, and the cascode gate diode
+    ([CASC1, CASC2_FLIPPED, CASC2, CASC1_FLIPPED, CASC2, CASC1_FLIPPED, CASC1, CASC2_FLIPPED,
+      (2.0, 4.0, ("vcn", "vcn", "rt"))], "nlvt"),
     # mirror load interdigitated, output stage
     ([P_DUMMY, (*PAIR, ("d1", "d1", "VDD")), (*PAIR, ("g2", "d1", "VDD")),
       (*PAIR, ("VDD", "d1", "g2")), (*PAIR, ("VDD", "d1", "d1")), P_DUMMY,
       (*PAIR, ("OUT", "g2", "VDD")), (*PAIR, ("VDD", "g2", "OUT")), (*PAIR, ("OUT", "g2", "VDD")), P_DUMMY], "plvt"),
-    # bias and cascode-gate generator copies
+    # bias copy and cascode-gate copy from PB
     ([(2.4, 1.0, ("nb", "PC", "ab")), (2.4, 8.0, ("ab", "PB", "VDD")),
-      (2.4, 8.0, ("VDD", "PB", "av")), (2.4, 1.0, ("av", "PC", "vcn"))], "plvt"),
+      (2.4, 8.0, ("VDD", "PB", "vcn"))], "plvt"),
 ]
 
-LEFT_NETS = ["VSS", "VDD", "INP", "INN", "PB", "PC", "nb", "rt", "tail", "ab", "av"]
+LEFT_NETS = ["VSS", "VDD", "INP", "INN", "PB", "PC", "nb", "rt", "tail", "ab"]
 RIGHT_NETS = ["OUT", "s1", "s2", "d1", "g2", "vcn"]
 PORTS = ["VDD", "VSS", "PB", "PC", "INP", "INN", "OUT"]
 

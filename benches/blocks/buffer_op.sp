@@ -7,7 +7,8 @@ UluTrimRef buffer operating point and saturation margins
 Vsup vsrc 0 {vdd}
 Rsup vsrc vdd 1
 Cload vref 0 10p
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref ulutrimref
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 vref pd ulutrimref
+Rpd pd 0 1k
 Ek0 k0 0 vdd 0 {floor(code/1)-2*floor(code/2)}
 Ek1 k1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
 Ek2 k2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
@@ -60,7 +61,6 @@ echo "iptat_ua = $&iptat_ua"
 let sat_xpb = abs(@m.xdut.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xcb = abs(@m.xdut.xbuf.xcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xpv = abs(@m.xdut.xbuf.xpv.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xpv.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_xcv = abs(@m.xdut.xbuf.xcv.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xcv.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xp3a = abs(@m.xdut.xbuf.xp3a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xp3a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xp3b = abs(@m.xdut.xbuf.xp3b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xp3b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_xp4a = abs(@m.xdut.xbuf.xp4a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xp4a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -75,8 +75,8 @@ let sat_xm1a = abs(@m.xdut.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m
 let sat_xm1b = abs(@m.xdut.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sat_xm2a = abs(@m.xdut.xbuf.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sat_xm2b = abs(@m.xdut.xbuf.xm2b.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xm2b.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_xmc1 = abs(@m.xdut.xbuf.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_xmc2 = abs(@m.xdut.xbuf.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat_xmc1 = abs(@m.xdut.xbuf.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat_xmc2 = abs(@m.xdut.xbuf.xmc2a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf.xmc2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sat_xnb = abs(@m.xdut.xbuf.xnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xnb.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_xnr1 = abs(@m.xdut.xbuf.xnr1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xnr1.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_xnr2 = abs(@m.xdut.xbuf.xnr2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xnr2.msky130_fd_pr__nfet_01v8[vdsat])
@@ -101,14 +101,14 @@ let sat_xn7f = abs(@m.xdut.xbuf.xn7f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdu
 let sat_xn7g = abs(@m.xdut.xbuf.xn7g.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xn7g.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_xn7h = abs(@m.xdut.xbuf.xn7h.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xn7h.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_xn7i = abs(@m.xdut.xbuf.xn7i.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xn7i.msky130_fd_pr__nfet_01v8[vdsat])
-print sat_xpb sat_xcb sat_xpv sat_xcv sat_xp3a sat_xp3b sat_xp4a sat_xp4b sat_xp6a sat_xp6b sat_xp6c sat_xnv
+print sat_xpb sat_xcb sat_xpv sat_xp3a sat_xp3b sat_xp4a sat_xp4b sat_xp6a sat_xp6b sat_xp6c sat_xnv
 print sat_xmra sat_xmrb sat_xm1a sat_xm1b sat_xm2a sat_xm2b sat_xmc1 sat_xmc2 sat_xnb sat_xnr1 sat_xnr2 sat_xnt1
 print sat_xnt2 sat_xns1a sat_xns1b sat_xns1c sat_xns1d sat_xns1e sat_xns2a sat_xns2b sat_xns2c sat_xns2d sat_xns2e sat_xn7a
 print sat_xn7b sat_xn7c sat_xn7d sat_xn7e sat_xn7f sat_xn7g sat_xn7h sat_xn7i
 
 * worst margin
 let worst = 1
-foreach margin sat_xpb sat_xcb sat_xpv sat_xcv sat_xp3a sat_xp3b sat_xp4a sat_xp4b sat_xp6a sat_xp6b sat_xp6c sat_xnv sat_xmra sat_xmrb sat_xm1a sat_xm1b sat_xm2a sat_xm2b sat_xmc1 sat_xmc2 sat_xnb sat_xnr1 sat_xnr2 sat_xnt1 sat_xnt2 sat_xns1a sat_xns1b sat_xns1c sat_xns1d sat_xns1e sat_xns2a sat_xns2b sat_xns2c sat_xns2d sat_xns2e sat_xn7a sat_xn7b sat_xn7c sat_xn7d sat_xn7e sat_xn7f sat_xn7g sat_xn7h sat_xn7i
+foreach margin sat_xpb sat_xcb sat_xpv sat_xp3a sat_xp3b sat_xp4a sat_xp4b sat_xp6a sat_xp6b sat_xp6c sat_xnv sat_xmra sat_xmrb sat_xm1a sat_xm1b sat_xm2a sat_xm2b sat_xmc1 sat_xmc2 sat_xnb sat_xnr1 sat_xnr2 sat_xnt1 sat_xnt2 sat_xns1a sat_xns1b sat_xns1c sat_xns1d sat_xns1e sat_xns2a sat_xns2b sat_xns2c sat_xns2d sat_xns2e sat_xn7a sat_xn7b sat_xn7c sat_xn7d sat_xn7e sat_xn7f sat_xn7g sat_xn7h sat_xn7i
   let this = $margin
   if this lt worst
     let worst = this
