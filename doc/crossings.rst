@@ -23,11 +23,11 @@ psrr_dc (at least 30 dB)
      - Netlist
      - Met
    * - ff_cold code=0.0
-     - 55.6
+     - 55.59
      - schematic
      - yes
    * - ff_cold code=127.0
-     - 52.06
+     - 52.13
      - schematic
      - yes
    * - ff_cold code=64.0
@@ -39,7 +39,7 @@ psrr_dc (at least 30 dB)
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0
-     - 55.01
+     - 55.19
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0
@@ -47,99 +47,99 @@ psrr_dc (at least 30 dB)
      - schematic
      - yes
    * - ff_hot_low code=0.0
-     - 58.48
+     - 58.42
      - schematic
      - yes
    * - ff_hot_low code=127.0
-     - 49.07
+     - 50.65
      - schematic
      - yes
    * - ff_hot_low code=64.0
-     - 69.36
+     - 68.96
      - schematic
      - yes
    * - fs_cold code=0.0
-     - 61.24
+     - 61.69
      - schematic
      - yes
    * - fs_cold code=127.0
-     - 57.96
+     - 56.92
      - schematic
      - yes
    * - fs_cold code=64.0
-     - 57.1
+     - 57.49
      - schematic
      - yes
    * - fs_hot code=0.0
-     - 72.98
+     - 73.93
      - schematic
      - yes
    * - fs_hot code=127.0
-     - 32.79
+     - 34.21
      - schematic
      - yes
    * - fs_hot code=64.0
-     - 66.2
+     - 65.24
      - schematic
      - yes
    * - sf_cold code=0.0
-     - 57.38
+     - 57.32
      - schematic
      - yes
    * - sf_cold code=127.0
-     - 55.93
+     - 56.78
      - schematic
      - yes
    * - sf_cold code=64.0
-     - 56.75
+     - 56.7
      - schematic
      - yes
    * - sf_hot code=0.0
-     - 59.72
+     - 59.64
      - schematic
      - yes
    * - sf_hot code=127.0
-     - 57.8
+     - 59.98
      - schematic
      - yes
    * - sf_hot code=64.0
-     - 69.4
+     - 68.84
      - schematic
      - yes
    * - ss_cold code=0.0
-     - 68.74
+     - 69.82
      - schematic
      - yes
    * - ss_cold code=127.0
-     - 62.04
+     - 60.52
      - schematic
      - yes
    * - ss_cold code=64.0
-     - 63.03
+     - 63.83
      - schematic
      - yes
    * - ss_cold_caplow code=0.0
-     - 68.74
+     - 69.82
      - schematic
      - yes
    * - ss_cold_caplow code=127.0
-     - 62.04
+     - 60.52
      - schematic
      - yes
    * - ss_cold_caplow code=64.0
-     - 63.03
+     - 63.83
      - schematic
      - yes
    * - ss_hot code=0.0
-     - 58.58
+     - 58.85
      - schematic
      - yes
    * - ss_hot code=127.0
-     - 47.03
+     - 49.61
      - schematic
      - yes
    * - ss_hot code=64.0
-     - 54.78
+     - 54.98
      - schematic
      - yes
 
@@ -154,123 +154,123 @@ psrr_100k (at least 20 dB)
      - Netlist
      - Met
    * - ff_cold code=0.0
-     - 41.94
+     - 41.97
      - schematic
      - yes
    * - ff_cold code=127.0
-     - 40.11
-     - schematic
-     - yes
-   * - ff_cold code=64.0
-     - 40.3
-     - schematic
-     - yes
-   * - ff_hot_caphigh code=0.0
-     - 39.48
-     - schematic
-     - yes
-   * - ff_hot_caphigh code=127.0
-     - 38.47
-     - schematic
-     - yes
-   * - ff_hot_caphigh code=64.0
-     - 38.56
-     - schematic
-     - yes
-   * - ff_hot_low code=0.0
-     - 39.98
-     - schematic
-     - yes
-   * - ff_hot_low code=127.0
-     - 29.55
-     - schematic
-     - yes
-   * - ff_hot_low code=64.0
-     - 37.57
-     - schematic
-     - yes
-   * - fs_cold code=0.0
-     - 41.07
-     - schematic
-     - yes
-   * - fs_cold code=127.0
-     - 35.95
-     - schematic
-     - yes
-   * - fs_cold code=64.0
-     - 39.15
-     - schematic
-     - yes
-   * - fs_hot code=0.0
-     - 38.92
-     - schematic
-     - yes
-   * - fs_hot code=127.0
-     - 24.85
-     - schematic
-     - yes
-   * - fs_hot code=64.0
-     - 30.98
-     - schematic
-     - yes
-   * - sf_cold code=0.0
      - 40.01
      - schematic
      - yes
-   * - sf_cold code=127.0
+   * - ff_cold code=64.0
+     - 40.23
+     - schematic
+     - yes
+   * - ff_hot_caphigh code=0.0
+     - 39.54
+     - schematic
+     - yes
+   * - ff_hot_caphigh code=127.0
      - 38.41
      - schematic
      - yes
+   * - ff_hot_caphigh code=64.0
+     - 38.4
+     - schematic
+     - yes
+   * - ff_hot_low code=0.0
+     - 39.95
+     - schematic
+     - yes
+   * - ff_hot_low code=127.0
+     - 37.63
+     - schematic
+     - yes
+   * - ff_hot_low code=64.0
+     - 38.32
+     - schematic
+     - yes
+   * - fs_cold code=0.0
+     - 41.02
+     - schematic
+     - yes
+   * - fs_cold code=127.0
+     - 38.95
+     - schematic
+     - yes
+   * - fs_cold code=64.0
+     - 39.41
+     - schematic
+     - yes
+   * - fs_hot code=0.0
+     - 39.09
+     - schematic
+     - yes
+   * - fs_hot code=127.0
+     - 35
+     - schematic
+     - yes
+   * - fs_hot code=64.0
+     - 37.32
+     - schematic
+     - yes
+   * - sf_cold code=0.0
+     - 39.95
+     - schematic
+     - yes
+   * - sf_cold code=127.0
+     - 38.58
+     - schematic
+     - yes
    * - sf_cold code=64.0
-     - 38.81
+     - 38.73
      - schematic
      - yes
    * - sf_hot code=0.0
-     - 38.86
+     - 38.72
      - schematic
      - yes
    * - sf_hot code=127.0
-     - 30.44
+     - 37.25
      - schematic
      - yes
    * - sf_hot code=64.0
-     - 37.46
+     - 37.65
      - schematic
      - yes
    * - ss_cold code=0.0
-     - 39.83
+     - 39.7
      - schematic
      - yes
    * - ss_cold code=127.0
-     - 36.74
+     - 38.1
      - schematic
      - yes
    * - ss_cold code=64.0
-     - 38.39
+     - 38.42
      - schematic
      - yes
    * - ss_cold_caplow code=0.0
-     - 40.72
+     - 40.59
      - schematic
      - yes
    * - ss_cold_caplow code=127.0
-     - 37.47
+     - 38.59
      - schematic
      - yes
    * - ss_cold_caplow code=64.0
-     - 38.99
+     - 39.01
      - schematic
      - yes
    * - ss_hot code=0.0
-     - 38.46
+     - 38.38
      - schematic
      - yes
    * - ss_hot code=127.0
-     - 23.61
+     - 35.81
      - schematic
      - yes
    * - ss_hot code=64.0
-     - 33.16
+     - 36.97
      - schematic
      - yes
 
@@ -285,243 +285,243 @@ startup (at most 50 us)
      - Netlist
      - Met
    * - ff_cold code=0.0 temp=-40 vdd=1.8
-     - 17.03
+     - 17.51
      - schematic
      - yes
    * - ff_cold code=0.0 temp=125 vdd=1.8
-     - 34.9
+     - 35.89
      - schematic
      - yes
    * - ff_cold code=127.0 temp=-40 vdd=1.8
-     - 12.83
+     - 12.68
      - schematic
      - yes
    * - ff_cold code=127.0 temp=125 vdd=1.8
-     - 22.5
+     - 22.57
      - schematic
      - yes
    * - ff_cold code=64.0 temp=-40 vdd=1.8
-     - 11.56
+     - 11.81
      - schematic
      - yes
    * - ff_cold code=64.0 temp=125 vdd=1.8
-     - 22.08
+     - 21.94
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.8
-     - 17.31
+     - 17.8
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.8
-     - 36
+     - 37.21
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.8
-     - 12.81
+     - 12.69
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.8
-     - 22.69
+     - 22.52
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.8
-     - 11.7
+     - 12.01
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.8
-     - 21.79
+     - 19.73
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.8
-     - 17.03
+     - 17.51
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.8
-     - 34.9
+     - 35.89
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=-40 vdd=1.8
-     - 12.83
+     - 12.68
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.8
-     - 22.5
+     - 22.57
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.8
-     - 11.56
+     - 11.81
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.8
-     - 22.08
+     - 21.94
      - schematic
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.8
-     - 11.83
+     - 12.31
      - schematic
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.8
-     - 25.56
+     - 25.81
      - schematic
      - yes
    * - fs_cold code=127.0 temp=-40 vdd=1.8
-     - 13.43
+     - 13.4
      - schematic
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.8
-     - 23.44
+     - 23.32
      - schematic
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.8
-     - 10.77
+     - 10.65
      - schematic
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.8
-     - 22.36
+     - 22.4
      - schematic
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.8
-     - 11.83
+     - 12.31
      - schematic
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.8
-     - 25.56
+     - 25.81
      - schematic
      - yes
    * - fs_hot code=127.0 temp=-40 vdd=1.8
-     - 13.43
+     - 13.4
      - schematic
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.8
-     - 23.44
+     - 23.32
      - schematic
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.8
-     - 10.77
+     - 10.65
      - schematic
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.8
-     - 22.36
+     - 22.4
      - schematic
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.8
-     - 17.8
+     - 18.45
      - schematic
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.8
-     - 36.51
+     - 37.11
      - schematic
      - yes
    * - sf_cold code=127.0 temp=-40 vdd=1.8
-     - 18.21
+     - 18.23
      - schematic
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.8
-     - 24.18
+     - 24.15
      - schematic
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.8
-     - 17.22
+     - 17.18
      - schematic
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.8
-     - 24.68
+     - 24.57
      - schematic
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.8
-     - 17.8
+     - 18.45
      - schematic
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.8
-     - 36.51
+     - 37.11
      - schematic
      - yes
    * - sf_hot code=127.0 temp=-40 vdd=1.8
-     - 18.21
+     - 18.23
      - schematic
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.8
-     - 24.18
+     - 24.15
      - schematic
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.8
-     - 17.22
+     - 17.18
      - schematic
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.8
-     - 24.68
+     - 24.57
      - schematic
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.8
-     - 13.13
+     - 13.46
      - schematic
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.8
-     - 25.35
+     - 25.95
      - schematic
      - yes
    * - ss_cold code=127.0 temp=-40 vdd=1.8
-     - 17.72
+     - 17.69
      - schematic
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.8
-     - 23.84
+     - 23.79
      - schematic
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.8
-     - 16.91
+     - 16.9
      - schematic
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.8
-     - 23.53
+     - 23.52
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.8
-     - 13.23
+     - 13.39
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.8
-     - 24.84
+     - 25.46
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.8
-     - 17.68
+     - 17.64
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.8
-     - 23.82
+     - 23.72
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.8
-     - 16.89
-     - schematic
-     - yes
-   * - ss_cold_caplow code=64.0 temp=125 vdd=1.8
-     - 23.54
-     - schematic
-     - yes
-   * - ss_hot code=0.0 temp=-40 vdd=1.8
-     - 13.13
-     - schematic
-     - yes
-   * - ss_hot code=0.0 temp=125 vdd=1.8
-     - 25.35
-     - schematic
-     - yes
-   * - ss_hot code=127.0 temp=-40 vdd=1.8
-     - 17.72
-     - schematic
-     - yes
-   * - ss_hot code=127.0 temp=125 vdd=1.8
-     - 23.84
-     - schematic
-     - yes
-   * - ss_hot code=64.0 temp=-40 vdd=1.8
      - 16.91
      - schematic
      - yes
+   * - ss_cold_caplow code=64.0 temp=125 vdd=1.8
+     - 23.43
+     - schematic
+     - yes
+   * - ss_hot code=0.0 temp=-40 vdd=1.8
+     - 13.46
+     - schematic
+     - yes
+   * - ss_hot code=0.0 temp=125 vdd=1.8
+     - 25.95
+     - schematic
+     - yes
+   * - ss_hot code=127.0 temp=-40 vdd=1.8
+     - 17.69
+     - schematic
+     - yes
+   * - ss_hot code=127.0 temp=125 vdd=1.8
+     - 23.79
+     - schematic
+     - yes
+   * - ss_hot code=64.0 temp=-40 vdd=1.8
+     - 16.9
+     - schematic
+     - yes
    * - ss_hot code=64.0 temp=125 vdd=1.8
-     - 23.53
+     - 23.52
      - schematic
      - yes
 
@@ -536,363 +536,363 @@ pm (at least 50 deg)
      - Netlist
      - Met
    * - ff_cold cload=100p code=0.0
-     - 71.64
+     - 69.43
      - schematic
      - yes
    * - ff_cold cload=100p code=127.0
-     - 63.91
+     - 61.49
      - schematic
      - yes
    * - ff_cold cload=100p code=64.0
-     - 67.29
+     - 64.92
      - schematic
      - yes
    * - ff_cold cload=10p code=0.0
-     - 89.23
+     - 88.2
      - schematic
      - yes
    * - ff_cold cload=10p code=127.0
-     - 87.57
+     - 86.24
      - schematic
      - yes
    * - ff_cold cload=10p code=64.0
-     - 88.31
+     - 87.13
      - schematic
      - yes
    * - ff_cold cload=33p code=0.0
-     - 83.47
+     - 81.99
      - schematic
      - yes
    * - ff_cold cload=33p code=127.0
-     - 79.35
+     - 77.42
      - schematic
      - yes
    * - ff_cold cload=33p code=64.0
-     - 81.22
+     - 79.51
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=0.0
-     - 83.83
+     - 83.14
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=127.0
-     - 78.71
+     - 77.42
      - schematic
      - yes
    * - ff_hot_caphigh cload=100p code=64.0
-     - 80.82
+     - 79.77
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=0.0
-     - 90.41
+     - 89.94
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=127.0
-     - 89.36
+     - 88.51
      - schematic
      - yes
    * - ff_hot_caphigh cload=10p code=64.0
-     - 89.79
+     - 89.12
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=0.0
-     - 87.35
+     - 86.74
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=127.0
-     - 84.8
+     - 83.72
      - schematic
      - yes
    * - ff_hot_caphigh cload=33p code=64.0
-     - 85.87
-     - schematic
-     - yes
-   * - ff_hot_low cload=100p code=0.0
-     - 81.72
-     - schematic
-     - yes
-   * - ff_hot_low cload=100p code=127.0
-     - 74.1
-     - schematic
-     - yes
-   * - ff_hot_low cload=100p code=64.0
-     - 77.52
-     - schematic
-     - yes
-   * - ff_hot_low cload=10p code=0.0
-     - 89.22
-     - schematic
-     - yes
-   * - ff_hot_low cload=10p code=127.0
-     - 87.43
-     - schematic
-     - yes
-   * - ff_hot_low cload=10p code=64.0
-     - 88.24
-     - schematic
-     - yes
-   * - ff_hot_low cload=33p code=0.0
-     - 85.28
-     - schematic
-     - yes
-   * - ff_hot_low cload=33p code=127.0
-     - 80.96
-     - schematic
-     - yes
-   * - ff_hot_low cload=33p code=64.0
-     - 82.97
-     - schematic
-     - yes
-   * - fs_cold cload=100p code=0.0
-     - 71.82
-     - schematic
-     - yes
-   * - fs_cold cload=100p code=127.0
-     - 65.56
-     - schematic
-     - yes
-   * - fs_cold cload=100p code=64.0
-     - 68.53
-     - schematic
-     - yes
-   * - fs_cold cload=10p code=0.0
-     - 89.29
-     - schematic
-     - yes
-   * - fs_cold cload=10p code=127.0
-     - 87.93
-     - schematic
-     - yes
-   * - fs_cold cload=10p code=64.0
-     - 88.57
-     - schematic
-     - yes
-   * - fs_cold cload=33p code=0.0
-     - 83.63
-     - schematic
-     - yes
-   * - fs_cold cload=33p code=127.0
-     - 80.3
-     - schematic
-     - yes
-   * - fs_cold cload=33p code=64.0
-     - 81.93
-     - schematic
-     - yes
-   * - fs_hot cload=100p code=0.0
      - 84.99
      - schematic
      - yes
+   * - ff_hot_low cload=100p code=0.0
+     - 80.81
+     - schematic
+     - yes
+   * - ff_hot_low cload=100p code=127.0
+     - 73
+     - schematic
+     - yes
+   * - ff_hot_low cload=100p code=64.0
+     - 76.18
+     - schematic
+     - yes
+   * - ff_hot_low cload=10p code=0.0
+     - 88.63
+     - schematic
+     - yes
+   * - ff_hot_low cload=10p code=127.0
+     - 86.49
+     - schematic
+     - yes
+   * - ff_hot_low cload=10p code=64.0
+     - 87.4
+     - schematic
+     - yes
+   * - ff_hot_low cload=33p code=0.0
+     - 84.45
+     - schematic
+     - yes
+   * - ff_hot_low cload=33p code=127.0
+     - 79.84
+     - schematic
+     - yes
+   * - ff_hot_low cload=33p code=64.0
+     - 81.8
+     - schematic
+     - yes
+   * - fs_cold cload=100p code=0.0
+     - 69.62
+     - schematic
+     - yes
+   * - fs_cold cload=100p code=127.0
+     - 63.61
+     - schematic
+     - yes
+   * - fs_cold cload=100p code=64.0
+     - 66.3
+     - schematic
+     - yes
+   * - fs_cold cload=10p code=0.0
+     - 88.16
+     - schematic
+     - yes
+   * - fs_cold cload=10p code=127.0
+     - 86.62
+     - schematic
+     - yes
+   * - fs_cold cload=10p code=64.0
+     - 87.33
+     - schematic
+     - yes
+   * - fs_cold cload=33p code=0.0
+     - 82.04
+     - schematic
+     - yes
+   * - fs_cold cload=33p code=127.0
+     - 78.56
+     - schematic
+     - yes
+   * - fs_cold cload=33p code=64.0
+     - 80.18
+     - schematic
+     - yes
+   * - fs_hot cload=100p code=0.0
+     - 84.5
+     - schematic
+     - yes
    * - fs_hot cload=100p code=127.0
-     - 80.07
+     - 79.69
      - schematic
      - yes
    * - fs_hot cload=100p code=64.0
-     - 82.49
+     - 81.83
      - schematic
      - yes
    * - fs_hot cload=10p code=0.0
-     - 89.25
+     - 88.7
      - schematic
      - yes
    * - fs_hot cload=10p code=127.0
-     - 88.1
+     - 87.31
      - schematic
      - yes
    * - fs_hot cload=10p code=64.0
-     - 88.65
+     - 87.93
      - schematic
      - yes
    * - fs_hot cload=33p code=0.0
-     - 86.32
+     - 85.72
      - schematic
      - yes
    * - fs_hot cload=33p code=127.0
-     - 83.35
+     - 82.71
      - schematic
      - yes
    * - fs_hot cload=33p code=64.0
-     - 84.83
+     - 84.05
      - schematic
      - yes
    * - sf_cold cload=100p code=0.0
-     - 77.72
+     - 75.76
      - schematic
      - yes
    * - sf_cold cload=100p code=127.0
-     - 70.01
+     - 68.9
      - schematic
      - yes
    * - sf_cold cload=100p code=64.0
-     - 74.34
+     - 72.18
      - schematic
      - yes
    * - sf_cold cload=10p code=0.0
-     - 90.57
+     - 89.67
      - schematic
      - yes
    * - sf_cold cload=10p code=127.0
-     - 89.2
+     - 88.25
      - schematic
      - yes
    * - sf_cold cload=10p code=64.0
-     - 89.96
+     - 88.94
      - schematic
      - yes
    * - sf_cold cload=33p code=0.0
-     - 86.63
+     - 85.38
      - schematic
      - yes
    * - sf_cold cload=33p code=127.0
-     - 83.18
+     - 82.07
      - schematic
      - yes
    * - sf_cold cload=33p code=64.0
-     - 85.15
+     - 83.71
      - schematic
      - yes
    * - sf_hot cload=100p code=0.0
-     - 78.97
+     - 77.23
      - schematic
      - yes
    * - sf_hot cload=100p code=127.0
-     - 69.42
+     - 69.2
      - schematic
      - yes
    * - sf_hot cload=100p code=64.0
-     - 74.72
+     - 72.62
      - schematic
      - yes
    * - sf_hot cload=10p code=0.0
-     - 90.58
+     - 90.01
      - schematic
      - yes
    * - sf_hot cload=10p code=127.0
-     - 88.83
+     - 88.21
      - schematic
      - yes
    * - sf_hot cload=10p code=64.0
-     - 89.8
+     - 89.01
      - schematic
      - yes
    * - sf_hot cload=33p code=0.0
-     - 86.81
+     - 85.85
      - schematic
      - yes
    * - sf_hot cload=33p code=127.0
-     - 82.29
+     - 81.78
      - schematic
      - yes
    * - sf_hot cload=33p code=64.0
-     - 84.88
+     - 83.61
      - schematic
      - yes
    * - ss_cold cload=100p code=0.0
-     - 78.12
+     - 76.16
      - schematic
      - yes
    * - ss_cold cload=100p code=127.0
-     - 71.39
+     - 70.93
      - schematic
      - yes
    * - ss_cold cload=100p code=64.0
-     - 75.45
+     - 73.48
      - schematic
      - yes
    * - ss_cold cload=10p code=0.0
-     - 90.74
+     - 89.77
      - schematic
      - yes
    * - ss_cold cload=10p code=127.0
-     - 89.56
+     - 88.66
      - schematic
      - yes
    * - ss_cold cload=10p code=64.0
-     - 90.25
+     - 89.2
      - schematic
      - yes
    * - ss_cold cload=33p code=0.0
-     - 86.97
+     - 85.65
      - schematic
      - yes
    * - ss_cold cload=33p code=127.0
-     - 84
+     - 83.14
      - schematic
      - yes
    * - ss_cold cload=33p code=64.0
-     - 85.8
+     - 84.39
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=0.0
-     - 72.29
+     - 69.87
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=127.0
-     - 63.93
+     - 63.53
      - schematic
      - yes
    * - ss_cold_caplow cload=100p code=64.0
-     - 68.82
+     - 66.52
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=0.0
-     - 89.49
+     - 88.37
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=127.0
-     - 87.86
+     - 86.85
      - schematic
      - yes
    * - ss_cold_caplow cload=10p code=64.0
-     - 88.81
+     - 87.59
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=0.0
-     - 84
+     - 82.34
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=127.0
-     - 79.78
+     - 78.79
      - schematic
      - yes
    * - ss_cold_caplow cload=33p code=64.0
-     - 82.3
+     - 80.54
      - schematic
      - yes
    * - ss_hot cload=100p code=0.0
-     - 79.76
+     - 78.04
      - schematic
      - yes
    * - ss_hot cload=100p code=127.0
-     - 72.06
+     - 72.22
      - schematic
      - yes
    * - ss_hot cload=100p code=64.0
-     - 76.65
+     - 74.86
      - schematic
      - yes
    * - ss_hot cload=10p code=0.0
-     - 90.76
+     - 90.11
      - schematic
      - yes
    * - ss_hot cload=10p code=127.0
-     - 89.4
+     - 88.77
      - schematic
      - yes
    * - ss_hot cload=10p code=64.0
-     - 90.18
+     - 89.39
      - schematic
      - yes
    * - ss_hot cload=33p code=0.0
-     - 87.2
+     - 86.18
      - schematic
      - yes
    * - ss_hot cload=33p code=127.0
-     - 83.57
+     - 83.23
      - schematic
      - yes
    * - ss_hot cload=33p code=64.0
-     - 85.78
+     - 84.61
      - schematic
      - yes
 
@@ -907,243 +907,243 @@ startup_low_supply (at most 50 us)
      - Netlist
      - Met
    * - ff_cold code=0.0 temp=-40 vdd=1.62
-     - 15.47
+     - 15.76
      - schematic
      - yes
    * - ff_cold code=0.0 temp=125 vdd=1.62
-     - 31.84
+     - 32.65
      - schematic
      - yes
    * - ff_cold code=127.0 temp=-40 vdd=1.62
-     - 16.16
+     - 16.11
      - schematic
      - yes
    * - ff_cold code=127.0 temp=125 vdd=1.62
-     - 25.91
+     - 25.86
      - schematic
      - yes
    * - ff_cold code=64.0 temp=-40 vdd=1.62
-     - 12.32
+     - 12.35
      - schematic
      - yes
    * - ff_cold code=64.0 temp=125 vdd=1.62
-     - 26.26
+     - 26.37
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.62
-     - 15.82
+     - 15.95
      - schematic
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.62
-     - 33.05
+     - 33.96
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.62
-     - 16.15
+     - 16.08
      - schematic
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.62
-     - 25.79
+     - 25.87
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.62
-     - 12.42
+     - 12.38
      - schematic
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.62
-     - 26.26
+     - 26.45
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.62
-     - 15.47
+     - 15.76
      - schematic
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.62
-     - 31.84
+     - 32.65
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=-40 vdd=1.62
-     - 16.16
+     - 16.11
      - schematic
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.62
-     - 25.91
+     - 25.86
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.62
-     - 12.32
+     - 12.35
      - schematic
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.62
-     - 26.26
+     - 26.37
      - schematic
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.62
-     - 11.36
+     - 10.68
      - schematic
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.62
-     - 21.28
+     - 21.15
      - schematic
      - yes
    * - fs_cold code=127.0 temp=-40 vdd=1.62
-     - 16.2
+     - 16.02
      - schematic
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.62
-     - 27.04
+     - 26.88
      - schematic
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.62
-     - 14.49
+     - 14.41
      - schematic
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.62
-     - 26.86
+     - 26.73
      - schematic
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.62
-     - 11.36
+     - 10.68
      - schematic
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.62
-     - 21.28
+     - 21.15
      - schematic
      - yes
    * - fs_hot code=127.0 temp=-40 vdd=1.62
-     - 16.2
+     - 16.02
      - schematic
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.62
-     - 27.04
+     - 26.88
      - schematic
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.62
-     - 14.49
+     - 14.41
      - schematic
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.62
-     - 26.86
+     - 26.73
      - schematic
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.62
-     - 24.57
+     - 17.33
      - schematic
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.62
-     - 33.59
+     - 33.95
      - schematic
      - yes
    * - sf_cold code=127.0 temp=-40 vdd=1.62
-     - 26.34
+     - 21.62
      - schematic
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.62
-     - 27.16
+     - 27.04
      - schematic
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.62
-     - 25.43
+     - 20.57
      - schematic
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.62
-     - 28.3
+     - 28.23
      - schematic
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.62
-     - 24.57
+     - 17.33
      - schematic
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.62
-     - 33.59
+     - 33.95
      - schematic
      - yes
    * - sf_hot code=127.0 temp=-40 vdd=1.62
-     - 26.34
+     - 21.62
      - schematic
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.62
-     - 27.16
+     - 27.04
      - schematic
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.62
-     - 25.43
+     - 20.57
      - schematic
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.62
-     - 28.3
+     - 28.23
      - schematic
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.62
-     - 19.63
+     - 19.52
      - schematic
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.62
-     - 28.35
+     - 28.3
      - schematic
      - yes
    * - ss_cold code=127.0 temp=-40 vdd=1.62
-     - 20.71
+     - 20.65
      - schematic
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.62
-     - 27
+     - 26.81
      - schematic
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.62
-     - 20.11
+     - 20.01
      - schematic
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.62
-     - 27.26
+     - 27.21
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.62
-     - 19.58
+     - 19.51
      - schematic
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.62
-     - 28.38
+     - 28.32
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.62
-     - 20.72
+     - 20.63
      - schematic
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.62
-     - 26.91
+     - 26.81
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.62
-     - 20.06
+     - 20.03
      - schematic
      - yes
    * - ss_cold_caplow code=64.0 temp=125 vdd=1.62
-     - 27.25
+     - 27.13
      - schematic
      - yes
    * - ss_hot code=0.0 temp=-40 vdd=1.62
-     - 19.63
+     - 19.52
      - schematic
      - yes
    * - ss_hot code=0.0 temp=125 vdd=1.62
-     - 28.35
+     - 28.3
      - schematic
      - yes
    * - ss_hot code=127.0 temp=-40 vdd=1.62
-     - 20.71
+     - 20.65
      - schematic
      - yes
    * - ss_hot code=127.0 temp=125 vdd=1.62
-     - 27
+     - 26.81
      - schematic
      - yes
    * - ss_hot code=64.0 temp=-40 vdd=1.62
-     - 20.11
+     - 20.01
      - schematic
      - yes
    * - ss_hot code=64.0 temp=125 vdd=1.62
-     - 27.26
+     - 27.21
      - schematic
      - yes
 
@@ -1167,60 +1167,60 @@ the device is out of saturation. The names give the block and the instance.
      - Smallest
      - Where
    * - ptat_xp3
-     - 33.1
-     - 43.2
-     - 25.8
-     - 33.4
-     - 35.3
-     - 25.8
+     - 33.3
+     - 43.4
+     - 25.9
+     - 33.6
+     - 35.4
+     - 25.9
      - ff_hot_low
    * - ptat_xp4
-     - 26.3
+     - 26.4
      - 37.9
-     - 16.5
+     - 16.6
      - 28.3
-     - 22.0
-     - 16.5
+     - 22.1
+     - 16.6
      - ff_hot_low
    * - ptat_xc3
-     - 652.5
-     - 647.8
-     - 651.3
-     - 713.8
-     - 581.9
-     - 581.9
+     - 660.1
+     - 655.5
+     - 658.7
+     - 721.5
+     - 589.3
+     - 589.3
      - fs_hot
    * - ptat_xc4
-     - 182.4
-     - 260.0
-     - 102.1
+     - 182.3
+     - 259.9
+     - 102.0
      - 328.9
-     - 27.9
-     - 27.9
+     - 27.8
+     - 27.8
      - fs_hot
    * - ptat_xpb
-     - 745.3
-     - 746.5
-     - 741.6
-     - 806.0
-     - 680.0
-     - 680.0
+     - 752.9
+     - 754.4
+     - 749.2
+     - 813.8
+     - 687.4
+     - 687.4
      - fs_hot
    * - ptat_xpc
-     - 300.2
-     - 401.4
+     - 300.3
+     - 401.5
      - 201.7
      - 452.9
      - 143.4
      - 143.4
      - fs_hot
    * - ptat_xn4k
-     - 348.5
-     - 263.0
-     - 428.1
-     - 258.9
-     - 436.9
-     - 258.9
+     - 356.1
+     - 270.8
+     - 435.6
+     - 266.6
+     - 444.1
+     - 266.6
      - sf_hot
    * - ptat_xnbd
      - 448.1
@@ -1231,308 +1231,380 @@ the device is out of saturation. The names give the block and the instance.
      - 416.9
      - sf_hot
    * - ptat_xnbc
-     - 763.2
-     - 685.6
-     - 833.5
-     - 657.8
-     - 863.6
-     - 657.8
+     - 770.7
+     - 693.4
+     - 840.9
+     - 665.5
+     - 870.9
+     - 665.5
      - sf_hot
    * - core_xp5
-     - 24.7
-     - 33.5
-     - 18.0
-     - 26.3
-     - 21.3
-     - 18.0
+     - 25.0
+     - 33.9
+     - 18.3
+     - 26.5
+     - 22.2
+     - 18.3
      - ff_hot_low
    * - core_xc5
-     - 122.7
-     - 91.8
-     - 144.3
-     - 214.0
-     - 21.8
-     - 21.8
+     - 130.1
+     - 99.4
+     - 151.6
+     - 221.6
+     - 28.8
+     - 28.8
      - fs_hot
    * - buffer_xpb
-     - 38.8
-     - 48.9
-     - 31.6
-     - 39.2
-     - 41.0
-     - 31.6
+     - 39.0
+     - 49.1
+     - 31.7
+     - 39.4
+     - 41.2
+     - 31.7
      - ff_hot_low
    * - buffer_xcb
-     - 578.6
-     - 574.3
-     - 576.7
-     - 648.7
-     - 498.9
-     - 498.9
+     - 586.1
+     - 582.1
+     - 584.2
+     - 656.4
+     - 506.2
+     - 506.2
      - fs_hot
    * - buffer_xpv
-     - -78.8
-     - -94.6
-     - -67.3
-     - -22.5
-     - -143.2
-     - -143.2
-     - fs_hot
-   * - buffer_xcv
-     - -187.9
-     - -213.1
-     - -169.2
-     - -101.5
-     - -279.8
-     - -279.8
+     - 137.4
+     - 113.5
+     - 155.7
+     - 222.8
+     - 47.2
+     - 47.2
      - fs_hot
    * - buffer_xp3a
-     - 264.1
-     - 350.2
-     - 178.5
-     - 407.2
-     - 116.2
-     - 116.2
+     - 264.0
+     - 350.1
+     - 178.4
+     - 407.0
+     - 116.0
+     - 116.0
      - fs_hot
    * - buffer_xp3b
-     - 264.1
-     - 350.2
-     - 178.5
-     - 407.2
-     - 116.2
-     - 116.2
+     - 264.0
+     - 350.1
+     - 178.4
+     - 407.0
+     - 116.0
+     - 116.0
      - fs_hot
    * - buffer_xp4a
-     - 265.0
-     - 352.5
-     - 177.5
-     - 408.5
-     - 114.8
-     - 114.8
+     - 265.2
+     - 352.7
+     - 177.7
+     - 408.8
+     - 115.0
+     - 115.0
      - fs_hot
    * - buffer_xp4b
-     - 265.0
-     - 352.5
-     - 177.5
-     - 408.5
-     - 114.8
-     - 114.8
+     - 265.2
+     - 352.7
+     - 177.7
+     - 408.8
+     - 115.0
+     - 115.0
      - fs_hot
    * - buffer_xnv
-     - 487.0
-     - 511.7
-     - 462.4
      - 452.4
-     - 520.3
-     - 452.4
+     - 475.1
+     - 430.3
+     - 419.0
+     - 485.6
+     - 419.0
      - sf_hot
-   * - buffer_xmc1
-     - 229.8
-     - 139.6
-     - 316.5
-     - 127.9
-     - 339.7
-     - 127.9
+   * - buffer_xmc1a
+     - 368.3
+     - 281.2
+     - 450.0
+     - 267.3
+     - 469.0
+     - 267.3
      - sf_hot
-   * - buffer_xmc2
-     - 228.9
-     - 137.4
-     - 317.5
-     - 126.5
-     - 341.1
-     - 126.5
+   * - buffer_xmc1b
+     - 368.3
+     - 281.2
+     - 450.0
+     - 267.3
+     - 469.0
+     - 267.3
      - sf_hot
+   * - buffer_xmc1c
+     - 368.3
+     - 281.2
+     - 450.0
+     - 267.3
+     - 469.0
+     - 267.3
+     - sf_hot
+   * - buffer_xmc1d
+     - 368.3
+     - 281.2
+     - 450.0
+     - 267.3
+     - 469.0
+     - 267.3
+     - sf_hot
+   * - buffer_xmc2a
+     - 367.1
+     - 278.6
+     - 450.6
+     - 265.6
+     - 470.0
+     - 265.6
+     - sf_hot
+   * - buffer_xmc2b
+     - 367.1
+     - 278.6
+     - 450.6
+     - 265.6
+     - 470.0
+     - 265.6
+     - sf_hot
+   * - buffer_xmc2c
+     - 367.1
+     - 278.6
+     - 450.6
+     - 265.6
+     - 470.0
+     - 265.6
+     - sf_hot
+   * - buffer_xmc2d
+     - 367.1
+     - 278.6
+     - 450.6
+     - 265.6
+     - 470.0
+     - 265.6
+     - sf_hot
+   * - buffer_xm1a
+     - 33.1
+     - 28.3
+     - 37.4
+     - 37.3
+     - 27.4
+     - 27.4
+     - fs_hot
+   * - buffer_xm1b
+     - 33.1
+     - 28.3
+     - 37.4
+     - 37.3
+     - 27.4
+     - 27.4
+     - fs_hot
+   * - buffer_xm2a
+     - 33.0
+     - 28.2
+     - 37.5
+     - 37.3
+     - 27.4
+     - 27.4
+     - fs_hot
+   * - buffer_xm2b
+     - 33.0
+     - 28.2
+     - 37.5
+     - 37.3
+     - 27.4
+     - 27.4
+     - fs_hot
    * - buffer_xnb
      - 451.5
      - 467.7
      - 435.4
      - 420.3
-     - 482.5
+     - 482.6
      - 420.3
      - sf_hot
    * - buffer_xnr1
-     - 474.9
-     - 492.4
-     - 459.5
-     - 457.2
-     - 492.4
-     - 457.2
+     - 480.7
+     - 499.9
+     - 464.3
+     - 460.6
+     - 501.7
+     - 460.6
      - sf_hot
    * - buffer_xnr2
-     - 474.9
-     - 492.4
-     - 459.5
-     - 457.2
-     - 492.4
-     - 457.2
+     - 480.7
+     - 499.9
+     - 464.3
+     - 460.6
+     - 501.7
+     - 460.6
      - sf_hot
    * - buffer_xnt1
-     - 473.2
-     - 492.7
-     - 456.5
-     - 452.5
-     - 495.0
-     - 452.5
+     - 471.0
+     - 490.3
+     - 454.5
+     - 450.5
+     - 492.8
+     - 450.5
      - sf_hot
    * - buffer_xnt2
-     - 473.2
-     - 492.7
-     - 456.5
-     - 452.5
-     - 495.0
-     - 452.5
+     - 471.0
+     - 490.3
+     - 454.5
+     - 450.5
+     - 492.8
+     - 450.5
      - sf_hot
    * - buffer_xns1a
-     - 677.8
-     - 695.5
-     - 660.4
-     - 661.9
-     - 685.4
-     - 660.4
-     - ff_hot_low
+     - 579.9
+     - 594.6
+     - 567.7
+     - 562.4
+     - 597.3
+     - 562.4
+     - sf_hot
    * - buffer_xns1b
-     - 677.8
-     - 695.5
-     - 660.4
-     - 661.9
-     - 685.4
-     - 660.4
-     - ff_hot_low
+     - 579.9
+     - 594.6
+     - 567.7
+     - 562.4
+     - 597.3
+     - 562.4
+     - sf_hot
    * - buffer_xns1c
-     - 677.8
-     - 695.5
-     - 660.4
-     - 661.9
-     - 685.4
-     - 660.4
-     - ff_hot_low
+     - 579.9
+     - 594.6
+     - 567.7
+     - 562.4
+     - 597.3
+     - 562.4
+     - sf_hot
    * - buffer_xns1d
-     - 677.8
-     - 695.5
-     - 660.4
-     - 661.9
-     - 685.4
-     - 660.4
-     - ff_hot_low
+     - 579.9
+     - 594.6
+     - 567.7
+     - 562.4
+     - 597.3
+     - 562.4
+     - sf_hot
    * - buffer_xns1e
-     - 677.8
-     - 695.5
-     - 660.4
-     - 661.9
-     - 685.4
-     - 660.4
-     - ff_hot_low
+     - 579.9
+     - 594.6
+     - 567.7
+     - 562.4
+     - 597.3
+     - 562.4
+     - sf_hot
    * - buffer_xns2a
-     - 677.8
-     - 695.4
-     - 660.4
-     - 661.9
-     - 685.5
-     - 660.4
-     - ff_hot_low
+     - 579.9
+     - 594.6
+     - 567.7
+     - 562.3
+     - 597.4
+     - 562.3
+     - sf_hot
    * - buffer_xns2b
-     - 677.8
-     - 695.4
-     - 660.4
-     - 661.9
-     - 685.5
-     - 660.4
-     - ff_hot_low
+     - 579.9
+     - 594.6
+     - 567.7
+     - 562.3
+     - 597.4
+     - 562.3
+     - sf_hot
    * - buffer_xns2c
-     - 677.8
-     - 695.4
-     - 660.4
-     - 661.9
-     - 685.5
-     - 660.4
-     - ff_hot_low
+     - 579.9
+     - 594.6
+     - 567.7
+     - 562.3
+     - 597.4
+     - 562.3
+     - sf_hot
    * - buffer_xns2d
-     - 677.8
-     - 695.4
-     - 660.4
-     - 661.9
-     - 685.5
-     - 660.4
-     - ff_hot_low
+     - 579.9
+     - 594.6
+     - 567.7
+     - 562.3
+     - 597.4
+     - 562.3
+     - sf_hot
    * - buffer_xns2e
-     - 677.8
-     - 695.4
-     - 660.4
-     - 661.9
-     - 685.5
-     - 660.4
-     - ff_hot_low
+     - 579.9
+     - 594.6
+     - 567.7
+     - 562.3
+     - 597.4
+     - 562.3
+     - sf_hot
    * - buffer_xn7a
-     - 936.8
-     - 978.3
+     - 936.9
+     - 978.4
      - 898.9
      - 880.5
-     - 994.5
+     - 994.7
      - 880.5
      - sf_hot
    * - buffer_xn7b
-     - 936.8
-     - 978.3
+     - 936.9
+     - 978.4
      - 898.9
      - 880.5
-     - 994.5
+     - 994.7
      - 880.5
      - sf_hot
    * - buffer_xn7c
-     - 936.8
-     - 978.3
+     - 936.9
+     - 978.4
      - 898.9
      - 880.5
-     - 994.5
+     - 994.7
      - 880.5
      - sf_hot
    * - buffer_xn7d
-     - 936.8
-     - 978.3
+     - 936.9
+     - 978.4
      - 898.9
      - 880.5
-     - 994.5
+     - 994.7
      - 880.5
      - sf_hot
    * - buffer_xn7e
-     - 936.8
-     - 978.3
+     - 936.9
+     - 978.4
      - 898.9
      - 880.5
-     - 994.5
+     - 994.7
      - 880.5
      - sf_hot
    * - buffer_xn7f
-     - 936.8
-     - 978.3
+     - 936.9
+     - 978.4
      - 898.9
      - 880.5
-     - 994.5
+     - 994.7
      - 880.5
      - sf_hot
    * - buffer_xn7g
-     - 936.8
-     - 978.3
+     - 936.9
+     - 978.4
      - 898.9
      - 880.5
-     - 994.5
+     - 994.7
      - 880.5
      - sf_hot
    * - buffer_xn7h
-     - 936.8
-     - 978.3
+     - 936.9
+     - 978.4
      - 898.9
      - 880.5
-     - 994.5
+     - 994.7
      - 880.5
      - sf_hot
    * - buffer_xn7i
-     - 936.8
-     - 978.3
+     - 936.9
+     - 978.4
      - 898.9
      - 880.5
-     - 994.5
+     - 994.7
      - 880.5
      - sf_hot
 
-The smallest margin of all is -279.8 mV, at fs_hot.
+The smallest margin of all is 16.6 mV, at ff_hot_low.

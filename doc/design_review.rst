@@ -276,7 +276,7 @@ as schematics.
      - Row ramp_slow at every corner of the run. The ramp bench at the ten
        crossing corners of ``benches/crossings.toml``, fs at -40 C among
        them, settles by the end of the 1 ms ramp (0 us) on the netlists of
-       870e2ff
+       c942b99
    * - R14
      - After a 20 us dip to 0 or 0.6 V the latching start-up did not fire
        again, and recovery took up to 167 us.
@@ -285,8 +285,12 @@ as schematics.
        start-up whenever the copy falls below about two thirds of a
        reference, and the release at about 3.65 references gives the
        hysteresis.
+       The supply switch of utr_power was widened from W=20 to W=80, so the
+       rail holds 0.72 V in a dip to 0.8 V at sf, 125 C (0.56 V before) and
+       the generator falls less far.
      - Row dip_recovery (20 us dips to 0 V and 0.8 V with 5 us edges, code
-       0, -40 and 125 C, every corner)
+       0, -40 and 125 C, every corner); the dip bench at the crossing
+       corners in the failure notes
    * - R15
      - With a 1 pF capacitor sampled at 1 MHz on 10 pF, VREF droops by
        75 to 77 mV, because the class-A output sinks about 4 uA.
@@ -305,11 +309,17 @@ as schematics.
      - XPC was narrowed so that every mirror and cascode of the generator
        is saturated, with 16.5 mV on XP4 as the least. ``make crossings``
        adds ss_hot and ff_cold and tabulates VDS - VDSAT of each bias and
-       cascode device. The buffer's XPV and XCV stay out of saturation. A
-       vcn feed through an NMOS bias unit and a PMOS mirror restored them
-       but slowed the restart after PD at ff, 125 C, code 0 to 80 us, and
-       was withdrawn. The case stays open in signoff/pending.
-     - ``make crossings`` headroom table in ``doc/crossings.rst``
+       cascode device. A vcn feed through an NMOS bias unit and a PMOS
+       mirror restored the buffer's XPV and XCV but slowed the restart
+       after PD at ff, 125 C, code 0 to 80 us, and was withdrawn. The
+       buffer now feeds vcn from an uncascoded PB copy and lowers vcn with
+       wider, shorter cascodes and a wider XNV: every bias and cascode
+       device of the buffer and its input pair is saturated at 1.62 V, with
+       40 mV on XPV at fs, 125 C and 22 mV on the pair at ss, -40 C as the
+       least (schematic cells).
+     - ``make crossings`` headroom table in ``doc/crossings.rst``; the same
+       bench at -40 C and codes 0 and 127 in the failure notes; rows
+       pd_restart_low_code and startup_codes for the restart
    * - R17
      - Junction leakage of the chains at 125 C bent the hot carries (63 to
        64 read 7.05 mV at ff on the schematic), and the chain leaked 8.2%

@@ -628,6 +628,44 @@ buffer went back to the PB copy, and the headroom of XPV and XCV stays open in
 signoff/pending. A fix must keep vcn low until the generator runs, for
 example by feeding XPD's diode from a device that PB also controls.
 
+The withdrawn case was rebuilt on the extracted cells to see why it had passed
+on the schematic. With the NMOS-fed mirror drawn, pd_restart_low_code at ff,
+1.98 V, 125 C, code 0 reads 80 us again (VREF still high at the end), while the
+same netlist with schematic cells reads 39.0 us (``signoff sim
+signoff/ulutrimref.toml powerdown``, with and without ``--schematic``). Probes
+of that run folder show the gate pv of XPV following the rail within 55 mV as
+the rail comes up, so XPV is nearly off, and vcn still rises to 0.84 V within
+0.2 us, coupled from VDD through the wide XPV. The cascode XMC2 then holds g2
+near 0.5 V, the output device lifts VREF to 1.87 V, and the class-A sink takes
+the rest of the run to bring it down. With the cascoded PB copy vcn stays at
+0.36 to 0.50 V over the same 0.5 us, g2 stays at 1.0 to 1.5 V, and VREF peaks at
+1.28 V. A quarter-size XPV (W=2 L=2) with a matching XNV (W=0.42 L=16), tried
+in the same extracted run folder, still read 80 us, so the coupling is not the
+only path and this design was dropped.
+
+The fix that was kept removes the cascode XCV and makes room for XPV alone under
+vcn. Without XCV, an uncascoded PB copy still missed by 34 to 130 mV at 1.62 V,
+125 C, code 127 (headroom bench, schematic), because at fs, 125 C PB leaves XPV
+a VDSAT of 0.32 V and vcn stood at 1.415 V, 0.2 V below the rail. vcn is the
+replica tail plus VGS(XNV), and it must be the tail plus the pair's VDS plus
+VGS of the cascodes. The cascodes went from W=8 L=1 to four W=6 L=0.55 units a
+side, interdigitated in one row, which lowers their VGS from 0.596 to 0.517 V at
+fs, 125 C, code 127; XNV went from W=0.6 L=8 to W=2 L=4, which takes the pair's
+VDS from 0.197 to 0.107 V there; vcn falls to 1.245 V. With these sizes every
+bias and cascode device of the buffer, and the input pair (now listed in the
+headroom bench), is in saturation at 1.62 V: at 125 C and code 127 the least
+margins are 40.3 mV on XPV (fs) and 27.0 mV on the pair (fs), and at -40 C,
+codes 0 and 127, 21.8 mV on the pair (ss) (headroom bench, schematic cells,
+``signoff sim benches/crossings.toml headroom --schematic`` at tt, ss, ff, sf
+and fs). The generator's own XP4 keeps its 16.5 mV at ff. The cascode units are
+0.55 um long because at 0.5 um the gate drop of the drawn unit came within
+0.14 um of the diffusion drops on met2. vcn still rises only with PB, so the
+start-up rows keep their shape: with the redrawn buffer extracted,
+pd_restart_low_code reads 42.9 us at ff_hot (36.9 us before), startup_codes
+35.7 us, pm 69.8 deg at tt, 100 pF (72.1 before) and psrr_100k 38.3 dB at
+ss_cold (``signoff sim signoff/ulutrimref.toml startup powerdown stability
+psrr`` at tt, ss_cold and ff_hot, commit 1681b09).
+
 Largest trim step at 125 C
 --------------------------
 
@@ -678,8 +716,55 @@ more nets saved shows the cause. The generator keeps running through the dip,
 so the start-up is never re-armed, and VCORE falls from 0.669 to 0.506 V. When
 the supply returns the core climbs back with its own time constant, which is
 long that far below the working point. VCORE is 0.532 V when the supply is
-back at 40 us and 0.666 V at 100 us, and VREF follows it from about 55 us. No fix is in place. Raising the re-arm threshold would not
-catch this case, because the generator current stays well above one reference
-there, and a threshold near the release point would remove the hysteresis.
-The case is listed in signoff/pending. The row is met at tt, ss_cold and
-ff_hot, where CI runs it.
+back at 40 us and 0.666 V at 100 us, and VREF follows it from about 55 us. With the buffer of 1681b09 the case read
+50.2 us.
+
+Three changes were tried on the run folder of that commit (extracted cells, the
+dip bench at sf, 125 C, code 0). A capacitor of 1, 2 or 4 pF on the start-up's
+sense node, meant to make sense lag the returning supply and re-arm the
+start-up, did not re-arm it (50.1 us in each case), because the copy of the
+generator current still charges it fast enough. The probes showed the real
+cause: during the dip the internal rail sat at 0.556 V, 0.24 V below the 0.8 V
+supply, because the hvt supply switch of utr_power sees only 0.8 V on its gate
+there, near its threshold. With the rail tied to VDD through 10 ohm the dip
+recovered in 4.5 us, and with a regular-threshold switch of the same size in
+18.1 us. The switch stays hvt for its off current and went from W=20 to W=80:
+the rail then holds 0.72 V in the dip, VCORE falls only to 0.610 V, and VREF
+recovers in 20.3 us (W=40 gave 36.0 us). At the ten crossing corners every ramp
+settles by its end and the worst dip is now 42.8 us, the dip to 0 V at ff,
+1.62 V, -40 C (``signoff sim benches/crossings.toml ramp dip``, netlists of
+c942b99, extracted cells). The larger switch leaks 0.67 nA in power-down at ff_hot,
+125 C, against 10 nA allowed (pd_idd, same commit). The CI corners read
+dip_recovery 33.4 us at worst (ff_hot, dip to 0 V, 125 C).
+
+CI time over 27 minutes
+-----------------------
+
+The clean-clone ``.ci/run`` took 1980 s at e1980ed and 1862 s when that work
+landed, above the 27 minutes aimed at. The trim curve was most of it (93 runs,
+7895 s of CPU). The continuous code that the order suggested was tried again on
+the extracted cells at tt, 125 C: pin drives that move linearly between two
+integer codes, stepped in tenths to fortieths of a code, in binary order and in
+Gray order so that one bit moves at a time. Newton held from point to point
+while a switch turned on, but failed wherever one turned off, at a pin voltage
+near the threshold of the pin inverter, and every failure cost a full operating
+point plus two more at the next points, whose predicted start was then stale.
+Codes 0 to 8 took 7.9 s of analysis with 40 steps a code against 4.1 s for one
+operating point a code; the values at the integers were the same to the last
+printed digit. A transient with the code stepped every 20 us was slower again
+and ended 0.13 to 0.18 mV short of the settled values.
+
+What did pay was the cost of each operating point. In a DC sweep every code
+first spends its transfer-curve iterations (itl2, 50) on a Newton attempt that
+never converges and only then does the operating point; a control loop of
+``alter`` and ``op`` goes straight to gmin stepping. KLU factors the extracted
+netlist about 15% faster than the default solver. Together they took codes 0
+to 8 from 4.1 to 2.4 s of analysis. The trimcurve bench now loops over the 128
+codes this way with KLU, and the trim procedure, which the trim, tc and model
+benches share, loads its deck with KLU. On the sign-off's runs at tt (30
+mismatch samples and the hot run, ``signoff sim signoff/ulutrimref.toml BENCH
+--corner tt``) the CPU time fell from 2250 to 1617 s for trimcurve, from 846 to
+531 s for tc and from 551 to 371 s for trim, and every figure in values.csv is
+unchanged (trim within 1e-7 of a printed digit). KLU in a transient bench
+(startup) saved 10% but moved two figures by up to 0.03 us, so the transient
+benches keep the default solver.

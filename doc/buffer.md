@@ -1,12 +1,19 @@
 # UluTrimRef output buffer
 
 Every figure in these notes comes from the schematic of the first cut, before
-the generator mirrors were enlarged and the core was drawn. The buffer itself
-has not changed since, and it is now drawn and checked in its own configuration (`signoff/utr_buffer.toml`). The stability and supply-rejection rows of the CI run
-named in the README, and `doc/crossings.rst`, give its figures on the present
-design. Each table names the bench that made it. The currents in the sizes table are from
-`benches/blocks/buffer_op.sp` at tt, code 64. The compensation numbers are hand
-calculations from that operating point.
+the generator mirrors were enlarged and the core was drawn. The buffer has
+changed since: its bias now comes from a fifth of the branch current, the
+cascode-gate diode XNV (now W=2 L=4) is fed by an uncascoded PB copy XPV (the
+copy XCV is gone), and each cascode is four W=6 L=0.55 units in place of one
+W=8 L=1 device, so that vcn fits under XPV at 1.62 V (`doc/failures.rst`,
+"Buffer cascode bias at 1.62 V"). The tables below are kept as the record of
+the first cut. The buffer is drawn and checked in its own configuration
+(`signoff/utr_buffer.toml`); the stability and supply-rejection rows of the CI
+run named in the README, and `doc/crossings.rst` with its headroom table, give
+its figures on the present design. Each table names the bench that made it.
+The currents in the sizes table are from `benches/blocks/buffer_op.sp` at tt,
+code 64, on the first cut. The compensation numbers are hand calculations from
+that operating point.
 
 ## Design
 
