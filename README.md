@@ -111,13 +111,13 @@ size, taken from the gm/ID tables in `gmid/`.
 
 | Block | Contents |
 |---|---|
-| utr_power | The supply switch (pfet_01v8_hvt W=20 L=0.35) from VDD to the macro's own rail, driven by PD, and two nfets that hold the rail and VREF at VSS in power-down |
+| utr_power | The supply switch (pfet_01v8_hvt W=80 L=0.35) from VDD to the macro's own rail, driven by PD, and two nfets that hold the rail and VREF at VSS in power-down |
 | utr_startup | An always-on reference of about 0.1 uA, a kick into PB and a VCORE charge device while active, and a comparator of a saturated copy of the generator current (the W=12 L=8 mirror unit) against sinks from the reference. It releases once the copy carries about 3.65 references and re-arms whenever it falls below about two thirds of one |
 | utr_ptat | Cascoded pfet_01v8_lvt mirror (W=12 L=8 units), MN3 and eight MN4 units (W=15 L=3.8) in a common centroid, MN4 cascode, cascode bias from a sixth of the branch current |
 | utr_mr | MR, 96 triode units nfet_01v8_lvt W=8 L=0.3 with their gates at VCORE |
 | utr_core | Cascoded copy of the generator current into M1, sixteen nfet_01v8 W=0.42 L=0.5 in four strings of four |
 | utr_trim | Seven binary segments at the bottom of the stack, the largest lowest, and an 80-unit base stack on top. A segment of weight w is a chain of 2w devices W=16 L=0.3, with a series and a bypass switch |
-| utr_buffer | nfet_01v8_lvt pair, NMOS cascodes whose gate is fed from an NMOS bias unit through a PMOS mirror, pfet_01v8_lvt mirror, PMOS output stage, 3 pF MIM returned into the cascode source, bias from a fifth of the branch current |
+| utr_buffer | nfet_01v8_lvt pair, NMOS cascodes (four W=6 L=0.55 units a side) whose gate is a diode on a replica of the tail fed from an uncascoded PB copy, pfet_01v8_lvt mirror, PMOS output stage, 3 pF MIM returned into the cascode source, bias from a fifth of the branch current |
 | utr_refcore | utr_ptat, utr_mr, utr_core and utr_trim, the drawn cell |
 | ulutrimref | Top level, with estimated wire loads on the nets between the blocks (utr_wireload) |
 
@@ -253,7 +253,7 @@ nets of utr_refcore, because the extraction keeps no inner names.
 |---|---|---|
 | trim | command, trim procedure | vref_error_pct, vref_untrimmed_v |
 | tc | command, trim then temperature sweep | tc_ppm, psrr_dc_db, psrr_100k_db at the trimmed code |
-| trimcurve | DC sweep of all 128 codes | down_mv, up_mv, step_max_mv, step_min_mv, the steps at codes 0, 64 and 126 and the carries 31 to 32 and 63 to 64 |
+| trimcurve | An operating point at each of the 128 codes, KLU | down_mv, up_mv, step_max_mv, step_min_mv, the steps at codes 0, 64 and 126 and the carries 31 to 32 and 63 to 64 |
 | psrr | AC from the supply into 10 pF | psrr_dc_db, psrr_100k_db |
 | idd | power-up transient, mean supply current once settled | idd_ua |
 | startup | 5 us supply ramp into 100 pF at -40 and 125 C | settle_us |

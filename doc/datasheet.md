@@ -129,7 +129,7 @@ The macro also holds the following rows of its own:
 
 ## Typical curves
 
-These curves come from `make datasheet-data` and `make plots` at commit 16160be with no mismatch, on the extracted core, buffer and start-up. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
+These curves come from `make datasheet-data` and `make plots` at commit c942b99 with no mismatch, on the extracted core, buffer and start-up. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
 
 VREF over temperature at the code that the trim chose at each corner, at the corner supply:
 

@@ -32,8 +32,8 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Spot noise density at 1 kHz | nV/rtHz | 1188 | 1167 | 1263 |
-| Noise from 0.1 to 10 Hz | uV rms | 47.7 | 47.04 | 50.59 |
+| Spot noise density at 1 kHz | nV/rtHz | 1190 | 1171 | 1263 |
+| Noise from 0.1 to 10 Hz | uV rms | 47.77 | 47.2 | 50.61 |
 | Run folder | | `code64/spec/noise/tt` | `code64/spec/noise/ss_cold` | `code64/spec/noise/ff_hot` |
 
 ## Supply rejection
@@ -43,8 +43,8 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Rejection at 10 Hz | dB | 65.98 | 63.03 | 55.41 |
-| Rejection at 100 kHz | dB | 39.11 | 38.39 | 39.1 |
+| Rejection at 10 Hz | dB | 65.72 | 63.83 | 55.41 |
+| Rejection at 100 kHz | dB | 38.96 | 38.42 | 38.93 |
 | Run folder | | `code64/spec/psrrsweep/tt` | `code64/spec/psrrsweep/ss_cold` | `code64/spec/psrrsweep/ff_hot` |
 
 ## Line and load regulation
@@ -54,10 +54,10 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Line regulation, 1.62 to 1.98 V | mV/V | 0.4162 | 0.2971 | 1.136 |
-| VREF span, 1.62 to 1.98 V | mV | 0.1696 | 0.1391 | 0.409 |
-| Load regulation, 0 to 10 uA drawn | mV/uA | 0.3091 | 0.2361 | 0.8143 |
-| Load regulation, 0 to 1 uA pushed in | mV/uA | 0.6529 | 0.4426 | 3.258 |
+| Line regulation, 1.62 to 1.98 V | mV/V | 0.434 | 0.3227 | 1.145 |
+| VREF span, 1.62 to 1.98 V | mV | 0.1734 | 0.1437 | 0.4121 |
+| Load regulation, 0 to 10 uA drawn | mV/uA | 0.3231 | 0.2572 | 0.8241 |
+| Load regulation, 0 to 1 uA pushed in | mV/uA | 0.6796 | 0.4801 | 3.284 |
 | Run folder | | `code64/spec/regulation/tt` | `code64/spec/regulation/ss_cold` | `code64/spec/regulation/ff_hot` |
 
 ## Supply step
@@ -67,14 +67,14 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Peak deviation, step up, 10 pF | mV | 13.53 | 14.56 | 12.29 |
-| Peak deviation, step down, 10 pF | mV | 10.87 | 11.5 | 9.813 |
-| Settling to 1 mV, step up, 10 pF | us | 0.5386 | 0.6349 | 0.6788 |
-| Settling to 1 mV, step down, 10 pF | us | 0.8723 | 0.6817 | 0.3838 |
-| Peak deviation, step up, 100 pF | mV | 4.19 | 4.959 | 3.35 |
-| Peak deviation, step down, 100 pF | mV | 2.996 | 3.316 | 2.189 |
-| Settling to 1 mV, step up, 100 pF | us | 0.4143 | 0.3165 | 0.4783 |
-| Settling to 1 mV, step down, 100 pF | us | 0.382 | 0.3009 | 0.3268 |
+| Peak deviation, step up, 10 pF | mV | 12 | 12.89 | 10.91 |
+| Peak deviation, step down, 10 pF | mV | 9.479 | 9.994 | 8.745 |
+| Settling to 1 mV, step up, 10 pF | us | 0.6291 | 0.7162 | 0.6874 |
+| Settling to 1 mV, step down, 10 pF | us | 1.003 | 0.7891 | 0.7156 |
+| Peak deviation, step up, 100 pF | mV | 3.494 | 4.112 | 2.783 |
+| Peak deviation, step down, 100 pF | mV | 2.539 | 2.795 | 1.886 |
+| Settling to 1 mV, step up, 100 pF | us | 0.3492 | 0.2872 | 0.5013 |
+| Settling to 1 mV, step down, 100 pF | us | 0.4561 | 0.2798 | 0.3536 |
 | Run folder | | `supplystep/spec/supplystep/tt_vdd_1.8` | `supplystep/spec/supplystep/ss_cold_vdd_1.8` | `supplystep/spec/supplystep/ff_hot_vdd_1.8` |
 
 ## Sampled load
@@ -84,14 +84,14 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Droop, 10 pF, precharged to VSS | mV | 75.63 | 62.45 | 74.73 |
-| Sample error, 10 pF, precharged to VSS | mV | 4.416 | 0.7202 | 8.748 |
-| Mean shift, 10 pF, precharged to VDD | mV | 15.13 | 4.199 | 29.02 |
-| Droop, 100 pF, precharged to VSS | mV | 8.768 | 7.168 | 8.602 |
-| Sample error, 100 pF, precharged to VSS | mV | 1.54 | 0.7422 | 0.2262 |
-| Droop, 100 pF, precharged to VDD | mV | 8.448 | 5.09 | 12.82 |
-| Sample error, 100 pF, precharged to VDD | mV | -1.312 | -1.145 | 4.901 |
-| Mean shift, 100 pF, precharged to VDD | mV | 0.9569 | 0.3989 | 5.575 |
+| Droop, 10 pF, precharged to VSS | mV | 75.73 | 61.8 | 75.04 |
+| Sample error, 10 pF, precharged to VSS | mV | 2.724 | -1.248 | 6.688 |
+| Mean shift, 10 pF, precharged to VDD | mV | 14.5 | 3.114 | 29.03 |
+| Droop, 100 pF, precharged to VSS | mV | 8.788 | 7.18 | 8.558 |
+| Sample error, 100 pF, precharged to VSS | mV | 1.857 | 1.022 | 0.3061 |
+| Droop, 100 pF, precharged to VDD | mV | 8.386 | 5.122 | 12.75 |
+| Sample error, 100 pF, precharged to VDD | mV | -1.255 | -1.278 | 4.736 |
+| Mean shift, 100 pF, precharged to VDD | mV | 0.924 | 0.414 | 5.494 |
 | Run folder | | `sampledload/spec/sampledload/tt` | `sampledload/spec/sampledload/ss_cold` | `sampledload/spec/sampledload/ff_hot` |
 
 ## Temperature
@@ -103,10 +103,10 @@ The last row names the run folder of each column under `build/datasheet`.
 |---|---|---|---|---|
 | Trim code |  | 62 | 38 | 84 |
 | VREF at -40 C | V | 0.9078 | 0.9149 | 0.902 |
-| VREF at 25 C | V | 0.8993 | 0.9003 | 0.9002 |
+| VREF at 25 C | V | 0.8993 | 0.9002 | 0.9001 |
 | VREF at 125 C | V | 0.9079 | 0.8952 | 0.9212 |
-| VREF span, -40 to 125 C | mV | 8.581 | 20.02 | 22.51 |
-| Box-method TC | ppm/C | 57.83 | 134.8 | 151.6 |
+| VREF span, -40 to 125 C | mV | 8.577 | 20.02 | 22.5 |
+| Box-method TC | ppm/C | 57.8 | 134.8 | 151.5 |
 | Run folder | | `tcsweep_tt/spec/tcsweep/tt_code_62.0` | `tcsweep_ss_cold/spec/tcsweep/ss_cold_code_38.0` | `tcsweep_ff_hot/spec/tcsweep/ff_hot_code_84.0` |
 
 ## Trim curve
@@ -118,7 +118,7 @@ The last row names the run folder of each column under `build/datasheet`.
 |---|---|---|---|---|
 | VREF at code 0 | V | 0.7838 | 0.8324 | 0.7368 |
 | VREF at code 64 | V | 0.9028 | 0.9463 | 0.8617 |
-| VREF at code 127 | V | 1.02 | 1.061 | 0.9826 |
+| VREF at code 127 | V | 1.02 | 1.061 | 0.9827 |
 | Run folder | | `trimcurve/spec/trimcurvewave/tt_temp_27.0_vdd_1.8` | `trimcurve/spec/trimcurvewave/ss_cold_temp_27.0_vdd_1.8` | `trimcurve/spec/trimcurvewave/ff_hot_temp_27.0_vdd_1.8` |
 
 ## Start-up
@@ -128,6 +128,6 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt, -40 C | tt, 125 C | ss_cold, -40 C | ss_cold, 125 C | ff_hot, -40 C | ff_hot, 125 C |
 |---|---|---|---|---|---|---|---|
-| Start-up time | us | 13.62 | 21.43 | 16.91 | 23.53 | 11.56 | 22.08 |
-| Highest VREF during start-up | V | 0.9565 | 1.107 | 0.9524 | 1.081 | 1.007 | 1.139 |
+| Start-up time | us | 13.61 | 21.34 | 16.9 | 23.52 | 11.81 | 21.94 |
+| Highest VREF during start-up | V | 0.9714 | 1.118 | 0.9524 | 1.094 | 1.021 | 1.158 |
 | Run folder | | `startup/spec/startupwave/tt_temp_-40.0_vdd_1.8` | `startup/spec/startupwave/tt_temp_125.0_vdd_1.8` | `startup/spec/startupwave/ss_cold_temp_-40.0_vdd_1.8` | `startup/spec/startupwave/ss_cold_temp_125.0_vdd_1.8` | `startup/spec/startupwave/ff_hot_temp_-40.0_vdd_1.8` | `startup/spec/startupwave/ff_hot_temp_125.0_vdd_1.8` |
