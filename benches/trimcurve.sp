@@ -28,11 +28,11 @@ Rk5 k5 t5 1k
 Rk6 k6 t6 1k
 
 * One operating point a code, straight to gmin stepping. Newton from the previous code's solution
-* never converges here (the switches' drains cross zero along the stack), so a DC sweep spends its
-* transfer-curve iterations first on every code and then falls back to the same operating point.
-* KLU factors the extracted netlist faster than the default solver; the figures are the same to the
-* last printed digit (tt, 125 C, code 0 to 127).
-.option noopiter klu
+* never converges here, so a DC sweep spends its transfer-curve iterations first on every code and
+* then falls back to the same operating point. The figures are the same to the last printed digit
+* (tt, 125 C, code 0 to 127). KLU is not used: with it one mismatch sample at ss fell through gmin
+* and source stepping to ngspice's transient fallback at code 26 and read a false 82 mV step.
+.option noopiter
 
 .control
 set num_threads=1

@@ -160,9 +160,10 @@ met1 in the top cell. The cell measures 89.8 by 302.9 um.
 utr_buffer and utr_startup are drawn too, by `layout/utr_buffer.py` and
 `layout/utr_startup.py`, which reuse the drawing class of the core's script.
 The buffer's input pair sits in a common centroid between dummies, its mirror
-load is interdigitated between dummies, and the 3 pF MIM capacitor has its
-bottom plate on VREF and its top plate on the cascode source. The buffer
-measures 105.6 by 54.8 um and the start-up 141.1 by 25.7 um. The start-up's
+load is interdigitated between dummies, its two cascodes are four units a
+side interdigitated in one row, and the 3 pF MIM capacitor has its bottom
+plate on VREF and its top plate on the cascode source. The buffer measures
+105.2 by 46.4 um and the start-up 141.1 by 25.7 um. The start-up's
 sense node is kept short and away from the inverter outputs, because a few fF
 there delay the release. utr_power, the supply switch, is not drawn.
 
@@ -345,18 +346,14 @@ transistors with its core, buffer and start-up drawn and extracted, every row
 is met on the extracted cells at every corner and sample that it names, and the
 Verilog-A model meets the model row at every corner. The start-up meets its
 rows at codes 0 and 127, hot and cold, after 5 us and 1 ms ramps, supply dips
-and power-down pulses, and `make ramp-long` shows 10 ms ramps at tt. Two cases
-stay open in `signoff/pending`, outside the CI corners:
-
-- The buffer's cascode-gate copy XPV and XCV sits out of saturation at 1.62 V,
-  125 C and code 127 at every process corner (headroom table of
-  `doc/crossings.rst`). A vcn feed from an NMOS bias unit restored it but
-  slowed the restart after a PD release at ff, 125 C, code 0 to 80 us in CI,
-  and was withdrawn (`doc/failures.rst`). Every row is still met there.
-- At the sf crossing (1.62 V, 125 C, code 0) a 20 us dip to 0.8 V recovers
-  in 51.2 us, against the 50 us of the dip row, because the generator keeps
-  running through the dip and the core climbs back with its own time
-  constant. The row is met at tt, ss_cold and ff_hot (31.8 us worst).
+and power-down pulses, and `make ramp-long` shows 10 ms ramps at tt. Nothing
+stands in `signoff/pending`. The two cases that stood there are closed: the
+buffer's cascode-gate copy now sits in saturation at 1.62 V, 125 C and code 127
+with every other bias and cascode device and the input pair (headroom table of
+`doc/crossings.rst`, 40 mV on XPV at fs as the least), and the dip to 0.8 V at
+the sf crossing recovers in 20.3 us since the supply switch was widened
+(`doc/failures.rst`). The ramp and dip benches at the ten crossing corners
+settle within 42.8 us at worst (the dip to 0 V at ff, 1.62 V, -40 C).
 
 The leakage of the chains is 0.52% of the branch current at code 0, ff,
 125 C, above the 0.4% that the design aimed at, and the largest hot step meets

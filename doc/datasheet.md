@@ -52,7 +52,7 @@ The macro starts by itself from supply ramps of 5 us to 10 ms and recovers by it
 | PD released, -40 and 125 C | 0 | 50 us | 36.9 us (ff_hot, 125 C) |
 | Code step 64 to 0 and 0 to 127, into 10 pF, -40 and 125 C | | 50 us | 20.0 us (ff_hot, 125 C) |
 
-At the crossing of the sf process with 1.62 V and 125 C a dip to 0.8 V at code 0 takes 51.2 us (`make crossings` corners, extracted cells), which is listed as open. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.14 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
+At the crossing of the sf process with 1.62 V and 125 C a dip to 0.8 V at code 0 takes 51.2 us (`make crossings` corners, extracted cells), which is listed as open. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
 
 ## Sampled-capacitor loads
 
@@ -60,13 +60,13 @@ The buffer's output stage is class A, and its sink follows the generator current
 
 | Figure | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Droop, precharged to VSS | 10 pF | 75.6 mV | 62.5 mV | 74.7 mV |
-| Error at the end of a sample, precharged to VSS | 10 pF | 4.4 mV | 0.7 mV | 8.7 mV |
-| Shift of the mean VREF, precharged to VDD | 10 pF | 15.1 mV | 4.2 mV | 29.0 mV |
+| Droop, precharged to VSS | 10 pF | 75.7 mV | 61.8 mV | 75.0 mV |
+| Error at the end of a sample, precharged to VSS | 10 pF | 2.7 mV | -1.2 mV | 6.7 mV |
+| Shift of the mean VREF, precharged to VDD | 10 pF | 14.5 mV | 3.1 mV | 29.0 mV |
 | Droop, precharged to VSS | 100 pF | 8.8 mV | 7.2 mV | 8.6 mV |
 | Droop, precharged to VDD | 100 pF | 8.4 mV | 5.1 mV | 12.8 mV |
-| Error at the end of a sample, either precharge | 100 pF | 1.5 mV | 1.1 mV | 4.9 mV |
-| Shift of the mean VREF, either precharge | 100 pF | 1.0 mV | 0.4 mV | 5.6 mV |
+| Error at the end of a sample, either precharge | 100 pF | 1.9 mV | 1.3 mV | 4.7 mV |
+| Shift of the mean VREF, either precharge | 100 pF | 0.9 mV | 0.4 mV | 5.5 mV |
 
 Use the largest reservoir that the load range allows, 100 pF, whenever VREF is sampled. A converter that needs its sampled reference within a given error e must keep 0.9 V times Cs / C below e, which for 1 pF and e = 0.5 mV takes about 1.8 nF. The buffer's stability is verified to 100 pF only, so such a converter needs a reference driver of its own between VREF and its sampling capacitors.
 
@@ -158,20 +158,20 @@ The specification sets no limit on these. They come from the same datasheet run,
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | Output noise at 1 kHz | 1.19 uV/rtHz | 1.17 uV/rtHz | 1.26 uV/rtHz | .noise, extracted cells |
-| Output noise, 0.1 to 10 Hz | 47.7 uV rms | 47.0 uV rms | 50.6 uV rms | .noise, extracted cells |
-| Line regulation, 1.62 to 1.98 V | 0.42 mV/V | 0.30 mV/V | 1.14 mV/V | extracted cells |
-| Load regulation, 0 to 10 uA drawn | 0.31 mV/uA | 0.24 mV/uA | 0.81 mV/uA | extracted cells |
-| Load regulation, 0 to 1 uA pushed in | 0.65 mV/uA | 0.44 mV/uA | 3.26 mV/uA | extracted cells |
-| VREF peak on a 100 mV supply step (1.8 to 1.9 V in 10 ns), 10 pF | 13.5 mV | 14.6 mV | 12.3 mV | extracted cells |
-| The same, 100 pF | 4.2 mV | 5.0 mV | 3.4 mV | extracted cells |
-| Recovery to 1 mV after that step, 10 pF | 0.54 us | 0.63 us | 0.68 us | extracted cells |
-| Highest VREF during start-up, -40 / 125 C | 0.96 / 1.11 V | 0.95 / 1.08 V | 1.01 / 1.14 V | extracted cells |
+| Output noise, 0.1 to 10 Hz | 47.8 uV rms | 47.2 uV rms | 50.6 uV rms | .noise, extracted cells |
+| Line regulation, 1.62 to 1.98 V | 0.43 mV/V | 0.32 mV/V | 1.15 mV/V | extracted cells |
+| Load regulation, 0 to 10 uA drawn | 0.32 mV/uA | 0.26 mV/uA | 0.82 mV/uA | extracted cells |
+| Load regulation, 0 to 1 uA pushed in | 0.68 mV/uA | 0.48 mV/uA | 3.28 mV/uA | extracted cells |
+| VREF peak on a 100 mV supply step (1.8 to 1.9 V in 10 ns), 10 pF | 12.0 mV | 12.9 mV | 10.9 mV | extracted cells |
+| The same, 100 pF | 3.5 mV | 4.1 mV | 2.8 mV | extracted cells |
+| Recovery to 1 mV after that step, 10 pF | 0.63 us | 0.72 us | 0.69 us | extracted cells |
+| Highest VREF during start-up, -40 / 125 C | 0.97 / 1.12 V | 0.95 / 1.09 V | 1.02 / 1.16 V | extracted cells |
 
 The supply step stands for the switching logic that shares the supply: a 100 mV step in 10 ns, with each corner's process and temperature and the supply stepped from 1.8 V. The noise figures come from a small-signal .noise analysis about the operating point, so they hold the thermal and flicker noise of the devices and nothing of the supply. The noise is mostly flicker noise of the small generator devices, which the self-biased loop amplifies, so filter VREF if your converter integrates below 10 Hz.
 
 ## Layout
 
-The core (utr_refcore, 89.8 by 302.9 um), the buffer (utr_buffer, 105.6 by 54.8 um) and the start-up (utr_startup, 141.1 by 25.7 um) are drawn, clean in Magic and KLayout DRC and matched by netgen LVS, and every figure of the macro is simulated on their extraction. The supply switch and the top-level wiring are not drawn yet, so the top level carries estimated wire loads. The picture shows the core.
+The core (utr_refcore, 89.8 by 302.9 um), the buffer (utr_buffer, 105.2 by 46.4 um) and the start-up (utr_startup, 141.1 by 25.7 um) are drawn, clean in Magic and KLayout DRC and matched by netgen LVS, and every figure of the macro is simulated on their extraction. The supply switch and the top-level wiring are not drawn yet, so the top level carries estimated wire loads. The picture shows the core.
 
 ![utr_refcore layout](layout.png)
 
@@ -187,6 +187,6 @@ The trim steps grow at high temperature, because the knob itself grows by 45 to 
 
 The chains leak 0.52% of the branch current at code 0, ff, 125 C (`benches/blocks/chainleak.sp`, schematic), above the 0.4% that the design aimed at. The largest hot step meets its own row with the figure above.
 
-VREF overshoots to about 1.14 V for a few microseconds during a start-up at 125 C (datasheet run, extracted cells), and further after a PD release at low codes, where the restart takes up to 36.9 us (CI run named under Specification).
+VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C (datasheet run, extracted cells), and further after a PD release at low codes, where the restart takes up to 36.9 us (CI run named under Specification).
 
 A sampled-capacitor load at 1 MHz needs the reservoir and, for errors under a few millivolts, the reference driver described under Sampled-capacitor loads.
