@@ -458,7 +458,11 @@ def test_ngspice_on_standin(tmp_path, capsys):
     output = capsys.readouterr()
     assert "power-up" not in output.err
     assert figures(output.out)["code"] == 69
-    assert len(list((live / "trim").glob("trim_bench_*.cir"))) == 2
+    # The plain deck, the seeded deck, and the seeded deck again without KLU, which refuses a
+    # nodeset of the stand-in ("KLU mode cannot create a new element")
+    assert len(list((live / "trim").glob("trim_bench_*.cir"))) == 3
+    assert "reloading with the default solver" in output.err
+    assert ".option klu" not in (live / "trim" / "trim_bench_3.cir").read_text()
 
     # Refuse a stand-in that never starts
     dead = standin_root(tmp_path / "dead", start=0)

@@ -20,6 +20,7 @@ ERROR_LINE = re.compile(
     re.IGNORECASE)
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 TRANSIENT_OP_LINE = re.compile(r"Transient op started")
+KLU_NODESET = "KLU mode cannot create a new element"
 
 
 class SimulationError(RuntimeError):
@@ -243,6 +244,7 @@ class TrimBench:
         self.temperature = 27.0
         self.nodesets = {}
         self.loads = 0
+        self.klu = True
         self.ngspice = Ngspice(self.run_dir / "ngspice.log", init=init)
         self.load()
 
@@ -270,7 +272,8 @@ class TrimBench:
 
         lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(self.nodesets.items())]
         # KLU factors the extracted netlist faster than the default solver, with the same figures
-        lines.append(".option klu")
+        if self.klu:
+            lines.append(".option klu")
         lines.append(".end")
         return lines
 
@@ -305,9 +308,23 @@ class TrimBench:
             raise SimulationError(f"operating point vector {name} has {len(values)} values")
         return float(values[0])
 
+    def _analysis(self, text, apply):
+        # KLU cannot add a matrix element for a nodeset on a node that has none, and ngspice then
+        # aborts the analysis. Reload once with the default solver and run it again.
+        try:
+            return self.ngspice.analysis(text)
+        except SimulationError:
+            if not (self.klu and any(KLU_NODESET in line for line in self.ngspice.buffer)):
+                raise
+        self.say("KLU cannot place a nodeset in this deck, reloading with the default solver")
+        self.klu = False
+        self.load()
+        apply()
+        return self.ngspice.analysis(text)
+
     def operating_point(self):
         self._apply()
-        lines = self.ngspice.analysis("op")
+        lines = self._analysis("op", self._apply)
         self._check_temperature(lines)
 
         # Refuse the pseudo-transient fallback of ngspice because its end point need not be
@@ -329,14 +346,14 @@ class TrimBench:
     def rejection_db(self, frequency):
         # The pins follow the supply source, so the ripple reaches them as it would on the chip.
         self.operating_point()
-        lines = self.ngspice.analysis(f"ac lin 1 {frequency:g} {frequency:g}")
+        lines = self._analysis(f"ac lin 1 {frequency:g} {frequency:g}", self._apply)
         self._check_temperature(lines)
         self.ngspice.command("let rejection_db = -db(v(vref) / v(vdd))")
         return self._scalar("rejection_db")
 
     def _transient(self, waveform, stop, step, settled_start):
         self._apply(waveform)
-        lines = self.ngspice.analysis(f"tran {step:g} {stop:g} 0 {2 * step:g}")
+        lines = self._analysis(f"tran {step:g} {stop:g} 0 {2 * step:g}", lambda: self._apply(waveform))
         self._check_temperature(lines)
         if settled_start and any(TRANSIENT_OP_LINE.search(line) for line in lines):
             raise ConvergenceError("the operating point at the start of the transient did not converge")
