@@ -768,3 +768,23 @@ mismatch samples and the hot run, ``signoff sim signoff/ulutrimref.toml BENCH
 unchanged (trim within 1e-7 of a printed digit). KLU in a transient bench
 (startup) saved 10% but moved two figures by up to 0.03 us, so the transient
 benches keep the default solver.
+
+The clean-clone CI run of 8202341 then took 1047 s, with the sign-off's spec
+check at 846 s, but it failed twice. In the trim curve of mismatch sample 22
+at ss_cold the operating point at code 26 failed gmin and source stepping and
+ngspice fell back to its transient operating point, which left a false step of
+82.2 mV (trim_step and trim_monotonic failed). The same deck rerun in its run
+folder gave the same false step with KLU and a correct curve (largest step
+1.81 mV) without it, at the same CPU time, so the trimcurve loop runs without
+KLU; at ss_cold its 31 runs then took 1787 s of CPU with no fallback
+(``signoff sim signoff/ulutrimref.toml trimcurve --corner ss_cold``). The
+project's test of the trim procedure on a behavioural stand-in also failed:
+with its nodesets loaded, KLU refused with "KLU mode cannot create a new
+element" and ngspice aborted the operating point. The trim procedure keeps KLU
+and reloads its deck once with the default solver when that message appears,
+and the test counts that reload. The planted fault switch_lvt gave no figure in
+that run instead of failing pd_idd, because an lvt switch of the new W=80 leaked
+enough to keep the rail above the bench's 0.1 V check in power-down; the
+planted slip now also takes a quarter of the width, as a designer would for the
+lvt switch's lower drop, and fails pd_idd with 11963 nA at ff_hot, 125 C
+(``signoff sim`` of the powerdown bench on a patched copy).
