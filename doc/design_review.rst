@@ -315,8 +315,8 @@ as schematics.
        buffer now feeds vcn from an uncascoded PB copy and lowers vcn with
        wider, shorter cascodes and a wider XNV: every bias and cascode
        device of the buffer and its input pair is saturated at 1.62 V, with
-       40 mV on XPV at fs, 125 C and 22 mV on the pair at ss, -40 C as the
-       least (schematic cells).
+       47 mV on XPV at fs, 125 C (crossings, c942b99) and 22 mV on the pair
+       at ss, -40 C (1681b09) as the least (schematic cells).
      - ``make crossings`` headroom table in ``doc/crossings.rst``; the same
        bench at -40 C and codes 0 and 127 in the failure notes; rows
        pd_restart_low_code and startup_codes for the restart

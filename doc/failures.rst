@@ -657,7 +657,9 @@ headroom bench), is in saturation at 1.62 V: at 125 C and code 127 the least
 margins are 40.3 mV on XPV (fs) and 27.0 mV on the pair (fs), and at -40 C,
 codes 0 and 127, 21.8 mV on the pair (ss) (headroom bench, schematic cells,
 ``signoff sim benches/crossings.toml headroom --schematic`` at tt, ss, ff, sf
-and fs). The generator's own XP4 keeps its 16.5 mV at ff. The cascode units are
+and fs, commit 1681b09). With the wider supply switch of the next note the
+rail sits closer to VDD, and the crossings' headroom table of c942b99 gives
+47.2 mV on XPV at fs. The generator's own XP4 keeps its 16.5 mV at ff. The cascode units are
 0.55 um long because at 0.5 um the gate drop of the drawn unit came within
 0.14 um of the diffusion drops on met2. vcn still rises only with PB, so the
 start-up rows keep their shape: with the redrawn buffer extracted,

@@ -27,7 +27,7 @@ stack units carry the current, and a two-stage Miller buffer drives VREF.
 ## Results
 
 Figures from `signoff run` on every configuration, run by `.ci/run` on a clean
-clone with an empty HOME on 2026-12-26 (commit e1980ed, 1980 s). Every bench
+clone with an empty HOME on 2026-12-26 (commit 3656909, 1274 s). Every bench
 of the macro's configuration simulates utr_refcore, utr_buffer and utr_startup
 extracted from their drawn layouts in the same run, with utr_power and the top
 level as schematics, as the cells file of every run folder shows. The
@@ -41,55 +41,55 @@ PASS.
 |---|---|---|---|---|
 | function_tt | at most 1 % | 0.128 % | tt, 27 C | yes |
 | function | at most 1 % | 0.128 % | tt, 27 C | yes |
-| accuracy | at most 1 % | 0.172 % | ff_hot, 27 C, sample 18 | yes |
-| untrimmed (stretch, no limit) | | 0.869 V, 3 sigma low end at code 64 (mean 0.904 V, sigma 11.7 mV) | tt, 27 C | |
-| tc | at most 300 ppm/C | 150.9 ppm/C | ff_hot | yes |
-| tc_stretch | at most 150 ppm/C | 150.9 ppm/C | ff_hot | no (stretch, gates nothing) |
+| accuracy | at most 1 % | 0.171 % | ff_hot, 27 C, sample 27 | yes |
+| untrimmed (stretch, no limit) | | 0.871 V, 3 sigma low end at code 64 (mean 0.906 V, sigma 11.6 mV) | tt, 27 C | |
+| tc | at most 300 ppm/C | 150.7 ppm/C | ff_hot | yes |
+| tc_stretch | at most 150 ppm/C | 150.7 ppm/C | ff_hot | no (stretch, gates nothing) |
 | psrr_dc | at least 30 dB | 55.4 dB | ff_hot | yes |
 | psrr_dc_stretch | at least 40 dB | 55.4 dB | ff_hot | yes (stretch) |
 | psrr_100k | at least 20 dB | 38.4 dB | ss_cold | yes |
 | idd | at most 25 uA | 14.8 uA | tt | yes |
 | startup | at most 50 us | 23.5 us | ss_cold, 125 C | yes |
-| pm | at least 50 deg | 72.1 deg | tt, 100 pF | yes |
-| trim_down | at least 100 mV | 109.4 mV | ss_cold, sample 3 | yes |
-| trim_up | at least 100 mV | 111.3 mV | ss_cold, sample 3 | yes |
-| trim_step | at most 2.5 mV | 2.162 mV | ff_hot, sample 29 | yes |
-| trim_monotonic | at least 0 mV | 1.355 mV | ss_cold, sample 29 | yes |
+| pm | at least 50 deg | 69.9 deg | tt, 100 pF | yes |
+| trim_down | at least 100 mV | 109.2 mV | ss_cold, sample 18 | yes |
+| trim_up | at least 100 mV | 111.5 mV | ss_cold, sample 14 | yes |
+| trim_step | at most 2.5 mV | 2.179 mV | ff_hot, sample 4 | yes |
+| trim_monotonic | at least 0 mV | 1.330 mV | ss_cold, sample 29 | yes |
 | model | at most 2 mV | 0.227 mV | tt | yes |
-| tc_mismatch (own row) | at most 300 ppm/C | 243.8 ppm/C | ss_cold, sample 26 | yes |
-| psrr_dc_trimmed (own row) | at least 30 dB | 51.1 dB | ff_hot, sample 5 | yes |
-| psrr_100k_trimmed (own row) | at least 20 dB | 39.0 dB | tt, sample 14 | yes |
-| startup_low_supply (own row) | at most 50 us | 27.3 us | ss_cold, 125 C, 1.62 V | yes |
-| startup_codes (own row) | at most 50 us | 34.9 us | ff_hot, code 0, 125 C, 1.8 V | yes |
+| tc_mismatch (own row) | at most 300 ppm/C | 253.5 ppm/C | ss_cold, sample 26 | yes |
+| psrr_dc_trimmed (own row) | at least 30 dB | 51.0 dB | ff_hot, sample 5 | yes |
+| psrr_100k_trimmed (own row) | at least 20 dB | 38.5 dB | tt, sample 4 | yes |
+| startup_low_supply (own row) | at most 50 us | 27.2 us | ss_cold, 125 C, 1.62 V | yes |
+| startup_codes (own row) | at most 50 us | 35.9 us | ff_hot, code 0, 125 C, 1.8 V | yes |
 | ramp_slow (own row) | at most 50 us | 0 us | every corner and temperature | yes |
-| dip_recovery (own row) | at most 50 us | 31.8 us | ss_cold, code 0, 125 C | yes |
+| dip_recovery (own row) | at most 50 us | 33.4 us | ff_hot, code 0, 125 C | yes |
 | quiet_code0 (own row) | at most 1 mV | 0 mV, start-up never enabled | every corner | yes |
-| codestep (own row) | at most 50 us | 20.0 us | ff_hot, 125 C | yes |
+| codestep (own row) | at most 50 us | 20.2 us | ff_hot, 125 C | yes |
 | zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9008 V | tt | yes |
 | idd_budget (own row) | at most 20 uA | 14.8 uA | tt, code 64 | yes |
 | idd_code127 (own row) | at most 25 uA | 20.5 uA | tt, code 127 | yes |
 | trim_step_hot (own row) | at most 3.5 mV | 3.011 mV | ff_hot, 125 C, 1.8 V | yes |
-| model_psrr_100k (own row) | at least 20 dB | 39.3 dB | tt | yes |
-| model_tc (own row) | at most 300 ppm/C | 152.3 ppm/C | ff_hot | yes |
-| pd_idd (own row) | at most 10 nA | 0.172 nA | ff_hot, 125 C | yes |
+| model_psrr_100k (own row) | at least 20 dB | 39.1 dB | tt | yes |
+| model_tc (own row) | at most 300 ppm/C | 152.2 ppm/C | ff_hot | yes |
+| pd_idd (own row) | at most 10 nA | 0.669 nA | ff_hot, 125 C | yes |
 | pd_vref (own row) | at most 10 mV | under 0.001 mV | ff_hot, 125 C | yes |
-| pd_restart (own row) | at most 50 us | 23.3 us | ss_cold, 125 C | yes |
-| pd_restart_low_code (own row) | at most 50 us | 36.9 us | ff_hot, code 0, 125 C | yes |
+| pd_restart (own row) | at most 50 us | 23.2 us | ss_cold, 125 C | yes |
+| pd_restart_low_code (own row) | at most 50 us | 43.5 us | ff_hot, code 0, 125 C | yes |
 | core_psrr_100k (utr_refcore) | at least 20 dB | 44.8 dB | ff_hot | yes |
-| buffer_pm_100p (utr_buffer) | at least 50 deg | 72.3 deg | tt | yes |
-| startup_settle (utr_startup) | at most 50 us | 23.2 us | ss_cold, 125 C | yes |
+| buffer_pm_100p (utr_buffer) | at least 50 deg | 69.9 deg | tt | yes |
+| startup_settle (utr_startup) | at most 50 us | 23.3 us | ss_cold, 125 C | yes |
 
 The eight planted faults were caught in that run: startup_missing and
 kick_open each fail the startup row, startup_no_arming_sink fails ramp_slow
 (150 us at tt, 125 C), miller_on_gate fails model_psrr_100k (9.0 to 11.9 dB),
-switch_lvt fails pd_idd (12.0 uA at ff_hot, 125 C), and the three layout
+switch_lvt fails pd_idd (12.0 uA at ff_hot, 125 C, with the lvt switch at a quarter of the width), and the three layout
 faults of the drawn cells each fail LVS.
 
-In that run the 63 to 64 carry has a mean of 1.63, 1.58 and 1.68 mV and a
-sigma of 0.131, 0.122 and 0.141 mV over the 30 samples at tt, ss_cold and
-ff_hot. It is the smallest step of 19 to 23 of the 30 samples at each corner,
+In that run the 63 to 64 carry has a mean of 1.62, 1.57 and 1.68 mV and a
+sigma of 0.132, 0.123 and 0.142 mV over the 30 samples at tt, ss_cold and
+ff_hot. It is the smallest step of 22 to 24 of the 30 samples at each corner,
 because the largest segment sits lowest in the stack, and the largest step over
-all samples is 2.162 mV. The untrimmed spread at code 64 is 11.7 mV sigma at
+all samples is 2.179 mV. The untrimmed spread at code 64 is 11.6 mV sigma at
 tt.
 
 ## Pins
@@ -324,9 +324,9 @@ frequencies, fits the model's parameters (`model/characterise.py`) and writes
 them as a `.model` card into its run folder. It then compiles the model, trims
 it with the same search and prints `vref_error_mv`, the worst difference from
 the transistors from -40 to 125 C at the corner's supply, and the model's own
-`tc_ppm`, `psrr_dc_db` and `psrr_100k_db`. In the CI run of e1980ed (extracted
+`tc_ppm`, `psrr_dc_db` and `psrr_100k_db`. In the CI run of 3656909 (extracted
 cells) the model row read 0.227 mV at worst over tt, ss_cold and ff_hot
-(0.127 mV at best). `make model-long` then runs the fitted model at every code and every
+(0.129 mV at best). `make model-long` then runs the fitted model at every code and every
 temperature and writes `doc/model_long.rst`.
 
 ## Datasheet
@@ -350,7 +350,7 @@ and power-down pulses, and `make ramp-long` shows 10 ms ramps at tt. Nothing
 stands in `signoff/pending`. The two cases that stood there are closed: the
 buffer's cascode-gate copy now sits in saturation at 1.62 V, 125 C and code 127
 with every other bias and cascode device and the input pair (headroom table of
-`doc/crossings.rst`, 40 mV on XPV at fs as the least), and the dip to 0.8 V at
+`doc/crossings.rst`, 47 mV on XPV at fs as the least of the buffer), and the dip to 0.8 V at
 the sf crossing recovers in 20.3 us since the supply switch was widened
 (`doc/failures.rst`). The ramp and dip benches at the ten crossing corners
 settle within 42.8 us at worst (the dip to 0 V at ff, 1.62 V, -40 C).
@@ -362,11 +362,11 @@ its own row at 3.01 mV. The smallest VDS - VDSAT of the generator's mirrors is
 margin, because the lvt PMOS leaves only about 50 mV for XP4 and XC4 together
 there.
 
-The whole `.ci/run` took 1980 s (33.0 minutes) on a clean clone with an empty
-HOME on 8 cores (commit e1980ed), above the 27 minutes aimed at. The run
-before it, at 2d557b0 with the withdrawn buffer, took 1522 s. Most of the time
-is the trim curve: 93 runs of 38 to 122 s, 7895 s of CPU in all, because every
-code takes a gmin-stepped operating point. Newton does not converge from the
-previous code, nor from the same point with nothing changed, so a DC sweep or
-a slow transient of the code was tried and was slower (the quarter-code sweep
-took 140 s against 51 s, the transient 117 to 207 s, schematic tt).
+The whole `.ci/run` took 1274 s (21.2 minutes) on a clean clone with an empty
+HOME on 8 cores (commit 3656909), within the 27 minutes aimed at; the run of
+e1980ed took 1980 s. The trim curve, 93 runs of 128 operating points, was most
+of that time. It now takes each code's operating point in a control loop that
+goes straight to gmin stepping, in place of a DC sweep that first spent a
+failed Newton attempt on every code, and the trim procedure loads its deck
+with KLU (`doc/failures.rst`, "CI time over 27 minutes"). The sign-off's spec
+check took 1068 s in that run against 1659 s at e1980ed.

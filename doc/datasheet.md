@@ -25,17 +25,17 @@ UluTrimRef is a voltage reference hard macro for SKY130 that gives you 0.900 V w
 
 ## Trimming the macro
 
-You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes at 27 C and 1.8 V is 1.60 to 2.02 mV without mismatch (the datasheet run named under Typical curves, extracted cells) and 1.35 to 2.16 mV over the mismatch samples (the CI run named under Specification), so the trimmed VREF lies within about 1.1 mV of 0.900 V. The reach from code 64 is at least 109 mV each way in that CI run.
+You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes at 27 C and 1.8 V is 1.60 to 2.02 mV without mismatch (the datasheet run named under Typical curves, extracted cells) and 1.33 to 2.18 mV over the mismatch samples (the CI run named under Specification), so the trimmed VREF lies within about 1.1 mV of 0.900 V. The reach from code 64 is at least 109 mV each way in that CI run.
 
 Over the 30 fixed-seed mismatch samples of each corner the untrimmed VREF at code 64 and the chosen codes are:
 
 | Corner | Untrimmed mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Codes chosen | Worst trimmed error |
 |---|---|---|---|---|---|---|
-| tt | 0.9045 V | 11.7 mV | 0.869 V | 0.940 V | 46 to 72 | 0.154 % |
-| ss_cold | 0.9480 V | 12.2 mV | 0.911 V | 0.985 V | 20 to 49 | 0.152 % |
-| ff_hot | 0.8633 V | 11.3 mV | 0.830 V | 0.897 V | 70 to 93 | 0.172 % |
+| tt | 0.9064 V | 11.6 mV | 0.871 V | 0.941 V | 46 to 74 | 0.154 % |
+| ss_cold | 0.9497 V | 12.2 mV | 0.913 V | 0.986 V | 19 to 52 | 0.151 % |
+| ff_hot | 0.8653 V | 11.1 mV | 0.832 V | 0.899 V | 70 to 94 | 0.172 % |
 
-These come from the trim bench of the CI run named under Specification (commit e1980ed), on the extracted cells. The full summary is in `doc/trim_summary.md`, and the histogram below shows the untrimmed and the trimmed VREF.
+These come from the trim bench of the CI run named under Specification (commit 3656909), on the extracted cells. The full summary is in `doc/trim_summary.md`, and the histogram below shows the untrimmed and the trimmed VREF.
 
 ![Untrimmed and trimmed VREF over the mismatch samples](trim_histogram.png)
 
@@ -46,13 +46,13 @@ The macro starts by itself from supply ramps of 5 us to 10 ms and recovers by it
 
 | Case | Code | Limit | Slowest |
 |---|---|---|---|
-| 5 us ramp to 1.62 and 1.8 V, -40 and 125 C | 0 and 127 | 50 us | 34.9 us (ff_hot, code 0, 125 C, 1.8 V) |
+| 5 us ramp to 1.62 and 1.8 V, -40 and 125 C | 0 and 127 | 50 us | 35.9 us (ff_hot, code 0, 125 C, 1.8 V) |
 | 1 ms ramp to 1.62 V, -40 and 125 C, from the end of the ramp | 0 | 50 us | 0 us, settled when the ramp ends |
-| 20 us dips to 0 V and to 0.8 V, 5 us edges, from the return of the supply | 0 | 50 us | 31.8 us (ss_cold, 125 C) |
-| PD released, -40 and 125 C | 0 | 50 us | 36.9 us (ff_hot, 125 C) |
-| Code step 64 to 0 and 0 to 127, into 10 pF, -40 and 125 C | | 50 us | 20.0 us (ff_hot, 125 C) |
+| 20 us dips to 0 V and to 0.8 V, 5 us edges, from the return of the supply | 0 | 50 us | 33.4 us (ff_hot, 125 C) |
+| PD released, -40 and 125 C | 0 | 50 us | 43.5 us (ff_hot, 125 C) |
+| Code step 64 to 0 and 0 to 127, into 10 pF, -40 and 125 C | | 50 us | 20.2 us (ff_hot, 125 C) |
 
-At the crossing of the sf process with 1.62 V and 125 C a dip to 0.8 V at code 0 takes 51.2 us (`make crossings` corners, extracted cells), which is listed as open. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
+At the ten crossings of `benches/crossings.toml` every 1 ms ramp settles by its end and the slowest dip recovers in 42.8 us (dip to 0 V at ff, 1.62 V, -40 C; ramp and dip benches on the netlists of c942b99, extracted cells). A dip to 0.8 V leaves the macro's rail at about 0.72 V behind the supply switch, so the generator keeps most of its current through it. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
 
 ## Sampled-capacitor loads
 
@@ -72,60 +72,60 @@ Use the largest reservoir that the load range allows, 100 pF, whenever VREF is s
 
 ## Power-down
 
-Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. In the CI run named under Specification (extracted cells) the supply current in power-down is at most 0.17 nA at 125 C and about 2 pA at -40 C, and VREF stays below 1 uV. When PD falls, VREF settles to 1% within the start-up time, as the table under Specification shows. The trim pins may stay at their levels during power-down.
+Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. In the CI run named under Specification (extracted cells) the supply current in power-down is at most 0.67 nA at 125 C and about 2 pA at -40 C, and VREF stays below 1 uV. When PD falls, VREF settles to 1% within the start-up time, as the table under Specification shows. The trim pins may stay at their levels during power-down.
 
 ## Specification
 
-Every figure below comes from `signoff run` in the CI run of commit e1980ed on a clean clone. Every bench of that run simulates utr_refcore, utr_buffer and utr_startup extracted from their drawn layouts, with the supply switch and the top level as schematics. The model rows compare the Verilog-A model with those extracted netlists. A figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) and, where a row has them, over 30 fixed-seed mismatch samples.
+Every figure below comes from `signoff run` in the CI run of commit 3656909 on a clean clone. Every bench of that run simulates utr_refcore, utr_buffer and utr_startup extracted from their drawn layouts, with the supply switch and the top level as schematics. The model rows compare the Verilog-A model with those extracted netlists. A figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) and, where a row has them, over 30 fixed-seed mismatch samples.
 
 | Row | Limit | Figure | Margin | Where | Source |
 |---|---|---|---|---|---|
 | function_tt | at most 1 % | 0.128 % | 0.872 % | tt, 27 C | extracted cells |
 | function | at most 1 % | 0.128 % | 0.872 % | tt, 27 C | extracted cells |
-| accuracy, 1.62 to 1.98 V, 27 C | at most 1 % | 0.172 % | 0.828 % | ff_hot, sample 18 | extracted cells |
-| untrimmed, 3 sigma (no limit) | | 0.869 to 0.940 V | | tt | extracted cells |
-| tc | at most 300 ppm/C | 150.9 ppm/C | 149.1 ppm/C | ff_hot | extracted cells |
-| tc_stretch | at most 150 ppm/C | 150.9 ppm/C | missed by 0.9 ppm/C | ff_hot | extracted cells |
+| accuracy, 1.62 to 1.98 V, 27 C | at most 1 % | 0.171 % | 0.829 % | ff_hot, sample 27 | extracted cells |
+| untrimmed, 3 sigma (no limit) | | 0.871 to 0.941 V | | tt | extracted cells |
+| tc | at most 300 ppm/C | 150.7 ppm/C | 149.3 ppm/C | ff_hot | extracted cells |
+| tc_stretch | at most 150 ppm/C | 150.7 ppm/C | missed by 0.7 ppm/C | ff_hot | extracted cells |
 | psrr_dc | at least 30 dB | 55.4 dB | 25.4 dB | ff_hot | extracted cells |
 | psrr_dc_stretch | at least 40 dB | 55.4 dB | 15.4 dB | ff_hot | extracted cells |
 | psrr_100k | at least 20 dB | 38.4 dB | 18.4 dB | ss_cold | extracted cells |
 | idd | at most 25 uA | 14.8 uA | 10.2 uA | tt | extracted cells |
 | startup | at most 50 us | 23.5 us | 26.5 us | ss_cold, 125 C | extracted cells |
-| pm | at least 50 deg | 72.1 deg | 22.1 deg | tt, 100 pF | extracted cells |
-| trim_down | at least 100 mV | 109.4 mV | 9.4 mV | ss_cold, sample 3 | extracted cells |
-| trim_up | at least 100 mV | 111.3 mV | 11.3 mV | ss_cold, sample 3 | extracted cells |
-| trim_step | at most 2.5 mV | 2.162 mV | 0.338 mV | ff_hot, sample 29 | extracted cells |
-| trim_monotonic | at least 0 mV | 1.355 mV | 1.355 mV | ss_cold, sample 29 | extracted cells |
+| pm | at least 50 deg | 69.9 deg | 19.9 deg | tt, 100 pF | extracted cells |
+| trim_down | at least 100 mV | 109.2 mV | 9.2 mV | ss_cold, sample 18 | extracted cells |
+| trim_up | at least 100 mV | 111.5 mV | 11.5 mV | ss_cold, sample 14 | extracted cells |
+| trim_step | at most 2.5 mV | 2.179 mV | 0.321 mV | ff_hot, sample 4 | extracted cells |
+| trim_monotonic | at least 0 mV | 1.330 mV | 1.330 mV | ss_cold, sample 29 | extracted cells |
 | model | at most 2 mV | 0.227 mV | 1.773 mV | tt | model against extracted cells |
 
-The stretch TC of 150 ppm/C is missed at ff_hot by 0.9 ppm/C. It gates nothing.
+The stretch TC of 150 ppm/C is missed at ff_hot by 0.7 ppm/C. It gates nothing.
 
 The macro also holds the following rows of its own:
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| tc_mismatch | at most 300 ppm/C | 243.8 ppm/C | ss_cold, sample 26 | extracted cells |
-| psrr_dc_trimmed | at least 30 dB | 51.1 dB | ff_hot, sample 5 | extracted cells |
-| psrr_100k_trimmed | at least 20 dB | 39.0 dB | tt, sample 14 | extracted cells |
-| startup_low_supply, 1.62 V | at most 50 us | 27.3 us | ss_cold, 125 C | extracted cells |
-| startup_codes, codes 0 and 127 | at most 50 us | 34.9 us | ff_hot, code 0, 125 C, 1.8 V | extracted cells |
+| tc_mismatch | at most 300 ppm/C | 253.5 ppm/C | ss_cold, sample 26 | extracted cells |
+| psrr_dc_trimmed | at least 30 dB | 51.0 dB | ff_hot, sample 5 | extracted cells |
+| psrr_100k_trimmed | at least 20 dB | 38.5 dB | tt, sample 4 | extracted cells |
+| startup_low_supply, 1.62 V | at most 50 us | 27.2 us | ss_cold, 125 C | extracted cells |
+| startup_codes, codes 0 and 127 | at most 50 us | 35.9 us | ff_hot, code 0, 125 C, 1.8 V | extracted cells |
 | ramp_slow, 1 ms ramp, code 0 | at most 50 us | 0 us | every corner | extracted cells |
-| dip_recovery, code 0 | at most 50 us | 31.8 us | ss_cold, 125 C | extracted cells |
+| dip_recovery, code 0 | at most 50 us | 33.4 us | ff_hot, 125 C | extracted cells |
 | quiet_code0 | at most 1 mV | 0 mV | every corner | extracted cells |
-| codestep | at most 50 us | 20.0 us | ff_hot, 125 C | extracted cells |
+| codestep | at most 50 us | 20.2 us | ff_hot, 125 C | extracted cells |
 | zero_tc_centre | 0.895 to 0.905 V | 0.9008 V | tt | extracted cells |
 | idd_budget, code 64 | at most 20 uA | 14.8 uA | tt | extracted cells |
 | idd_code127 | at most 25 uA | 20.5 uA | tt | extracted cells |
 | trim_step_hot, 125 C | at most 3.5 mV | 3.011 mV | ff_hot | extracted cells |
-| model_psrr_100k | at least 20 dB | 39.3 dB | tt | model |
-| model_tc | at most 300 ppm/C | 152.3 ppm/C | ff_hot | model |
-| pd_idd | at most 10 nA | 0.172 nA | ff_hot, 125 C | extracted cells |
+| model_psrr_100k | at least 20 dB | 39.1 dB | tt | model |
+| model_tc | at most 300 ppm/C | 152.2 ppm/C | ff_hot | model |
+| pd_idd | at most 10 nA | 0.669 nA | ff_hot, 125 C | extracted cells |
 | pd_vref | at most 10 mV | under 0.001 mV | ff_hot, 125 C | extracted cells |
-| pd_restart | at most 50 us | 23.3 us | ss_cold, 125 C | extracted cells |
-| pd_restart_low_code, code 0 | at most 50 us | 36.9 us | ff_hot, 125 C | extracted cells |
+| pd_restart | at most 50 us | 23.2 us | ss_cold, 125 C | extracted cells |
+| pd_restart_low_code, code 0 | at most 50 us | 43.5 us | ff_hot, 125 C | extracted cells |
 | core_psrr_100k (drawn core alone) | at least 20 dB | 44.8 dB | ff_hot | extracted core |
-| buffer_pm_100p (drawn buffer alone) | at least 50 deg | 72.3 deg | tt | extracted buffer |
-| startup_settle (drawn start-up alone) | at most 50 us | 23.2 us | ss_cold, 125 C | extracted start-up |
+| buffer_pm_100p (drawn buffer alone) | at least 50 deg | 69.9 deg | tt | extracted buffer |
+| startup_settle (drawn start-up alone) | at most 50 us | 23.3 us | ss_cold, 125 C | extracted start-up |
 
 ## Typical curves
 
@@ -187,6 +187,6 @@ The trim steps grow at high temperature, because the knob itself grows by 45 to 
 
 The chains leak 0.52% of the branch current at code 0, ff, 125 C (`benches/blocks/chainleak.sp`, schematic), above the 0.4% that the design aimed at. The largest hot step meets its own row with the figure above.
 
-VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C (datasheet run, extracted cells), and further after a PD release at low codes, where the restart takes up to 36.9 us (CI run named under Specification).
+VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C (datasheet run, extracted cells), and further after a PD release at low codes, where the restart takes up to 43.5 us (CI run named under Specification).
 
 A sampled-capacitor load at 1 MHz needs the reservoir and, for errors under a few millivolts, the reference driver described under Sampled-capacitor loads.
