@@ -661,8 +661,9 @@ and fs, commit 1681b09). With the wider supply switch of the next note the
 rail sits closer to VDD, and the crossings' headroom table of c942b99 gives
 47.2 mV on XPV at fs. The generator's own XP4 keeps its 16.5 mV at ff. The cascode units are
 0.55 um long because at 0.5 um the gate drop of the drawn unit came within
-0.14 um of the diffusion drops on met2. vcn still rises only with PB, so the
-start-up rows keep their shape: with the redrawn buffer extracted,
+0.14 um of the diffusion drops on met2. vcn is still fed from PB alone, and
+the vcn waveform after a PD release was not probed again. With the redrawn
+buffer extracted,
 pd_restart_low_code reads 42.9 us at ff_hot (36.9 us before), startup_codes
 35.7 us, pm 69.8 deg at tt, 100 pF (72.1 before) and psrr_100k 38.3 dB at
 ss_cold (``signoff sim signoff/ulutrimref.toml startup powerdown stability
@@ -736,7 +737,8 @@ recovers in 20.3 us (W=40 gave 36.0 us). At the ten crossing corners every ramp
 settles by its end and the worst dip is now 42.8 us, the dip to 0 V at ff,
 1.62 V, -40 C (``signoff sim benches/crossings.toml ramp dip``, netlists of
 c942b99, extracted cells). The larger switch leaks 0.67 nA in power-down at ff_hot,
-125 C, against 10 nA allowed (pd_idd, same commit). The CI corners read
+125 C, against 10 nA allowed (pd_idd at c942b99, extracted core, buffer and
+start-up with utr_power as schematic). The CI corners read
 dip_recovery 33.4 us at worst (ff_hot, dip to 0 V, 125 C).
 
 CI time over 27 minutes
@@ -778,7 +780,8 @@ ngspice fell back to its transient operating point, which left a false step of
 82.2 mV (trim_step and trim_monotonic failed). The same deck rerun in its run
 folder gave the same false step with KLU and a correct curve (largest step
 1.81 mV) without it, at the same CPU time, so the trimcurve loop runs without
-KLU; at ss_cold its 31 runs then took 1787 s of CPU with no fallback
+KLU, and the bench's post (``benches/oplog.py``) now voids any run whose log shows
+that fallback, as the trim procedure already refused it; at ss_cold its 31 runs then took 1787 s of CPU with no fallback
 (``signoff sim signoff/ulutrimref.toml trimcurve --corner ss_cold``). The
 project's test of the trim procedure on a behavioural stand-in also failed:
 with its nodesets loaded, KLU refused with "KLU mode cannot create a new

@@ -254,7 +254,7 @@ nets of utr_refcore, because the extraction keeps no inner names.
 |---|---|---|
 | trim | command, trim procedure | vref_error_pct, vref_untrimmed_v |
 | tc | command, trim then temperature sweep | tc_ppm, psrr_dc_db, psrr_100k_db at the trimmed code |
-| trimcurve | An operating point at each of the 128 codes, KLU | down_mv, up_mv, step_max_mv, step_min_mv, the steps at codes 0, 64 and 126 and the carries 31 to 32 and 63 to 64 |
+| trimcurve | An operating point at each of the 128 codes; its post, `benches/oplog.py`, voids a run in which one came from ngspice's transient fallback | down_mv, up_mv, step_max_mv, step_min_mv, the steps at codes 0, 64 and 126 and the carries 31 to 32 and 63 to 64 |
 | psrr | AC from the supply into 10 pF | psrr_dc_db, psrr_100k_db |
 | idd | power-up transient, mean supply current once settled | idd_ua |
 | startup | 5 us supply ramp into 100 pF at -40 and 125 C | settle_us |
@@ -350,10 +350,11 @@ and power-down pulses, and `make ramp-long` shows 10 ms ramps at tt. Nothing
 stands in `signoff/pending`. The two cases that stood there are closed: the
 buffer's cascode-gate copy now sits in saturation at 1.62 V, 125 C and code 127
 with every other bias and cascode device and the input pair (headroom table of
-`doc/crossings.rst`, 47 mV on XPV at fs as the least of the buffer), and the dip to 0.8 V at
+`doc/crossings.rst`, schematic cells at c942b99: 47 mV on XPV and 27 mV on the input pair at fs as the least of the buffer), and the dip to 0.8 V at
 the sf crossing recovers in 20.3 us since the supply switch was widened
-(`doc/failures.rst`). The ramp and dip benches at the ten crossing corners
-settle within 42.8 us at worst (the dip to 0 V at ff, 1.62 V, -40 C).
+(dip bench in the sf run folder, extracted cells, `doc/failures.rst`). The ramp
+and dip benches at the ten crossing corners settle within 42.8 us at worst (the
+dip to 0 V at ff, 1.62 V, -40 C; netlists of c942b99, extracted cells).
 
 The leakage of the chains is 0.52% of the branch current at code 0, ff,
 125 C, above the 0.4% that the design aimed at, and the largest hot step meets
