@@ -52,12 +52,12 @@ while c < 128
   let c = c + 1
 end
 
-* check the working state at every code
-let points = c
+* check the working state at every code; a code whose operating point gave no vectors keeps its 0
+let points = mean(vstate gt 0.5) * length(vstate)
 let vcore_low = vecmin(vcore)
 let vcore_high = vecmax(vcore)
 let nt_low = vecmin(vnt)
-let alive = (points eq 128) and (vecmin(vstate) gt 0.5)
+let alive = points eq 128
 print points vcore_low vcore_high nt_low
 if alive eq 0
   echo "trimcurve: the generator is not in its working state, no figure"

@@ -287,7 +287,8 @@ as schematics.
        hysteresis.
        The supply switch of utr_power was widened from W=20 to W=80, so the
        rail holds 0.72 V in a dip to 0.8 V at sf, 125 C (0.56 V before) and
-       the generator falls less far.
+       the generator falls less far (dip bench at sf, extracted cells,
+       c942b99).
      - Row dip_recovery (20 us dips to 0 V and 0.8 V with 5 us edges, code
        0, -40 and 125 C, every corner); the dip bench at the crossing
        corners in the failure notes

@@ -13,8 +13,7 @@ XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 p
 * 1 MHz, that path is positive feedback that flattens the loop gain at -8 dB.
 * XPV has no cascode: vcn rests only 0.2 to 0.4 V below VDD at 1.62 V, 125 C and code 127, and a
 * copy from PB needs about 0.32 V there. Its 8 um length keeps the supply ripple that its output
-* resistance lets into vcn small. vcn rises only with the generator, so a PD release leaves the
-* cascodes off until PB carries current.
+* resistance lets into vcn small. Its current, like the rest of the buffer's, comes from PB.
 XPV vcn PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; same as XPB, gm/ID 8
 XNV vcn vcn rt VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 18 at 0.77 uA per square, VGS 0.07 V above the cascodes', pair VDS 0.09 V at tt
 XMRA VDD INP rt VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 25, same density as the pair devices

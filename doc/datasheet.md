@@ -52,7 +52,7 @@ The macro starts by itself from supply ramps of 5 us to 10 ms and recovers by it
 | PD released, -40 and 125 C | 0 | 50 us | 43.5 us (ff_hot, 125 C) |
 | Code step 64 to 0 and 0 to 127, into 10 pF, -40 and 125 C | | 50 us | 20.2 us (ff_hot, 125 C) |
 
-At the ten crossings of `benches/crossings.toml` every 1 ms ramp settles by its end and the slowest dip recovers in 42.8 us (dip to 0 V at ff, 1.62 V, -40 C; ramp and dip benches on the netlists of c942b99, extracted cells). A dip to 0.8 V leaves the macro's rail at about 0.72 V behind the supply switch, so the generator keeps most of its current through it. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
+At the ten crossings of `benches/crossings.toml` every 1 ms ramp settles by its end and the slowest dip recovers in 42.8 us (dip to 0 V at ff, 1.62 V, -40 C; ramp and dip benches on the netlists of c942b99, extracted cells). A dip to 0.8 V leaves the macro's rail at about 0.72 V behind the supply switch at sf, 125 C (probe of the dip bench in that run folder, extracted cells), so the generator keeps most of its current through it. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
 
 ## Sampled-capacitor loads
 
