@@ -27,7 +27,7 @@ stack units carry the current, and a two-stage Miller buffer drives VREF.
 ## Results
 
 Figures from `signoff run` on every configuration, run by `.ci/run` on a clean
-clone with an empty HOME on 2026-12-26 (commit 3656909, 1274 s). Every bench
+clone with an empty HOME on 2026-12-26 (commit 3948b92, 1453 s). Every bench
 of the macro's configuration simulates utr_refcore, utr_buffer and utr_startup
 extracted from their drawn layouts in the same run, with utr_power and the top
 level as schematics, as the cells file of every run folder shows. The
@@ -324,7 +324,7 @@ frequencies, fits the model's parameters (`model/characterise.py`) and writes
 them as a `.model` card into its run folder. It then compiles the model, trims
 it with the same search and prints `vref_error_mv`, the worst difference from
 the transistors from -40 to 125 C at the corner's supply, and the model's own
-`tc_ppm`, `psrr_dc_db` and `psrr_100k_db`. In the CI run of 3656909 (extracted
+`tc_ppm`, `psrr_dc_db` and `psrr_100k_db`. In the CI run of 3948b92 (extracted
 cells) the model row read 0.227 mV at worst over tt, ss_cold and ff_hot
 (0.129 mV at best). `make model-long` then runs the fitted model at every code and every
 temperature and writes `doc/model_long.rst`.
@@ -363,11 +363,12 @@ its own row at 3.01 mV. The smallest VDS - VDSAT of the generator's mirrors is
 margin, because the lvt PMOS leaves only about 50 mV for XP4 and XC4 together
 there.
 
-The whole `.ci/run` took 1274 s (21.2 minutes) on a clean clone with an empty
-HOME on 8 cores (commit 3656909), within the 27 minutes aimed at; the run of
+The whole `.ci/run` took 1453 s (24.2 minutes) on a clean clone with an empty
+HOME on 8 cores (commit 3948b92), within the 27 minutes aimed at, and 1274 s at
+3656909 with the same figures; the run of
 e1980ed took 1980 s. The trim curve, 93 runs of 128 operating points, was most
 of that time. It now takes each code's operating point in a control loop that
 goes straight to gmin stepping, in place of a DC sweep that first spent a
 failed Newton attempt on every code, and the trim procedure loads its deck
 with KLU (`doc/failures.rst`, "CI time over 27 minutes"). The sign-off's spec
-check took 1068 s in that run against 1659 s at e1980ed.
+check took 1243 s in that run (1068 s at 3656909) against 1659 s at e1980ed.

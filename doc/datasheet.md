@@ -35,7 +35,7 @@ Over the 30 fixed-seed mismatch samples of each corner the untrimmed VREF at cod
 | ss_cold | 0.9497 V | 12.2 mV | 0.913 V | 0.986 V | 19 to 52 | 0.151 % |
 | ff_hot | 0.8653 V | 11.1 mV | 0.832 V | 0.899 V | 70 to 94 | 0.172 % |
 
-These come from the trim bench of the CI run named under Specification (commit 3656909), on the extracted cells. The full summary is in `doc/trim_summary.md`, and the histogram below shows the untrimmed and the trimmed VREF.
+These come from the trim bench of the CI run named under Specification (commit 3948b92), on the extracted cells. The full summary is in `doc/trim_summary.md`, and the histogram below shows the untrimmed and the trimmed VREF.
 
 ![Untrimmed and trimmed VREF over the mismatch samples](trim_histogram.png)
 
@@ -76,7 +76,7 @@ Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from t
 
 ## Specification
 
-Every figure below comes from `signoff run` in the CI run of commit 3656909 on a clean clone. Every bench of that run simulates utr_refcore, utr_buffer and utr_startup extracted from their drawn layouts, with the supply switch and the top level as schematics. The model rows compare the Verilog-A model with those extracted netlists. A figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) and, where a row has them, over 30 fixed-seed mismatch samples.
+Every figure below comes from `signoff run` in the CI run of commit 3948b92 on a clean clone. Every bench of that run simulates utr_refcore, utr_buffer and utr_startup extracted from their drawn layouts, with the supply switch and the top level as schematics. The model rows compare the Verilog-A model with those extracted netlists. A figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) and, where a row has them, over 30 fixed-seed mismatch samples.
 
 | Row | Limit | Figure | Margin | Where | Source |
 |---|---|---|---|---|---|

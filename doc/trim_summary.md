@@ -2,7 +2,7 @@
 
 The production trim (`python3 -m trim.procedure`) sets the 7-bit code of each UluTrimRef so that VREF is as close as it can be to 0.900 V at 27 C and 1.8 V. It starts at code 64, searches the code by successive approximation, and then measures the trimmed VREF at supplies from 1.62 to 1.98 V and during a supply ramp. These tables give what you can expect from it over the 30 fixed-seed mismatch samples of each corner. The nominal run of each corner, without mismatch, is listed separately and is not part of the sample statistics.
 
-These figures were read from the sign-off output `build/signoff/ulutrimref` (sign-off 1.6c, verdict PASS). The run was the clean-clone CI run of commit 3656909, whose report.json records no commit. The cells file (`cells.spice`) of every one of the 93 runs holds utr_refcore as extracted by Magic from the drawn layout, so these figures are those of the extracted core.
+These figures were read from the sign-off output `build/signoff/ulutrimref` (sign-off 1.6c, verdict PASS). The run was the clean-clone CI run of commit 3948b92, whose report.json records no commit. The cells file (`cells.spice`) of every one of the 93 runs holds utr_refcore as extracted by Magic from the drawn layout, so these figures are those of the extracted core.
 
 ## Untrimmed VREF
 
