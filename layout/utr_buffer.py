@@ -1,14 +1,11 @@
 # utr_buffer layout
 
-import importlib.util
 import pathlib
 
-import gdstk
+from draw import CONTACT_END, Layout, snap
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "utr_buffer.gds"
-
-METALS = {"via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44)}
 
 # bias units, W=2 L=4
 UNIT = (2.0, 4.0)
@@ -66,44 +63,19 @@ CAP_SIDE = 39.0
 CAP_MARGIN = 0.3        # met3 bottom plate around capm
 
 
-def load_core():
-    spec = importlib.util.spec_from_file_location("utr_refcore_layout", ROOT / "layout" / "utr_refcore.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-core = load_core()
-
-
-# the core's drawing with the upper metals and the MIM layer
-class BufferLayout(core.Layout):
-    layers = dict(core.LAYERS, **METALS)
-
-    def __init__(self):
-        super().__init__(gdstk)
-        self.cell = gdstk.Cell("utr_buffer")
-
-    def box(self, layer, x0, y0, x1, y1):
-        number, datatype = self.layers[layer]
-        self.cell.add(gdstk.rectangle((core.snap(min(x0, x1)), core.snap(min(y0, y1))),
-                                      (core.snap(max(x0, x1)), core.snap(max(y0, y1))),
-                                      layer=number, datatype=datatype))
-
-
 def row_width(devices):
-    return sum(2 * core.CONTACT_END + length for _, length, _ in devices) + GAP * (len(devices) - 1)
+    return sum(2 * CONTACT_END + length for _, length, _ in devices) + GAP * (len(devices) - 1)
 
 
 def main():
-    lay = BufferLayout()
+    lay = Layout("utr_buffer")
     for net in LEFT_NETS:
         lay.side[net] = "left"
     for net in RIGHT_NETS:
         lay.side[net] = "right"
 
     half = max(row_width(devices) for devices, _ in ROWS) / 2 + 0.5
-    x0, x1 = core.snap(-half), core.snap(half)
+    x0, x1 = snap(-half), snap(half)
 
     # rows, each above its own channel with the tap line lowest
     # Every terminal drops into the channel below its own row, so drops from two rows never meet.
@@ -118,7 +90,7 @@ def main():
         channel = lay.channel(base, nets)
         channels.append(channel)
         y = max(channel.values()) + 0.9
-        x = core.snap(-row_width(devices) / 2)
+        x = snap(-row_width(devices) / 2)
         start = x
         for width, length, terminals in devices:
             x = lay.transistor(x, y, width, length, terminals, ("down",) * 3, {"down": channel},

@@ -1,9 +1,8 @@
 # utr_startup layout
 
-import importlib.util
 import pathlib
 
-import gdstk
+from draw import CONTACT_END, Layout
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "utr_startup.gds"
@@ -46,32 +45,23 @@ GAP = 1.0
 LVT_GAP = 1.5
 
 
-def load_core():
-    spec = importlib.util.spec_from_file_location("utr_refcore_layout", ROOT / "layout" / "utr_refcore.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def place(core, devices, x, rail, rail_side, gap=GAP):
+def place(devices, x, rail, rail_side, gap=GAP):
     other = "up" if rail_side == "down" else "down"
     placed = []
     for width, length, nets in devices:
         drops = tuple(rail_side if net == rail else other for net in nets)
         placed.append((x, width, length, nets, drops))
-        x += 2 * core.CONTACT_END + length + gap
+        x += 2 * CONTACT_END + length + gap
     return placed, x - gap
 
 
-def drain_x(core, device):
+def drain_x(device):
     x, _, length, _, _ = device
-    return x + 2 * core.CONTACT_END + length - 0.145
+    return x + 2 * CONTACT_END + length - 0.145
 
 
 def main():
-    core = load_core()
-    lay = core.Layout(gdstk)
-    lay.cell = gdstk.Cell("utr_startup")
+    lay = Layout("utr_startup")
 
     # place the rows and the channel between them
     n_width = max(width for width, _, _ in NMOS)
@@ -87,7 +77,7 @@ def main():
         mid[f"bias{index}"] = mid["chain"]
 
     # draw the NMOS row, sources down to the p-tap line
-    nmos, n_end = place(core, NMOS, NMOS_X, "VSS", "down")
+    nmos, n_end = place(NMOS, NMOS_X, "VSS", "down")
     lay.row(n_row, nmos, {"up": mid, "down": {"VSS": vss_y}}, head="top")
     lay.box("nsdm", NMOS_X - 0.2, n_row - 0.2, n_end + 0.2, n_row + n_width + 0.2)
     lay.tap_strip(NMOS_X - 2.0, vss_y - 0.145, n_end + 0.5, vss_y + 0.145, "psdm", "VSS")
@@ -96,8 +86,8 @@ def main():
     lay.drop(NMOS_X - 1.85, vss_y, "VSS", mid["VSS"])
 
     # draw the PMOS row, lvt group last
-    regular, regular_end = place(core, PMOS, 0.0, "VDD", "up")
-    lvt, p_end = place(core, PMOS_LVT, regular_end + LVT_GAP, "VDD", "up")
+    regular, regular_end = place(PMOS, 0.0, "VDD", "up")
+    lvt, p_end = place(PMOS_LVT, regular_end + LVT_GAP, "VDD", "up")
     lay.row(p_row, regular + lvt, {"down": mid, "up": {"VDD": vdd_y}}, head="bottom")
     lay.box("psdm", -0.2, p_row - 0.2, p_end + 0.2, p_row + p_width + 0.2)
     lay.box("lvtn", lvt[0][0] - 0.2, p_row - 0.2, p_end + 0.2, p_row + p_width + 0.2)
@@ -107,9 +97,9 @@ def main():
     # label the ports and the enable, which the benches probe
     lay.label("VSS", NMOS_X, vss_y)
     lay.label("VDD", 0.0, vdd_y)
-    lay.label("KICK", drain_x(core, nmos[-1]), mid["KICK"])
-    lay.label("VCORE", drain_x(core, lvt[1]), mid["VCORE"])
-    lay.label("active", drain_x(core, nmos[1]), mid["active"])
+    lay.label("KICK", drain_x(nmos[-1]), mid["KICK"])
+    lay.label("VCORE", drain_x(lvt[1]), mid["VCORE"])
+    lay.label("active", drain_x(nmos[1]), mid["active"])
 
     # join the lines and write the cell
     lay.finish(-1.0, max(p_end, n_end) + 1.0)
