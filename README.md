@@ -173,6 +173,19 @@ um2 and 16.21 um for W=16) and the contacted junction at both ends of every
 drawn piece, because the generator cuts the chains into the same pieces as the
 layout.
 
+### Schematic symbol
+
+The xschem symbol of the macro is `xschem/ulutrimref.sym`. Add the `xschem`
+folder to `XSCHEM_LIBRARY_PATH` in your xschemrc and place the symbol on your
+sheet. Its instance line lists the nets in the order of `.subckt ulutrimref`
+(VDD, VSS, TRIM0 to TRIM6, VREF, PD). The symbol writes no `.subckt` of its own
+(`spice_primitive=true`), because the macro's netlist spans several files under
+`ip/` and will be replaced by the extracted macro, so your testbench must
+`.include` `ip/ulutrimref.spice` and the block netlists that it instantiates,
+or the extracted netlist, together with the kit's models. Netlist a sheet in
+batch mode with `xschem -n -s -q -x -r --rcfile XSCHEMRC -o DIR SHEET.sch`, as
+`tests/test_symbol.py` does for `tests/cases/ulutrimref_sheet.sch`.
+
 ## Trim procedure
 
 The production trim is `python3 -m trim.procedure`. For one corner and one
