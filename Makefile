@@ -121,6 +121,8 @@ datasheet-data: layout
 		--samples 0 -j 3 --out build/datasheet/code64
 	signoff sim $(DATASHEET_CONFIG) supplystep --corner $(DATASHEET_CORNERS) --samples 0 -j 3 \
 		--at vdd=1.8 --out build/datasheet/supplystep
+	signoff sim $(DATASHEET_CONFIG) groundstep --corner $(DATASHEET_CORNERS) --samples 0 -j 3 \
+		--at vdd=1.8 --out build/datasheet/groundstep
 	signoff sim $(DATASHEET_CONFIG) sampledload --corner $(DATASHEET_CORNERS) --samples 0 -j 3 \
 		--out build/datasheet/sampledload
 	signoff sim $(DATASHEET_CONFIG) startupwave --corner $(DATASHEET_CORNERS) --samples 0 -j 3 \
