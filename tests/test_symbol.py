@@ -48,8 +48,10 @@ def test_sheet_netlists_the_macro(tmp_path):
     assert xschem, "xschem is not on PATH"
 
     # isolate xschem from the user's setup
+    # The home gets its .xschem folder beforehand and undo stays in memory, because xschem runs that start
+    # together from a home without that folder can exit 1 with no netlist.
     home = tmp_path / "home"
-    home.mkdir()
+    (home / ".xschem").mkdir(parents=True)
     netlist_dir = tmp_path / "netlist"
     netlist_dir.mkdir()
     rcfile = tmp_path / "xschemrc"
@@ -59,7 +61,7 @@ def test_sheet_netlists_the_macro(tmp_path):
     env.pop("DISPLAY", None)
 
     # netlist the sheet in batch mode
-    command = [xschem, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile),
+    command = [xschem, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile), "--tcl", "set undo_type memory",
                "-o", str(netlist_dir), "-N", "sheet.spice", str(SHEET)]
     print("running", " ".join(command))
     result = subprocess.run(command, capture_output=True, text=True, env=env, cwd=tmp_path,

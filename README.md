@@ -175,16 +175,18 @@ layout.
 
 ### Schematic symbol
 
-The xschem symbol of the macro is `xschem/ulutrimref.sym`. Add the `xschem`
-folder to `XSCHEM_LIBRARY_PATH` in your xschemrc and place the symbol on your
-sheet. Its instance line lists the nets in the order of `.subckt ulutrimref`
-(VDD, VSS, TRIM0 to TRIM6, VREF, PD). The symbol writes no `.subckt` of its own
-(`spice_primitive=true`), because the macro's netlist spans several files under
-`ip/` and will be replaced by the extracted macro, so your testbench must
-`.include` `ip/ulutrimref.spice` and the block netlists that it instantiates,
-or the extracted netlist, together with the kit's models. Netlist a sheet in
-batch mode with `xschem -n -s -q -x -r --rcfile XSCHEMRC -o DIR SHEET.sch`, as
-`tests/test_symbol.py` does for `tests/cases/ulutrimref_sheet.sch`.
+The xschem symbol of the macro is `xschem/ulutrimref.sym`, and
+`tests/cases/ulutrimref_sheet.sch` shows it placed on a sheet. Add the
+`xschem` folder to `XSCHEM_LIBRARY_PATH` in your xschemrc and netlist a sheet
+in batch mode with `xschem -n -s -q -x -r --rcfile XSCHEMRC -o DIR SHEET.sch`.
+The instance line lists the nets in the order of `.subckt ulutrimref` (VDD,
+VSS, TRIM0 to TRIM6, VREF, PD). The symbol writes no `.subckt` of its own
+(`spice_primitive=true`), because the macro's netlist spans several files
+under `ip/` and will be replaced by the extracted macro. Your testbench must
+therefore `.include` `ip/ulutrimref.spice` and the block netlists that it
+instantiates, or the extracted netlist, together with the kit's models.
+`tests/test_symbol.py` netlists the example sheet this way and checks the
+instance against the subcircuit.
 
 ## Trim procedure
 
