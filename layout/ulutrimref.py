@@ -225,6 +225,9 @@ def main():
     # start-up to the buffer's right, mirrored so that its core-side ports face the buffer
     startup = Block(top, "utr_startup", (buffer.right + 6.0, block_bottom), rotation=180, mirror=True)
 
+    # supply switch at the far end from the core's bias, by the start-up
+    power = Block(top, "utr_power", (startup.right + 6.0, block_bottom))
+
     # VSS strap along the ring's upper side, on met3 over the ring's met1
     strap_y = ring[3] - RING_WIDTH / 2
     strap = (ring[0], strap_y - 0.4, ring[2], strap_y - 0.4 + STRAP)
@@ -303,6 +306,24 @@ def main():
     top.wire("met3", [(vref_x, buffer.top_edge - 1.0), (vref_x, height - 1.0)])
     top.pin("VREF", "met3", vref_x - 1.0, height - 1.0, vref_x + 1.0, height)
     vref_y = vdda[3] + 1.5
+
+    # supply and power-down pins above the switch, its rail into the strap, VSS down to the ring's strap
+    vss_power = power.exit("VSS", "left")
+    top.wire("met3", [vss_power, (vss_power[0], strap[3] - 0.2)])
+    vdd_power = power.exit("VDD", "left", extra=1.0)
+    top.wire("met3", [vdd_power, (vdd_power[0], height - 1.0)], width=STRAP / 2)
+    top.pin("VDD", "met3", vdd_power[0] - 1.0, height - 1.0, vdd_power[0] + 1.0, height)
+    vdda_power = power.exit("VDDA", "left", extra=2.5)
+    top.wire("met3", [vdda_power, (vdda_power[0], vdda[1] + 1.0)], width=STRAP / 2)
+    top.via34(vdda_power[0], vdda[1] + 1.0)
+    pd_power = power.exit("PD", "left", extra=4.0)
+    top.wire("met3", [pd_power, (pd_power[0], height - 1.0)])
+    top.pin("PD", "met3", pd_power[0] - 0.5, height - 1.0, pd_power[0] + 0.5, height)
+    vref_power = power.exit("VREF", "right")
+    top.wire("met3", [vref_power, (vref_power[0], vref_y)])
+    top.via34(vref_power[0], vref_y)
+    top.wire("met4", [(vref_power[0], vref_y), (vref_x, vref_y)])
+    top.via34(vref_x, vref_y)
 
     # trim pins on the right edge
     width = ring[2] + 1.5
