@@ -98,6 +98,7 @@ layout:
 	$(PYTHON) layout/utr_refcore.py
 	$(PYTHON) layout/utr_buffer.py
 	$(PYTHON) layout/utr_startup.py
+	$(PYTHON) layout/utr_power.py
 
 # picture of the drawn core for the docs, through KLayout's Python
 layout-picture: layout

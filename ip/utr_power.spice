@@ -7,7 +7,10 @@
 * of the supply to 0.8 V the gate sees only 0.8 V, near the hvt threshold: a W=20 switch then
 * left the rail at 0.56 V at sf, 125 C, and the generator fell so far that VREF took 50 us to
 * come back. W=80 holds the rail at 0.72 V there.
-XPH VDDA PD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=80 L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; about 0.1 kohm on
+* It is drawn as eight fingers of 10 um on one diffusion with VDD at both ends, and ad, as, pd and
+* ps are the sums of Magic's values for the fingers. Each finger gets half of a shared strip, so the
+* drain has little edge toward the field oxide and leaks far less than one wide strip would.
+XPH VDDA PD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=80 L=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; about 0.1 kohm on
 
 * rail and output held low
 * Discharging the rail empties the start-up's nodes, so every release of PD starts like a power-up.
