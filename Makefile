@@ -93,12 +93,15 @@ ramp-long: layout
 	  awk -F, '$$1 == "ramp_slow" { printf "%-40s  %s\n", $$2, $$3 }' build/ramp-long/spec/values.csv; \
 	  printf '========================================  ===========\n'; } > doc/ramp_long.rst
 
-# draw the cells into build/gds
+# draw the cells and the macro into build/gds, and the macro's abstract into build/lef
+MACRO_PINS := VDD:power,VSS:ground,TRIM0:input,TRIM1:input,TRIM2:input,TRIM3:input,TRIM4:input,TRIM5:input,TRIM6:input,VREF:output,PD:input
 layout:
 	$(PYTHON) layout/utr_refcore.py
 	$(PYTHON) layout/utr_buffer.py
 	$(PYTHON) layout/utr_startup.py
 	$(PYTHON) layout/utr_power.py
+	$(PYTHON) layout/ulutrimref.py
+	$(PYTHON) layout/lef.py build/gds/ulutrimref.gds ulutrimref build/lef/ulutrimref.lef --ports $(MACRO_PINS)
 
 # picture of the drawn core for the docs, through KLayout's Python
 layout-picture: layout

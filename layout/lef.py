@@ -159,6 +159,7 @@ def find_pins(name, ports, box, merged, labels):
 def write_lef(path, name, box, ports, pins, taken, merged):
     (left, bottom), (right, top) = box
     lines = [
+        f"# LEF abstract of {name}, written by layout/lef.py from its drawn GDS; rebuild it, do not edit it",
         "VERSION 5.7 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',

@@ -212,7 +212,7 @@ def main():
     top = Macro()
 
     # core along the bottom, turned so that its port lines end on its upper side
-    left, bottom = 8.0, 8.0
+    left, bottom = 7.3, 8.0
     core = Block(top, "utr_refcore", (left, bottom), rotation=90)
     ring = (core.left - RING_GAP - RING_WIDTH, core.bottom - RING_GAP - RING_WIDTH,
             core.right + RING_GAP + RING_WIDTH, core.top_edge + RING_GAP + RING_WIDTH)
