@@ -222,11 +222,8 @@ def main():
     block_bottom = ring[3] + 14.0
     buffer = Block(top, "utr_buffer", (left + 8.0, block_bottom), mirror=True)
 
-    # start-up to the buffer's right, mirrored so that its core-side ports face the buffer
-    startup = Block(top, "utr_startup", (buffer.right + 6.0, block_bottom), rotation=180, mirror=True)
-
-    # supply switch at the far end from the core's bias, by the start-up
-    power = Block(top, "utr_power", (startup.right + 6.0, block_bottom))
+    # supply switch at the far end from the core's bias
+    power = Block(top, "utr_power", (ring[2] - 40.0, block_bottom))
 
     # VSS strap along the ring's upper side, on met3 over the ring's met1
     strap_y = ring[3] - RING_WIDTH / 2
@@ -248,24 +245,21 @@ def main():
     top.via23(pc_core[0], pc_y)
     top.wire("met3", [(pc_core[0], pc_y), (pc_buffer[0], pc_y), pc_buffer])
 
-    # PB from the core to the buffer and to the start-up's kick
+    # PB from the core to the buffer
     pb_core = core.exit("PB", "right", y=274.765, top="met2")
     pb_buffer = buffer.exit("PB", "left")
-    kick = startup.exit("KICK", "right", extra=1.0)
     pb_y = pc_y + 2.0
     top.wire("met2", [pb_core, (pb_core[0], pb_y)])
     top.via23(pb_core[0], pb_y)
-    top.wire("met3", [pb_buffer, (pb_buffer[0], pb_y), (kick[0], pb_y), kick])
+    top.wire("met3", [pb_buffer, (pb_buffer[0], pb_y), (pb_core[0], pb_y)])
 
-    # VCORE on met4 over VSS met3, from the core to the start-up and up the left side to the buffer
+    # VCORE on met4 over VSS met3, from the core up the left side to the buffer
     vcore_core = core.exit("VCORE", "right", y=227.065, top="met4")
-    vcore_startup = startup.exit("VCORE", "right", top="met4")
     vcore_buffer = buffer.exit("INP", "left", top="met4")
     left_strip = (left_strip[0], left_strip[1], left_strip[2], vcore_buffer[1] + 1.0)
     top.box("met3", *left_strip)
     column = (left_strip[0] + left_strip[2]) / 2
-    top.wire("met4", [vcore_core, (vcore_core[0], vcore_y)])
-    top.wire("met4", [vcore_startup, (vcore_startup[0], vcore_y), (column, vcore_y), (column, vcore_buffer[1]),
+    top.wire("met4", [vcore_core, (vcore_core[0], vcore_y), (column, vcore_y), (column, vcore_buffer[1]),
                       vcore_buffer])
 
     # buffer VSS into the left strip
@@ -292,11 +286,16 @@ def main():
     vdd_buffer = buffer.exit("VDD", "left", y=33.3, top="met2")
     top.wire("met2", [vdd_buffer, (vdda_x, vdd_buffer[1])])
     top.stack(vdda_x, vdd_buffer[1], "met2", "met4")
+
+    # start-up to the buffer's right, mirrored so that its kick and sense face the core's bias end
+    startup = Block(top, "utr_startup", (buffer.right + 6.0, block_bottom), rotation=180, mirror=True)
+    kick = startup.exit("KICK", "right", extra=1.0)
+    top.wire("met3", [(pb_core[0], pb_y), (kick[0], pb_y), kick])
+    vcore_startup = startup.exit("VCORE", "right", top="met4")
+    top.wire("met4", [vcore_startup, (vcore_startup[0], vcore_y), (vcore_core[0], vcore_y)])
     vdd_startup = startup.exit("VDD", "left")
     top.wire("met3", [vdd_startup, (vdd_startup[0], vdda[1] + 1.0)])
     top.via34(vdd_startup[0], vdda[1] + 1.0)
-
-    # start-up VSS down to the strap
     vss_startup = startup.exit("VSS", "left")
     top.wire("met3", [vss_startup, (vss_startup[0], strap[3] - 0.2)])
 
