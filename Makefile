@@ -103,9 +103,10 @@ layout:
 	$(PYTHON) layout/ulutrimref.py
 	$(PYTHON) layout/lef.py build/gds/ulutrimref.gds ulutrimref build/lef/ulutrimref.lef --ports $(MACRO_PINS)
 
-# picture of the drawn core for the docs, through KLayout's Python
+# pictures of the drawn core and the whole macro for the docs, through KLayout's Python
 layout-picture: layout
 	$(PYTHON_EXE) layout/utr_refcore.py --picture doc/layout.png
+	$(PYTHON_EXE) layout/ulutrimref.py --picture doc/macro.png
 
 clean:
 	rm -rf build

@@ -1,11 +1,10 @@
 # UluTrimRef top level
 
+import argparse
 import math
 import pathlib
 
-import gdstk
-
-from draw import LAYERS, Layout, snap
+from draw import LAYERS, Layout, picture, snap
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
@@ -25,7 +24,7 @@ class Block:
     def __init__(self, top, name, lower_left, rotation=0, mirror=False):
         self.top = top
         self.name = name
-        self.cell = next(cell for cell in gdstk.read_gds(GDS / f"{name}.gds").cells if cell.name == name)
+        self.cell = next(cell for cell in top.gdstk.read_gds(GDS / f"{name}.gds").cells if cell.name == name)
         self.rotation = rotation
         self.mirror = mirror
         (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
@@ -38,7 +37,7 @@ class Block:
         corners = [self.at(x, y) for x in (self.x0, self.x1) for y in (self.y0, self.y1)]
         self.left, self.bottom = min(x for x, _ in corners), min(y for _, y in corners)
         self.right, self.top_edge = max(x for x, _ in corners), max(y for _, y in corners)
-        top.cell.add(gdstk.Reference(self.cell, self.origin, rotation * math.pi / 180, x_reflection=mirror))
+        top.cell.add(top.gdstk.Reference(self.cell, self.origin, rotation * math.pi / 180, x_reflection=mirror))
         top.children.append(self.cell)
         self.shapes = {layer: [polygon.bounding_box() for polygon in self.cell.polygons
                                if (polygon.layer, polygon.datatype) == LAYERS[layer]]
@@ -127,7 +126,7 @@ class Macro(Layout):
         self.children = []
 
     def write(self, path):
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library = self.gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.cell, *self.children)
         library.write_gds(path)
         (x0, y0), (x1, y1) = self.cell.bounding_box()
@@ -178,7 +177,7 @@ class Macro(Layout):
         for net, layer, x0, y0, x1, y1 in self.pins:
             assert x0 <= 0 or y0 <= 0 or x1 >= width or y1 >= height, f"pin {net} is not on the edge"
             number, texttype = PIN_LABELS[layer]
-            self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number,
+            self.cell.add(self.gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number,
                                       texttype=texttype))
 
     # p-tap ring with its li and met1, open nowhere
@@ -208,7 +207,7 @@ class Macro(Layout):
                 self.mcon(x, y)
 
 
-def main():
+def build():
     top = Macro()
 
     # core along the bottom, turned so that its port lines end on its upper side
@@ -340,6 +339,16 @@ def main():
     top.label_pins(width, height)
     size = top.write(GDS / "ulutrimref.gds")
     print(f"wrote build/gds/ulutrimref.gds: {size[0]:.2f} x {size[1]:.2f} um")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--picture", help="render the GDS to this PNG with KLayout's Python")
+    args = parser.parse_args()
+    if args.picture:
+        picture(GDS / "ulutrimref.gds", args.picture, height=700)
+    else:
+        build()
 
 
 if __name__ == "__main__":
