@@ -138,18 +138,51 @@ def test_state_refuses_unmeasured_node():
 # Check that the core is the extracted one
 
 def test_flat_core_accepted():
-    search.check_flat_core((CASES / "trim_core_flat.spice").read_text())
-    search.check_flat_core((CASES / "trim_leaves.spice").read_text())
+    assert search.check_flat_core((CASES / "trim_core_flat.spice").read_text()) == "utr_refcore"
+    assert search.check_flat_core((CASES / "trim_leaves.spice").read_text()) == "utr_refcore"
+
+
+def test_flat_macro_accepted():
+    assert search.check_flat_core((CASES / "macro_flat.spice").read_text()) == "ulutrimref"
+    schematic_core = (ROOT / "ip" / "utr_refcore.spice").read_text()
+    text = schematic_core + (CASES / "macro_flat.spice").read_text()
+    assert search.check_flat_core(text) == "ulutrimref"
+
+
+MACRO_SCHEMATIC = (ROOT / "ip" / "ulutrimref.spice").read_text()
 
 
 @pytest.mark.parametrize("text, words", [
     ((ROOT / "ip" / "utr_refcore.spice").read_text(), "instantiates utr_ptat"),
-    ("* no core\n.subckt utr_buffer a b\n.ends\n", "no utr_refcore"),
+    ("* no core\n.subckt utr_buffer a b\n.ends\n", "neither a flat ulutrimref nor utr_refcore"),
     (".subckt utr_refcore VDD VSS\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n", "no .ends"),
+    (".subckt utr_refcore VDD VSS\n* nothing drawn\n.ends\n", "utr_refcore is empty"),
+    (MACRO_SCHEMATIC + (CASES / "trim_core_flat.spice").read_text(), "ulutrimref instantiates utr_power"),
+    (MACRO_SCHEMATIC + (ROOT / "ip" / "utr_refcore.spice").read_text(), "not the flat extraction"),
+    (".subckt ulutrimref VDD VSS VREF\n.ends\n", "ulutrimref is empty"),
 ])
 def test_flat_core_refused(text, words):
     with pytest.raises(search.TrimError, match=words):
         search.check_flat_core(text)
+
+
+@pytest.mark.parametrize("netlist, levels", [
+    ("trim_core_flat.spice", ["ip/ulutrimref.spice", "benches/working_state.inc"]),
+    ("macro_flat.spice", ["benches/working_state.inc"]),
+])
+def test_bench_levels_follow_the_netlist(netlist, levels):
+    found = procedure.bench_levels(CASES / netlist, ROOT)
+    assert found == [ROOT / level for level in levels]
+    assert all(path.is_file() for path in found)
+
+
+def test_bench_levels_refuse_a_schematic_core(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "ip" / "utr_refcore.spice").read_text())
+    with pytest.raises(search.TrimError, match="schematic"):
+        procedure.bench_levels(netlist, ROOT)
+    with pytest.raises(SimulationError, match="cannot read"):
+        procedure.bench_levels(tmp_path / "missing.spice", ROOT)
 
 
 def test_pins_follow_code():

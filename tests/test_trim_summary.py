@@ -1,6 +1,7 @@
 """Trim summary tests."""
 
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -55,6 +56,33 @@ def test_refused_run_is_counted_with_its_reason(capsys, tmp_path):
     assert "| tt | 1 of 2 |" in text
     assert "| tt sample 2 | target 0.9000 V is outside the trim range 0.7521 to 0.8957 V |" in text
     assert "holds the schematic utr_refcore" in text
+
+
+# Read the core of each run
+
+def with_cells(tmp_path, text):
+    folder = tmp_path / "good"
+    shutil.copytree(CASES / "good", folder)
+    for cells in folder.glob("spec/trim/*/cells.spice"):
+        cells.write_text(text)
+    return folder
+
+
+def test_flat_macro_counts_as_extracted(capsys, tmp_path):
+    folder = with_cells(tmp_path, "* The cells of bench trim\n" + (CASES.parent / "macro_flat.spice").read_text())
+    markdown = tmp_path / "summary.md"
+    code = summary.main([str(folder), "--corners", "tt,ff_hot", "--samples", "2", "--markdown", str(markdown)])
+    assert code == 0, capsys.readouterr().err
+    assert "holds ulutrimref as extracted by Magic" in markdown.read_text()
+
+
+def test_hierarchical_macro_fails(capsys, tmp_path):
+    text = "\n".join((Path(summary.__file__).parents[1] / "ip" / name).read_text()
+                     for name in ("ulutrimref.spice", "utr_refcore.spice"))
+    folder = with_cells(tmp_path, text)
+    code = summary.main([str(folder), "--corners", "tt,ff_hot", "--samples", "2"])
+    assert code == 1
+    assert "ulutrimref instantiates utr_power, so it is not the flat extraction" in capsys.readouterr().err
 
 
 # Refuse incomplete folders

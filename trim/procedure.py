@@ -13,7 +13,11 @@ TRIM_SUPPLY_V = 1.8
 TRIM_TEMPERATURE_C = 27.0
 DC_SUPPLIES_V = (1.62, 1.71, 1.80, 1.89, 1.98)
 RAMP_SUPPLIES_V = (1.62, 1.98)
-LEVELS = ("ip/ulutrimref.spice", "benches/working_state.inc")
+# An extracted utr_refcore is placed by the schematic top level, and a flat ulutrimref is the macro itself.
+LEVELS = {
+    "utr_refcore": ("ip/ulutrimref.spice", "benches/working_state.inc"),
+    "ulutrimref": ("benches/working_state.inc",),
+}
 
 
 def progress(message):
@@ -50,12 +54,17 @@ class Setup:
         )
 
 
-def open_bench(setup, root):
+def bench_levels(netlist, root):
     try:
-        search.check_flat_core(setup.netlist.read_text())
+        cell = search.check_flat_core(Path(netlist).read_text())
     except OSError as error:
         raise SimulationError(f"cannot read the netlist: {error}") from None
-    levels = [Path(root, level).absolute() for level in LEVELS]
+    progress(f"the netlist carries the extracted core in {cell}")
+    return [Path(root, level).absolute() for level in LEVELS[cell]]
+
+
+def open_bench(setup, root):
+    levels = bench_levels(setup.netlist, root)
     return TrimBench(setup.header, setup.netlist, levels, setup.run_dir, log=progress, init=setup.init)
 
 

@@ -57,24 +57,63 @@ def check_state(state, vcore, nt):
 # Check the simulated core
 
 CORE_CHILDREN = ("utr_ptat", "utr_mr", "utr_core", "utr_trim")
+MACRO_BLOCKS = ("utr_refcore", *CORE_CHILDREN, "utr_buffer", "utr_startup", "utr_power")
+
+
+def subckt_body(lines, name):
+    start = next((index for index, words in enumerate(lines)
+                  if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name), None)
+    if start is None:
+        return None
+    for index in range(start + 1, len(lines)):
+        if lines[index] and lines[index][0].lower() == ".ends":
+            return lines[start + 1:index]
+    raise TrimError(f"{name} has no .ends")
+
+
+def instantiated(body, names):
+    found = []
+    for words in body:
+        if words and words[0][0] in "xX":
+            models = [word for word in words[1:] if "=" not in word]
+            if models and models[-1] in names:
+                found.append(models[-1])
+    return found
+
+
+def has_elements(body):
+    return any(words and words[0][0] not in ".*+" for words in body)
+
+
+def core_cell(text):
+    # Name the cell that carries the core and the core blocks that it still instantiates
+    lines = [line.split(";")[0].split() for line in text.splitlines()]
+    macro = subckt_body(lines, "ulutrimref")
+    if macro is not None:
+        blocks = instantiated(macro, MACRO_BLOCKS)
+        if blocks:
+            raise TrimError(f"ulutrimref instantiates {blocks[0]}, so it is not the flat extraction of the "
+                            "macro, and the macro would be defined twice")
+        if not has_elements(macro):
+            raise TrimError("ulutrimref is empty")
+        return "ulutrimref", []
+    core = subckt_body(lines, "utr_refcore")
+    if core is None:
+        raise TrimError("the netlist holds neither a flat ulutrimref nor utr_refcore")
+    children = instantiated(core, CORE_CHILDREN)
+    if not children and not has_elements(core):
+        raise TrimError("utr_refcore is empty")
+    return "utr_refcore", children
 
 
 def check_flat_core(text):
-    lines = [line.split(";")[0].split() for line in text.splitlines()]
-    start = next((index for index, words in enumerate(lines)
-                  if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == "utr_refcore"), None)
-    if start is None:
-        raise TrimError("the netlist holds no utr_refcore")
-    for words in lines[start + 1:]:
-        if words and words[0].lower() == ".ends":
-            return
-        if words and words[0][0] in "xX":
-            models = [word for word in words[1:] if "=" not in word]
-            if models and models[-1] in CORE_CHILDREN:
-                raise TrimError(
-                    f"utr_refcore instantiates {models[-1]}, so it is the schematic and not the "
-                    "extracted layout")
-    raise TrimError("utr_refcore has no .ends")
+    # Accept the flat macro, or an extracted utr_refcore that ip/ulutrimref.spice places
+    cell, children = core_cell(text)
+    if children:
+        raise TrimError(
+            f"utr_refcore instantiates {children[0]}, so it is the schematic and not the "
+            "extracted layout")
+    return cell
 
 
 def check_pins(code, pins, supply):

@@ -171,30 +171,18 @@ def read_core(run):
     cells = run.folder / "cells.spice"
     if not cells.is_file():
         raise SummaryError(f"{run.folder} holds no cells.spice, so the simulated core is unknown")
-    lines = cells.read_text(errors="replace").splitlines()
-
-    # Find the utr_refcore definition
-    start = next((index for index, line in enumerate(lines)
-                  if line.lower().split()[:2] == [".subckt", "utr_refcore"]), None)
-    if start is None:
-        raise SummaryError(f"{cells} holds no utr_refcore")
-    end = next((index for index in range(start + 1, len(lines))
-                if lines[index].lower().split()[:1] == [".ends"]), None)
-    if end is None:
-        raise SummaryError(f"{cells} has no .ends after utr_refcore")
+    text = cells.read_text(errors="replace")
+    try:
+        cell, children = search.core_cell(text)
+    except search.TrimError as error:
+        raise SummaryError(f"{cells}: {error}") from None
 
     # Tell the schematic from the extraction by the blocks it instantiates
-    body = [line.split(";")[0].split() for line in lines[start + 1:end]]
-    devices = [words for words in body if words and words[0][0] in "xXmM"]
-    children = {words[-1] for words in devices if words[-1] in search.CORE_CHILDREN}
     if children:
-        run.core = "schematic"
-    elif devices:
-        label = lines[start - 1] if start else ""
-        tool = re.fullmatch(r"\* utr_refcore, extracted by (.+)", label.strip())
-        run.core = f"extracted by {tool[1]}" if tool else "extracted"
-    else:
-        raise SummaryError(f"utr_refcore in {cells} holds neither devices nor blocks")
+        run.core = f"the schematic {cell}"
+        return
+    tool = re.search(rf"^\* {cell}, extracted by (.+?)\s*$", text, re.MULTILINE)
+    run.core = f"{cell} as extracted by {tool[1]}" if tool else f"{cell} as extracted"
 
 
 # Find the run folders
@@ -360,14 +348,12 @@ def describe_core(corners):
         kinds.setdefault(run.core, []).append(run)
     if len(kinds) == 1:
         kind = next(iter(kinds))
-        if kind.startswith("extracted"):
-            return (f"The cells file (`cells.spice`) of every one of the {len(runs)} runs holds utr_refcore "
-                    f"as {kind} from the drawn layout, so these figures are those of the extracted core.")
-        return (f"The cells file (`cells.spice`) of every one of the {len(runs)} runs holds the schematic "
-                "utr_refcore, so these figures are not those of the extracted core.")
-    parts = [f"{runs_of(len(found))} the {kind} utr_refcore"
-             if kind == "schematic" else f"{runs_of(len(found))} utr_refcore as {kind}"
-             for kind, found in sorted(kinds.items())]
+        if "extracted" in kind:
+            return (f"The cells file (`cells.spice`) of every one of the {len(runs)} runs holds {kind} "
+                    "from the drawn layout, so these figures are those of the extracted core.")
+        return (f"The cells file (`cells.spice`) of every one of the {len(runs)} runs holds {kind}, "
+                "so these figures are not those of the extracted core.")
+    parts = [f"{runs_of(len(found))} {kind}" for kind, found in sorted(kinds.items())]
     return ("The cells files (`cells.spice`) of the runs differ: " + " and ".join(parts)
             + ", so the corners below do not all describe the same core.")
 
