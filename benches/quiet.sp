@@ -15,7 +15,7 @@ Rpd pd 0 1k
 
 .control
 set num_threads=1
-save v(vref) v(xdut.nt) v(state) v(vdd) v(xdut.xstart.active)
+save v(vref) v(xdut.nt) v(state) v(vdd) v(xdut.xstart_active)
 
 * working point
 op
@@ -33,7 +33,7 @@ tran 0.5u 200u 0 0.5u
 meas tran vref_max max v(vref)
 meas tran vref_min min v(vref)
 meas tran state_min min v(state)
-meas tran active_max max v(xdut.xstart.active)
+meas tran active_max max v(xdut.xstart_active)
 meas tran supply_min min v(vdd)
 let ripple = (vref_max - vref_min) * 1e3
 if state_min lt 0.5
