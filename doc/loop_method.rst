@@ -45,7 +45,7 @@ the port inn added at the end of its port list), the deck (``loop.sp``) and the 
 Netlist forms
 -------------
 
-When the netlist defines ulutrimref, as a flat extraction of the drawn macro will, the bench takes
+When the netlist defines ulutrimref, as the flat extraction of the drawn macro does, the bench takes
 it as it is. When the netlist holds only the blocks, as it does while utr_refcore, utr_buffer and
 utr_startup are drawn one by one, the bench flattens the instances of ``ip/ulutrimref.spice`` with
 the naming of the extraction (the net n of instance xbuf becomes xbuf_n), and kit devices stay as
