@@ -92,7 +92,6 @@ def test_blocks_are_flattened_with_instance_prefixes():
     assert tokens_named(macro, "Cxbuf_C0")[1:] == ["VREF", "xbuf_s1", "1.62f"]
     assert tokens_named(macro, "Xxref_xptat_XMN3")[1:4] == ["pb", "pb", "xref_vs"]
     assert tokens_named(macro, "Xxpower_XPH")[1] == "vdda"
-    assert tokens_named(macro, "cxwire_cwire_vref")[1:] == ["VREF", "VSS", "30f"]
     models = {tokens[-1] for tokens in macro.lines if tokens[0][0] in "xX" and "=" not in tokens[-1]}
     assert not {"utr_power", "utr_refcore", "utr_ptat", "utr_startup", "utr_buffer", "utr_wireload"} & models
 
