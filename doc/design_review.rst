@@ -347,9 +347,16 @@ as schematics.
      - Listing the whole macro alone breaks the benches that open the loop
        at an inner net.
      - Blocks the drawing of the whole macro
-     - Not built yet. The macro is still listed as its drawn blocks, so the
-       stability bench keeps its loop break.
-     - None yet. The finding stays open until the whole macro is drawn
+     - The macro's configuration lists the drawn and extracted ulutrimref
+       alone. The stability bench (``benches/loopbreak.py``) moves the gates
+       of the inverting half of the input pair to a port of its own in the
+       flat netlist and drives it from VREF; on the blocks drawn one by one it
+       agreed with the old loop break within 0.03 deg in nine cases
+       (``doc/loop_method.rst``). The trim, tc and model benches take the flat
+       macro in place of an extracted utr_refcore.
+     - Rows pm, function, accuracy, tc and model on the extracted whole in
+       the CI run (``signoff run signoff/ulutrimref.toml``); the loop
+       comparison in ``doc/loop_method.rst``
    * - R20
      - The current budget ignored the code. The supply current was 8.9,
        15.1 and 21.2 uA at codes 0, 64 and 127.

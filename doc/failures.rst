@@ -793,3 +793,35 @@ enough to keep the rail above the bench's 0.1 V check in power-down; the
 planted slip now also takes a quarter of the width, as a designer would for the
 lvt switch's lower drop, and fails pd_idd with 11963 nA at ff_hot, 125 C
 (``signoff sim`` of the powerdown bench on a patched copy).
+
+Top-level wiring by the MIM capacitor
+-------------------------------------
+
+The first top level joined the buffer's INN to VREF with a met3 wire into the
+bottom plate of the MIM capacitor, at the plate's edge 0.3 um from capm. KLayout
+passed it, and Magic failed it with capm.11 (capm to unrelated metal3 under
+1.34 um), because the wire leaves the plate's outline next to capm. INN now runs
+on met2 to the output's tab at the plate's corner, where the buffer's own OUT
+tab already joins the plate, and both decks pass (``signoff run
+signoff/ulutrimref_drawn.toml --only drc``).
+
+Supply risers shorted at the switch
+-----------------------------------
+
+The first wiring of utr_power brought VDD and VDDA up on two met3 risers of
+1 um at a 1 um pitch, so they touched, and the VREF wire climbed on met4 through
+the VDDA strap. LVS reported "the ports VDD and VREF are shorted". The risers
+now sit 1.5 um apart, and VREF climbs on met3 under the strap and turns onto
+met4 above it. LVS then matched the whole macro.
+
+Pin access to short port lines
+------------------------------
+
+The cells label their ports on met1 lines inside the cell, and the trim inputs
+of the core are short lines between dense met2 drops. The top level reaches a
+port by extending its line past the cell's edge before it climbs, and the script
+refuses an extension that would pass within 0.14 um of another met1 shape of the
+cell. For the trim lines it searches each line for the one place where a 0.37 um
+met2 pad keeps 0.14 um from every met2 drop, and refuses a line without one.
+Two checks of the first script were too strict by a rounding error at exactly
+0.14 um (the buffer's PB line beside its ab line), and now allow 1 nm.

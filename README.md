@@ -119,7 +119,7 @@ size, taken from the gm/ID tables in `gmid/`.
 | utr_trim | Seven binary segments at the bottom of the stack, the largest lowest, and an 80-unit base stack on top. A segment of weight w is a chain of 2w devices W=16 L=0.3, with a series and a bypass switch |
 | utr_buffer | nfet_01v8_lvt pair, NMOS cascodes (four W=6 L=0.55 units a side) whose gate is a diode on a replica of the tail fed from an uncascoded PB copy, pfet_01v8_lvt mirror, PMOS output stage, 3 pF MIM returned into the cascode source, bias from a fifth of the branch current |
 | utr_refcore | utr_ptat, utr_mr, utr_core and utr_trim, the drawn cell |
-| ulutrimref | Top level, with estimated wire loads on the nets between the blocks (utr_wireload) |
+| ulutrimref | Top level of the four blocks, drawn and extracted as one cell |
 
 The segment devices have twice the unit's width and twice its count for each
 weight, so a segment has the resistance of its weight in units and four times
@@ -140,12 +140,48 @@ ranges in `doc/crossings.rst`.
 
 ## Layout
 
-utr_refcore is drawn by `layout/utr_refcore.py`, one gdstk script, and
-`make layout` writes `build/gds/utr_refcore.gds` (the GDS is never committed).
-The script imports the unit counts and sizes from `ip/gen_netlists.py`, so the
-drawn chains follow the netlists.
+The macro is drawn whole. Each cell has its own gdstk script under `layout/`,
+and `layout/draw.py` holds the few drawing primitives that they share. The
+top-level script `layout/ulutrimref.py` places the four drawn cells and draws
+the wiring between them with explicit wires.
 
-![utr_refcore layout](doc/layout.png)
+| Cell | Script | Size (um) |
+|---|---|---|
+| utr_refcore | `layout/utr_refcore.py` | 89.8 by 302.9 |
+| utr_buffer | `layout/utr_buffer.py` | 105.2 by 46.4 |
+| utr_startup | `layout/utr_startup.py` | 141.1 by 25.7 |
+| utr_power | `layout/utr_power.py` | 7.5 by 15.9 |
+| ulutrimref | `layout/ulutrimref.py` | 315.5 by 171.0 |
+
+![ulutrimref layout](doc/macro.png)
+
+To build the views of the macro:
+
+| View | Command | Output |
+|---|---|---|
+| GDS of every cell and of the macro | `make layout` | `build/gds/CELL.gds` |
+| LEF abstract of the macro | `make layout` (runs `layout/lef.py`) | `build/lef/ulutrimref.lef`, committed as `layout/ulutrimref.lef` |
+| Extracted netlist of the macro | `signoff extract signoff/ulutrimref_drawn.toml ulutrimref` after `make layout` | `build/extracted/ulutrimref.spice` |
+| Pictures for the docs | `make layout-picture` | `doc/layout.png`, `doc/macro.png` |
+
+The GDS and the extracted netlist are never committed. The extracted netlist is
+flat, keeps the port order of `.subckt ulutrimref`, and names inner nets after
+the schematic (the buffer's s1 becomes xbuf_s1). The committed LEF must equal
+the built one, which the configuration of the drawn macro checks.
+
+The core lies along the bottom of the macro, turned by 90 degrees so that the
+lines of its ports end on its upper side, inside a p-tap guard ring tied to
+VSS. The buffer, the start-up and the supply switch sit in one row above it.
+The buffer is mirrored so that its output stage faces away from the core, and
+it sits over the core's PB end, so PB, PC and VCORE stay short. The supply
+switch sits at the far end, over the trim inverters. VCORE runs on met4 over a
+VSS met3 strap wherever it crosses or runs beside other wiring, and NT stays
+inside the core. VSS enters through a 2 um met3 strap over the ring's upper
+side, and VDDA leaves the switch on a 2 um met4 strap along the top edge and
+down the left edge. Every pin lies on the boundary on met3 and is labelled in
+the top cell: VREF, VDD and PD on the top edge, TRIM0 to TRIM6 on the right edge
+and VSS on the bottom edge. `doc/datasheet.md` gives their positions from the
+LEF.
 
 MR, the base stack and the segments share one array in one orientation. Each
 chain is cut into pairs of equal pieces placed point-mirrored about the array
@@ -154,18 +190,16 @@ piece has a dummy gate at both ends, on diffusion of its own with every
 terminal on VSS, so no chain node takes the dummy's junction, which leaks at
 125 C. MN3 and MN4 sit in a common centroid with
 a ring of dummies, and the PMOS mirror units are interdigitated between
-dummies. VCORE and NT run away from VDD wiring. Every port is labelled on
-met1 in the top cell. The cell measures 89.8 by 302.9 um.
+dummies. The core script imports the unit counts and sizes from
+`ip/gen_netlists.py`, so the drawn chains follow the netlists.
 
-utr_buffer and utr_startup are drawn too, by `layout/utr_buffer.py` and
-`layout/utr_startup.py`, which reuse the drawing class of the core's script.
 The buffer's input pair sits in a common centroid between dummies, its mirror
 load is interdigitated between dummies, its two cascodes are four units a
 side interdigitated in one row, and the 3 pF MIM capacitor has its bottom
-plate on VREF and its top plate on the cascode source. The buffer measures
-105.2 by 46.4 um and the start-up 141.1 by 25.7 um. The start-up's
+plate on VREF and its top plate on the cascode source. The start-up's
 sense node is kept short and away from the inverter outputs, because a few fF
-there delay the release. utr_power, the supply switch, is not drawn.
+there delay the release. The supply switch is eight fingers of 10 um in one
+n-well with VDD at both ends.
 
 The chain devices share diffusion with their neighbours. The netlists carry
 the extracted junctions of a shared side (0.84 um2 and 8.21 um for W=8, 1.68
@@ -182,7 +216,7 @@ in batch mode with `xschem -n -s -q -x -r --rcfile XSCHEMRC -o DIR SHEET.sch`.
 The instance line lists the nets in the order of `.subckt ulutrimref` (VDD,
 VSS, TRIM0 to TRIM6, VREF, PD). The symbol writes no `.subckt` of its own
 (`spice_primitive=true`), because the macro's netlist spans several files
-under `ip/` and will be replaced by the extracted macro. Your testbench must
+under `ip/`, and the extracted netlist of the macro can take its place. Your testbench must
 therefore `.include` `ip/ulutrimref.spice` and the block netlists that it
 instantiates, or the extracted netlist, together with the kit's models.
 `tests/test_symbol.py` netlists the example sheet this way and checks the

@@ -171,9 +171,27 @@ The supply step stands for the switching logic that shares the supply: a 100 mV 
 
 ## Layout
 
-The core (utr_refcore, 89.8 by 302.9 um), the buffer (utr_buffer, 105.2 by 46.4 um) and the start-up (utr_startup, 141.1 by 25.7 um) are drawn, clean in Magic and KLayout DRC and matched by netgen LVS, and every figure of the macro is simulated on their extraction. The supply switch and the top-level wiring are not drawn yet, so the top level carries estimated wire loads. The picture shows the core.
+The macro is one hard block of 315.5 by 171.0 um (53,961 um2), drawn whole and clean in Magic and KLayout DRC, matched by netgen LVS, and delivered with its LEF abstract (`layout/ulutrimref.lef`). The core lies along the bottom inside a p-tap guard ring. The buffer, the start-up and the supply switch sit in a row above it, with the switch at the far end from the core's bias devices. The specification tables and the typical curves of this datasheet are simulated on the extraction of the whole drawn macro, and a figure from any other source names it.
 
-![utr_refcore layout](layout.png)
+![ulutrimref layout](macro.png)
+
+Every pin lies on the boundary on met3. The origin is the lower left corner of the macro, and a position is the centre of the pin along its side. The table is printed from the LEF by `python3 doc/pin_table.py layout/ulutrimref.lef`.
+
+| Pin | Direction | Side | Layer | Position along the side (um) | Pin shape (um) |
+|---|---|---|---|---|---|
+| VDD | inout | top | met3 | 272.445 | 2.00 by 1.00 |
+| VSS | inout | bottom | met3 | 158.770 | 3.00 by 5.00 |
+| TRIM0 | input | right | met3 | 43.800 | 8.85 by 0.40 |
+| TRIM1 | input | right | met3 | 47.000 | 8.85 by 0.40 |
+| TRIM2 | input | right | met3 | 50.200 | 8.85 by 0.40 |
+| TRIM3 | input | right | met3 | 53.400 | 8.85 by 0.40 |
+| TRIM4 | input | right | met3 | 56.600 | 8.85 by 0.40 |
+| TRIM5 | input | right | met3 | 59.800 | 8.85 by 0.40 |
+| TRIM6 | input | right | met3 | 63.000 | 8.85 by 0.40 |
+| VREF | output | top | met3 | 100.850 | 2.00 by 1.00 |
+| PD | input | top | met3 | 269.445 | 1.00 by 1.00 |
+
+Route the supply to VDD and the ground to VSS with wires as wide as the pins. Keep switching signals off the met3 and met4 over the macro, and give VREF its load capacitor close to the VREF pin, returned to VSS.
 
 ## Behavioural model
 
