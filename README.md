@@ -27,70 +27,74 @@ stack units carry the current, and a two-stage Miller buffer drives VREF.
 ## Results
 
 Figures from `signoff run` on every configuration, run by `.ci/run` on a clean
-clone with an empty HOME on 2026-12-26 (commit 3948b92, 1453 s). Every bench
-of the macro's configuration simulates utr_refcore, utr_buffer and utr_startup
-extracted from their drawn layouts in the same run, with utr_power and the top
-level as schematics, as the cells file of every run folder shows. The
-sign-off's own table labels these rows "on the schematic". The model rows
-compare the Verilog-A model with the same extracted netlists. Each figure is
-the worst over the corners tt, ss_cold and ff_hot and, where the row has them,
-over 30 fixed-seed mismatch samples. All four configurations end in SIGNOFF
-PASS.
+clone with an empty HOME on 2026-12-26 (commit 6349079, 2638 s). Every bench
+of the macro's configuration simulates the whole macro, ulutrimref, extracted
+from its drawn layout in the same run, as the cells file of every run folder
+shows. The model rows compare the Verilog-A model with the same extracted
+netlist. Each figure is the worst over the corners tt, ss_cold and ff_hot and,
+where the row has them, over 30 fixed-seed mismatch samples. All six
+configurations end in SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Met |
 |---|---|---|---|---|
-| function_tt | at most 1 % | 0.128 % | tt, 27 C | yes |
-| function | at most 1 % | 0.128 % | tt, 27 C | yes |
-| accuracy | at most 1 % | 0.171 % | ff_hot, 27 C, sample 27 | yes |
-| untrimmed (stretch, no limit) | | 0.871 V, 3 sigma low end at code 64 (mean 0.906 V, sigma 11.6 mV) | tt, 27 C | |
+| function_tt | at most 1 % | 0.123 % | tt, 27 C | yes |
+| function | at most 1 % | 0.123 % | tt, 27 C | yes |
+| accuracy | at most 1 % | 0.171 % | ff_hot, 27 C, sample 18 | yes |
+| untrimmed (stretch, no limit) | | 0.863 V, 3 sigma low end at code 64 | tt, 27 C | |
 | tc | at most 300 ppm/C | 150.7 ppm/C | ff_hot | yes |
 | tc_stretch | at most 150 ppm/C | 150.7 ppm/C | ff_hot | no (stretch, gates nothing) |
 | psrr_dc | at least 30 dB | 55.4 dB | ff_hot | yes |
 | psrr_dc_stretch | at least 40 dB | 55.4 dB | ff_hot | yes (stretch) |
-| psrr_100k | at least 20 dB | 38.4 dB | ss_cold | yes |
+| psrr_100k | at least 20 dB | 39.3 dB | ss_cold | yes |
 | idd | at most 25 uA | 14.8 uA | tt | yes |
 | startup | at most 50 us | 23.5 us | ss_cold, 125 C | yes |
 | pm | at least 50 deg | 69.9 deg | tt, 100 pF | yes |
-| trim_down | at least 100 mV | 109.2 mV | ss_cold, sample 18 | yes |
-| trim_up | at least 100 mV | 111.5 mV | ss_cold, sample 14 | yes |
-| trim_step | at most 2.5 mV | 2.179 mV | ff_hot, sample 4 | yes |
-| trim_monotonic | at least 0 mV | 1.330 mV | ss_cold, sample 29 | yes |
+| trim_down | at least 100 mV | 107.8 mV | ss_cold, sample 22 | yes |
+| trim_up | at least 100 mV | 110.1 mV | ss_cold, sample 22 | yes |
+| trim_step | at most 2.5 mV | 2.210 mV | ff_hot, sample 18 | yes |
+| trim_monotonic | at least 0 mV | 1.337 mV | ss_cold, sample 28 | yes |
 | model | at most 2 mV | 0.227 mV | tt | yes |
-| tc_mismatch (own row) | at most 300 ppm/C | 253.5 ppm/C | ss_cold, sample 26 | yes |
-| psrr_dc_trimmed (own row) | at least 30 dB | 51.0 dB | ff_hot, sample 5 | yes |
-| psrr_100k_trimmed (own row) | at least 20 dB | 38.5 dB | tt, sample 4 | yes |
-| startup_low_supply (own row) | at most 50 us | 27.2 us | ss_cold, 125 C, 1.62 V | yes |
-| startup_codes (own row) | at most 50 us | 35.9 us | ff_hot, code 0, 125 C, 1.8 V | yes |
+| tc_mismatch (own row) | at most 300 ppm/C | 268.2 ppm/C | ss_cold, sample 1 | yes |
+| psrr_dc_trimmed (own row) | at least 30 dB | 52.2 dB | ff_hot, sample 7 | yes |
+| psrr_100k_trimmed (own row) | at least 20 dB | 39.4 dB | tt, sample 7 | yes |
+| startup_low_supply (own row) | at most 50 us | 27.1 us | ss_cold, 125 C, 1.62 V | yes |
+| startup_codes (own row) | at most 50 us | 35.7 us | ff_hot, code 0, 125 C, 1.8 V | yes |
 | ramp_slow (own row) | at most 50 us | 0 us | every corner and temperature | yes |
-| dip_recovery (own row) | at most 50 us | 33.4 us | ff_hot, code 0, 125 C | yes |
+| dip_recovery (own row) | at most 50 us | 28.7 us | tt, code 0, -40 C | yes |
 | quiet_code0 (own row) | at most 1 mV | 0 mV, start-up never enabled | every corner | yes |
-| codestep (own row) | at most 50 us | 20.2 us | ff_hot, 125 C | yes |
+| codestep (own row) | at most 50 us | 20.1 us | ff_hot, 125 C | yes |
 | zero_tc_centre (own row) | 0.895 to 0.905 V | 0.9008 V | tt | yes |
 | idd_budget (own row) | at most 20 uA | 14.8 uA | tt, code 64 | yes |
 | idd_code127 (own row) | at most 25 uA | 20.5 uA | tt, code 127 | yes |
 | trim_step_hot (own row) | at most 3.5 mV | 3.011 mV | ff_hot, 125 C, 1.8 V | yes |
-| model_psrr_100k (own row) | at least 20 dB | 39.1 dB | tt | yes |
+| model_psrr_100k (own row) | at least 20 dB | 39.8 dB | tt | yes |
 | model_tc (own row) | at most 300 ppm/C | 152.2 ppm/C | ff_hot | yes |
-| pd_idd (own row) | at most 10 nA | 0.669 nA | ff_hot, 125 C | yes |
+| pd_idd (own row) | at most 10 nA | 0.049 nA | ff_hot, 125 C | yes |
 | pd_vref (own row) | at most 10 mV | under 0.001 mV | ff_hot, 125 C | yes |
 | pd_restart (own row) | at most 50 us | 23.2 us | ss_cold, 125 C | yes |
-| pd_restart_low_code (own row) | at most 50 us | 43.5 us | ff_hot, code 0, 125 C | yes |
+| pd_restart_low_code (own row) | at most 50 us | 42.0 us | ff_hot, code 0, 125 C | yes |
 | core_psrr_100k (utr_refcore) | at least 20 dB | 44.8 dB | ff_hot | yes |
 | buffer_pm_100p (utr_buffer) | at least 50 deg | 69.9 deg | tt | yes |
-| startup_settle (utr_startup) | at most 50 us | 23.3 us | ss_cold, 125 C | yes |
+| startup_settle (utr_startup) | at most 50 us | 23.2 us | ss_cold, 125 C | yes |
+| switch_off_idd (utr_power) | at most 10 nA | 0.049 nA | ff_hot | yes |
+| function_drawn (ulutrimref_drawn) | at most 1 % | 0.123 % | tt, 27 C | yes |
 
-The eight planted faults were caught in that run: startup_missing and
-kick_open each fail the startup row, startup_no_arming_sink fails ramp_slow
-(150 us at tt, 125 C), miller_on_gate fails model_psrr_100k (9.0 to 11.9 dB),
-switch_lvt fails pd_idd (12.0 uA at ff_hot, 125 C, with the lvt switch at a quarter of the width), and the three layout
-faults of the drawn cells each fail LVS.
+The nine planted faults were caught in that run: startup_missing and
+kick_open each fail the startup row (150 us, no start), startup_no_arming_sink
+fails ramp_slow (150 us at tt), miller_on_gate fails model_psrr_100k (9.1 to
+11.4 dB), switch_lvt fails pd_idd (11993 nA at ff_hot, 125 C) and the switch's
+own row (12001 nA), and the four layout faults each fail LVS: three in the
+drawn cells and top_pc_on_pb, the top-level slip that lands the core's PC wire
+on the buffer's PB line. The faults that change a circuit patch the layout
+scripts too, so the macro that the rows simulate carries them.
 
-In that run the 63 to 64 carry has a mean of 1.62, 1.57 and 1.68 mV and a
-sigma of 0.132, 0.123 and 0.142 mV over the 30 samples at tt, ss_cold and
-ff_hot. It is the smallest step of 22 to 24 of the 30 samples at each corner,
-because the largest segment sits lowest in the stack, and the largest step over
-all samples is 2.179 mV. The untrimmed spread at code 64 is 11.6 mV sigma at
-tt.
+In that run the trim step lies between 1.337 and 2.210 mV over every code of
+every sample at the three corners, and the untrimmed VREF at code 64 has a
+sigma of 14.3, 15.0 and 13.6 mV at tt, ss_cold and ff_hot (`doc/trim_summary.md`).
+The run of 3948b92 on the blocks drawn one by one gave 11.6 mV at tt. The flat
+netlist names and orders its devices differently, which may change the
+mismatch that each fixed seed draws, and 30 samples estimate a sigma to about
+13%. The difference was not investigated further.
 
 ## Pins
 
@@ -307,7 +311,7 @@ nets of utr_refcore, because the extraction keeps no inner names.
 | psrr | AC from the supply into 10 pF | psrr_dc_db, psrr_100k_db |
 | idd | power-up transient, mean supply current once settled | idd_ua |
 | startup | 5 us supply ramp into 100 pF at -40 and 125 C | settle_us |
-| stability | loop broken at the buffer's inverting input | pm_deg, the worst margin over every unity-gain crossing |
+| stability | command `benches/loopbreak.py`: the loop opened at the gates of the inverting half of the input pair in the flat macro (`doc/loop_method.rst`) | pm_deg, the worst margin over every unity-gain crossing |
 | refcore | temperature sweeps at five codes | zero_tc_code, vref_zero_tc_v, VNT over temperature |
 | powerdown | PD high, then released at 10 us into 100 pF | idd_pd_na, vref_pd_mv, restart_us |
 | ramp | 1 ms supply ramp to 1.62 V into 100 pF, settling judged from the ramp's end | settle_us |
@@ -382,7 +386,7 @@ temperature and writes `doc/model_long.rst`.
 
 `doc/datasheet.md` is the user guide with every row, its margin and its
 source. `make datasheet-data` runs the curves and the figures without a limit
-(noise, line and load regulation, supply step, start-up waveforms, trim curve,
+(noise, line and load regulation, supply and ground steps, start-up waveforms, trim curve,
 VREF over temperature) from `benches/datasheet.toml`, outside CI, and `make
 plots` draws them. `python3 -m trim.summary` summarises the trim bench of a
 sign-off run over the mismatch samples. CI prints it, and `make trim-summary`
@@ -390,34 +394,28 @@ writes `doc/trim_summary.md` and `doc/trim_histogram.png`.
 
 ## Status
 
-All four configurations end in SIGNOFF PASS. The reference is built on
-transistors with its core, buffer and start-up drawn and extracted, every row
-is met on the extracted cells at every corner and sample that it names, and the
-Verilog-A model meets the model row at every corner. The start-up meets its
-rows at codes 0 and 127, hot and cold, after 5 us and 1 ms ramps, supply dips
-and power-down pulses, and `make ramp-long` shows 10 ms ramps at tt. Nothing
-stands in `signoff/pending`. The two cases that stood there are closed: the
-buffer's cascode-gate copy now sits in saturation at 1.62 V, 125 C and code 127
-with every other bias and cascode device and the input pair (headroom table of
-`doc/crossings.rst`, schematic cells at c942b99: 47 mV on XPV and 27 mV on the input pair at fs as the least of the buffer), and the dip to 0.8 V at
-the sf crossing recovers in 20.3 us since the supply switch was widened
-(dip bench in the sf run folder, extracted cells, `doc/failures.rst`). The ramp
-and dip benches at the ten crossing corners settle within 42.8 us at worst (the
-dip to 0 V at ff, 1.62 V, -40 C; netlists of c942b99, extracted cells).
+All six configurations end in SIGNOFF PASS in the CI run of 6349079. The whole
+macro is drawn and extracted as one cell, and every row of the specification
+and every own row is met on that extraction at every corner and sample that it
+names. The macro has its own configuration of kind analog
+(`signoff/ulutrimref_drawn.toml`: DRC, LVS, the LEF held equal to the built
+one, and one row on the extracted macro), and utr_power has one too
+(`signoff/utr_power.toml`). `signoff/pending` lists the one open item.
+
+The whole `.ci/run` took 2638 s (44 minutes) on a clean clone with an empty
+HOME on 8 cores, above the 27 minutes aimed at; the sign-off's spec check of the
+macro took 2175 s of it, and the trim curve 9845 s of CPU. Two causes were
+measured one after the other on the idle machine, at tt with no mismatch. The
+flat macro costs about 15% more per run than the blocks drawn one by one (the
+trim curve 94 against 81 s a run, tc 44 against 38 s; commits 6349079 and
+4ab7d7a). The same machine also ran the blocks' trim curve at 81 s a run,
+where the run of 3948b92, which took 1453 s, measured 52 to 58 s, so the
+machine ran about 1.4 times slower than in that run. Nothing has been done
+about the CI time yet.
 
 The leakage of the chains is 0.52% of the branch current at code 0, ff,
 125 C, above the 0.4% that the design aimed at, and the largest hot step meets
 its own row at 3.01 mV. The smallest VDS - VDSAT of the generator's mirrors is
-16.5 mV (XP4 at ff, 1.62 V, 125 C, code 127), in saturation but with little
-margin, because the lvt PMOS leaves only about 50 mV for XP4 and XC4 together
-there.
-
-The whole `.ci/run` took 1453 s (24.2 minutes) on a clean clone with an empty
-HOME on 8 cores (commit 3948b92), within the 27 minutes aimed at, and 1274 s at
-3656909 with the same figures; the run of
-e1980ed took 1980 s. The trim curve, 93 runs of 128 operating points, was most
-of that time. It now takes each code's operating point in a control loop that
-goes straight to gmin stepping, in place of a DC sweep that first spent a
-failed Newton attempt on every code, and the trim procedure loads its deck
-with KLU (`doc/failures.rst`, "CI time over 27 minutes"). The sign-off's spec
-check took 1243 s in that run (1068 s at 3656909) against 1659 s at e1980ed.
+16.5 mV (XP4 at ff, 1.62 V, 125 C, code 127, schematic cells), in saturation
+but with little margin, because the lvt PMOS leaves only about 50 mV for XP4
+and XC4 together there.

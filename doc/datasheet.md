@@ -25,32 +25,32 @@ UluTrimRef is a voltage reference hard macro for SKY130 that gives you 0.900 V w
 
 ## Trimming the macro
 
-You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes at 27 C and 1.8 V is 1.60 to 2.02 mV without mismatch (the datasheet run named under Typical curves, extracted cells) and 1.33 to 2.18 mV over the mismatch samples (the CI run named under Specification), so the trimmed VREF lies within about 1.1 mV of 0.900 V. The reach from code 64 is at least 109 mV each way in that CI run.
+You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes at 27 C and 1.8 V is 1.60 to 2.02 mV without mismatch (the datasheet run named under Typical curves, extracted cells) and 1.34 to 2.21 mV over the mismatch samples (the CI run named under Specification), so the trimmed VREF lies within about 1.1 mV of 0.900 V. The reach from code 64 is at least 107 mV each way in that CI run.
 
 Over the 30 fixed-seed mismatch samples of each corner the untrimmed VREF at code 64 and the chosen codes are:
 
 | Corner | Untrimmed mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Codes chosen | Worst trimmed error |
 |---|---|---|---|---|---|---|
-| tt | 0.9064 V | 11.6 mV | 0.871 V | 0.941 V | 46 to 74 | 0.154 % |
-| ss_cold | 0.9497 V | 12.2 mV | 0.913 V | 0.986 V | 19 to 52 | 0.151 % |
-| ff_hot | 0.8653 V | 11.1 mV | 0.832 V | 0.899 V | 70 to 94 | 0.172 % |
+| tt | 0.9059 V | 14.3 mV | 0.863 V | 0.949 V | 46 to 73 | 0.162 % |
+| ss_cold | 0.9494 V | 15.0 mV | 0.904 V | 0.994 V | 19 to 50 | 0.154 % |
+| ff_hot | 0.8647 V | 13.6 mV | 0.824 V | 0.906 V | 70 to 93 | 0.171 % |
 
-These come from the trim bench of the CI run named under Specification (commit 3948b92), on the extracted cells. The full summary is in `doc/trim_summary.md`, and the histogram below shows the untrimmed and the trimmed VREF.
+These come from the trim bench of the CI run named under Specification (commit 6349079), on the extracted macro. The full summary is in `doc/trim_summary.md`, and the histogram below shows the untrimmed and the trimmed VREF.
 
 ![Untrimmed and trimmed VREF over the mismatch samples](trim_histogram.png)
 
 
 ## Start-up and recovery
 
-The macro starts by itself from supply ramps of 5 us to 10 ms and recovers by itself from supply dips and power-down pulses. The rows below hold this at codes 0, 64 and 127. An always-on reference of about 0.1 uA (0.10 to 0.27 uA with the start-up's sink over tt, ss_cold and ff_hot, operating points of the schematic cells) arms the start-up, which kicks the generator and charges VCORE until a copy of the generator current shows the working current. It re-arms whenever that current falls, so a dip that stops the generator is followed by a fresh start. At the working point the start-up draws nothing beyond the reference and its sink. The table gives the slowest case of each row over tt, ss_cold and ff_hot, from the CI run named under Specification (extracted cells, 100 pF).
+The macro starts by itself from supply ramps of 5 us to 10 ms and recovers by itself from supply dips and power-down pulses. The rows below hold this at codes 0, 64 and 127. An always-on reference of about 0.1 uA (0.10 to 0.27 uA with the start-up's sink over tt, ss_cold and ff_hot, operating points of the schematic cells) arms the start-up, which kicks the generator and charges VCORE until a copy of the generator current shows the working current. It re-arms whenever that current falls, so a dip that stops the generator is followed by a fresh start. At the working point the start-up draws nothing beyond the reference and its sink. The table gives the slowest case of each row over tt, ss_cold and ff_hot, from the CI run named under Specification (extracted macro, 100 pF).
 
 | Case | Code | Limit | Slowest |
 |---|---|---|---|
-| 5 us ramp to 1.62 and 1.8 V, -40 and 125 C | 0 and 127 | 50 us | 35.9 us (ff_hot, code 0, 125 C, 1.8 V) |
+| 5 us ramp to 1.62 and 1.8 V, -40 and 125 C | 0 and 127 | 50 us | 35.7 us (ff_hot, code 0, 125 C, 1.8 V) |
 | 1 ms ramp to 1.62 V, -40 and 125 C, from the end of the ramp | 0 | 50 us | 0 us, settled when the ramp ends |
-| 20 us dips to 0 V and to 0.8 V, 5 us edges, from the return of the supply | 0 | 50 us | 33.4 us (ff_hot, 125 C) |
-| PD released, -40 and 125 C | 0 | 50 us | 43.5 us (ff_hot, 125 C) |
-| Code step 64 to 0 and 0 to 127, into 10 pF, -40 and 125 C | | 50 us | 20.2 us (ff_hot, 125 C) |
+| 20 us dips to 0 V and to 0.8 V, 5 us edges, from the return of the supply | 0 | 50 us | 28.7 us (tt, -40 C) |
+| PD released, -40 and 125 C | 0 | 50 us | 42.0 us (ff_hot, 125 C) |
+| Code step 64 to 0 and 0 to 127, into 10 pF, -40 and 125 C | | 50 us | 20.1 us (ff_hot, 125 C) |
 
 At the ten crossings of `benches/crossings.toml` every 1 ms ramp settles by its end and the slowest dip recovers in 42.8 us (dip to 0 V at ff, 1.62 V, -40 C; ramp and dip benches on the netlists of c942b99, extracted cells). A dip to 0.8 V leaves the macro's rail at about 0.72 V behind the supply switch at sf, 125 C (probe of the dip bench in that run folder, extracted cells), so the generator keeps most of its current through it. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
 
@@ -72,31 +72,31 @@ Use the largest reservoir that the load range allows, 100 pF, whenever VREF is s
 
 ## Power-down
 
-Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. In the CI run named under Specification (extracted cells) the supply current in power-down is at most 0.67 nA at 125 C and about 2 pA at -40 C, and VREF stays below 1 uV. When PD falls, VREF settles to 1% within the start-up time, as the table under Specification shows. The trim pins may stay at their levels during power-down.
+Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. In the CI run named under Specification (extracted macro) the supply current in power-down is at most 0.049 nA at 125 C and about 14 pA at -40 C, and VREF stays below 1 uV. When PD falls, VREF settles to 1% within the start-up time, as the table under Specification shows. The trim pins may stay at their levels during power-down.
 
 ## Specification
 
-Every figure below comes from `signoff run` in the CI run of commit 3948b92 on a clean clone. Every bench of that run simulates utr_refcore, utr_buffer and utr_startup extracted from their drawn layouts, with the supply switch and the top level as schematics. The model rows compare the Verilog-A model with those extracted netlists. A figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) and, where a row has them, over 30 fixed-seed mismatch samples.
+Every figure below comes from `signoff run` in the CI run of commit 6349079 on a clean clone. Every bench of that run simulates the whole macro extracted from its drawn layout. The model rows compare the Verilog-A model with that extracted netlist. A figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) and, where a row has them, over 30 fixed-seed mismatch samples.
 
 | Row | Limit | Figure | Margin | Where | Source |
 |---|---|---|---|---|---|
-| function_tt | at most 1 % | 0.128 % | 0.872 % | tt, 27 C | extracted cells |
-| function | at most 1 % | 0.128 % | 0.872 % | tt, 27 C | extracted cells |
-| accuracy, 1.62 to 1.98 V, 27 C | at most 1 % | 0.171 % | 0.829 % | ff_hot, sample 27 | extracted cells |
-| untrimmed, 3 sigma (no limit) | | 0.871 to 0.941 V | | tt | extracted cells |
-| tc | at most 300 ppm/C | 150.7 ppm/C | 149.3 ppm/C | ff_hot | extracted cells |
-| tc_stretch | at most 150 ppm/C | 150.7 ppm/C | missed by 0.7 ppm/C | ff_hot | extracted cells |
-| psrr_dc | at least 30 dB | 55.4 dB | 25.4 dB | ff_hot | extracted cells |
-| psrr_dc_stretch | at least 40 dB | 55.4 dB | 15.4 dB | ff_hot | extracted cells |
-| psrr_100k | at least 20 dB | 38.4 dB | 18.4 dB | ss_cold | extracted cells |
-| idd | at most 25 uA | 14.8 uA | 10.2 uA | tt | extracted cells |
-| startup | at most 50 us | 23.5 us | 26.5 us | ss_cold, 125 C | extracted cells |
-| pm | at least 50 deg | 69.9 deg | 19.9 deg | tt, 100 pF | extracted cells |
-| trim_down | at least 100 mV | 109.2 mV | 9.2 mV | ss_cold, sample 18 | extracted cells |
-| trim_up | at least 100 mV | 111.5 mV | 11.5 mV | ss_cold, sample 14 | extracted cells |
-| trim_step | at most 2.5 mV | 2.179 mV | 0.321 mV | ff_hot, sample 4 | extracted cells |
-| trim_monotonic | at least 0 mV | 1.330 mV | 1.330 mV | ss_cold, sample 29 | extracted cells |
-| model | at most 2 mV | 0.227 mV | 1.773 mV | tt | model against extracted cells |
+| function_tt | at most 1 % | 0.123 % | 0.877 % | tt, 27 C | extracted macro |
+| function | at most 1 % | 0.123 % | 0.877 % | tt, 27 C | extracted macro |
+| accuracy, 1.62 to 1.98 V, 27 C | at most 1 % | 0.171 % | 0.829 % | ff_hot, sample 18 | extracted macro |
+| untrimmed, 3 sigma (no limit) | | 0.863 to 0.949 V | | tt | extracted macro |
+| tc | at most 300 ppm/C | 150.7 ppm/C | 149.3 ppm/C | ff_hot | extracted macro |
+| tc_stretch | at most 150 ppm/C | 150.7 ppm/C | missed by 0.7 ppm/C | ff_hot | extracted macro |
+| psrr_dc | at least 30 dB | 55.4 dB | 25.4 dB | ff_hot | extracted macro |
+| psrr_dc_stretch | at least 40 dB | 55.4 dB | 15.4 dB | ff_hot | extracted macro |
+| psrr_100k | at least 20 dB | 39.3 dB | 19.3 dB | ss_cold | extracted macro |
+| idd | at most 25 uA | 14.8 uA | 10.2 uA | tt | extracted macro |
+| startup | at most 50 us | 23.5 us | 26.5 us | ss_cold, 125 C | extracted macro |
+| pm | at least 50 deg | 69.9 deg | 19.9 deg | tt, 100 pF | extracted macro |
+| trim_down | at least 100 mV | 107.8 mV | 7.8 mV | ss_cold, sample 22 | extracted macro |
+| trim_up | at least 100 mV | 110.1 mV | 10.1 mV | ss_cold, sample 22 | extracted macro |
+| trim_step | at most 2.5 mV | 2.210 mV | 0.290 mV | ff_hot, sample 18 | extracted macro |
+| trim_monotonic | at least 0 mV | 1.337 mV | 1.337 mV | ss_cold, sample 28 | extracted macro |
+| model | at most 2 mV | 0.227 mV | 1.773 mV | tt | model against extracted macro |
 
 The stretch TC of 150 ppm/C is missed at ff_hot by 0.7 ppm/C. It gates nothing.
 
@@ -104,28 +104,30 @@ The macro also holds the following rows of its own:
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| tc_mismatch | at most 300 ppm/C | 253.5 ppm/C | ss_cold, sample 26 | extracted cells |
-| psrr_dc_trimmed | at least 30 dB | 51.0 dB | ff_hot, sample 5 | extracted cells |
-| psrr_100k_trimmed | at least 20 dB | 38.5 dB | tt, sample 4 | extracted cells |
-| startup_low_supply, 1.62 V | at most 50 us | 27.2 us | ss_cold, 125 C | extracted cells |
-| startup_codes, codes 0 and 127 | at most 50 us | 35.9 us | ff_hot, code 0, 125 C, 1.8 V | extracted cells |
-| ramp_slow, 1 ms ramp, code 0 | at most 50 us | 0 us | every corner | extracted cells |
-| dip_recovery, code 0 | at most 50 us | 33.4 us | ff_hot, 125 C | extracted cells |
-| quiet_code0 | at most 1 mV | 0 mV | every corner | extracted cells |
-| codestep | at most 50 us | 20.2 us | ff_hot, 125 C | extracted cells |
-| zero_tc_centre | 0.895 to 0.905 V | 0.9008 V | tt | extracted cells |
-| idd_budget, code 64 | at most 20 uA | 14.8 uA | tt | extracted cells |
-| idd_code127 | at most 25 uA | 20.5 uA | tt | extracted cells |
-| trim_step_hot, 125 C | at most 3.5 mV | 3.011 mV | ff_hot | extracted cells |
-| model_psrr_100k | at least 20 dB | 39.1 dB | tt | model |
+| tc_mismatch | at most 300 ppm/C | 268.2 ppm/C | ss_cold, sample 1 | extracted macro |
+| psrr_dc_trimmed | at least 30 dB | 52.2 dB | ff_hot, sample 7 | extracted macro |
+| psrr_100k_trimmed | at least 20 dB | 39.4 dB | tt, sample 7 | extracted macro |
+| startup_low_supply, 1.62 V | at most 50 us | 27.1 us | ss_cold, 125 C | extracted macro |
+| startup_codes, codes 0 and 127 | at most 50 us | 35.7 us | ff_hot, code 0, 125 C, 1.8 V | extracted macro |
+| ramp_slow, 1 ms ramp, code 0 | at most 50 us | 0 us | every corner | extracted macro |
+| dip_recovery, code 0 | at most 50 us | 28.7 us | tt, -40 C | extracted macro |
+| quiet_code0 | at most 1 mV | 0 mV | every corner | extracted macro |
+| codestep | at most 50 us | 20.1 us | ff_hot, 125 C | extracted macro |
+| zero_tc_centre | 0.895 to 0.905 V | 0.9008 V | tt | extracted macro |
+| idd_budget, code 64 | at most 20 uA | 14.8 uA | tt | extracted macro |
+| idd_code127 | at most 25 uA | 20.5 uA | tt | extracted macro |
+| trim_step_hot, 125 C | at most 3.5 mV | 3.011 mV | ff_hot | extracted macro |
+| model_psrr_100k | at least 20 dB | 39.8 dB | tt | model |
 | model_tc | at most 300 ppm/C | 152.2 ppm/C | ff_hot | model |
-| pd_idd | at most 10 nA | 0.669 nA | ff_hot, 125 C | extracted cells |
-| pd_vref | at most 10 mV | under 0.001 mV | ff_hot, 125 C | extracted cells |
-| pd_restart | at most 50 us | 23.2 us | ss_cold, 125 C | extracted cells |
-| pd_restart_low_code, code 0 | at most 50 us | 43.5 us | ff_hot, 125 C | extracted cells |
+| pd_idd | at most 10 nA | 0.049 nA | ff_hot, 125 C | extracted macro |
+| pd_vref | at most 10 mV | under 0.001 mV | ff_hot, 125 C | extracted macro |
+| pd_restart | at most 50 us | 23.2 us | ss_cold, 125 C | extracted macro |
+| pd_restart_low_code, code 0 | at most 50 us | 42.0 us | ff_hot, 125 C | extracted macro |
 | core_psrr_100k (drawn core alone) | at least 20 dB | 44.8 dB | ff_hot | extracted core |
 | buffer_pm_100p (drawn buffer alone) | at least 50 deg | 69.9 deg | tt | extracted buffer |
-| startup_settle (drawn start-up alone) | at most 50 us | 23.3 us | ss_cold, 125 C | extracted start-up |
+| startup_settle (drawn start-up alone) | at most 50 us | 23.2 us | ss_cold, 125 C | extracted start-up |
+| switch_off_idd (drawn switch alone) | at most 10 nA | 0.049 nA | ff_hot | extracted switch |
+| function_drawn (drawn macro, its own configuration) | at most 1 % | 0.123 % | tt, 27 C | extracted macro |
 
 ## Typical curves
 
@@ -162,16 +164,30 @@ The specification sets no limit on these. They come from the same datasheet run,
 | Line regulation, 1.62 to 1.98 V | 0.43 mV/V | 0.32 mV/V | 1.15 mV/V | extracted cells |
 | Load regulation, 0 to 10 uA drawn | 0.32 mV/uA | 0.26 mV/uA | 0.82 mV/uA | extracted cells |
 | Load regulation, 0 to 1 uA pushed in | 0.68 mV/uA | 0.48 mV/uA | 3.28 mV/uA | extracted cells |
-| VREF peak on a 100 mV supply step (1.8 to 1.9 V in 10 ns), 10 pF | 12.0 mV | 12.9 mV | 10.9 mV | extracted cells |
-| The same, 100 pF | 3.5 mV | 4.1 mV | 2.8 mV | extracted cells |
-| Recovery to 1 mV after that step, 10 pF | 0.63 us | 0.72 us | 0.69 us | extracted cells |
 | Highest VREF during start-up, -40 / 125 C | 0.97 / 1.12 V | 0.95 / 1.09 V | 1.02 / 1.16 V | extracted cells |
 
-The supply step stands for the switching logic that shares the supply: a 100 mV step in 10 ns, with each corner's process and temperature and the supply stepped from 1.8 V. The noise figures come from a small-signal .noise analysis about the operating point, so they hold the thermal and flicker noise of the devices and nothing of the supply. The noise is mostly flicker noise of the small generator devices, which the self-biased loop amplifies, so filter VREF if your converter integrates below 10 Hz.
+The noise figures come from a small-signal .noise analysis about the operating point, so they hold the thermal and flicker noise of the devices and nothing of the supply. The noise is mostly flicker noise of the small generator devices, which the self-biased loop amplifies, so filter VREF if your converter integrates below 10 Hz.
+
+## Supply and ground steps
+
+The macro sits beside switching logic, which moves its supply and its ground. The supply-step bench (`benches/supplystep.sp`) steps VDD by 100 mV in 10 ns, from 1.8 to 1.9 V and back 100 us later. The ground-step bench (`benches/groundstep.sp`) drives the macro's VSS 100 mV above the bench ground in 10 ns and back, with the load returned to VSS and the trim and PD pins driven from VDD and the macro's own VSS, and it reads VREF against VSS. The figures are the larger of the two edges, from `signoff sim benches/datasheet.toml supplystep groundstep --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.8` at commit 6349079 on the extracted macro, code 64, with each corner's process and temperature.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VREF peak on the supply step, 10 pF | 11.5 mV | 12.6 mV | 10.3 mV |
+| The same, 100 pF | 3.3 mV | 3.9 mV | 2.7 mV |
+| Recovery to 1 mV after the supply step, 10 pF | 0.61 us | 0.80 us | 0.71 us |
+| Recovery to 1 mV after the supply step, 100 pF | 0.41 us | 0.34 us | 0.47 us |
+| VREF peak against VSS on the ground step, 10 pF | 11.3 mV | 12.5 mV | 10.2 mV |
+| The same, 100 pF | 3.3 mV | 3.9 mV | 2.7 mV |
+| Recovery to 1 mV after the ground step, 10 pF | 0.63 us | 0.81 us | 0.71 us |
+| Recovery to 1 mV after the ground step, 100 pF | 0.38 us | 0.32 us | 0.44 us |
+
+Both steps are worst at ss_cold. A ground step up acts on the macro as a supply step down, so the two tables mirror each other with their edges swapped. Against the bench ground VREF follows the whole ground step (99.9 to 100.0 mV settled), so the circuit that uses VREF must sense it against the macro's VSS. The extraction holds no substrate network, so coupling from the logic through the substrate is not in these figures.
 
 ## Layout
 
-The macro is one hard block of 315.5 by 171.0 um (53,961 um2), drawn whole and clean in Magic and KLayout DRC, matched by netgen LVS, and delivered with its LEF abstract (`layout/ulutrimref.lef`). The core lies along the bottom inside a p-tap guard ring. The buffer, the start-up and the supply switch sit in a row above it, with the switch at the far end from the core's bias devices. The specification tables and the typical curves of this datasheet are simulated on the extraction of the whole drawn macro, and a figure from any other source names it.
+The macro is one hard block of 315.5 by 171.0 um (53,961 um2), drawn whole and clean in Magic and KLayout DRC, matched by netgen LVS, and delivered with its LEF abstract (`layout/ulutrimref.lef`). The core lies along the bottom inside a p-tap guard ring. The buffer, the start-up and the supply switch sit in a row above it, with the switch at the far end from the core's bias devices. The specification tables and the supply and ground steps of this datasheet are simulated on the extraction of the whole drawn macro. The typical curves and the figures without a limit still come from the earlier datasheet run on the blocks drawn one by one, which those sections name.
 
 ![ulutrimref layout](macro.png)
 
@@ -205,6 +221,6 @@ The trim steps grow at high temperature, because the knob itself grows by 45 to 
 
 The chains leak 0.52% of the branch current at code 0, ff, 125 C (`benches/blocks/chainleak.sp`, schematic), above the 0.4% that the design aimed at. The largest hot step meets its own row with the figure above.
 
-VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C (datasheet run, extracted cells), and further after a PD release at low codes, where the restart takes up to 43.5 us (CI run named under Specification).
+VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C (datasheet run of c942b99, extracted cells), and further after a PD release at low codes, where the restart takes up to 42.0 us (CI run named under Specification).
 
 A sampled-capacitor load at 1 MHz needs the reservoir and, for errors under a few millivolts, the reference driver described under Sampled-capacitor loads.
