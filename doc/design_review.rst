@@ -355,8 +355,8 @@ as schematics.
        (``doc/loop_method.rst``). The trim, tc and model benches take the flat
        macro in place of an extracted utr_refcore.
      - Rows pm, function, accuracy, tc and model on the extracted whole in
-       the CI run (``signoff run signoff/ulutrimref.toml``); the loop
-       comparison in ``doc/loop_method.rst``
+       the CI run of 6349079 (``signoff run signoff/ulutrimref.toml``); the
+       loop comparison in ``doc/loop_method.rst``
    * - R20
      - The current budget ignored the code. The supply current was 8.9,
        15.1 and 21.2 uA at codes 0, 64 and 127.

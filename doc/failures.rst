@@ -825,3 +825,12 @@ cell. For the trim lines it searches each line for the one place where a 0.37 um
 met2 pad keeps 0.14 um from every met2 drop, and refuses a line without one.
 Two checks of the first script were too strict by a rounding error at exactly
 0.14 um (the buffer's PB line beside its ab line), and now allow 1 nm.
+
+The clean-clone run of 6349079, the first on the whole drawn macro, passed
+every configuration but took 2638 s, with 2175 s in the macro's spec check and
+9845 s of CPU in the trim curve. Run one after the other on the idle machine
+at tt with no mismatch, the flat macro took 94 s a trim-curve run and 44 s a
+tc run, against 81 and 38 s for the blocks drawn one by one (4ab7d7a). The
+blocks' 81 s compares with 52 to 58 s a run when the 1453 s run was made, so
+the machine was about 1.4 times slower that day as well. No change to the CI
+time has been tried yet, and the item stays in ``signoff/pending``.
