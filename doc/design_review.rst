@@ -252,7 +252,8 @@ as schematics.
      - Drift between benches
      - The loads are one subcircuit, utr_wireload, which the macro and the
        stability bench both instantiate. The NT load was dropped because NT
-       is drawn.
+       is drawn. Since the whole macro is drawn, its extraction carries the
+       wiring and utr_wireload is gone.
      - stability and every macro bench
    * - R12
      - A 1 ms supply ramp at 125 C never started the reference (VREF stayed
