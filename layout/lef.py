@@ -58,21 +58,20 @@ def rectangles(polygon):
                 raise LefError(f"a metal shape at ({x0:.3f}, {y0:.3f}) is not rectilinear")
             pieces.append((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
 
-    # join neighbours of one height, then of one width
-    rows = []
-    for x0, y0, x1, y1 in sorted(pieces, key=lambda box: (box[1], box[3], box[0])):
-        last = rows[-1] if rows else None
-        if last and (last[1], last[3]) == (y0, y1) and abs(last[2] - x0) < TOLERANCE:
-            last[2] = x1
-        else:
-            rows.append([x0, y0, x1, y1])
+    return join(join(pieces, along=0), along=1)
+
+
+# join boxes that abut along one axis (0 for x, 1 for y) and share their extent on the other
+def join(boxes, along):
+    other = 1 - along
     joined = []
-    for x0, y0, x1, y1 in sorted(rows, key=lambda box: (box[0], box[2], box[1])):
+    for box in sorted(boxes, key=lambda box: (box[other], box[other + 2], box[along])):
         last = joined[-1] if joined else None
-        if last and (last[0], last[2]) == (x0, x1) and abs(last[3] - y0) < TOLERANCE:
-            last[3] = y1
+        if (last and (last[other], last[other + 2]) == (box[other], box[other + 2])
+                and abs(last[along + 2] - box[along]) < TOLERANCE):
+            last[along + 2] = box[along + 2]
         else:
-            joined.append([x0, y0, x1, y1])
+            joined.append(list(box))
     return joined
 
 
