@@ -132,14 +132,7 @@ class Macro(Layout):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         return x1 - x0, y1 - y0
 
-    # vias between neighbouring metals, with their pads
-    def via12(self, x, y):
-        x, y = snap(x), snap(y)
-        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-        self.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-
-    # met3 and met4 pads of 0.5 um meet the 0.24 um2 least area
+    # vias with their pads; met3 and met4 pads of 0.5 um meet the 0.24 um2 least area
     def via23(self, x, y):
         x, y = snap(x), snap(y)
         self.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
@@ -231,7 +224,6 @@ def build():
     for index in range(int((ring[2] - ring[0] - 4.0) / 24.0) + 1):
         top.stack(ring[0] + 2.0 + index * 24.0, strap_y, "met1", "met3")
     vcore_y = (strap[1] + strap[3]) / 2
-    left_strip = (left + 2.0, strap[1], left + 4.0, 0)
 
     # core VSS into the ring
     core.reach("VSS", "left", RING_GAP + RING_WIDTH / 2)
@@ -255,7 +247,7 @@ def build():
     # VCORE on met4 over VSS met3, from the core up the left side to the buffer
     vcore_core = core.exit("VCORE", "right", y=227.065, top="met4")
     vcore_buffer = buffer.exit("INP", "left", top="met4")
-    left_strip = (left_strip[0], left_strip[1], left_strip[2], vcore_buffer[1] + 1.0)
+    left_strip = (left + 2.0, strap[1], left + 4.0, vcore_buffer[1] + 1.0)
     top.box("met3", *left_strip)
     column = (left_strip[0] + left_strip[2]) / 2
     top.wire("met4", [vcore_core, (vcore_core[0], vcore_y), (column, vcore_y), (column, vcore_buffer[1]),

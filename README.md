@@ -178,8 +178,10 @@ lines of its ports end on its upper side, inside a p-tap guard ring tied to
 VSS. The buffer, the start-up and the supply switch sit in one row above it.
 The buffer is mirrored so that its output stage faces away from the core, and
 it sits over the core's PB end, so PB, PC and VCORE stay short. The supply
-switch sits at the far end, over the trim inverters. VCORE runs on met4 over a
-VSS met3 strap wherever it crosses or runs beside other wiring, and NT stays
+switch sits at the far end, over the trim inverters. VCORE runs on met4 over
+VSS met3 along the channel above the ring and up the left side to the buffer,
+and PB and PC cross under it on met2, below that VSS. Its short riser to the
+start-up has no shield and runs 1 um beside the kick wire on PB. NT stays
 inside the core. VSS enters through a 2 um met3 strap over the ring's upper
 side, and VDDA leaves the switch on a 2 um met4 strap along the top edge and
 down the left edge. Every pin lies on the boundary on met3 and is labelled in
