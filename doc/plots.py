@@ -187,12 +187,15 @@ DRAWN_CELLS = ("utr_refcore", "utr_buffer", "utr_startup")
 
 
 def read_core(folder):
-    # Name the drawn cells that the run simulated as schematics, from the cells file
+    # Name the drawn cells that the run simulated as schematics, from the cells file, which holds
+    # either the whole macro or its blocks
     cells = folder / "cells.spice"
     if not cells.is_file():
         fail(f"{cells} is missing")
     found = {}
     for line in cells.read_text().splitlines():
+        if line.startswith("* ulutrimref"):
+            return "extracted" if "extracted" in line else "schematic ulutrimref"
         for name in DRAWN_CELLS:
             if line.startswith(f"* {name}"):
                 found[name] = "extracted" in line
@@ -368,9 +371,8 @@ def write_table(root, sections, out):
         ] + [f"- `{run['folder']}`: {run['core']}" for run in every_run if run["core"] != "extracted"] + [""]
     else:
         lines += [
-            f"In all {len(every_run)} runs utr_refcore, utr_buffer and utr_startup are the extractions of",
-            "their drawn layouts, as the `cells.spice` file of every run folder shows. utr_power and the",
-            "top level are schematics.",
+            f"In all {len(every_run)} runs the whole macro, ulutrimref, is the extraction of its drawn",
+            "layout, as the `cells.spice` file of every run folder shows.",
             "",
         ]
     lines += [

@@ -25,7 +25,7 @@ UluTrimRef is a voltage reference hard macro for SKY130 that gives you 0.900 V w
 
 ## Trimming the macro
 
-You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes at 27 C and 1.8 V is 1.60 to 2.02 mV without mismatch (the datasheet run named under Typical curves, extracted cells) and 1.34 to 2.21 mV over the mismatch samples (the CI run named under Specification), so the trimmed VREF lies within about 1.1 mV of 0.900 V. The reach from code 64 is at least 107 mV each way in that CI run.
+You trim each part once, at 27 C and 1.8 V, with the production procedure `python3 -m trim.procedure`. It searches the code by successive approximation on VREF, checks the neighbours of the result, and then measures the trimmed VREF from 1.62 to 1.98 V. It refuses a part whose generator does not carry its working current and a code curve with a step that cannot be trusted, and then reports an error instead of a code. The step between codes at 27 C and 1.8 V is 1.59 to 2.02 mV without mismatch (the datasheet run named under Typical curves, extracted macro) and 1.34 to 2.21 mV over the mismatch samples (the CI run named under Specification), so the trimmed VREF lies within about 1.1 mV of 0.900 V. The reach from code 64 is at least 107 mV each way in that CI run.
 
 Over the 30 fixed-seed mismatch samples of each corner the untrimmed VREF at code 64 and the chosen codes are:
 
@@ -52,11 +52,11 @@ The macro starts by itself from supply ramps of 5 us to 10 ms and recovers by it
 | PD released, -40 and 125 C | 0 | 50 us | 42.0 us (ff_hot, 125 C) |
 | Code step 64 to 0 and 0 to 127, into 10 pF, -40 and 125 C | | 50 us | 20.1 us (ff_hot, 125 C) |
 
-At the ten crossings of `benches/crossings.toml` every 1 ms ramp settles by its end and the slowest dip recovers in 42.8 us (dip to 0 V at ff, 1.62 V, -40 C; ramp and dip benches on the netlists of c942b99, extracted cells). A dip to 0.8 V leaves the macro's rail at about 0.72 V behind the supply switch at sf, 125 C (probe of the dip bench in that run folder, extracted cells), so the generator keeps most of its current through it. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, extracted cells). VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
+At the ten crossings of `benches/crossings.toml` every 1 ms ramp settles by its end and the slowest dip recovers in 42.8 us (dip to 0 V at ff, 1.62 V, -40 C; ramp and dip benches on the netlists of c942b99, with the blocks drawn and extracted one by one). A dip to 0.8 V leaves the macro's rail at about 0.72 V behind the supply switch at sf, 125 C (probe of the dip bench in that run folder, extracted cells), so the generator keeps most of its current through it. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, blocks drawn and extracted one by one). VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
 
 ## Sampled-capacitor loads
 
-The buffer's output stage is class A, and its sink follows the generator current (4.7 uA at code 127 and tt, from an operating point of the headroom bench on the schematic cells, less at low codes), so a switched-capacitor load is served mostly by the capacitor on VREF. When a capacitor Cs, discharged or charged to the other rail, is connected to VREF, VREF first jumps by about 0.9 V times Cs / (Cs + C). The buffer then restores it. The sampled-load bench (`benches/sampledload.sp`) switches a 1 pF capacitor onto VREF at 1 MHz through transmission gates, precharged to VSS or to VDD, at code 64. The run is the datasheet run named under Typical curves (extracted cells).
+The buffer's output stage is class A, and its sink follows the generator current (4.7 uA at code 127 and tt, from an operating point of the headroom bench on the schematic cells, less at low codes), so a switched-capacitor load is served mostly by the capacitor on VREF. When a capacitor Cs, discharged or charged to the other rail, is connected to VREF, VREF first jumps by about 0.9 V times Cs / (Cs + C). The buffer then restores it. The sampled-load bench (`benches/sampledload.sp`) switches a 1 pF capacitor onto VREF at 1 MHz through transmission gates, precharged to VSS or to VDD, at code 64. The run is the datasheet run named under Typical curves (extracted macro).
 
 | Figure | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -131,7 +131,7 @@ The macro also holds the following rows of its own:
 
 ## Typical curves
 
-These curves come from `make datasheet-data` and `make plots` at commit c942b99 with no mismatch, on the extracted core, buffer and start-up. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
+These curves come from `make datasheet-data` and `make plots` at commit 7d1ba3d with no mismatch, on the whole extracted macro. `doc/datasheet_figures.md` lists every figure of that run with its run folder.
 
 VREF over temperature at the code that the trim chose at each corner, at the corner supply:
 
@@ -159,12 +159,12 @@ The specification sets no limit on these. They come from the same datasheet run,
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Output noise at 1 kHz | 1.19 uV/rtHz | 1.17 uV/rtHz | 1.26 uV/rtHz | .noise, extracted cells |
-| Output noise, 0.1 to 10 Hz | 47.8 uV rms | 47.2 uV rms | 50.6 uV rms | .noise, extracted cells |
-| Line regulation, 1.62 to 1.98 V | 0.43 mV/V | 0.32 mV/V | 1.15 mV/V | extracted cells |
-| Load regulation, 0 to 10 uA drawn | 0.32 mV/uA | 0.26 mV/uA | 0.82 mV/uA | extracted cells |
-| Load regulation, 0 to 1 uA pushed in | 0.68 mV/uA | 0.48 mV/uA | 3.28 mV/uA | extracted cells |
-| Highest VREF during start-up, -40 / 125 C | 0.97 / 1.12 V | 0.95 / 1.09 V | 1.02 / 1.16 V | extracted cells |
+| Output noise at 1 kHz | 1.19 uV/rtHz | 1.17 uV/rtHz | 1.26 uV/rtHz | .noise, extracted macro |
+| Output noise, 0.1 to 10 Hz | 47.8 uV rms | 47.2 uV rms | 50.6 uV rms | .noise, extracted macro |
+| Line regulation, 1.62 to 1.98 V | 0.43 mV/V | 0.32 mV/V | 1.15 mV/V | extracted macro |
+| Load regulation, 0 to 10 uA drawn | 0.32 mV/uA | 0.26 mV/uA | 0.82 mV/uA | extracted macro |
+| Load regulation, 0 to 1 uA pushed in | 0.68 mV/uA | 0.48 mV/uA | 3.28 mV/uA | extracted macro |
+| Highest VREF during start-up, -40 / 125 C | 0.97 / 1.12 V | 1.04 / 1.09 V | 1.02 / 1.16 V | extracted macro |
 
 The noise figures come from a small-signal .noise analysis about the operating point, so they hold the thermal and flicker noise of the devices and nothing of the supply. The noise is mostly flicker noise of the small generator devices, which the self-biased loop amplifies, so filter VREF if your converter integrates below 10 Hz.
 
@@ -187,7 +187,7 @@ Both steps are worst at ss_cold. A ground step up acts on the macro as a supply 
 
 ## Layout
 
-The macro is one hard block of 315.5 by 171.0 um (53,961 um2), drawn whole and clean in Magic and KLayout DRC, matched by netgen LVS, and delivered with its LEF abstract (`layout/ulutrimref.lef`). The core lies along the bottom inside a p-tap guard ring. The buffer, the start-up and the supply switch sit in a row above it, with the switch at the far end from the core's bias devices. The specification tables and the supply and ground steps of this datasheet are simulated on the extraction of the whole drawn macro. The typical curves and the figures without a limit still come from the earlier datasheet run on the blocks drawn one by one, which those sections name.
+The macro is one hard block of 315.5 by 171.0 um (53,961 um2), drawn whole and clean in Magic and KLayout DRC, matched by netgen LVS, and delivered with its LEF abstract (`layout/ulutrimref.lef`). The core lies along the bottom inside a p-tap guard ring. The buffer, the start-up and the supply switch sit in a row above it, with the switch at the far end from the core's bias devices. The specification tables, the typical curves, the figures without a limit and the supply and ground steps of this datasheet are simulated on the extraction of the whole drawn macro. Figures taken from older runs on the blocks drawn one by one name their run and say so.
 
 ![ulutrimref layout](macro.png)
 
@@ -217,10 +217,10 @@ The model holds for settled operation only. It has no start-up, no noise, no loa
 
 ## Limitations
 
-The trim steps grow at high temperature, because the knob itself grows by 45 to 50% from 27 to 125 C and junction leakage in the trim array grows by e about every 10 to 16 K. At 125 C and 1.8 V the largest step is 2.78, 2.58 and 3.01 mV at tt, ss and ff, at the step from code 0 to 1, and the 63 to 64 carry narrows to 1.35 to 1.41 mV (trimcurve bench at 125 C, extracted cells, commit 887c28e). The TC rows include this, because they are taken at the trimmed code.
+The trim steps grow at high temperature, because the knob itself grows by 45 to 50% from 27 to 125 C and junction leakage in the trim array grows by e about every 10 to 16 K. At 125 C and 1.8 V the largest step is 2.78, 2.58 and 3.01 mV at tt, ss and ff, at the step from code 0 to 1, and the 63 to 64 carry narrows to 1.35 to 1.41 mV (trimcurve bench at 125 C, blocks drawn and extracted one by one, commit 887c28e). The TC rows include this, because they are taken at the trimmed code.
 
 The chains leak 0.52% of the branch current at code 0, ff, 125 C (`benches/blocks/chainleak.sp`, schematic), above the 0.4% that the design aimed at. The largest hot step meets its own row with the figure above.
 
-VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C (datasheet run of c942b99, extracted cells), and further after a PD release at low codes, where the restart takes up to 42.0 us (CI run named under Specification).
+VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C (datasheet run named under Typical curves, extracted macro), and further after a PD release at low codes, where the restart takes up to 42.0 us (CI run named under Specification).
 
 A sampled-capacitor load at 1 MHz needs the reservoir and, for errors under a few millivolts, the reference driver described under Sampled-capacitor loads.

@@ -12,9 +12,8 @@ read them, because it judges its own rows with its own benches.
 | `doc/startup.png` | VDD and VREF during start-up, hot and cold |
 | `doc/noise.png` | Output noise density from 0.1 Hz to 10 MHz |
 
-In all 27 runs utr_refcore, utr_buffer and utr_startup are the extractions of
-their drawn layouts, as the `cells.spice` file of every run folder shows. utr_power and the
-top level are schematics.
+In all 27 runs the whole macro, ulutrimref, is the extraction of its drawn
+layout, as the `cells.spice` file of every run folder shows.
 
 The corners set the process, the supply and the temperature below unless a section says
 otherwise.
@@ -44,7 +43,7 @@ The last row names the run folder of each column under `build/datasheet`.
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Rejection at 10 Hz | dB | 65.72 | 63.83 | 55.41 |
-| Rejection at 100 kHz | dB | 38.96 | 38.42 | 38.93 |
+| Rejection at 100 kHz | dB | 39.86 | 39.28 | 39.77 |
 | Run folder | | `code64/spec/psrrsweep/tt` | `code64/spec/psrrsweep/ss_cold` | `code64/spec/psrrsweep/ff_hot` |
 
 ## Line and load regulation
@@ -67,14 +66,14 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Peak deviation, step up, 10 pF | mV | 12 | 12.89 | 10.91 |
-| Peak deviation, step down, 10 pF | mV | 9.479 | 9.994 | 8.745 |
-| Settling to 1 mV, step up, 10 pF | us | 0.6291 | 0.7162 | 0.6874 |
-| Settling to 1 mV, step down, 10 pF | us | 1.003 | 0.7891 | 0.7156 |
-| Peak deviation, step up, 100 pF | mV | 3.494 | 4.112 | 2.783 |
-| Peak deviation, step down, 100 pF | mV | 2.539 | 2.795 | 1.886 |
-| Settling to 1 mV, step up, 100 pF | us | 0.3492 | 0.2872 | 0.5013 |
-| Settling to 1 mV, step down, 100 pF | us | 0.4561 | 0.2798 | 0.3536 |
+| Peak deviation, step up, 10 pF | mV | 11.46 | 12.58 | 10.34 |
+| Peak deviation, step down, 10 pF | mV | 8.915 | 9.553 | 8.28 |
+| Settling to 1 mV, step up, 10 pF | us | 0.5698 | 0.4904 | 0.7087 |
+| Settling to 1 mV, step down, 10 pF | us | 0.6139 | 0.7967 | 0.3984 |
+| Peak deviation, step up, 100 pF | mV | 3.337 | 3.914 | 2.67 |
+| Peak deviation, step down, 100 pF | mV | 2.393 | 2.691 | 1.843 |
+| Settling to 1 mV, step up, 100 pF | us | 0.4059 | 0.341 | 0.4718 |
+| Settling to 1 mV, step down, 100 pF | us | 0.3753 | 0.3394 | 0.2954 |
 | Run folder | | `supplystep/spec/supplystep/tt_vdd_1.8` | `supplystep/spec/supplystep/ss_cold_vdd_1.8` | `supplystep/spec/supplystep/ff_hot_vdd_1.8` |
 
 ## Sampled load
@@ -84,14 +83,14 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Droop, 10 pF, precharged to VSS | mV | 75.73 | 61.8 | 75.04 |
-| Sample error, 10 pF, precharged to VSS | mV | 2.724 | -1.248 | 6.688 |
-| Mean shift, 10 pF, precharged to VDD | mV | 14.5 | 3.114 | 29.03 |
-| Droop, 100 pF, precharged to VSS | mV | 8.788 | 7.18 | 8.558 |
-| Sample error, 100 pF, precharged to VSS | mV | 1.857 | 1.022 | 0.3061 |
+| Droop, 10 pF, precharged to VSS | mV | 75.72 | 61.82 | 75.05 |
+| Sample error, 10 pF, precharged to VSS | mV | 2.78 | -1.278 | 6.742 |
+| Mean shift, 10 pF, precharged to VDD | mV | 14.5 | 3.114 | 29.02 |
+| Droop, 100 pF, precharged to VSS | mV | 8.788 | 7.181 | 8.558 |
+| Sample error, 100 pF, precharged to VSS | mV | 1.857 | 1.022 | 0.3063 |
 | Droop, 100 pF, precharged to VDD | mV | 8.386 | 5.122 | 12.75 |
-| Sample error, 100 pF, precharged to VDD | mV | -1.255 | -1.278 | 4.736 |
-| Mean shift, 100 pF, precharged to VDD | mV | 0.924 | 0.414 | 5.494 |
+| Sample error, 100 pF, precharged to VDD | mV | -1.254 | -1.278 | 4.736 |
+| Mean shift, 100 pF, precharged to VDD | mV | 0.924 | 0.4141 | 5.494 |
 | Run folder | | `sampledload/spec/sampledload/tt` | `sampledload/spec/sampledload/ss_cold` | `sampledload/spec/sampledload/ff_hot` |
 
 ## Temperature
@@ -128,6 +127,6 @@ The last row names the run folder of each column under `build/datasheet`.
 
 | Figure | Unit | tt, -40 C | tt, 125 C | ss_cold, -40 C | ss_cold, 125 C | ff_hot, -40 C | ff_hot, 125 C |
 |---|---|---|---|---|---|---|---|
-| Start-up time | us | 13.61 | 21.34 | 16.9 | 23.52 | 11.81 | 21.94 |
-| Highest VREF during start-up | V | 0.9714 | 1.118 | 0.9524 | 1.094 | 1.021 | 1.158 |
+| Start-up time | us | 13.52 | 21.28 | 20.47 | 23.45 | 11.96 | 21.76 |
+| Highest VREF during start-up | V | 0.9724 | 1.117 | 1.038 | 1.094 | 1.023 | 1.156 |
 | Run folder | | `startup/spec/startupwave/tt_temp_-40.0_vdd_1.8` | `startup/spec/startupwave/tt_temp_125.0_vdd_1.8` | `startup/spec/startupwave/ss_cold_temp_-40.0_vdd_1.8` | `startup/spec/startupwave/ss_cold_temp_125.0_vdd_1.8` | `startup/spec/startupwave/ff_hot_temp_-40.0_vdd_1.8` | `startup/spec/startupwave/ff_hot_temp_125.0_vdd_1.8` |
