@@ -834,3 +834,17 @@ tc run, against 81 and 38 s for the blocks drawn one by one (4ab7d7a). The
 blocks' 81 s compares with 52 to 58 s a run when the 1453 s run was made, so
 the machine was about 1.4 times slower that day as well. No change to the CI
 time has been tried yet, and the item stays in ``signoff/pending``.
+
+Six cheaper operating points were then tried on one trim-curve run folder of
+the whole macro (tt, 125 C, 128 codes, netlist of 6349079), each run by hand
+with ngspice and compared with the deck as it stands, 68.5 s. Every variant
+that finished gave the same four figures (down 162.269 mV, up 150.834 mV,
+largest step 2.77764 mV, smallest 1.37144 mV). ``gminfactor=30`` took 65.9 s,
+``gminsteps=1`` 68.7 s, ``gminfactor=100`` 74.0 s, and a first Newton attempt
+of 15 iterations in place of ``noopiter`` 96.5 s; ``gminsteps=3`` and source
+stepping alone ran over 8 minutes and were stopped. Nodesets for every node,
+written by ``wrnodev`` from the operating point at code 64 and read by a
+second deck, took 52.3 s without ``noopiter`` (80.3 s with it), while the other
+variant ran beside it. That is 24% less CPU in the bench that takes 57% of the
+sign-off, or about 14% of the CI run, which would not bring it under 27
+minutes, and it needs a second deck written at run time, so it was not taken.
