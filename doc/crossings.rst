@@ -4,9 +4,9 @@ Crossings
 These figures come from ``make crossings``, which runs the shortest bench of each block
 once at the crossings of the specification's ranges, outside CI. The corners are defined in
 ``benches/crossings.toml``: ss_cold, ff_hot_low, ss_cold_caplow, ff_hot_caphigh, sf_cold, fs_cold, sf_hot, fs_hot, ss_hot, ff_cold.
-The netlist column is the sign-off's own label. In all 240 runs utr_refcore, utr_buffer
-and utr_startup are the extractions of their drawn layouts and utr_power and the top level are
-schematics, as the cells file of every run folder shows. The startup rows set their own
+The netlist column is the sign-off's own label. In all 240 runs the whole macro,
+ulutrimref, is the extraction of its drawn layout, as the cells file of every run folder shows.
+The startup rows set their own
 supply and temperature, so the names
 ending in _cold and _hot give the same startup figures at each of -40 and 125 C.
 
@@ -24,123 +24,123 @@ psrr_dc (at least 30 dB)
      - Met
    * - ff_cold code=0.0
      - 55.59
-     - schematic
+     - configured
      - yes
    * - ff_cold code=127.0
      - 52.13
-     - schematic
+     - configured
      - yes
    * - ff_cold code=64.0
      - 53.64
-     - schematic
+     - configured
      - yes
    * - ff_hot_caphigh code=0.0
      - 54.21
-     - schematic
+     - configured
      - yes
    * - ff_hot_caphigh code=127.0
      - 55.19
-     - schematic
+     - configured
      - yes
    * - ff_hot_caphigh code=64.0
      - 55.41
-     - schematic
+     - configured
      - yes
    * - ff_hot_low code=0.0
      - 58.42
-     - schematic
+     - configured
      - yes
    * - ff_hot_low code=127.0
-     - 50.65
-     - schematic
+     - 50.66
+     - configured
      - yes
    * - ff_hot_low code=64.0
      - 68.96
-     - schematic
+     - configured
      - yes
    * - fs_cold code=0.0
      - 61.69
-     - schematic
+     - configured
      - yes
    * - fs_cold code=127.0
      - 56.92
-     - schematic
+     - configured
      - yes
    * - fs_cold code=64.0
-     - 57.49
-     - schematic
+     - 57.5
+     - configured
      - yes
    * - fs_hot code=0.0
      - 73.93
-     - schematic
+     - configured
      - yes
    * - fs_hot code=127.0
      - 34.21
-     - schematic
+     - configured
      - yes
    * - fs_hot code=64.0
      - 65.24
-     - schematic
+     - configured
      - yes
    * - sf_cold code=0.0
      - 57.32
-     - schematic
+     - configured
      - yes
    * - sf_cold code=127.0
      - 56.78
-     - schematic
+     - configured
      - yes
    * - sf_cold code=64.0
      - 56.7
-     - schematic
+     - configured
      - yes
    * - sf_hot code=0.0
      - 59.64
-     - schematic
+     - configured
      - yes
    * - sf_hot code=127.0
-     - 59.98
-     - schematic
+     - 59.99
+     - configured
      - yes
    * - sf_hot code=64.0
      - 68.84
-     - schematic
+     - configured
      - yes
    * - ss_cold code=0.0
      - 69.82
-     - schematic
+     - configured
      - yes
    * - ss_cold code=127.0
      - 60.52
-     - schematic
+     - configured
      - yes
    * - ss_cold code=64.0
      - 63.83
-     - schematic
+     - configured
      - yes
    * - ss_cold_caplow code=0.0
      - 69.82
-     - schematic
+     - configured
      - yes
    * - ss_cold_caplow code=127.0
      - 60.52
-     - schematic
+     - configured
      - yes
    * - ss_cold_caplow code=64.0
      - 63.83
-     - schematic
+     - configured
      - yes
    * - ss_hot code=0.0
-     - 58.85
-     - schematic
+     - 58.86
+     - configured
      - yes
    * - ss_hot code=127.0
      - 49.61
-     - schematic
+     - configured
      - yes
    * - ss_hot code=64.0
      - 54.98
-     - schematic
+     - configured
      - yes
 
 psrr_100k (at least 20 dB)
@@ -154,124 +154,124 @@ psrr_100k (at least 20 dB)
      - Netlist
      - Met
    * - ff_cold code=0.0
-     - 41.97
-     - schematic
+     - 42.86
+     - configured
      - yes
    * - ff_cold code=127.0
-     - 40.01
-     - schematic
+     - 41.07
+     - configured
      - yes
    * - ff_cold code=64.0
-     - 40.23
-     - schematic
+     - 41.24
+     - configured
      - yes
    * - ff_hot_caphigh code=0.0
-     - 39.54
-     - schematic
+     - 39.89
+     - configured
      - yes
    * - ff_hot_caphigh code=127.0
-     - 38.41
-     - schematic
+     - 39.29
+     - configured
      - yes
    * - ff_hot_caphigh code=64.0
-     - 38.4
-     - schematic
+     - 39.15
+     - configured
      - yes
    * - ff_hot_low code=0.0
-     - 39.95
-     - schematic
+     - 40.4
+     - configured
      - yes
    * - ff_hot_low code=127.0
-     - 37.63
-     - schematic
+     - 38.49
+     - configured
      - yes
    * - ff_hot_low code=64.0
-     - 38.32
-     - schematic
+     - 39.13
+     - configured
      - yes
    * - fs_cold code=0.0
-     - 41.02
-     - schematic
+     - 41.83
+     - configured
      - yes
    * - fs_cold code=127.0
-     - 38.95
-     - schematic
+     - 39.88
+     - configured
      - yes
    * - fs_cold code=64.0
-     - 39.41
-     - schematic
+     - 40.31
+     - configured
      - yes
    * - fs_hot code=0.0
-     - 39.09
-     - schematic
+     - 39.56
+     - configured
      - yes
    * - fs_hot code=127.0
-     - 35
-     - schematic
+     - 35.64
+     - configured
      - yes
    * - fs_hot code=64.0
-     - 37.32
-     - schematic
+     - 38.02
+     - configured
      - yes
    * - sf_cold code=0.0
-     - 39.95
-     - schematic
+     - 40.65
+     - configured
      - yes
    * - sf_cold code=127.0
-     - 38.58
-     - schematic
+     - 39.58
+     - configured
      - yes
    * - sf_cold code=64.0
-     - 38.73
-     - schematic
+     - 39.67
+     - configured
      - yes
    * - sf_hot code=0.0
-     - 38.72
-     - schematic
+     - 39.03
+     - configured
      - yes
    * - sf_hot code=127.0
-     - 37.25
-     - schematic
+     - 38.09
+     - configured
      - yes
    * - sf_hot code=64.0
-     - 37.65
-     - schematic
+     - 38.42
+     - configured
      - yes
    * - ss_cold code=0.0
-     - 39.7
-     - schematic
+     - 40.42
+     - configured
      - yes
    * - ss_cold code=127.0
-     - 38.1
-     - schematic
+     - 39
+     - configured
      - yes
    * - ss_cold code=64.0
-     - 38.42
-     - schematic
+     - 39.28
+     - configured
      - yes
    * - ss_cold_caplow code=0.0
-     - 40.59
-     - schematic
+     - 41.42
+     - configured
      - yes
    * - ss_cold_caplow code=127.0
-     - 38.59
-     - schematic
+     - 39.56
+     - configured
      - yes
    * - ss_cold_caplow code=64.0
-     - 39.01
-     - schematic
+     - 39.94
+     - configured
      - yes
    * - ss_hot code=0.0
-     - 38.38
-     - schematic
+     - 38.82
+     - configured
      - yes
    * - ss_hot code=127.0
-     - 35.81
-     - schematic
+     - 36.5
+     - configured
      - yes
    * - ss_hot code=64.0
-     - 36.97
-     - schematic
+     - 37.66
+     - configured
      - yes
 
 startup (at most 50 us)
@@ -285,244 +285,244 @@ startup (at most 50 us)
      - Netlist
      - Met
    * - ff_cold code=0.0 temp=-40 vdd=1.8
-     - 17.51
-     - schematic
+     - 17.55
+     - configured
      - yes
    * - ff_cold code=0.0 temp=125 vdd=1.8
-     - 35.89
-     - schematic
+     - 35.72
+     - configured
      - yes
    * - ff_cold code=127.0 temp=-40 vdd=1.8
-     - 12.68
-     - schematic
+     - 12.73
+     - configured
      - yes
    * - ff_cold code=127.0 temp=125 vdd=1.8
-     - 22.57
-     - schematic
+     - 22.36
+     - configured
      - yes
    * - ff_cold code=64.0 temp=-40 vdd=1.8
-     - 11.81
-     - schematic
+     - 11.96
+     - configured
      - yes
    * - ff_cold code=64.0 temp=125 vdd=1.8
-     - 21.94
-     - schematic
+     - 21.76
+     - configured
      - yes
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.8
-     - 17.8
-     - schematic
+     - 17.85
+     - configured
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.8
-     - 37.21
-     - schematic
+     - 36.88
+     - configured
      - yes
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.8
-     - 12.69
-     - schematic
+     - 12.73
+     - configured
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.8
-     - 22.52
-     - schematic
+     - 22.51
+     - configured
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.8
-     - 12.01
-     - schematic
+     - 12.04
+     - configured
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.8
-     - 19.73
-     - schematic
+     - 19.55
+     - configured
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.8
-     - 17.51
-     - schematic
+     - 17.55
+     - configured
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.8
-     - 35.89
-     - schematic
+     - 35.72
+     - configured
      - yes
    * - ff_hot_low code=127.0 temp=-40 vdd=1.8
-     - 12.68
-     - schematic
+     - 12.73
+     - configured
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.8
-     - 22.57
-     - schematic
+     - 22.36
+     - configured
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.8
-     - 11.81
-     - schematic
+     - 11.96
+     - configured
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.8
-     - 21.94
-     - schematic
+     - 21.76
+     - configured
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.8
-     - 12.31
-     - schematic
+     - 12.32
+     - configured
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.8
-     - 25.81
-     - schematic
+     - 25.58
+     - configured
      - yes
    * - fs_cold code=127.0 temp=-40 vdd=1.8
-     - 13.4
-     - schematic
+     - 13.32
+     - configured
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.8
-     - 23.32
-     - schematic
+     - 23.07
+     - configured
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.8
-     - 10.65
-     - schematic
+     - 10.5
+     - configured
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.8
-     - 22.4
-     - schematic
+     - 21.97
+     - configured
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.8
-     - 12.31
-     - schematic
+     - 12.32
+     - configured
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.8
-     - 25.81
-     - schematic
+     - 25.58
+     - configured
      - yes
    * - fs_hot code=127.0 temp=-40 vdd=1.8
-     - 13.4
-     - schematic
+     - 13.32
+     - configured
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.8
-     - 23.32
-     - schematic
+     - 23.07
+     - configured
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.8
-     - 10.65
-     - schematic
+     - 10.5
+     - configured
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.8
-     - 22.4
-     - schematic
+     - 21.97
+     - configured
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.8
-     - 18.45
-     - schematic
+     - 25.38
+     - configured
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.8
      - 37.11
-     - schematic
+     - configured
      - yes
    * - sf_cold code=127.0 temp=-40 vdd=1.8
-     - 18.23
-     - schematic
+     - 21.45
+     - configured
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.8
-     - 24.15
-     - schematic
+     - 24.05
+     - configured
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.8
-     - 17.18
-     - schematic
+     - 20.38
+     - configured
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.8
-     - 24.57
-     - schematic
+     - 24.51
+     - configured
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.8
-     - 18.45
-     - schematic
+     - 25.38
+     - configured
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.8
      - 37.11
-     - schematic
+     - configured
      - yes
    * - sf_hot code=127.0 temp=-40 vdd=1.8
-     - 18.23
-     - schematic
+     - 21.45
+     - configured
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.8
-     - 24.15
-     - schematic
+     - 24.05
+     - configured
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.8
-     - 17.18
-     - schematic
+     - 20.38
+     - configured
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.8
-     - 24.57
-     - schematic
+     - 24.51
+     - configured
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.8
-     - 13.46
-     - schematic
+     - 19.88
+     - configured
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.8
-     - 25.95
-     - schematic
+     - 25.9
+     - configured
      - yes
    * - ss_cold code=127.0 temp=-40 vdd=1.8
-     - 17.69
-     - schematic
+     - 21.33
+     - configured
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.8
-     - 23.79
-     - schematic
+     - 23.82
+     - configured
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.8
-     - 16.9
-     - schematic
+     - 20.47
+     - configured
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.8
-     - 23.52
-     - schematic
+     - 23.45
+     - configured
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.8
-     - 13.39
-     - schematic
+     - 19.68
+     - configured
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.8
-     - 25.46
-     - schematic
+     - 25.43
+     - configured
      - yes
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.8
-     - 17.64
-     - schematic
+     - 21.26
+     - configured
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.8
-     - 23.72
-     - schematic
+     - 23.77
+     - configured
      - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.8
-     - 16.91
-     - schematic
+     - 20.28
+     - configured
      - yes
    * - ss_cold_caplow code=64.0 temp=125 vdd=1.8
-     - 23.43
-     - schematic
+     - 23.45
+     - configured
      - yes
    * - ss_hot code=0.0 temp=-40 vdd=1.8
-     - 13.46
-     - schematic
+     - 19.88
+     - configured
      - yes
    * - ss_hot code=0.0 temp=125 vdd=1.8
-     - 25.95
-     - schematic
+     - 25.9
+     - configured
      - yes
    * - ss_hot code=127.0 temp=-40 vdd=1.8
-     - 17.69
-     - schematic
+     - 21.33
+     - configured
      - yes
    * - ss_hot code=127.0 temp=125 vdd=1.8
-     - 23.79
-     - schematic
+     - 23.82
+     - configured
      - yes
    * - ss_hot code=64.0 temp=-40 vdd=1.8
-     - 16.9
-     - schematic
+     - 20.47
+     - configured
      - yes
    * - ss_hot code=64.0 temp=125 vdd=1.8
-     - 23.52
-     - schematic
+     - 23.45
+     - configured
      - yes
 
 pm (at least 50 deg)
@@ -537,363 +537,363 @@ pm (at least 50 deg)
      - Met
    * - ff_cold cload=100p code=0.0
      - 69.43
-     - schematic
+     - configured
      - yes
    * - ff_cold cload=100p code=127.0
-     - 61.49
-     - schematic
+     - 61.48
+     - configured
      - yes
    * - ff_cold cload=100p code=64.0
-     - 64.92
-     - schematic
+     - 64.91
+     - configured
      - yes
    * - ff_cold cload=10p code=0.0
-     - 88.2
-     - schematic
+     - 88.23
+     - configured
      - yes
    * - ff_cold cload=10p code=127.0
-     - 86.24
-     - schematic
+     - 86.27
+     - configured
      - yes
    * - ff_cold cload=10p code=64.0
-     - 87.13
-     - schematic
+     - 87.16
+     - configured
      - yes
    * - ff_cold cload=33p code=0.0
-     - 81.99
-     - schematic
+     - 82.01
+     - configured
      - yes
    * - ff_cold cload=33p code=127.0
-     - 77.42
-     - schematic
+     - 77.43
+     - configured
      - yes
    * - ff_cold cload=33p code=64.0
-     - 79.51
-     - schematic
+     - 79.52
+     - configured
      - yes
    * - ff_hot_caphigh cload=100p code=0.0
-     - 83.14
-     - schematic
+     - 83.15
+     - configured
      - yes
    * - ff_hot_caphigh cload=100p code=127.0
-     - 77.42
-     - schematic
+     - 77.43
+     - configured
      - yes
    * - ff_hot_caphigh cload=100p code=64.0
      - 79.77
-     - schematic
+     - configured
      - yes
    * - ff_hot_caphigh cload=10p code=0.0
-     - 89.94
-     - schematic
+     - 89.96
+     - configured
      - yes
    * - ff_hot_caphigh cload=10p code=127.0
-     - 88.51
-     - schematic
+     - 88.54
+     - configured
      - yes
    * - ff_hot_caphigh cload=10p code=64.0
-     - 89.12
-     - schematic
+     - 89.14
+     - configured
      - yes
    * - ff_hot_caphigh cload=33p code=0.0
-     - 86.74
-     - schematic
+     - 86.76
+     - configured
      - yes
    * - ff_hot_caphigh cload=33p code=127.0
-     - 83.72
-     - schematic
+     - 83.73
+     - configured
      - yes
    * - ff_hot_caphigh cload=33p code=64.0
-     - 84.99
-     - schematic
+     - 85.01
+     - configured
      - yes
    * - ff_hot_low cload=100p code=0.0
      - 80.81
-     - schematic
+     - configured
      - yes
    * - ff_hot_low cload=100p code=127.0
      - 73
-     - schematic
+     - configured
      - yes
    * - ff_hot_low cload=100p code=64.0
-     - 76.18
-     - schematic
+     - 76.19
+     - configured
      - yes
    * - ff_hot_low cload=10p code=0.0
-     - 88.63
-     - schematic
+     - 88.65
+     - configured
      - yes
    * - ff_hot_low cload=10p code=127.0
-     - 86.49
-     - schematic
+     - 86.51
+     - configured
      - yes
    * - ff_hot_low cload=10p code=64.0
-     - 87.4
-     - schematic
+     - 87.43
+     - configured
      - yes
    * - ff_hot_low cload=33p code=0.0
-     - 84.45
-     - schematic
+     - 84.47
+     - configured
      - yes
    * - ff_hot_low cload=33p code=127.0
-     - 79.84
-     - schematic
+     - 79.85
+     - configured
      - yes
    * - ff_hot_low cload=33p code=64.0
-     - 81.8
-     - schematic
+     - 81.81
+     - configured
      - yes
    * - fs_cold cload=100p code=0.0
      - 69.62
-     - schematic
+     - configured
      - yes
    * - fs_cold cload=100p code=127.0
-     - 63.61
-     - schematic
+     - 63.6
+     - configured
      - yes
    * - fs_cold cload=100p code=64.0
-     - 66.3
-     - schematic
+     - 66.29
+     - configured
      - yes
    * - fs_cold cload=10p code=0.0
-     - 88.16
-     - schematic
+     - 88.19
+     - configured
      - yes
    * - fs_cold cload=10p code=127.0
-     - 86.62
-     - schematic
+     - 86.64
+     - configured
      - yes
    * - fs_cold cload=10p code=64.0
-     - 87.33
-     - schematic
+     - 87.36
+     - configured
      - yes
    * - fs_cold cload=33p code=0.0
-     - 82.04
-     - schematic
+     - 82.06
+     - configured
      - yes
    * - fs_cold cload=33p code=127.0
-     - 78.56
-     - schematic
+     - 78.57
+     - configured
      - yes
    * - fs_cold cload=33p code=64.0
-     - 80.18
-     - schematic
+     - 80.19
+     - configured
      - yes
    * - fs_hot cload=100p code=0.0
      - 84.5
-     - schematic
+     - configured
      - yes
    * - fs_hot cload=100p code=127.0
-     - 79.69
-     - schematic
+     - 79.7
+     - configured
      - yes
    * - fs_hot cload=100p code=64.0
-     - 81.83
-     - schematic
+     - 81.84
+     - configured
      - yes
    * - fs_hot cload=10p code=0.0
-     - 88.7
-     - schematic
+     - 88.72
+     - configured
      - yes
    * - fs_hot cload=10p code=127.0
-     - 87.31
-     - schematic
+     - 87.33
+     - configured
      - yes
    * - fs_hot cload=10p code=64.0
-     - 87.93
-     - schematic
+     - 87.95
+     - configured
      - yes
    * - fs_hot cload=33p code=0.0
-     - 85.72
-     - schematic
+     - 85.73
+     - configured
      - yes
    * - fs_hot cload=33p code=127.0
-     - 82.71
-     - schematic
+     - 82.72
+     - configured
      - yes
    * - fs_hot cload=33p code=64.0
-     - 84.05
-     - schematic
+     - 84.06
+     - configured
      - yes
    * - sf_cold cload=100p code=0.0
-     - 75.76
-     - schematic
+     - 75.77
+     - configured
      - yes
    * - sf_cold cload=100p code=127.0
      - 68.9
-     - schematic
+     - configured
      - yes
    * - sf_cold cload=100p code=64.0
      - 72.18
-     - schematic
+     - configured
      - yes
    * - sf_cold cload=10p code=0.0
-     - 89.67
-     - schematic
+     - 89.7
+     - configured
      - yes
    * - sf_cold cload=10p code=127.0
-     - 88.25
-     - schematic
+     - 88.28
+     - configured
      - yes
    * - sf_cold cload=10p code=64.0
-     - 88.94
-     - schematic
+     - 88.97
+     - configured
      - yes
    * - sf_cold cload=33p code=0.0
-     - 85.38
-     - schematic
+     - 85.41
+     - configured
      - yes
    * - sf_cold cload=33p code=127.0
-     - 82.07
-     - schematic
+     - 82.08
+     - configured
      - yes
    * - sf_cold cload=33p code=64.0
-     - 83.71
-     - schematic
+     - 83.73
+     - configured
      - yes
    * - sf_hot cload=100p code=0.0
-     - 77.23
-     - schematic
+     - 77.24
+     - configured
      - yes
    * - sf_hot cload=100p code=127.0
      - 69.2
-     - schematic
+     - configured
      - yes
    * - sf_hot cload=100p code=64.0
      - 72.62
-     - schematic
+     - configured
      - yes
    * - sf_hot cload=10p code=0.0
-     - 90.01
-     - schematic
+     - 90.05
+     - configured
      - yes
    * - sf_hot cload=10p code=127.0
-     - 88.21
-     - schematic
+     - 88.24
+     - configured
      - yes
    * - sf_hot cload=10p code=64.0
-     - 89.01
-     - schematic
+     - 89.04
+     - configured
      - yes
    * - sf_hot cload=33p code=0.0
-     - 85.85
-     - schematic
+     - 85.88
+     - configured
      - yes
    * - sf_hot cload=33p code=127.0
-     - 81.78
-     - schematic
+     - 81.8
+     - configured
      - yes
    * - sf_hot cload=33p code=64.0
-     - 83.61
-     - schematic
+     - 83.63
+     - configured
      - yes
    * - ss_cold cload=100p code=0.0
-     - 76.16
-     - schematic
+     - 76.17
+     - configured
      - yes
    * - ss_cold cload=100p code=127.0
      - 70.93
-     - schematic
+     - configured
      - yes
    * - ss_cold cload=100p code=64.0
      - 73.48
-     - schematic
+     - configured
      - yes
    * - ss_cold cload=10p code=0.0
-     - 89.77
-     - schematic
+     - 89.79
+     - configured
      - yes
    * - ss_cold cload=10p code=127.0
-     - 88.66
-     - schematic
+     - 88.69
+     - configured
      - yes
    * - ss_cold cload=10p code=64.0
-     - 89.2
-     - schematic
+     - 89.23
+     - configured
      - yes
    * - ss_cold cload=33p code=0.0
-     - 85.65
-     - schematic
+     - 85.68
+     - configured
      - yes
    * - ss_cold cload=33p code=127.0
-     - 83.14
-     - schematic
+     - 83.16
+     - configured
      - yes
    * - ss_cold cload=33p code=64.0
-     - 84.39
-     - schematic
+     - 84.41
+     - configured
      - yes
    * - ss_cold_caplow cload=100p code=0.0
      - 69.87
-     - schematic
+     - configured
      - yes
    * - ss_cold_caplow cload=100p code=127.0
-     - 63.53
-     - schematic
+     - 63.52
+     - configured
      - yes
    * - ss_cold_caplow cload=100p code=64.0
-     - 66.52
-     - schematic
+     - 66.51
+     - configured
      - yes
    * - ss_cold_caplow cload=10p code=0.0
-     - 88.37
-     - schematic
+     - 88.4
+     - configured
      - yes
    * - ss_cold_caplow cload=10p code=127.0
-     - 86.85
-     - schematic
+     - 86.88
+     - configured
      - yes
    * - ss_cold_caplow cload=10p code=64.0
-     - 87.59
-     - schematic
+     - 87.62
+     - configured
      - yes
    * - ss_cold_caplow cload=33p code=0.0
-     - 82.34
-     - schematic
+     - 82.36
+     - configured
      - yes
    * - ss_cold_caplow cload=33p code=127.0
-     - 78.79
-     - schematic
+     - 78.81
+     - configured
      - yes
    * - ss_cold_caplow cload=33p code=64.0
-     - 80.54
-     - schematic
+     - 80.56
+     - configured
      - yes
    * - ss_hot cload=100p code=0.0
-     - 78.04
-     - schematic
+     - 78.05
+     - configured
      - yes
    * - ss_hot cload=100p code=127.0
      - 72.22
-     - schematic
+     - configured
      - yes
    * - ss_hot cload=100p code=64.0
      - 74.86
-     - schematic
+     - configured
      - yes
    * - ss_hot cload=10p code=0.0
-     - 90.11
-     - schematic
+     - 90.14
+     - configured
      - yes
    * - ss_hot cload=10p code=127.0
-     - 88.77
-     - schematic
+     - 88.79
+     - configured
      - yes
    * - ss_hot cload=10p code=64.0
-     - 89.39
-     - schematic
+     - 89.42
+     - configured
      - yes
    * - ss_hot cload=33p code=0.0
-     - 86.18
-     - schematic
+     - 86.2
+     - configured
      - yes
    * - ss_hot cload=33p code=127.0
-     - 83.23
-     - schematic
+     - 83.24
+     - configured
      - yes
    * - ss_hot cload=33p code=64.0
-     - 84.61
-     - schematic
+     - 84.63
+     - configured
      - yes
 
 startup_low_supply (at most 50 us)
@@ -907,244 +907,244 @@ startup_low_supply (at most 50 us)
      - Netlist
      - Met
    * - ff_cold code=0.0 temp=-40 vdd=1.62
-     - 15.76
-     - schematic
+     - 15.83
+     - configured
      - yes
    * - ff_cold code=0.0 temp=125 vdd=1.62
-     - 32.65
-     - schematic
+     - 32.45
+     - configured
      - yes
    * - ff_cold code=127.0 temp=-40 vdd=1.62
-     - 16.11
-     - schematic
+     - 16.09
+     - configured
      - yes
    * - ff_cold code=127.0 temp=125 vdd=1.62
-     - 25.86
-     - schematic
+     - 25.66
+     - configured
      - yes
    * - ff_cold code=64.0 temp=-40 vdd=1.62
-     - 12.35
-     - schematic
+     - 12.41
+     - configured
      - yes
    * - ff_cold code=64.0 temp=125 vdd=1.62
-     - 26.37
-     - schematic
+     - 26.05
+     - configured
      - yes
    * - ff_hot_caphigh code=0.0 temp=-40 vdd=1.62
-     - 15.95
-     - schematic
+     - 16.13
+     - configured
      - yes
    * - ff_hot_caphigh code=0.0 temp=125 vdd=1.62
-     - 33.96
-     - schematic
+     - 33.76
+     - configured
      - yes
    * - ff_hot_caphigh code=127.0 temp=-40 vdd=1.62
-     - 16.08
-     - schematic
+     - 16.13
+     - configured
      - yes
    * - ff_hot_caphigh code=127.0 temp=125 vdd=1.62
-     - 25.87
-     - schematic
+     - 25.57
+     - configured
      - yes
    * - ff_hot_caphigh code=64.0 temp=-40 vdd=1.62
-     - 12.38
-     - schematic
+     - 12.42
+     - configured
      - yes
    * - ff_hot_caphigh code=64.0 temp=125 vdd=1.62
-     - 26.45
-     - schematic
+     - 26.22
+     - configured
      - yes
    * - ff_hot_low code=0.0 temp=-40 vdd=1.62
-     - 15.76
-     - schematic
+     - 15.83
+     - configured
      - yes
    * - ff_hot_low code=0.0 temp=125 vdd=1.62
-     - 32.65
-     - schematic
+     - 32.45
+     - configured
      - yes
    * - ff_hot_low code=127.0 temp=-40 vdd=1.62
-     - 16.11
-     - schematic
+     - 16.09
+     - configured
      - yes
    * - ff_hot_low code=127.0 temp=125 vdd=1.62
-     - 25.86
-     - schematic
+     - 25.66
+     - configured
      - yes
    * - ff_hot_low code=64.0 temp=-40 vdd=1.62
-     - 12.35
-     - schematic
+     - 12.41
+     - configured
      - yes
    * - ff_hot_low code=64.0 temp=125 vdd=1.62
-     - 26.37
-     - schematic
+     - 26.05
+     - configured
      - yes
    * - fs_cold code=0.0 temp=-40 vdd=1.62
-     - 10.68
-     - schematic
+     - 10.74
+     - configured
      - yes
    * - fs_cold code=0.0 temp=125 vdd=1.62
-     - 21.15
-     - schematic
+     - 21.04
+     - configured
      - yes
    * - fs_cold code=127.0 temp=-40 vdd=1.62
-     - 16.02
-     - schematic
+     - 16.06
+     - configured
      - yes
    * - fs_cold code=127.0 temp=125 vdd=1.62
-     - 26.88
-     - schematic
+     - 26.77
+     - configured
      - yes
    * - fs_cold code=64.0 temp=-40 vdd=1.62
-     - 14.41
-     - schematic
+     - 14.39
+     - configured
      - yes
    * - fs_cold code=64.0 temp=125 vdd=1.62
-     - 26.73
-     - schematic
+     - 26.69
+     - configured
      - yes
    * - fs_hot code=0.0 temp=-40 vdd=1.62
-     - 10.68
-     - schematic
+     - 10.74
+     - configured
      - yes
    * - fs_hot code=0.0 temp=125 vdd=1.62
-     - 21.15
-     - schematic
+     - 21.04
+     - configured
      - yes
    * - fs_hot code=127.0 temp=-40 vdd=1.62
-     - 16.02
-     - schematic
+     - 16.06
+     - configured
      - yes
    * - fs_hot code=127.0 temp=125 vdd=1.62
-     - 26.88
-     - schematic
+     - 26.77
+     - configured
      - yes
    * - fs_hot code=64.0 temp=-40 vdd=1.62
-     - 14.41
-     - schematic
+     - 14.39
+     - configured
      - yes
    * - fs_hot code=64.0 temp=125 vdd=1.62
-     - 26.73
-     - schematic
+     - 26.69
+     - configured
      - yes
    * - sf_cold code=0.0 temp=-40 vdd=1.62
-     - 17.33
-     - schematic
+     - 24.68
+     - configured
      - yes
    * - sf_cold code=0.0 temp=125 vdd=1.62
-     - 33.95
-     - schematic
+     - 33.92
+     - configured
      - yes
    * - sf_cold code=127.0 temp=-40 vdd=1.62
-     - 21.62
-     - schematic
+     - 26.4
+     - configured
      - yes
    * - sf_cold code=127.0 temp=125 vdd=1.62
-     - 27.04
-     - schematic
+     - 27.02
+     - configured
      - yes
    * - sf_cold code=64.0 temp=-40 vdd=1.62
-     - 20.57
-     - schematic
+     - 25.6
+     - configured
      - yes
    * - sf_cold code=64.0 temp=125 vdd=1.62
-     - 28.23
-     - schematic
+     - 28.17
+     - configured
      - yes
    * - sf_hot code=0.0 temp=-40 vdd=1.62
-     - 17.33
-     - schematic
+     - 24.68
+     - configured
      - yes
    * - sf_hot code=0.0 temp=125 vdd=1.62
-     - 33.95
-     - schematic
+     - 33.92
+     - configured
      - yes
    * - sf_hot code=127.0 temp=-40 vdd=1.62
-     - 21.62
-     - schematic
+     - 26.4
+     - configured
      - yes
    * - sf_hot code=127.0 temp=125 vdd=1.62
-     - 27.04
-     - schematic
+     - 27.02
+     - configured
      - yes
    * - sf_hot code=64.0 temp=-40 vdd=1.62
-     - 20.57
-     - schematic
+     - 25.6
+     - configured
      - yes
    * - sf_hot code=64.0 temp=125 vdd=1.62
-     - 28.23
-     - schematic
+     - 28.17
+     - configured
      - yes
    * - ss_cold code=0.0 temp=-40 vdd=1.62
-     - 19.52
-     - schematic
+     - 25.11
+     - configured
      - yes
    * - ss_cold code=0.0 temp=125 vdd=1.62
-     - 28.3
-     - schematic
+     - 28.29
+     - configured
      - yes
    * - ss_cold code=127.0 temp=-40 vdd=1.62
-     - 20.65
-     - schematic
+     - 26.35
+     - configured
      - yes
    * - ss_cold code=127.0 temp=125 vdd=1.62
-     - 26.81
-     - schematic
+     - 26.8
+     - configured
      - yes
    * - ss_cold code=64.0 temp=-40 vdd=1.62
-     - 20.01
-     - schematic
+     - 25.68
+     - configured
      - yes
    * - ss_cold code=64.0 temp=125 vdd=1.62
-     - 27.21
-     - schematic
+     - 27.13
+     - configured
      - yes
    * - ss_cold_caplow code=0.0 temp=-40 vdd=1.62
-     - 19.51
-     - schematic
+     - 25.14
+     - configured
      - yes
    * - ss_cold_caplow code=0.0 temp=125 vdd=1.62
-     - 28.32
-     - schematic
+     - 28.24
+     - configured
      - yes
    * - ss_cold_caplow code=127.0 temp=-40 vdd=1.62
-     - 20.63
-     - schematic
+     - 26.35
+     - configured
      - yes
    * - ss_cold_caplow code=127.0 temp=125 vdd=1.62
-     - 26.81
-     - schematic
+     - 26.73
+     - configured
      - yes
    * - ss_cold_caplow code=64.0 temp=-40 vdd=1.62
-     - 20.03
-     - schematic
+     - 25.68
+     - configured
      - yes
    * - ss_cold_caplow code=64.0 temp=125 vdd=1.62
-     - 27.13
-     - schematic
+     - 27.16
+     - configured
      - yes
    * - ss_hot code=0.0 temp=-40 vdd=1.62
-     - 19.52
-     - schematic
+     - 25.11
+     - configured
      - yes
    * - ss_hot code=0.0 temp=125 vdd=1.62
-     - 28.3
-     - schematic
+     - 28.29
+     - configured
      - yes
    * - ss_hot code=127.0 temp=-40 vdd=1.62
-     - 20.65
-     - schematic
+     - 26.35
+     - configured
      - yes
    * - ss_hot code=127.0 temp=125 vdd=1.62
-     - 26.81
-     - schematic
+     - 26.8
+     - configured
      - yes
    * - ss_hot code=64.0 temp=-40 vdd=1.62
-     - 20.01
-     - schematic
+     - 25.68
+     - configured
      - yes
    * - ss_hot code=64.0 temp=125 vdd=1.62
-     - 27.21
-     - schematic
+     - 27.13
+     - configured
      - yes
 
 Headroom at 1.62 V, 125 C and code 127
@@ -1199,7 +1199,7 @@ the device is out of saturation. The names give the block and the instance.
      - 27.8
      - fs_hot
    * - ptat_xpb
-     - 752.9
+     - 753.0
      - 754.4
      - 749.2
      - 813.8
@@ -1233,7 +1233,7 @@ the device is out of saturation. The names give the block and the instance.
    * - ptat_xnbc
      - 770.7
      - 693.4
-     - 840.9
+     - 841.0
      - 665.5
      - 870.9
      - 665.5
@@ -1263,7 +1263,7 @@ the device is out of saturation. The names give the block and the instance.
      - 31.7
      - ff_hot_low
    * - buffer_xcb
-     - 586.1
+     - 586.2
      - 582.1
      - 584.2
      - 656.4
@@ -1353,7 +1353,7 @@ the device is out of saturation. The names give the block and the instance.
    * - buffer_xmc2a
      - 367.1
      - 278.6
-     - 450.6
+     - 450.7
      - 265.6
      - 470.0
      - 265.6
@@ -1361,7 +1361,7 @@ the device is out of saturation. The names give the block and the instance.
    * - buffer_xmc2b
      - 367.1
      - 278.6
-     - 450.6
+     - 450.7
      - 265.6
      - 470.0
      - 265.6
@@ -1369,7 +1369,7 @@ the device is out of saturation. The names give the block and the instance.
    * - buffer_xmc2c
      - 367.1
      - 278.6
-     - 450.6
+     - 450.7
      - 265.6
      - 470.0
      - 265.6
@@ -1377,7 +1377,7 @@ the device is out of saturation. The names give the block and the instance.
    * - buffer_xmc2d
      - 367.1
      - 278.6
-     - 450.6
+     - 450.7
      - 265.6
      - 470.0
      - 265.6
@@ -1423,7 +1423,7 @@ the device is out of saturation. The names give the block and the instance.
      - 420.3
      - sf_hot
    * - buffer_xnr1
-     - 480.7
+     - 480.8
      - 499.9
      - 464.3
      - 460.6
@@ -1431,7 +1431,7 @@ the device is out of saturation. The names give the block and the instance.
      - 460.6
      - sf_hot
    * - buffer_xnr2
-     - 480.7
+     - 480.8
      - 499.9
      - 464.3
      - 460.6

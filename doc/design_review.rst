@@ -85,8 +85,8 @@ extracted from their layouts.
      - Costs margin on pm, startup and idd
      - The buffer is sized for the low-current code.
      - stability, psrr and startup at codes 0, 64 and 127 in ``make
-       crossings`` (``doc/crossings.rst``): the worst margin is 63.9 degrees
-       (ff_cold, code 127, 100 pF). Start-up at codes 0 and 127 is
+       crossings`` (``doc/crossings.rst``): the worst margin is 61.5 degrees
+       (ff_cold, code 127, 100 pF; whole extracted macro at cc0503e). Start-up at codes 0 and 127 is
        held by its own row, startup_codes.
    * - DR8
      - A model that scales VS from 27 C misses the transistors at 125 C.
@@ -116,8 +116,8 @@ extracted from their layouts.
        input-pair current, and the stability bench reports the worst margin
        over every unity-gain crossing.
      - stability at 10, 33 and 100 pF at every corner (row pm, worst
-       69.5 degrees at code 64 in the CI run of 4ae0a66; 63.9 degrees at
-       code 127 in ``make crossings`` on the microamp core)
+       69.5 degrees at code 64 in the CI run of 4ae0a66; 61.5 degrees at
+       code 127 in ``make crossings`` on the whole extracted macro at cc0503e)
    * - Case 3
      - The TC budget leaves out the offsets of MN3, MN4, M1 and the buffer,
        which a trim at 27 C does not remove over temperature.
@@ -309,7 +309,8 @@ as schematics.
        1.98 V, -40 C.
      - Costs the margin of every row at low supply and high temperature
      - XPC was narrowed so that every mirror and cascode of the generator
-       is saturated, with 16.5 mV on XP4 as the least. ``make crossings``
+       is saturated, with 16.6 mV on XP4 as the least (schematic cells,
+       ``make crossings`` at cc0503e). ``make crossings``
        adds ss_hot and ff_cold and tabulates VDS - VDSAT of each bias and
        cascode device. A vcn feed through an NMOS bias unit and a PMOS
        mirror restored the buffer's XPV and XCV but slowed the restart

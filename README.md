@@ -419,7 +419,7 @@ The leakage of the chains is 0.52% of the branch current at code 0, ff,
 125 C (`benches/blocks/chainleak.sp`, schematic), above the 0.4% that the
 design aimed at, and the largest hot step meets its own row at 3.01 mV
 (trim_step_hot in the CI run of 6349079, extracted macro). The smallest
-VDS - VDSAT of the generator's mirrors is 16.5 mV (XP4 at ff, 1.62 V, 125 C,
-code 127; headroom table of `doc/crossings.rst`, schematic cells at c942b99), in saturation
+VDS - VDSAT of the generator's mirrors is 16.6 mV (XP4 at ff, 1.62 V, 125 C,
+code 127; headroom table of `doc/crossings.rst`, schematic cells, `make crossings` at cc0503e), in saturation
 but with little margin, because the lvt PMOS leaves only about 50 mV for XP4
 and XC4 together there.
