@@ -832,8 +832,8 @@ every configuration but took 2638 s, with 2175 s in the macro's spec check and
 at tt with no mismatch, the flat macro took 94 s a trim-curve run and 44 s a
 tc run, against 81 and 38 s for the blocks drawn one by one (4ab7d7a). The
 blocks' 81 s compares with 52 to 58 s a run when the 1453 s run was made, so
-the machine was about 1.4 times slower that day as well. No change to the CI
-time has been tried yet, and the item stays in ``signoff/pending``.
+the machine was about 1.4 times slower that day as well. The item stays in
+``signoff/pending``.
 
 Six cheaper operating points were then tried on one trim-curve run folder of
 the whole macro (tt, 125 C, 128 codes, netlist of 6349079), each run by hand
@@ -848,3 +848,7 @@ second deck, took 52.3 s without ``noopiter`` (80.3 s with it), while the other
 variant ran beside it. That is 24% less CPU in the bench that takes 57% of the
 sign-off, or about 14% of the CI run, which would not bring it under 27
 minutes, and it needs a second deck written at run time, so it was not taken.
+
+The clean-clone run of 88e2900, with no change to any bench, took 2262 s
+(spec check 1857 s) and gave the same figures as the run of 6349079, so the
+same machine varies by about 15% from run to run as well.

@@ -27,7 +27,9 @@ stack units carry the current, and a two-stage Miller buffer drives VREF.
 ## Results
 
 Figures from `signoff run` on every configuration, run by `.ci/run` on a clean
-clone with an empty HOME on 2026-12-26 (commit 6349079, 2638 s). Every bench
+clone with an empty HOME on 2026-12-26 (commit 6349079, 2638 s). The run of
+88e2900 on a clean clone (2262 s) gave the same figures, compared item by item in
+report.json, and passed every configuration too. Every bench
 of the macro's configuration simulates the whole macro, ulutrimref, extracted
 from its drawn layout in the same run, as the cells file of every run folder
 shows. The model rows compare the Verilog-A model with the same extracted
@@ -396,7 +398,7 @@ writes `doc/trim_summary.md` and `doc/trim_histogram.png`.
 
 ## Status
 
-All six configurations end in SIGNOFF PASS in the CI run of 6349079. The whole
+All six configurations end in SIGNOFF PASS in the CI runs of 6349079 and 88e2900. The whole
 macro is drawn and extracted as one cell, and every row of the specification
 and every own row is met on that extraction at every corner and sample that it
 names. The macro has its own configuration of kind analog
@@ -404,16 +406,18 @@ names. The macro has its own configuration of kind analog
 one, and one row on the extracted macro), and utr_power has one too
 (`signoff/utr_power.toml`). `signoff/pending` lists the one open item.
 
-The whole `.ci/run` took 2638 s (44 minutes) on a clean clone with an empty
-HOME on 8 cores, above the 27 minutes aimed at; the sign-off's spec check of the
-macro took 2175 s of it, and the trim curve 9845 s of CPU. Two causes were
+The whole `.ci/run` took 2638 s (44 minutes) at 6349079 and 2262 s (38
+minutes) at 88e2900 on a clean clone with an empty HOME on 8 cores, above the
+27 minutes aimed at; the sign-off's spec check of the macro took 2175 and
+1857 s of it, and the trim curve 9845 s of CPU in the first run. Two causes were
 measured one after the other on the idle machine, at tt with no mismatch. The
 flat macro costs about 15% more per run than the blocks drawn one by one (the
 trim curve 94 against 81 s a run, tc 44 against 38 s; commits 6349079 and
 4ab7d7a). The same machine also ran the blocks' trim curve at 81 s a run,
 where the run of 3948b92, which took 1453 s, measured 52 to 58 s, so the
-machine ran about 1.4 times slower than in that run. Nothing has been done
-about the CI time yet.
+machine ran about 1.4 times slower than in that run. Six cheaper operating points for the trim
+curve were tried, and none would bring the run under 27 minutes
+(`doc/failures.rst`, "CI time over 27 minutes").
 
 The leakage of the chains is 0.52% of the branch current at code 0, ff,
 125 C (`benches/blocks/chainleak.sp`, schematic), above the 0.4% that the
