@@ -378,3 +378,9 @@ as schematics.
        1.8 V), dip_recovery, pd_restart_low_code and quiet_code0 (VREF at
        rest at code 0, 125 C, with the start-up's enable checked), every
        corner
+   * - R22
+     - A 1 to 20 us PD pulse from the working state, or a 0 V dip with
+       10 ns edges, misses 50 us at code 0, 125 C.
+     - Datasheet over-promised
+     - Datasheet says so; circuit unchanged
+     - Extracted-macro restart runs, not kept

@@ -73,8 +73,8 @@ configurations end in SIGNOFF PASS.
 | model_tc (own row) | at most 300 ppm/C | 152.2 ppm/C | ff_hot | yes |
 | pd_idd (own row) | at most 10 nA | 0.049 nA | ff_hot, 125 C | yes |
 | pd_vref (own row) | at most 10 mV | under 0.001 mV | ff_hot, 125 C | yes |
-| pd_restart (own row) | at most 50 us | 23.2 us | ss_cold, 125 C | yes |
-| pd_restart_low_code (own row) | at most 50 us | 42.0 us | ff_hot, code 0, 125 C | yes |
+| pd_restart (own row), after a power-down held since power-up | at most 50 us | 23.2 us | ss_cold, 125 C | yes |
+| pd_restart_low_code (own row), after a power-down held since power-up | at most 50 us | 42.0 us | ff_hot, code 0, 125 C | yes |
 | core_psrr_100k (utr_refcore) | at least 20 dB | 44.8 dB | ff_hot | yes |
 | buffer_pm_100p (utr_buffer) | at least 50 deg | 69.9 deg | tt | yes |
 | startup_settle (utr_startup) | at most 50 us | 23.2 us | ss_cold, 125 C | yes |
@@ -317,7 +317,7 @@ nets of utr_refcore, because the extraction keeps no inner names.
 | startup | 5 us supply ramp into 100 pF at -40 and 125 C | settle_us |
 | stability | command `benches/loopbreak.py`: the loop opened at the gates of the inverting half of the input pair in the flat macro (`doc/loop_method.rst`) | pm_deg, the worst margin over every unity-gain crossing |
 | refcore | temperature sweeps at five codes | zero_tc_code, vref_zero_tc_v, VNT over temperature |
-| powerdown | PD high, then released at 10 us into 100 pF | idd_pd_na, vref_pd_mv, restart_us |
+| powerdown | PD high since power-up, then released at 10 us into 100 pF | idd_pd_na, vref_pd_mv, restart_us |
 | ramp | 1 ms supply ramp to 1.62 V into 100 pF, settling judged from the ramp's end | settle_us |
 | dip | 20 us supply dips to 0 V and to 0.8 V with 5 us edges from the settled state | recover_0v_us, recover_0v8_us, recover_us |
 | quiet | 200 us at rest from the settled state, with the start-up's enable probed | vref_pp_mv |
@@ -344,8 +344,8 @@ startup_codes holds the start-up at codes 0 and 127, at -40 and 125 C and at
 1.62 and 1.8 V, to 50 us. ramp_slow holds the settling after a 1 ms ramp to
 1.62 V at code 0, and dip_recovery the recovery after supply dips to 0 V and
 0.8 V at code 0, to 50 us, both at -40 and 125 C. pd_restart_low_code holds the
-restart after power-down at code 0. quiet_code0 holds VREF at rest at code 0
-and 125 C to 1 mV peak to peak and refuses a start-up whose enable is asserted
+restart after a power-down held since power-up at code 0. quiet_code0 holds
+VREF at rest at code 0 and 125 C to 1 mV peak to peak and refuses a start-up whose enable is asserted
 at the working point. The planted fault
 `tests/faults/startup_no_arming_sink.patch` leaves the always-on sink out of
 the start-up, in the schematic and in the drawn cell, and must fail ramp_slow.
@@ -358,8 +358,9 @@ junction leakage bends the carries there.
 
 The power-down pin goes beyond the specification. pd_idd holds the supply
 current with PD high under 10 nA, pd_vref holds VREF under 10 mV there, and
-pd_restart holds the settling to 1% after PD falls to the start-up row's
-50 us, each at -40 and 125 C at every corner (`benches/powerdown.sp`). The
+pd_restart holds the settling to 1% after PD falls from a power-down held
+since power-up to the start-up row's 50 us, each at -40 and 125 C at every
+corner (`benches/powerdown.sp`). The
 planted fault `tests/faults/switch_lvt.patch` draws the supply switch in
 pfet_01v8_lvt and must fail pd_idd.
 

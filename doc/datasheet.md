@@ -21,7 +21,7 @@ UluTrimRef is a voltage reference hard macro for SKY130 that gives you 0.900 V w
 | Load on VREF | 10 to 100 pF, no DC load |
 | Trim pins | held static, within 10% of a rail |
 | PD | within 10% of a rail, any edge rate |
-| Supply ramp at power-up | 5 us to 10 ms from 0 V, and any dip or power-down pulse |
+| Supply ramp at power-up | 5 us to 10 ms from 0 V |
 
 ## Trimming the macro
 
@@ -42,17 +42,17 @@ These come from the trim bench of the CI run named under Specification (commit 6
 
 ## Start-up and recovery
 
-The macro starts by itself from supply ramps of 5 us to 10 ms and recovers by itself from supply dips and power-down pulses. The rows below hold this at codes 0, 64 and 127. An always-on reference of about 0.1 uA (0.10 to 0.27 uA with the start-up's sink over tt, ss_cold and ff_hot, operating points of the schematic cells) arms the start-up, which kicks the generator and charges VCORE until a copy of the generator current shows the working current. It re-arms whenever that current falls, so a dip that stops the generator is followed by a fresh start. At the working point the start-up draws nothing beyond the reference and its sink. The table gives the slowest case of each row over tt, ss_cold and ff_hot, from the CI run named under Specification (extracted macro, 100 pF).
+The macro starts by itself from supply ramps of 5 us to 10 ms. The rows below give the start-up and the recovery for the cases that they name, at codes 0, 64 and 127. A power-down pulse of 1 to 20 us from the working state, or a supply dip to 0 V with 10 ns edges, fails the 50 us of this table at code 0 and 125 C, and VREF rises well above its final value, up to the supply, before it settles. An always-on reference of about 0.1 uA (0.10 to 0.27 uA with the start-up's sink over tt, ss_cold and ff_hot, operating points of the schematic cells) arms the start-up, which kicks the generator and charges VCORE until a copy of the generator current shows the working current. It re-arms whenever that current falls, so a dip that stops the generator is followed by a fresh start. At the working point the start-up draws nothing beyond the reference and its sink. The table gives the slowest case of each row over tt, ss_cold and ff_hot, from the CI run named under Specification (extracted macro, 100 pF).
 
 | Case | Code | Limit | Slowest |
 |---|---|---|---|
 | 5 us ramp to 1.62 and 1.8 V, -40 and 125 C | 0 and 127 | 50 us | 35.7 us (ff_hot, code 0, 125 C, 1.8 V) |
 | 1 ms ramp to 1.62 V, -40 and 125 C, from the end of the ramp | 0 | 50 us | 0 us, settled when the ramp ends |
 | 20 us dips to 0 V and to 0.8 V, 5 us edges, from the return of the supply | 0 | 50 us | 28.7 us (tt, -40 C) |
-| PD released, -40 and 125 C | 0 | 50 us | 42.0 us (ff_hot, 125 C) |
+| PD released after a power-down held since power-up, -40 and 125 C | 0 | 50 us | 42.0 us (ff_hot, 125 C) |
 | Code step 64 to 0 and 0 to 127, into 10 pF, -40 and 125 C | | 50 us | 20.1 us (ff_hot, 125 C) |
 
-At the ten crossings of `benches/crossings.toml` every 1 ms ramp settles by its end and the slowest dip recovers in 42.8 us (dip to 0 V at ff, 1.62 V, -40 C; ramp and dip benches on the netlists of c942b99, with the blocks drawn and extracted one by one). A dip to 0.8 V leaves the macro's rail at about 0.72 V behind the supply switch at sf, 125 C (probe of the dip bench in that run folder, extracted cells), so the generator keeps most of its current through it. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, blocks drawn and extracted one by one). VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
+At the ten crossings of `benches/crossings.toml` every 1 ms ramp settles by its end and the slowest dip with 5 us edges recovers in 42.8 us (dip to 0 V at ff, 1.62 V, -40 C; ramp and dip benches on the netlists of c942b99, with the blocks drawn and extracted one by one). A dip to 0.8 V leaves the macro's rail at about 0.72 V behind the supply switch at sf, 125 C (probe of the dip bench in that run folder, extracted cells), so the generator keeps most of its current through it. A 10 ms ramp at tt, code 0, -40 and 125 C, 1.62 and 1.8 V leaves VREF settled when the supply reaches its final value (`make ramp-long`, `doc/ramp_long.rst`, blocks drawn and extracted one by one). VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C, because the buffer comes up before VCORE, and then falls at the rate that its class-A sink allows into the load.
 
 ## Sampled-capacitor loads
 
@@ -72,7 +72,7 @@ Use the largest reservoir that the load range allows, 100 pF, whenever VREF is s
 
 ## Power-down
 
-Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. In the CI run named under Specification (extracted macro) the supply current in power-down is at most 0.049 nA at 125 C and about 14 pA at -40 C, and VREF stays below 1 uV. When PD falls, VREF settles to 1% within the start-up time, as the table under Specification shows. The trim pins may stay at their levels during power-down.
+Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. In the CI run named under Specification (extracted macro) the supply current in power-down is at most 0.049 nA at 125 C and about 14 pA at -40 C, and VREF stays below 1 uV. When PD falls after a power-down held since power-up, VREF settles to 1% within the start-up time, as the table under Specification shows. A power-down pulse of 1 to 20 us from the working state fails that time at code 0 and 125 C, and VREF rises up to the supply before it settles. The trim pins may stay at their levels during power-down.
 
 ## Specification
 
@@ -121,8 +121,8 @@ The macro also holds the following rows of its own:
 | model_tc | at most 300 ppm/C | 152.2 ppm/C | ff_hot | model |
 | pd_idd | at most 10 nA | 0.049 nA | ff_hot, 125 C | extracted macro |
 | pd_vref | at most 10 mV | under 0.001 mV | ff_hot, 125 C | extracted macro |
-| pd_restart | at most 50 us | 23.2 us | ss_cold, 125 C | extracted macro |
-| pd_restart_low_code, code 0 | at most 50 us | 42.0 us | ff_hot, 125 C | extracted macro |
+| pd_restart, after a power-down held since power-up | at most 50 us | 23.2 us | ss_cold, 125 C | extracted macro |
+| pd_restart_low_code, code 0, after a power-down held since power-up | at most 50 us | 42.0 us | ff_hot, 125 C | extracted macro |
 | core_psrr_100k (drawn core alone) | at least 20 dB | 44.8 dB | ff_hot | extracted core |
 | buffer_pm_100p (drawn buffer alone) | at least 50 deg | 69.9 deg | tt | extracted buffer |
 | startup_settle (drawn start-up alone) | at most 50 us | 23.2 us | ss_cold, 125 C | extracted start-up |
@@ -221,6 +221,6 @@ The trim steps grow at high temperature, because the knob itself grows by 45 to 
 
 The chains leak 0.52% of the branch current at code 0, ff, 125 C (`benches/blocks/chainleak.sp`, schematic), above the 0.4% that the design aimed at. The largest hot step meets its own row with the figure above.
 
-VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C (datasheet run named under Typical curves, extracted macro), and further after a PD release at low codes, where the restart takes up to 42.0 us (CI run named under Specification).
+VREF overshoots to about 1.16 V for a few microseconds during a start-up at 125 C (datasheet run named under Typical curves, extracted macro). After a short power-down pulse from the working state VREF rises up to the supply, and its restart then fails the 50 us of the start-up table.
 
 A sampled-capacitor load at 1 MHz needs the reservoir and, for errors under a few millivolts, the reference driver described under Sampled-capacitor loads.
