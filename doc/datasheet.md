@@ -72,7 +72,7 @@ Use the largest reservoir that the load range allows, 100 pF, whenever VREF is s
 
 ## Power-down
 
-Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. In the CI run named under Specification (extracted macro) the supply current in power-down is at most 0.049 nA at 125 C and about 14 pA at -40 C, and VREF stays below 1 uV. When PD falls after a power-down held since power-up, VREF settles to 1% within the start-up time, as the table under Specification shows. A power-down pulse of 1 to 20 us from the working state fails that time at code 0 and 125 C, and VREF rises up to the supply before it settles. The trim pins may stay at their levels during power-down.
+Drive PD high to switch the macro off. An hvt supply switch then cuts VDD from the macro's own rail, and two small nfets hold the rail and VREF at VSS, so the start-up begins afresh on every release. In the CI run named under Specification (extracted macro) the supply current in power-down is at most 0.049 nA at 125 C and about 14 pA at -40 C, and VREF stays below 1 uV. When PD falls after a power-down held since power-up, VREF settles to 1% within the start-up time, as the table under Specification shows. A short power-down pulse from the working state fails that time, as described under Start-up and recovery. The trim pins may stay at their levels during power-down.
 
 ## Specification
 
